@@ -1,0 +1,1 @@
+"""Measurement library of klaxon-quench: raw files, waveform edges, figures."""

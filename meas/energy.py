@@ -1,0 +1,57 @@
+"""Energy per counted avalanche from the 1.8 V supply, split by block.
+
+Usage (the energy bench's post script, in the project root):
+    python3 -m meas.energy RAWFILE
+
+Reads RAWFILE from $SIGNOFF_DIR (benches/energy.sp): the idle window is
+40-140 ns, the events' window 145-745 ns. pj_per_count is the supply energy
+over the events' window less the idle power over the same time, per counted
+row pulse; each block's share is taken the same way from its own ammeter.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from meas import channel, rawfile, report
+
+IDLE = (40e-9, 140e-9)
+EVENTS = (145e-9, 745e-9)
+BLOCKS = ("sense", "quench", "recharge", "rowdrv", "logic")
+
+
+def window_energy(t, power, span):
+    grid = np.linspace(span[0], span[1], 20001)
+    return np.trapezoid(np.interp(grid, t, power), grid)
+
+
+def above_idle(t, current, vdd):
+    """current: drawn from the supply, positive."""
+    power = current * vdd
+    idle = window_energy(t, power, IDLE) / (IDLE[1] - IDLE[0])
+    return window_energy(t, power, EVENTS) - idle * (EVENTS[1] - EVENTS[0]), idle / vdd
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("raw")
+    args = parser.parse_args(argv)
+    plot = rawfile.read_from_run(args.raw)
+    w = channel.Waves(plot.time, plot.vectors, channel.Corner.from_environment())
+    vdd = w.corner.vdd
+    starts, _ = w.rows(1e-9)
+    counted = int(np.sum((starts >= EVENTS[0]) & (starts <= EVENTS[1])))
+    if counted == 0:
+        raise channel.ChannelError("no counted event in the energy window")
+    total, idle_current = above_idle(w.t, -w["i(vdd)"], vdd)   # a source's current is negative while it delivers
+    report.figure("counted", counted)
+    report.figure("idle_ua", idle_current, "uA")
+    report.figure("pj_per_count", total / counted, "pJ")
+    for block in BLOCKS:
+        energy, _ = above_idle(w.t, w[f"i(vi{block})"], vdd)   # an ammeter from VDD: positive into the block
+        report.figure(f"{block}_pj", energy / counted, "pJ")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
