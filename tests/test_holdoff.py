@@ -1,0 +1,140 @@
+"""Tests of the hold-off logic: its directed bench, its transistor-view netlist
+and the build's message when a tool is missing.
+
+The bench and the netlist are built through make (mk/logic.mk); the tests of
+a missing tool build into a scratch folder, with a PATH that lacks the tool.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "holdoff" / "holdoff.spice"
+COSIM = ROOT / "cells" / "holdoff_cosim.spice"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+PORTS = ("clk rst_n sense dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 "
+         "coarse rch mr dead VDD VSS").split()
+POWER = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}
+
+
+def make(*args, env=None, use_top=True):
+    """Run make at the project root: through the top Makefile when it exists
+    (it includes mk/*.mk), else through mk/logic.mk alone."""
+    cmd = ["make", "-C", str(ROOT)]
+    if not (use_top and (ROOT / "Makefile").exists()):
+        cmd += ["-f", "mk/logic.mk"]
+    return subprocess.run(cmd + list(args), capture_output=True, text=True,
+                          env=env, timeout=600)
+
+
+def read_spice_lines(path):
+    """Lines with continuations joined, comments dropped."""
+    text = Path(path).read_text().replace("\n+", " ")
+    return [l for l in text.splitlines() if l.strip() and not l.startswith("*")]
+
+
+def kit_pin_orders():
+    orders = {}
+    for line in read_spice_lines(KIT_SPICE):
+        w = line.split()
+        if w[0].lower() == ".subckt":
+            orders[w[1]] = w[2:]
+    return orders
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    result = make("logic")
+    assert result.returncode == 0, result.stdout + result.stderr
+    return NETLIST
+
+
+def test_bench_reports_no_failure():
+    result = make("logic-tb")
+    out = result.stdout
+    figures = dict(re.findall(r"^(checks|failures|reset_failures) = (\d+)$", out, re.M))
+    assert set(figures) == {"checks", "failures", "reset_failures"}, out + result.stderr
+    assert int(figures["checks"]) > 100
+    assert int(figures["failures"]) == 0, out
+    assert int(figures["reset_failures"]) == 0, out
+    assert result.returncode == 0, out + result.stderr
+
+
+def test_netlist_header_and_ports(netlist):
+    first = netlist.read_text().splitlines()[0]
+    assert first.startswith("*") and "generated" in first and "yosys_json_to_spice.py" in first
+    lines = read_spice_lines(netlist)
+    subckts = [l.split() for l in lines if l.lower().startswith(".subckt")]
+    assert len(subckts) == 1, "the netlist must hold one subcircuit and no kit copies"
+    assert subckts[0][1] == "holdoff"
+    assert subckts[0][2:] == PORTS
+
+
+def test_netlist_only_kit_cells_with_kit_pin_order(netlist):
+    orders = kit_pin_orders()
+    body = [l.split() for l in read_spice_lines(netlist) if not l.startswith(".")]
+    assert body, "no instances"
+    for words in body:
+        assert words[0].upper().startswith("X"), words
+        cell, nodes = words[-1], words[1:-1]
+        assert cell.startswith("sky130_fd_sc_hd__"), cell
+        assert not re.search(r"probe|lpflow", cell), cell
+        assert cell in orders, cell
+        pins = orders[cell]
+        assert len(nodes) == len(pins), words
+        for pin, node in zip(pins, nodes):
+            if pin in POWER:
+                assert node == POWER[pin], (words, pin)
+
+
+def test_only_the_clock_gate_sees_the_free_clock(netlist):
+    orders = kit_pin_orders()
+    body = [l.split() for l in read_spice_lines(netlist) if not l.startswith(".")]
+    on_clk = [w for w in body if "clk" in w[1:-1]]
+    assert len(on_clk) == 1, [w[0] + " " + w[-1] for w in on_clk]
+    words = on_clk[0]
+    assert words[-1] == "sky130_fd_sc_hd__dlclkp_1"
+    pins = orders[words[-1]]
+    assert pins[words[1:-1].index("clk")] == "CLK"
+
+
+def test_cosim_view_has_the_netlist_ports():
+    lines = read_spice_lines(COSIM)
+    subckt = [l.split() for l in lines if l.lower().startswith(".subckt")]
+    assert len(subckt) == 1 and subckt[0][1] == "holdoff_cosim"
+    assert subckt[0][2:] == PORTS
+    text = COSIM.read_text()
+    assert "$ROOT/build/holdoff/holdoff.vvp" in text
+    assert 'simulation="ivlng"' in text
+
+
+def path_without(tmp_path, tool):
+    """A PATH of one folder linking every program on PATH except `tool`."""
+    shim = tmp_path / f"bin_without_{tool}"
+    shim.mkdir()
+    for folder in os.environ.get("PATH", "").split(os.pathsep):
+        if not folder or not os.path.isdir(folder):
+            continue
+        for entry in os.scandir(folder):
+            if entry.name == tool or (shim / entry.name).exists():
+                continue
+            if entry.is_file() and os.access(entry.path, os.X_OK):
+                (shim / entry.name).symlink_to(entry.path)
+    assert not (shim / tool).exists()
+    return str(shim)
+
+
+@pytest.mark.parametrize("tool", ["yosys", "iverilog"])
+def test_make_names_a_missing_tool(tmp_path, tool):
+    env = dict(os.environ, PATH=path_without(tmp_path, tool))
+    build = tmp_path / "build"
+    result = make("logic", f"LOGIC_BUILD={build}", f"PYTHON={sys.executable}",
+                  env=env, use_top=False)
+    assert result.returncode != 0
+    assert f"'{tool}' not found" in result.stderr, result.stdout + result.stderr
