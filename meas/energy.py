@@ -40,6 +40,8 @@ def main(argv=None):
     plot = rawfile.read_from_run(args.raw)
     w = channel.Waves(plot.time, plot.vectors, channel.Corner.from_environment())
     vdd = w.corner.vdd
+    if w.t[0] > IDLE[0] or w.t[-1] < EVENTS[1]:
+        raise channel.ChannelError(f"the run ({w.t[0] * 1e9:.1f} to {w.t[-1] * 1e9:.1f} ns) does not cover the windows")
     starts, _ = w.rows(1e-9)
     counted = int(np.sum((starts >= EVENTS[0]) & (starts <= EVENTS[1])))
     if counted == 0:

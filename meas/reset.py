@@ -47,7 +47,7 @@ def main(argv=None):
     releases = waves.crossings(w.t, w["v(rst_n)"], c.vdd / 2, "rise")
     photons = waves.crossings(w.t, w["v(ph)"], 0.5, "rise")
     onsets = w.onsets()
-    row_rises = waves.crossings(w.t, w["v(row)"], c.vdd / 2, "rise")
+    row_rises, _ = w.rows(1e-9)   # counted row pulses only, as in the train bench
     for n, release in enumerate(releases):
         start = release
         if waves.value_at(w.t, w["v(clken)"], release) < c.vdd / 2:

@@ -60,6 +60,9 @@ def events(w: channel.Waves):
 def unarmed(w: channel.Waves, found):
     bad = []
     for k, (onset, start, rearmed) in enumerate(found):
+        if not np.isfinite(start):   # the event before it never re-armed
+            bad.append((onset, start, rearmed))
+            continue
         deadline = start + w.holdoff(start) + MARGIN
         following = found[k + 1][0] if k + 1 < len(found) else np.inf
         if rearmed > deadline and not following < deadline:
@@ -73,8 +76,9 @@ def charges(w: channel.Waves):
     spans = w.avalanches()
     out = []
     for s, e in zip(spans.starts, spans.ends):
-        inside = (t >= s) & (t <= e)
-        out.append(np.trapezoid(i[inside], t[inside]) if inside.sum() > 1 else 0.0)
+        inside = (t > s) & (t < e)
+        span = np.concatenate([[s], t[inside], [e]])   # from crossing to crossing
+        out.append(np.trapezoid(np.interp(span, t, i), span))
     return np.array(out)
 
 
