@@ -28,7 +28,7 @@ import sys
 
 import numpy as np
 
-from meas import channel, rawfile, report
+from meas import channel, rawfile, report, waves
 
 MIN_WIDTH = 1e-9     # half a clock: a row pulse or gap shorter than this is not seen
 AFTER_REARM = 1e-9   # window for photons_after_rearm
@@ -89,12 +89,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     plot = rawfile.read_from_run(args.raw)
     w = channel.Waves(plot.time, plot.vectors, channel.Corner.from_environment())
+    # The train counts from the first re-arm after the last release of reset:
+    # before it the row shows the reset itself (dead is high in reset) and,
+    # if the quench loop came up set at power-up, that hold-off.
+    releases = waves.crossings(w.t, w["v(rst_n)"], w.corner.vdd / 2, "rise")
+    t0 = w.armed_from(releases[-1]) if releases.size else w.t[0]
+    early = int(np.sum(w.onsets() < t0))
+    if early:
+        raise channel.ChannelError(f"{early} avalanches before the channel was first armed at {t0 * 1e9:.3f} ns")
     photons = read_photons(args.photons)
     photons = photons[photons < w.t[-1]]
     found = events(w)
     if not found:
         raise channel.ChannelError("no avalanche in the whole train")
     starts, ends = w.rows(MIN_WIDTH)
+    starts, ends = starts[starts >= t0], ends[starts >= t0]
     ng = w[w.ng_name]
     under_mr = sum(np.interp(p, w.t, ng) > w.corner.vdd / 2 for p in photons)
     rearms = np.array([r for *_, r in found if np.isfinite(r)])

@@ -3,6 +3,9 @@
 #   make logic      build/holdoff/holdoff.spice  transistor view: kit-cell netlist
 #                   build/holdoff/holdoff.vvp    d_cosim view: Icarus (ivlng)
 #   make logic-tb   directed self-checking bench tb/holdoff_tb.sv (Icarus)
+#   make logic-sta  OpenSTA on build/holdoff/holdoff.v (flow/sta.tcl) at tt,
+#                   ss_100C_1v60, ss_n40C_1v60, ff_100C_1v95; fails on a
+#                   negative setup or hold slack
 #
 # Paths are relative to the project root. LOGIC_BUILD moves the outputs (the
 # tests build into a scratch folder with it).
@@ -16,6 +19,12 @@ PYTHON      ?= python3
 
 HD_DIR   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB   := $(HD_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# Gates are mapped for delay on the slowest corner's Liberty (same cells):
+# flow/abc_ss.script maps to a 0.7 ns target and buffers and sizes the gates,
+# flow/abc_ss.constr gives ABC a weak driver on every input (a flop's Q).
+HD_LIB_SS := $(HD_DIR)/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+LOGIC_ABC := flow/abc_ss.script flow/abc_ss.constr
+STA       ?= sta
 HD_SPICE := $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 # The kit's cell models: the dlclkp clock gate (the only cell the RTL names).
 HD_VLOG  := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
@@ -38,7 +47,7 @@ LOGIC_YOSYS_SCRIPT = \
   synth -top holdoff -flatten; \
   dfflibmap -liberty $(HD_LIB) -dont_use *probe* -dont_use *lpflow*; \
   opt_clean; \
-  abc -liberty $(HD_LIB) -dont_use *probe* -dont_use *lpflow*; \
+  abc -script flow/abc_ss.script -constr flow/abc_ss.constr -liberty $(HD_LIB_SS) -dont_use *probe* -dont_use *lpflow*; \
   opt_clean; \
   hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
   setundef -zero; \
@@ -47,13 +56,16 @@ LOGIC_YOSYS_SCRIPT = \
   insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
   check -assert; \
   tee -o $(LOGIC_BUILD)/holdoff.stat stat -liberty $(HD_LIB); \
-  write_json $(LOGIC_BUILD)/holdoff.json
+  write_json $(LOGIC_BUILD)/holdoff.json; \
+  write_verilog -noattr $(LOGIC_BUILD)/holdoff.v
 
-.PHONY: logic logic-tb logic-clean
+.PHONY: logic logic-tb logic-sta logic-clean
 
 logic: $(LOGIC_BUILD)/holdoff.spice $(LOGIC_BUILD)/holdoff.vvp
 
-$(LOGIC_BUILD)/holdoff.json: $(LOGIC_RTL) mk/logic.mk
+$(LOGIC_BUILD)/holdoff.v: $(LOGIC_BUILD)/holdoff.json
+
+$(LOGIC_BUILD)/holdoff.json: $(LOGIC_RTL) mk/logic.mk $(LOGIC_ABC)
 	$(call logic_need,$(YOSYS),it synthesises $(LOGIC_RTL) to sky130_fd_sc_hd)
 	@mkdir -p $(LOGIC_BUILD)
 	$(YOSYS) -q -l $(LOGIC_BUILD)/yosys.log -p '$(LOGIC_YOSYS_SCRIPT)'
@@ -65,10 +77,14 @@ $(LOGIC_BUILD)/holdoff.spice: $(LOGIC_BUILD)/holdoff.json $(LOGIC_CONVERT)
 
 # d_cosim object: ngspice's ivlng loads it; the top module (holdoff) has a
 # timescale and its ports in declaration order, vectors MSB first.
+# The whole object runs at a 10 ps precision (see the RTL's timescale), so the
+# kit's cell models are compiled from a run-time copy (in the build folder,
+# never committed) whose timescale precision is 10 ps instead of 1 ps.
 $(LOGIC_BUILD)/holdoff.vvp: $(LOGIC_RTL) mk/logic.mk
 	$(call logic_need,$(IVERILOG),it compiles $(LOGIC_RTL) for d_cosim)
-	@mkdir -p $(LOGIC_BUILD)
-	$(IVERILOG) $(IV_FLAGS) -s holdoff -o $@ $(HD_VLOG) $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_BUILD)/cosim
+	for f in $(HD_VLOG); do sed 's#^`timescale 1ns / 1ps#`timescale 1ns / 10ps#' $$f > $(LOGIC_BUILD)/cosim/$$(basename $$f); done
+	$(IVERILOG) $(IV_FLAGS) -s holdoff -o $@ $(addprefix $(LOGIC_BUILD)/cosim/,$(notdir $(HD_VLOG))) $(LOGIC_RTL)
 
 $(LOGIC_BUILD)/holdoff_tb.vvp: $(LOGIC_RTL) tb/holdoff_tb.sv mk/logic.mk
 	$(call logic_need,$(IVERILOG),it compiles tb/holdoff_tb.sv)
@@ -82,6 +98,16 @@ logic-tb: $(LOGIC_BUILD)/holdoff_tb.vvp
 	@grep -q '^failures = 0$$' $(LOGIC_BUILD)/holdoff_tb.log && \
 	 grep -q '^reset_failures = 0$$' $(LOGIC_BUILD)/holdoff_tb.log || \
 	 { echo "mk/logic.mk: tb/holdoff_tb.sv reports failures" >&2; exit 1; }
+
+# Static timing of the synthesised netlist; keeps its log, prints the slack
+# lines and fails if any corner's setup or hold slack is negative.
+logic-sta: $(LOGIC_BUILD)/holdoff.v flow/sta.tcl
+	$(call logic_need,$(STA),it times the netlist (OpenSTA))
+	HOLDOFF_NETLIST=$(LOGIC_BUILD)/holdoff.v PDK_ROOT=$(PDK_ROOT) $(STA) -no_init -no_splash -exit flow/sta.tcl > $(LOGIC_BUILD)/sta.log 2>&1 || \
+	 { cat $(LOGIC_BUILD)/sta.log >&2; echo "mk/logic.mk: OpenSTA failed" >&2; exit 1; }
+	@grep -E '^(corner|setup_slack_ns|hold_slack_ns|sta_negative) = ' $(LOGIC_BUILD)/sta.log
+	@grep -q '^sta_negative = 0$$' $(LOGIC_BUILD)/sta.log || \
+	 { echo "mk/logic.mk: negative slack (see $(LOGIC_BUILD)/sta.log)" >&2; exit 1; }
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)

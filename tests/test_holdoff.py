@@ -138,3 +138,25 @@ def test_make_names_a_missing_tool(tmp_path, tool):
                   env=env, use_top=False)
     assert result.returncode != 0
     assert f"'{tool}' not found" in result.stderr, result.stdout + result.stderr
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss (signoff/pending, holdoff_sta): setup slack on the Yosys netlist "
+    "is -0.29 ns at ss_100C_1v60 and -0.54 ns at ss_n40C_1v60 in the kit's Liberty; "
+    "stage 3's OpenROAD flow (sizing, clock tree) is where it is to close"))
+def test_static_timing_slack_non_negative():
+    """OpenSTA (flow/sta.tcl, `make logic-sta`): 2 ns clock propagated through
+    the clock gates, asynchronous inputs as false paths; setup (and recovery)
+    and hold (and removal) slack at tt, ss_100C_1v60, ss_n40C_1v60 and
+    ff_100C_1v95 must all be non-negative."""
+    result = make("logic-sta")
+    out = result.stdout + result.stderr
+    corners = re.findall(r"^corner = (\S+)$", out, re.M)
+    setup = [float(v) for v in re.findall(r"^setup_slack_ns = (\S+)$", out, re.M)]
+    hold = [float(v) for v in re.findall(r"^hold_slack_ns = (\S+)$", out, re.M)]
+    assert corners == ["tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ff_100C_1v95"], out
+    assert len(setup) == len(hold) == 4, out
+    for corner, s, h in zip(corners, setup, hold):
+        assert s >= 0, f"{corner}: setup slack {s} ns\n{out}"
+        assert h >= 0, f"{corner}: hold slack {h} ns\n{out}"
+    assert result.returncode == 0, out

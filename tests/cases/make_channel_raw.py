@@ -51,7 +51,7 @@ NG = "v(xch.xfe.ng)"
 CODE_PINS = [f"v(dly{b})" for b in range(5)] + [f"v(wid{b})" for b in range(5)] + ["v(coarse)"]
 # The vectors benches/deadfine.sp saves, in its order.
 DEAD = ["v(anode)", "i(vspad)", NG, "v(row)", "v(ph)"] + CODE_PINS
-TRAIN = ["v(anode)", "i(vspad)", NG, "v(xch.mr)", "v(xch.rch)", "v(row)", "v(ph)"] + CODE_PINS
+TRAIN = ["v(anode)", "i(vspad)", NG, "v(xch.mr)", "v(xch.rch)", "v(row)", "v(ph)", "v(rst_n)"] + CODE_PINS
 RESET = ["v(anode)", "i(vspad)", NG, "v(row)", "v(rst_n)", "v(clken)", "v(ph)"] + CODE_PINS
 BLOCKS = ["i(visense)", "i(viquench)", "i(virecharge)", "i(virowdrv)", "i(vilogic)"]
 ENERGY = ["v(row)", "v(anode)", "i(vspad)", "i(vdd)"] + BLOCKS
@@ -204,7 +204,7 @@ DEAD_ORDERS = [("anode", "ng", "row"), ("anode", "row", "ng"), ("ng", "anode", "
 
 
 def dead_fine(photons_without_avalanche=(), stuck_ng_event=None):
-    c = Case(DEAD, end_ns=200.0, grid_ns=1.0, initial=code_levels(0, 4, 1))
+    c = Case(DEAD, end_ns=200.0, grid_ns=1.0, initial=code_levels(0, 4, 1) | {"v(rst_n)": VDD})
     for k, order in enumerate(DEAD_ORDERS):
         p = 20.0 + 30.0 * k
         slots = [p + 10.2 + 0.1 * k, p + 11.3 + 0.1 * k, p + 12.45 + 0.13 * k]
@@ -273,7 +273,7 @@ def _mr(c: Case, up, cross):
 
 
 def train():
-    c = Case(TRAIN, end_ns=145.0, grid_ns=1.0, initial=code_levels(0, 4, 1))
+    c = Case(TRAIN, end_ns=145.0, grid_ns=1.0, initial=code_levels(0, 4, 1) | {"v(rst_n)": VDD})
     # E1
     photon(c, 20.0); avalanche(c, 20.1); quench(c, 20.1)
     row_rise(c, 22.35); ng_pulse(c, 28.3, 30.55); _mr(c, 28.3, 30.55); recharge(c, 29.4)
@@ -314,7 +314,7 @@ TRAIN_STUCK_PHOTONS = [20.0, 50.0, 80.0]
 
 
 def train_stuck():
-    c = Case(TRAIN, end_ns=100.0, grid_ns=1.0, initial=code_levels(0, 4, 1))
+    c = Case(TRAIN, end_ns=100.0, grid_ns=1.0, initial=code_levels(0, 4, 1) | {"v(rst_n)": VDD})
     event(c, 20.0, anode=29.4, ng=30.55, row=30.35)
     photon(c, 50.0); avalanche(c, 50.1); quench(c, 50.1)
     row_rise(c, 52.35)

@@ -1,0 +1,60 @@
+# klaxon-quench: one SPAD photon-counting channel on SKY130.
+#
+#   make          build what the benches need: the SPAD's OSDI, the logic's
+#                 kit-cell netlist and d_cosim object, the photon train
+#   make sim      set-up, then the channel on the photon train at tt (signoff
+#                 sim): its counts, and a plot of one event in build/sim/
+#   make test     set-up, then every test: pytest, and the sign-off run
+#                 (signoff run signoff/channel.toml), then signoff/pending
+#   make setup    the Python packages the project imports, and a check that
+#                 every tool is on PATH
+#
+# Only sky130A is supported: PDK must be sky130A (any other name is refused).
+
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+KITS := sky130A
+ifeq ($(filter $(PDK),$(KITS)),)
+$(error unknown kit '$(PDK)': this IP is built on $(KITS) only)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice),)
+$(error kit $(PDK) not found under PDK_ROOT=$(PDK_ROOT))
+endif
+
+TOOLS := ngspice openvaf iverilog vvp yosys signoff
+
+.PHONY: all setup tools sim test pytest signoff clean train
+all: spad logic train
+
+include mk/*.mk
+
+tools:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null 2>&1 || { echo "make: '$$tool' not found on PATH: it is needed here" >&2; exit 127; }; done
+
+setup: tools
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+
+# The photon train of the train bench (a build product of its generator).
+train: build/train/photons.spice
+build/train/photons.spice: benches/photon_train.py
+	$(PYTHON) benches/photon_train.py --out build/train
+
+sim: setup all
+	signoff sim signoff/channel.toml train --corner tt
+	$(PYTHON) meas/plot_event.py build/signoff/channel.sim.train/spec/train/tt/train.raw build/sim/event.png
+
+pytest: setup all
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup all
+	@echo "== signoff/pending (open items, printed by every sign-off run) =="
+	@cat signoff/pending
+	signoff run signoff/channel.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build spec

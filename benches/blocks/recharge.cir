@@ -1,0 +1,91 @@
+* recharge -- block bench of MR, its driver and the keeper (cells/recharge.spice)
+* Figures:
+*  mr_to_ng_ns    mr (50 ps edge) at VDD/2 -> ng at VDD/2, with the interlock:
+*                 pg comes from the quench block (sense high, MQ on and holding
+*                 the anode at VDD), so ng waits for pg to rise
+*  mr_to_pg_ns    the interlock's part of it
+*  mr_time_ns     MR takes the anode from VDD to 0.12 V: ng at VDD/2 -> anode
+*                 at 0.12 V; load 250 fF (cj+ca 200 fF + 50 fF front-end
+*                 allowance) plus MQ's and MR's own drains and the keeper
+*  mr_to_a012_ns  both: mr at VDD/2 -> anode at 0.12 V
+*  ng_fall_ns     mr falling at VDD/2 -> ng falling at VDD/2
+*  ng_max_pglow   ng's highest value while mr is high and pg is held low
+*                 (interlock: must stay near 0)
+*  ik_vdd_ua      keeper current with the anode at VDD (<= 2 uA)
+*  ik_01_ua       keeper current with the anode at 0.1 V
+*  leak_mq_na     MQ's off-leakage with the anode at 0 V (quench, sense low)
+*  keeper_ratio   ik_01 / leak_mq (>= 10 at ff_hot)
+*  c_rech_ff      MR's drain and the keeper on the anode (small signal, 0 V,
+*                 at 10 MHz: the keeper stack's whole channel; c_rech_1g_ff
+*                 at 1 GHz: what a ns edge sees)
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.temp 25
+.csparam vsup={vdd}
+.include ../../cells/quench.spice
+.include ../../cells/recharge.spice
+
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vhalf half 0 {vdd/2}
+Vz z 0 0
+Vone one 0 {vdd}
+
+* 1: mr pulse 5-7 ns; sense high throughout (MQ holds the anode at VDD before mr)
+Vm1 m1 0 PWL(0 0 5n 0 5.05n {vdd} 7n {vdd} 7.05n 0)
+Xq1 one m1 ng1 pg1 a1 VDD VSS quench
+Xr1 m1 pg1 ng1 a1 VDD VSS recharge
+Ca1 a1 0 250f
+
+* 2: interlock: pg held low (MQ on), mr pulse: ng must not rise
+Xr2 m1 z ng2 a2 VDD VSS recharge
+Ca2 a2 0 250f
+Vh2 a2h 0 {vdd}
+Rh2 a2h a2 100k
+
+* 3: keeper current and capacitance, MQ leakage
+Va3 a3 0 DC 0 AC 1
+Xr3 z one ng3 a3 VDD VSS recharge
+Va4 a4 0 DC 0
+Xq4 z z z pg4 a4 VDD VSS quench
+
+.control
+tran 1p 12n
+meas tran t_mr when v(m1)=v(half) rise=1
+meas tran t_ng when v(ng1)=v(half) rise=1
+meas tran t_pg when v(pg1)=v(half) rise=1
+meas tran t_a012 when v(a1)=0.12 fall=1
+meas tran t_mrf when v(m1)=v(half) fall=1
+meas tran t_ngf when v(ng1)=v(half) fall=1
+meas tran ng_max_pglow max v(ng2) from=5n to=7n
+let mr_to_ng_ns = (t_ng - t_mr)*1e9
+let mr_to_pg_ns = (t_pg - t_mr)*1e9
+let mr_time_ns = (t_a012 - t_ng)*1e9
+let mr_to_a012_ns = (t_a012 - t_mr)*1e9
+let ng_fall_ns = (t_ngf - t_mrf)*1e9
+print mr_to_ng_ns
+print mr_to_pg_ns
+print mr_time_ns
+print mr_to_a012_ns
+print ng_fall_ns
+print ng_max_pglow
+ac lin 1 10e6 10e6
+let c_rech_ff = abs(imag(i(Va3)))/(2*pi*10e6)*1e15
+print c_rech_ff
+ac lin 1 1e9 1e9
+let c_rech_1g_ff = abs(imag(i(Va3)))/(2*pi*1e9)*1e15
+print c_rech_1g_ff
+alter Va3 dc=$&vsup
+op
+let ik_vdd_ua = abs(i(Va3))*1e6
+print ik_vdd_ua
+alter Va3 dc=0.1
+op
+let ik_01_ua = abs(i(Va3))*1e6
+print ik_01_ua
+let leak_mq_na = abs(i(Va4))*1e9
+print leak_mq_na
+let keeper_ratio = ik_01_ua*1e3/leak_mq_na
+print keeper_ratio
+.endc
+.end

@@ -1,0 +1,43 @@
+* recharge -- recharge switch MR, its driver and the keeper MK, klaxon-quench
+* (SKY130, 1.8 V devices)
+*
+* What it does: MR, an NMOS from the anode to VSS (gate ng), pulls the anode
+* back to 0 V during the recharge pulse's first clock `mr`, re-arming the SPAD.
+*   ng = AND(mr, pg): ng rises only when mr is high AND pg is high (MQ off,
+*   interlock); it falls as soon as mr falls (two stages).
+* The keeper MK, a weak always-on NMOS (gate at VDD), holds the armed anode at
+* 0 V against MQ's off-leakage. It is a stack of six long devices (one device
+* of this strength would need L ~ 60 um); only the top one sits on the anode.
+*
+* Ports: mr (in), pg (in, MQ's gate from quench), ng (out, MR's gate),
+*        anode (MR's and MK's drain), VDD, VSS.
+* Budget (every corner): mr -> ng at VDD/2 <= 0.6 ns including the interlock;
+*   MR takes 250 fF from VDD (1.98 V at ff) to 0.12 V in <= 0.6 ns;
+*   keeper current >= 10x MQ's off-leakage at ff_hot, <= 2 uA with the anode
+*   at VDD at every corner; MR's drain small.
+* Bench: benches/blocks/recharge.cir (and loop.cir).
+*
+* Junction areas: W x 0.29 um extension; nf=2: drain = shared middle strip.
+
+.subckt recharge mr pg ng anode VDD VSS
+* nm = NAND(mr, pg): 1 um series n, 1 um p; drives the ng inverter (~6 fF)
+Xmn1 nm mr n1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xmn2 n1 pg VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xmp1 nm mr VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp2 nm pg VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ng driver: 3 um p raises MR's gate (~7 fF) in ~60 ps; 1.5 um n drops it
+Xmpd ng nm VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+Xmnd ng nm VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* MR: 4 um in two fingers sharing the anode drain (~4 fF); discharges 250 fF
+* from VDD to 0.12 V in ~0.4 ns at ss
+Xmr anode ng VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* keeper MK: six W=0.42 L=10 in series (L=60 um total): ~1.6 uA at sf_cold with
+* the anode at VDD (the strongest corner), ~0.15 uA at ff_hot with the anode at
+* 0.1 V, over 10x MQ's ff_hot leakage; minimum width for the least gate area
+Xmk1 anode VDD k1 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmk2 k1 VDD k2 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmk3 k2 VDD k3 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmk4 k3 VDD k4 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmk5 k4 VDD k5 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmk6 k5 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends recharge

@@ -1,0 +1,42 @@
+* sense -- anode sense Schmitt trigger of klaxon-quench (SKY130, 1.8 V devices)
+*
+* What it does: turns the SPAD anode voltage into the logic signal `sense`
+* (high while an avalanche has raised the anode). Skewed, not a 6-T Schmitt:
+* one strong input NMOS (mn1) pulls node x down against a weak PMOS stack
+* (mp1, mp2); two feedback devices give the hysteresis:
+*   mph  (gate sense) adds a fixed pull-up on x while armed, which sets V_TH+
+*        at n-current = mph + stack current; it turns off once sense rises
+*        (regenerative, and V_TH+ tracks VDD and the p corner, which offsets
+*        the NMOS threshold's spread);
+*   mp3  (gate x) pulls the stack's middle node px down once x is low, which
+*        starves mp2 and sets V_TH- by the mp1 : mp3 ratio.
+* Output inverter mpo/mno drives `sense`. No static current with the anode at
+* 0 V (mn1 off) or at VDD (mp1, mp2 and mph off).
+*
+* Ports: anode (input, SPAD anode), sense (output), VDD, VSS.
+* Budget (every corner, over mismatch): V_TH+ 0.55-0.85 V; V_TH- >= 0.25 V;
+*   hysteresis >= 0.2 V; delay anode crossing V_TH+ -> sense at VDD/2 <= 0.3 ns
+*   with 5 fF on sense; Cin <= 10 fF; no static current at anode 0 V or VDD.
+* Bench: benches/blocks/sense.cir.
+*
+* Junction areas: W x 0.29 um diffusion extension; for nf = 2 the drain is the
+* shared middle strip (one strip of W/nf), the sources the two outer strips.
+
+.subckt sense anode sense VDD VSS
+* input NMOS: wide enough to discharge x quickly just above V_TH+; two fingers
+* halve its drain junction on x; one device (no m=) for matching
+Xmn1 x anode VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* weak pull-up stack: L=0.56 top device keeps its current (and V_TH-) low,
+* its 0.47 um2 gate keeps V_TH-'s mismatch sigma ~15 mV; 0.84 um still
+* recharges x in ~0.2 ns once the anode is back near 0 V
+Xmp1 px anode VDD VDD sky130_fd_pr__pfet_01v8 L=0.56 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmp2 x anode px VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* V_TH- feedback: 1.8 um against mp1 (0.84/0.56) sets V_TH- ~0.29 V (ss_cold) .. 0.44 V (ff_hot)
+Xmp3 VSS x px VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* V_TH+ feedback: minimum width, L=0.4 gives the few uA that lift V_TH+ to
+* ~0.75 V (0.73 ff_hot for hysteresis there, 0.78 ss_cold under the 0.85 cap)
+Xmph x sense VDD VDD sky130_fd_pr__pfet_01v8 L=0.4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output inverter: 1.5 um p rises 5 fF in ~30 ps; small gate keeps x light
+Xmpo sense x VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xmno sense x VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends sense
