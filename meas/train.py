@@ -17,10 +17,10 @@ benches/photon_train.py) and prints:
     shortest_gap_ns      the shortest low gap between counted row pulses
     max_charge_pc        the largest SPAD charge of one avalanche (R3)
 
-An event starts at its avalanche's onset; an avalanche that begins before the
-previous event has re-armed (late in its recharge pulse, or under MR) is taken
-by the logic as a new event when the previous one re-arms, so its event
-starts there (architecture.md, Operation, step 6).
+An event starts at its avalanche's onset; an avalanche that begins while the
+previous event is still dead (late in its recharge pulse, or under MR) is
+taken by the logic as a new event when the previous event's recharge pulse
+ends (the later of its row and MR's gate falling), so its event starts there (architecture.md, Operation, step 6).
 """
 
 import argparse
@@ -46,14 +46,23 @@ def read_photons(path):
 
 
 def events(w: channel.Waves):
-    """[(onset, start, re-armed)] for every avalanche, in order."""
+    """[(onset, start, re-armed)] for every avalanche, in order.
+
+    An avalanche that begins while the previous event is still dead is taken
+    by the logic when the previous event's recharge pulse has ended (the later
+    of its row and MR's gate ng falling), so its event starts there; any other
+    event starts at its onset.
+    """
     onsets = w.onsets()
-    found, previous = [], None
+    row, ng = w["v(row)"], w[w.ng_name]
+    found, last_fall = [], -np.inf
     for onset in onsets:
-        start = onset if previous is None or onset >= previous else previous
+        start = max(onset, last_fall)
         rearmed = w.rearmed(start)
         found.append((onset, start, rearmed))
-        previous = rearmed
+        last_fall = max(waves.first_crossing(w.t, signal, w.corner.vdd / 2, "fall",
+                                             after=start + channel.EPS, default=np.inf)
+                        for signal in (row, ng))
     return found
 
 
