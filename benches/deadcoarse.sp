@@ -1,10 +1,12 @@
 * deadcoarse: coarse-range dead time, onset to re-armed
 * The whole channel on transistors. Coarse step = 8 clocks = 16 ns.
-*   d4w1  from  30 ns, 4 photons every 100.5 ns (50 clocks + 500 ps): phases
+*   d4w1  from 130 ns, 4 photons every 100.5 ns (50 clocks + 500 ps): phases
 *         0, 0.5, 1.0, 1.5 ns against the clock (dead_time_coarse_d4: 80 to 88 ns)
-*   d31w1 from 450 ns, 2 photons every 541 ns (270 clocks + 1 ns): phases 0
+*   d31w1 from 540 ns, 2 photons every 541 ns (270 clocks + 1 ns): phases 0
 *         and 1 ns (dead_time_coarse_d31: 512 to 520 ns)
-* The code changes at 440 ns, in a quiet gap. meas/dead.py prints one
+* The first photon waits 120 ns after reset: a quench loop that came up set at
+* power-up gives one hold-off (80 ns here) after reset. The code changes at
+* 530 ns, in a quiet gap. meas/dead.py prints one
 * d<dly>w<wid>_ns line per event.
 .include ../cells/channel.spice
 .include common/spad.inc
@@ -13,23 +15,23 @@
 vdd VDD 0 {vdd}
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 vcoarse coarse 0 {vdd}
-vdly0 dly0 0 pwl(0 0 440n 0 440.05n {vdd})
-vdly1 dly1 0 pwl(0 0 440n 0 440.05n {vdd})
+vdly0 dly0 0 pwl(0 0 530n 0 530.05n {vdd})
+vdly1 dly1 0 pwl(0 0 530n 0 530.05n {vdd})
 vdly2 dly2 0 {vdd}
-vdly3 dly3 0 pwl(0 0 440n 0 440.05n {vdd})
-vdly4 dly4 0 pwl(0 0 440n 0 440.05n {vdd})
+vdly3 dly3 0 pwl(0 0 530n 0 530.05n {vdd})
+vdly4 dly4 0 pwl(0 0 530n 0 530.05n {vdd})
 vwid0 wid0 0 {vdd}
 vwid1 wid1 0 0
 vwid2 wid2 0 0
 vwid3 wid3 0 0
 vwid4 wid4 0 0
-vpha ph pb pulse(0 1 30n 10p 10p 100p 100.5n 4)
-vphb pb 0 pulse(0 1 450n 10p 10p 100p 541n 2)
+vpha ph pb pulse(0 1 130n 10p 10p 100p 100.5n 4)
+vphb pb 0 pulse(0 1 540n 10p 10p 100p 541n 2)
 xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse VDD 0 channel
 crow row 0 {crow}
 
 .save v(anode) i(vspad) v(xch.xfe.ng) v(row) v(ph) v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(wid0) v(wid1) v(wid2) v(wid3) v(wid4) v(coarse)
-.tran 0.5n 1570n
+.tran 0.5n 1660n
 .control
 run
 write deadcoarse.raw

@@ -2,7 +2,8 @@
 * The channel's leaf blocks wired as in cells/frontend.spice and
 * cells/channel.spice, each on its own 0 V ammeter from the one VDD, so the
 * energy splits by block. Fine range, dly 9, wid 1: 20 ns hold-off.
-* 0-140 ns: reset, arming and idle (the idle window is 40-140 ns);
+* 0-140 ns: reset, arming and idle (the idle window is 60-140 ns, after any
+* power-up hold-off);
 * 150 ns on: 10 photons 60 ns apart, each a counted avalanche.
 * meas/energy.py takes the energy over 145-745 ns less the idle power over
 * that time, per counted event (row pulses), and the split by block.

@@ -4,7 +4,7 @@ Usage (the energy bench's post script, in the project root):
     python3 -m meas.energy RAWFILE
 
 Reads RAWFILE from $SIGNOFF_DIR (benches/energy.sp): the idle window is
-40-140 ns, the events' window 145-745 ns. pj_per_count is the supply energy
+60-140 ns, the events' window 145-745 ns. pj_per_count is the supply energy
 over the events' window less the idle power over the same time, per counted
 row pulse; each block's share is taken the same way from its own ammeter.
 """
@@ -16,7 +16,7 @@ import numpy as np
 
 from meas import channel, rawfile, report
 
-IDLE = (40e-9, 140e-9)
+IDLE = (60e-9, 140e-9)   # after a power-up hold-off, if the quench loop came up set
 EVENTS = (145e-9, 745e-9)
 BLOCKS = ("sense", "quench", "recharge", "rowdrv", "logic")
 

@@ -69,7 +69,7 @@ module holdoff (
     // ------------------------------------------------------------------
     logic rsync1, rsync2;        // reset release synchroniser
     logic busy;                  // from E0 until rch falls
-    logic open_q;                // busy, or busy at the last gated edge
+    logic open_q;                // busy at the last gated edge
     wire  armed_q      = ~open_q;    // set one gated clock after rch falls
     wire  reset_active = ~rst_n | ~rsync2;
     wire  gate_en      = sense | open_q | reset_active;
@@ -253,7 +253,8 @@ module holdoff (
             busy    <= start | (busy & ~(fire & rch));
             rch     <= busy & (rch ^ fire);
             mr      <= busy & fire & ~rch;
-            open_q  <= start | busy;            // busy now or after this edge
+            open_q  <= busy;                    // busy at the last edge: armed_q falls one clock
+                                                // after busy rises, so dead has no dip at E0
             stp     <= busy ? (~coarse_q | p6) : ~coarse;
         end
     end

@@ -29,3 +29,5 @@ Each: what failed, its cause, and the fix.
 - **A transistor-level dead-time deck with a 2 ps step limit ran over 10 minutes for 175 ns.** Cause: `.tran 2p` caps the step at 2 ps. Fix: `.tran 0.5n` (edges still set small steps) and the KLU solver: about 1 minute.
 - **The train counted 91 row pulses for 89 avalanches.** Cause: the row is high during reset, and a quench loop that came up set gives one hold-off after reset; neither is an avalanche. Fix: the train counts from the first re-arm after the last release of reset, and fails if any avalanche comes before it.
 - **Four measurement bugs found by the synthetic-waveform tests**: the avalanche charge left out the ends between the ilatch crossings and the nearest samples; an event that never re-armed crashed the unarmed count; the reset bench took a row glitch as a count; the energy script read a run that ended before its windows. Each fixed in meas/, with its test.
+- **The row dipped for about 150 ps at E0** (seen on transistors in deadcoarse, at tt). Cause: `armed_q` (the complement of `open_q`) fell at the same edge at which `busy` rose, so `dead = busy | (sense & armed_q)` had a static hazard between two flops' clock-to-Q. The train's count merges gaps under 1 ns, so it did not show there. Fix: `open_q` takes `busy` one edge late, so `armed_q` falls a clock after `busy` has risen; the row now shows one rise per event.
+- **The first photon of deadcoarse found the SPAD quenched**: a quench loop that came up set at power-up gives one coarse hold-off (80 ns) after reset. Fix: the deck's first photon waits 120 ns after reset; the energy bench's idle window starts at 60 ns.
