@@ -142,7 +142,7 @@ def test_make_names_a_missing_tool(tmp_path, tool):
 
 @pytest.mark.xfail(strict=True, reason=(
     "listed miss (signoff/pending, holdoff_sta): setup slack on the Yosys netlist "
-    "is -0.29 ns at ss_100C_1v60 and -0.54 ns at ss_n40C_1v60 in the kit's Liberty; "
+    "is -0.46 ns at ss_100C_1v60 and -0.80 ns at ss_n40C_1v60 in the kit's Liberty; "
     "stage 3's OpenROAD flow (sizing, clock tree) is where it is to close"))
 def test_static_timing_slack_non_negative():
     """OpenSTA (flow/sta.tcl, `make logic-sta`): 2 ns clock propagated through

@@ -17,7 +17,7 @@ Each: what failed, its cause, and the fix.
 - **`.gitignore`'s `*.raw` hid the committed test inputs.** Fix: `!tests/cases/*.raw`.
 
 ## Logic
-- **The first netlist missed ss timing by 2.5 ns.** Cause: an unbuffered compare path (counter, mux, xor, or4) behind a 27-load reset net, all clocked straight from a dlclkp_1 with a 0.65 ns edge. Fix: a registered look-ahead compare on a 5-bit LFSR step counter whose start state is mapped from the code before the code register; a clkbuf_8 after the clock gate; a buffered reset net; mapping on the ss Liberty. Slack is now -0.29 ns (ss_100C_1v60) and -0.54 ns (ss_n40C_1v60): still open (signoff/pending, `holdoff_sta`).
+- **The first netlist missed ss timing by 2.5 ns.** Cause: an unbuffered compare path (counter, mux, xor, or4) behind a 27-load reset net, all clocked straight from a dlclkp_1 with a 0.65 ns edge. Fix: a registered look-ahead compare on a 5-bit LFSR step counter whose start state is mapped from the code before the code register; a clkbuf_8 after the clock gate; a buffered reset net; mapping on the ss Liberty. Slack came to -0.29 ns (ss_100C_1v60) and -0.54 ns (ss_n40C_1v60), and to -0.46 and -0.80 ns after the fix of the row dip below: still open (signoff/pending, `holdoff_sta`).
 - **The first event after reset went wrong on transistors at ss_cold** (a 70 ns hold-off for codes 0, 0; deadmin saw 4 avalanches of 8 photons). Cause: the reset release's removal timing (-0.08 ns in STA) with the first netlist. Fix: the prescaler clears on `rst_n` directly (its clock is stopped at release), the rest of the reset net buffered: removal slack now positive, and deadmin at ss_cold counts all 8 events.
 - **`abc -D` did nothing.** Cause: this Yosys's default ABC script ignores it. Fix: an explicit ABC script (flow/abc_ss.script) with a driver and load constraint.
 - **A torn code sample could load the LFSR's lock-up state.** Fix: the end-of-phase detect also matches the lock-up state.

@@ -8,7 +8,7 @@ reading alone.
 
 | id | finding, in short | covered by | status |
 |---|---|---|---|
-| R1 | free-clocked sync flops overdraw idle current | rtl/holdoff.sv: only `u_cg_main` (dlclkp_1) sees `clk`; row `idle_current` (bench idle); test `tests/test_holdoff.py` (only one cell on `clk`); planted fault `sync_on_free_clock` (fails `idle_current`) | met at tt |
+| R1 | free-clocked sync flops overdraw idle current | rtl/holdoff.sv: only `u_cg_main` (dlclkp_1) sees `clk`; row `idle_current` (bench idle); test `tests/test_holdoff.py` (only one cell on `clk`); planted fault `sync_on_free_clock`: caught by the own test (fault `sync_on_free_clock_structure`), not by `idle_current`, which it raises only to 12.8 uA (listed in signoff/pending) | met at tt (3.4 uA) |
 | R2 | a lost cycle after E0 breaks every dead-time row at ss | no cycle lost after E0 (look-ahead `hit` flop); benches deadfine (8 phases 250 ps apart a code), deadcoarse (4 and 2 phases), rows `dead_time_*` at five corners | see results; ss timing of the logic is open (`holdoff_sta` in signoff/pending) |
 | R3 | a photon under the recharge pulse drives charge through MR | MR on for the first clock of `rch` only (`mr`); train bench counts `photons_under_mr` (row, >= 3) and prints `max_charge_pc` | met at tt; see results for the corners |
 | R4 | `dead` following `sense` merges two avalanches into one row pulse | `dead = busy | (sense & armed_q) | reset_active`; train bench counts row pulses of >= 1 ns parted by gaps of >= 1 ns, prints `shortest_gap_ns`; planted fault `dead_follows_sense` (fails `count_every_avalanche`) | met at tt |
