@@ -55,6 +55,14 @@ class Waves:
         self.t, self.v, self.corner = np.asarray(t), vectors, corner
         self.ng_name = ng
 
+    @classmethod
+    def from_run(cls, filename: str) -> "Waves":
+        """The raw file `filename` of the bench's run folder ($SIGNOFF_DIR), at
+        the corner that signoff sets in the environment."""
+        from meas import rawfile
+        plot = rawfile.read_from_run(filename)
+        return cls(plot.time, plot.vectors, Corner.from_environment())
+
     def __getitem__(self, name):
         try:
             return np.asarray(self.v[name])

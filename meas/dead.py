@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from meas import channel, rawfile, report, waves
+from meas import channel, report, waves
 
 
 def dead_times(w: channel.Waves):
@@ -40,8 +40,7 @@ def main(argv=None):
     parser.add_argument("raw")
     parser.add_argument("--worst", help="also print the longest dead time under this name")
     args = parser.parse_args(argv)
-    plot = rawfile.read_from_run(args.raw)
-    w = channel.Waves(plot.time, plot.vectors, channel.Corner.from_environment())
+    w = channel.Waves.from_run(args.raw)
     events = dead_times(w)
     for onset, coarse, dly, wid, dead in events:
         print(f"* event at {onset * 1e9:.3f} ns, phase {onset % w.corner.tclk * 1e12:.0f} ps, "

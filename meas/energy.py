@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from meas import channel, rawfile, report
+from meas import channel, report
 
 IDLE = (60e-9, 140e-9)   # after a power-up hold-off, if the quench loop came up set
 EVENTS = (145e-9, 745e-9)
@@ -37,8 +37,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("raw")
     args = parser.parse_args(argv)
-    plot = rawfile.read_from_run(args.raw)
-    w = channel.Waves(plot.time, plot.vectors, channel.Corner.from_environment())
+    w = channel.Waves.from_run(args.raw)
     vdd = w.corner.vdd
     if w.t[0] > IDLE[0] or w.t[-1] < EVENTS[1]:
         raise channel.ChannelError(f"the run ({w.t[0] * 1e9:.1f} to {w.t[-1] * 1e9:.1f} ns) does not cover the windows")

@@ -23,7 +23,7 @@ import sys
 
 import numpy as np
 
-from meas import channel, rawfile, report, waves
+from meas import channel, report, waves
 
 MARGIN = 8e-9
 RESET_SYNC_CLOCKS = 2
@@ -33,8 +33,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("raw")
     args = parser.parse_args(argv)
-    plot = rawfile.read_from_run(args.raw)
-    w = channel.Waves(plot.time, plot.vectors, channel.Corner.from_environment())
+    w = channel.Waves.from_run(args.raw)
     c = w.corner
     ok = True
     spans = w.avalanches()

@@ -28,7 +28,7 @@ import sys
 
 import numpy as np
 
-from meas import channel, rawfile, report, waves
+from meas import channel, report, waves
 
 MIN_WIDTH = 1e-9     # half a clock: a row pulse or gap shorter than this is not seen
 AFTER_REARM = 1e-9   # window for photons_after_rearm
@@ -96,8 +96,7 @@ def main(argv=None):
     parser.add_argument("raw")
     parser.add_argument("photons")
     args = parser.parse_args(argv)
-    plot = rawfile.read_from_run(args.raw)
-    w = channel.Waves(plot.time, plot.vectors, channel.Corner.from_environment())
+    w = channel.Waves.from_run(args.raw)
     # The train counts from the first re-arm after the last release of reset:
     # before it the row shows the reset itself (dead is high in reset) and,
     # if the quench loop came up set at power-up, that hold-off.
