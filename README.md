@@ -66,7 +66,7 @@ made it.
 | dead_time_coarse_d4 | 80 to 88 ns | 84.09 to 86.69 ns | 20 events: 4 phases x 5 corners | deadcoarse |
 | dead_time_coarse_d31 | 512 to 520 ns | 516.09 to 518.22 ns | 10 events: 2 phases x 5 corners | deadcoarse |
 | idle_current | <= 20 uA | 3.44 uA | tt | idle |
-| energy_per_count | <= 15 pJ | 10.89 pJ | tt | energy |
+| energy_per_count | <= 15 pJ | 10.89 pJ (logic 9.09, row driver 1.10, quench 0.57, recharge 0.06, sense 0.06) | tt | energy |
 | stopped_clock_current (stretch) | <= 5 uA | 1.01 uA | ff_hot | stopped |
 | min_fine_dead_time (stretch) | <= 8 ns | 9.83 ns, **missed** | tt, worst of 8 phases | deadmin |
 
