@@ -211,21 +211,28 @@ def test_report_units_and_refusals(capsys):
 
 # ---------------------------------------------------------------- raw files
 
-def test_committed_cases_match_generator(tmp_path):
-    for path in GEN.write(tmp_path):
-        committed = CASES / path.name
-        assert committed.is_file(), f"{committed} missing: run tests/cases/make_raw.py"
-        assert committed.read_bytes() == path.read_bytes(), f"{committed} differs from its generator"
+@pytest.fixture(scope="module")
+def raw_cases(tmp_path_factory):
+    """The generator's raw files, written afresh (waveform files are not committed)."""
+    folder = tmp_path_factory.mktemp("raw_cases")
+    GEN.write(folder)
+    return folder
+
+
+def test_generator_writes_every_case(tmp_path):
+    paths = GEN.write(tmp_path)
+    assert sorted(p.name for p in paths) == sorted(GEN.cases())
+    assert all(p.stat().st_size > 0 for p in paths)
 
 
 @pytest.mark.parametrize("fmt", ["binary", "ascii"])
-def test_read_generated(fmt):
-    t, v = read_tran(CASES / f"tran_{fmt}.raw")
+def test_read_generated(fmt, raw_cases):
+    t, v = read_tran(raw_cases / f"tran_{fmt}.raw")
     assert np.array_equal(t, GEN.TIME)
     for name, (_, data) in GEN.TRAN.items():
         assert np.array_equal(v[name], data), name
     # names are lower case; upper-case look-ups through the Plot work
-    p = read_raw(CASES / f"tran_{fmt}.raw")
+    p = read_raw(raw_cases / f"tran_{fmt}.raw")
     assert np.array_equal(p["V(XCH.ROW)"], GEN.TRAN["v(xch.row)"][1])
     assert "vcath#branch" in p and p.types["i(vcath)"] == "current"
     assert p.plotname == "Transient Analysis" and p.npoints == 5
@@ -234,8 +241,8 @@ def test_read_generated(fmt):
 
 
 @pytest.mark.parametrize("fmt", ["binary", "ascii"])
-def test_two_plots(fmt):
-    path = CASES / f"two_plots_{fmt}.raw"
+def test_two_plots(fmt, raw_cases):
+    path = raw_cases / f"two_plots_{fmt}.raw"
     plots = read_plots(path)
     assert [p.plotname for p in plots] == ["DC transfer characteristic", "Transient Analysis"]
     assert read_raw(path).plotname == "Transient Analysis"           # the last
@@ -256,18 +263,18 @@ def test_two_plots(fmt):
     "truncated_binary", "truncated_ascii", "short_count_binary",
     "truncated_first_of_two_binary", "truncated_first_of_two_ascii",
     "bad_header", "bad_count"])
-def test_bad_files_raise(name):
+def test_bad_files_raise(name, raw_cases):
     with pytest.raises(RawFileError):
-        read_tran(CASES / f"{name}.raw")
+        read_tran(raw_cases / f"{name}.raw")
 
 
-def test_truncated_message_names_counts():
+def test_truncated_message_names_counts(raw_cases):
     with pytest.raises(RawFileError, match=r"truncated.*5 points.*holds 3"):
-        read_tran(CASES / "truncated_binary.raw")
+        read_tran(raw_cases / "truncated_binary.raw")
 
 
-def test_read_from_run(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+def test_read_from_run(monkeypatch, raw_cases):
+    monkeypatch.setenv("SIGNOFF_DIR", str(raw_cases))
     assert read_from_run("tran_binary.raw").npoints == 5
     monkeypatch.delenv("SIGNOFF_DIR")
     with pytest.raises(RawFileError):

@@ -1,7 +1,7 @@
-"""Generator of the small raw files in tests/cases/ that test meas.rawfile.
+"""Generator of the small raw files that test meas.rawfile.
 
-Run `python3 tests/cases/make_raw.py` to rewrite them; tests/test_meas.py runs
-it into a temporary folder and checks that the committed files are the same.
+tests/test_meas.py runs it into a temporary folder (waveform files are not
+committed); `python3 tests/cases/make_raw.py FOLDER` writes them to look at.
 
 The files follow ngspice's raw format as ngspice 45 writes it (header lines,
 tab-indented variable list, then `Binary:` little-endian doubles point after

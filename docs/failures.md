@@ -14,7 +14,7 @@ Each: what failed, its cause, and the fix.
 ## Bench SPAD
 - **The SPAD unlatched 4 mV early** (anode 1.0109 V instead of 1.0146 V). Cause: the reset gate was 2 % of ilatch wide. Fix: 0.5 % of ilatch.
 - **Three operating-point solutions of the latch state** (0, 1/2, 1). Newton starts at 0; a bench that needs the SPAD latched at t = 0 holds the photon pin high at t = 0, which leaves 1 as the only solution.
-- **`.gitignore`'s `*.raw` hid the committed test inputs.** Fix: `!tests/cases/*.raw`.
+- **`.gitignore`'s `*.raw` hid the committed raw test inputs.** Fix: no waveform file is committed; the tests run the committed generators (tests/cases/make_raw.py, make_channel_raw.py) into a temporary folder.
 
 ## Logic
 - **The first netlist missed ss timing by 2.5 ns.** Cause: an unbuffered compare path (counter, mux, xor, or4) behind a 27-load reset net, all clocked straight from a dlclkp_1 with a 0.65 ns edge. Fix: a registered look-ahead compare on a 5-bit LFSR step counter whose start state is mapped from the code before the code register; a clkbuf_8 after the clock gate; a buffered reset net; mapping on the ss Liberty. Slack came to -0.29 ns (ss_100C_1v60) and -0.54 ns (ss_n40C_1v60), and to -0.46 and -0.80 ns after the fix of the row dip below: still open (signoff/pending, `holdoff_sta`).
