@@ -21,9 +21,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from meas import waves
+from meas import rawfile, waves
 
-EPS = 1e-12   # an event's own edge at its start is not its settling
+EPS = 1e-12        # an event's own edge at its start is not its settling
+MARGIN = 8e-9      # the dead-time rows' allowance over the hold-off: one dead time is hold-off + MARGIN
+MIN_WIDTH = 1e-9   # half a clock: a row pulse or low gap shorter than this is not counted
 
 
 class ChannelError(Exception):
@@ -59,7 +61,6 @@ class Waves:
     def from_run(cls, filename: str) -> "Waves":
         """The raw file `filename` of the bench's run folder ($SIGNOFF_DIR), at
         the corner that signoff sets in the environment."""
-        from meas import rawfile
         plot = rawfile.read_from_run(filename)
         return cls(plot.time, plot.vectors, Corner.from_environment())
 

@@ -41,7 +41,7 @@ def main(argv=None):
     vdd = w.corner.vdd
     if w.t[0] > IDLE[0] or w.t[-1] < EVENTS[1]:
         raise channel.ChannelError(f"the run ({w.t[0] * 1e9:.1f} to {w.t[-1] * 1e9:.1f} ns) does not cover the windows")
-    starts, _ = w.rows(1e-9)
+    starts, _ = w.rows(channel.MIN_WIDTH)
     counted = int(np.sum((starts >= EVENTS[0]) & (starts <= EVENTS[1])))
     if counted == 0:
         raise channel.ChannelError("no counted event in the energy window")

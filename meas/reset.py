@@ -25,7 +25,6 @@ import numpy as np
 
 from meas import channel, report, waves
 
-MARGIN = 8e-9
 RESET_SYNC_CLOCKS = 2
 
 
@@ -38,7 +37,7 @@ def main(argv=None):
     ok = True
     spans = w.avalanches()
     longest = float(np.max(spans.widths)) if spans.count else 0.0
-    limit_av = max(w.holdoff(s) for s in spans.starts) + MARGIN if spans.count else MARGIN
+    limit_av = max(w.holdoff(s) for s in spans.starts) + channel.MARGIN if spans.count else channel.MARGIN
     report.figure("longest_avalanche_ns", longest, "ns")
     if longest > limit_av:
         ok = False
@@ -46,13 +45,13 @@ def main(argv=None):
     releases = waves.crossings(w.t, w["v(rst_n)"], c.vdd / 2, "rise")
     photons = waves.crossings(w.t, w["v(ph)"], 0.5, "rise")
     onsets = w.onsets()
-    row_rises, _ = w.rows(1e-9)   # counted row pulses only, as in the train bench
+    row_rises, _ = w.rows(channel.MIN_WIDTH)   # counted row pulses only, as in the train bench
     for n, release in enumerate(releases):
         start = release
         if waves.value_at(w.t, w["v(clken)"], release) < c.vdd / 2:
             start = waves.first_crossing(w.t, w["v(clken)"], c.vdd / 2, "rise", after=release)
         armed = w.armed_from(start)
-        allowed = w.holdoff(start) + MARGIN + RESET_SYNC_CLOCKS * c.tclk
+        allowed = w.holdoff(start) + channel.MARGIN + RESET_SYNC_CLOCKS * c.tclk
         report.figure(f"rearm{n}_ns", armed - start if np.isfinite(armed) else 1e-6, "ns")
         if not armed - start <= allowed:
             ok = False

@@ -7,8 +7,8 @@ Reads RAWFILE from $SIGNOFF_DIR and the train's photon list (written by
 benches/photon_train.py) and prints:
 
     avalanches           SPAD current rising through ilatch
-    counted              row pulses at least MIN_WIDTH wide, parted by low gaps
-                         at least MIN_WIDTH long (a shorter dip parts nothing)
+    counted              row pulses at least 1 ns wide, parted by low gaps
+                         at least 1 ns long (a shorter dip parts nothing)
     counted_ratio        counted / avalanches
     unarmed_events       events not re-armed within hold-off + 8 ns of their
                          start, where no new avalanche began first
@@ -20,7 +20,8 @@ benches/photon_train.py) and prints:
 An event starts at its avalanche's onset; an avalanche that begins while the
 previous event is still dead (late in its recharge pulse, or under MR) is
 taken by the logic as a new event when the previous event's recharge pulse
-ends (the later of its row and MR's gate falling), so its event starts there (architecture.md, Operation, step 6).
+ends (the later of its row and MR's gate falling), so its event starts there
+(architecture.md, Operation, step 6).
 """
 
 import argparse
@@ -30,9 +31,7 @@ import numpy as np
 
 from meas import channel, report, waves
 
-MIN_WIDTH = 1e-9     # half a clock: a row pulse or gap shorter than this is not seen
 AFTER_REARM = 1e-9   # window for photons_after_rearm
-MARGIN = 8e-9        # the dead-time rows' allowance over the hold-off
 
 
 def read_photons(path):
@@ -72,7 +71,7 @@ def unarmed(w: channel.Waves, found):
         if not np.isfinite(start):   # the event before it never re-armed
             bad.append((onset, start, rearmed))
             continue
-        deadline = start + w.holdoff(start) + MARGIN
+        deadline = start + w.holdoff(start) + channel.MARGIN
         following = found[k + 1][0] if k + 1 < len(found) else np.inf
         if rearmed > deadline and not following < deadline:
             bad.append((onset, start, rearmed))
@@ -110,7 +109,7 @@ def main(argv=None):
     found = events(w)
     if not found:
         raise channel.ChannelError("no avalanche in the whole train")
-    starts, ends = w.rows(MIN_WIDTH)
+    starts, ends = w.rows(channel.MIN_WIDTH)
     starts, ends = starts[starts >= t0], ends[starts >= t0]
     ng = w[w.ng_name]
     under_mr = sum(np.interp(p, w.t, ng) > w.corner.vdd / 2 for p in photons)
