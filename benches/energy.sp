@@ -1,28 +1,26 @@
 * energy: energy from the 1.8 V supply per counted avalanche (energy_per_count)
-* The channel's leaf blocks wired as in cells/frontend.spice and
-* cells/channel.spice, each on its own 0 V ammeter from the one VDD, so the
-* energy splits by block. Fine range, dly 9, wid 1: 20 ns hold-off.
-* 0-140 ns: reset, arming and idle (the idle window is 60-140 ns, after any
-* power-up hold-off);
-* 150 ns on: 10 photons 60 ns apart, each a counted avalanche.
-* meas/energy.py takes the energy over 145-745 ns less the idle power over
-* that time, per counted event (row pulses), and the split by block.
-.include ../cells/sense.spice
-.include ../cells/quench.spice
-.include ../cells/recharge.spice
+* The channel's leaf cells wired as in cells/frontend.spice and
+* cells/channel.spice (the drawn core, the row driver, the logic), each on its
+* own 0 V ammeter from the one VDD, so the energy splits by cell. Fine range,
+* dly 9, wid 1: 20 ns hold-off.
+* 0-100 ns: reset, arming and idle (the idle window is 60-100 ns, twenty
+* clocks, after any power-up hold-off);
+* 110 ns on: 4 photons 60 ns apart (thirty clocks: the same event phase each
+* time, so more photons would repeat the same event), each a counted avalanche.
+* meas/energy.py takes the energy over 105-345 ns less the idle power over
+* that time, per counted event (row pulses), and the split by cell.
+.include ../cells/core.spice
 .include ../cells/rowdrv.spice
 .include ../build/holdoff/holdoff.spice
 .include common/spad.inc
 .include common/clock.inc
 
 vdd VDD 0 {vdd}
-visense VDD vsense 0
-viquench VDD vquench 0
-virecharge VDD vrecharge 0
+vicore VDD vcore 0
 virowdrv VDD vrowdrv 0
 vilogic VDD vlogic 0
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
-vph ph 0 pulse(0 1 150n 10p 10p 100p 60n 10)
+vph ph 0 pulse(0 1 110n 10p 10p 100p 60n 4)
 vcoarse coarse 0 0
 vdly0 dly0 0 {vdd}
 vdly1 dly1 0 0
@@ -34,15 +32,13 @@ vwid1 wid1 0 0
 vwid2 wid2 0 0
 vwid3 wid3 0 0
 vwid4 wid4 0 0
-xsense anode sense vsense 0 sense
-xquench sense mr ng pg anode vquench 0 quench
-xrecharge mr pg ng anode vrecharge 0 recharge
+xcore anode sense mr ng vcore 0 core
 xrowdrv dead row vrowdrv 0 rowdrv
 xlogic clk rst_n sense dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse rch mr dead vlogic 0 holdoff
 crow row 0 {crow}
 
-.save v(row) v(anode) i(vspad) i(vdd) i(visense) i(viquench) i(virecharge) i(virowdrv) i(vilogic)
-.tran 0.5n 750n
+.save v(row) v(anode) i(vspad) i(vdd) i(vicore) i(virowdrv) i(vilogic)
+.tran 0.5n 350n
 .control
 run
 write energy.raw

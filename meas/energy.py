@@ -4,9 +4,10 @@ Usage (the energy bench's post script, in the project root):
     python3 -m meas.energy RAWFILE
 
 Reads RAWFILE from $SIGNOFF_DIR (benches/energy.sp): the idle window is
-60-140 ns, the events' window 145-745 ns. pj_per_count is the supply energy
+60-100 ns, the events' window 105-345 ns. pj_per_count is the supply energy
 over the events' window less the idle power over the same time, per counted
-row pulse; each block's share is taken the same way from its own ammeter.
+row pulse; each cell's share (the drawn core, the row driver, the logic) is
+taken the same way from its own ammeter.
 """
 
 import argparse
@@ -16,13 +17,16 @@ import numpy as np
 
 from meas import channel, report
 
-IDLE = (60e-9, 140e-9)   # after a power-up hold-off, if the quench loop came up set
-EVENTS = (145e-9, 745e-9)
-BLOCKS = ("sense", "quench", "recharge", "rowdrv", "logic")
+IDLE = (60e-9, 100e-9)   # twenty clocks, after a power-up hold-off if the quench loop came up set
+EVENTS = (105e-9, 345e-9)
+BLOCKS = ("core", "rowdrv", "logic")
+
+
+STEP = 30e-12   # integration grid (the waveform is interpolated onto it)
 
 
 def window_energy(t, power, span):
-    grid = np.linspace(span[0], span[1], 20001)
+    grid = np.linspace(span[0], span[1], int(round((span[1] - span[0]) / STEP)) + 1)
     return np.trapezoid(np.interp(grid, t, power), grid)
 
 

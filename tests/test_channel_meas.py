@@ -259,13 +259,11 @@ def test_reset_truncated(run_dir):
 
 # ================================================================ energy
 
-# Per event and block: 1.8 V x H x (f + r); the row driver twice an event.
+# Per event and cell: 1.8 V x H x (f + r); the core and the row driver twice an event.
 ENERGY = {
-    "counted": 10,                                   # the row pulse at 10 ns is before the window
-    "idle_ua": 2.0 + 0.5 + 1.5 + 0.3 + 4.2,
-    "sense_pj": 1.8 * 60e-6 * 0.30e-9 / 1e-12,
-    "quench_pj": 1.8 * 300e-6 * 0.96e-9 / 1e-12,
-    "recharge_pj": 1.8 * 600e-6 * 1.59e-9 / 1e-12,
+    "counted": 4,                                    # the row pulse at 10 ns is before the window
+    "idle_ua": 4.0 + 0.3 + 4.2,
+    "core_pj": 2 * 1.8 * 300e-6 * 0.96e-9 / 1e-12,
     "rowdrv_pj": 2 * 1.8 * 1.2e-3 * 0.36e-9 / 1e-12,
     "logic_pj": 1.8 * 150e-6 * 6.03e-9 / 1e-12,
 }
@@ -277,7 +275,7 @@ def test_energy_expected_values_by_hand():
     for name, (idle, h, starts, r, f) in GEN.ENERGY_BLOCKS.items():
         block = name[len("i(vi"):-1]
         assert ENERGY[f"{block}_pj"] == pytest.approx(1.8 * h * (f + r) * 1e-9 * len(starts) / 1e-12)
-    assert ENERGY["pj_per_count"] == pytest.approx(5.4513)
+    assert ENERGY["pj_per_count"] == pytest.approx(4.2201)
 
 
 def test_energy_figures(run_dir):

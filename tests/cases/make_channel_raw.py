@@ -53,7 +53,7 @@ CODE_PINS = [f"v(dly{b})" for b in range(5)] + [f"v(wid{b})" for b in range(5)] 
 DEAD = ["v(anode)", "i(vspad)", NG, "v(row)", "v(ph)"] + CODE_PINS
 TRAIN = ["v(anode)", "i(vspad)", NG, "v(xch.mr)", "v(xch.rch)", "v(row)", "v(ph)", "v(rst_n)"] + CODE_PINS
 RESET = ["v(anode)", "i(vspad)", NG, "v(row)", "v(rst_n)", "v(clken)", "v(ph)"] + CODE_PINS
-BLOCKS = ["i(visense)", "i(viquench)", "i(virecharge)", "i(virowdrv)", "i(vilogic)"]
+BLOCKS = ["i(vicore)", "i(virowdrv)", "i(vilogic)"]
 ENERGY = ["v(row)", "v(anode)", "i(vspad)", "i(vdd)"] + BLOCKS
 
 
@@ -403,25 +403,24 @@ def reset(long_avalanche=False, late_arm=False, row_late=False, row_glitch=False
 # ---------------------------------------------------------------- energy
 
 # Each block's ammeter: an idle current, and per event a trapezoid of height H,
-# edges r and flat f starting `at` after the event's time T_k = 150.01 + 60 k
-# (k = 0..9): a charge H (f + r), an energy 1.8 V x H (f + r). The row driver
-# draws twice an event (row up and row down). Every corner lies on the 30 ps
-# grid that meas/energy.py integrates the events' window (145-745 ns) on, so its
-# trapezoid sums are exact. The supply current i(vdd) is minus their sum.
+# edges r and flat f starting `at` after the event's time T_k = 110.01 + 60 k
+# (k = 0..3): a charge H (f + r), an energy 1.8 V x H (f + r). The core draws
+# twice an event (quench and recharge), and so does the row driver (row up and
+# row down). Every corner lies on the 30 ps grid that meas/energy.py integrates
+# the events' window (105-345 ns) on, so its trapezoid sums are exact. The
+# supply current i(vdd) is minus their sum.
 #                      idle A   H A      at ns        r ns  f ns
 ENERGY_BLOCKS = {
-    "i(visense)":    (2.0e-6, 60e-6,   (0.0,),        0.03, 0.27),
-    "i(viquench)":   (0.5e-6, 300e-6,  (0.09,),       0.06, 0.90),
-    "i(virecharge)": (1.5e-6, 600e-6,  (7.98,),       0.09, 1.50),
+    "i(vicore)":     (4.0e-6, 300e-6,  (0.09, 7.98),  0.06, 0.90),
     "i(virowdrv)":   (0.3e-6, 1.2e-3,  (2.28, 10.26), 0.06, 0.30),
     "i(vilogic)":    (4.2e-6, 150e-6,  (0.60,),       0.03, 6.00),
 }
-ENERGY_EVENTS = [150.01 + 60.0 * k for k in range(10)]
+ENERGY_EVENTS = [110.01 + 60.0 * k for k in range(4)]
 
 
 def energy():
     init = {name: spec[0] for name, spec in ENERGY_BLOCKS.items()}
-    c = Case(ENERGY, end_ns=760.0, grid_ns=5.0, initial=init)
+    c = Case(ENERGY, end_ns=360.0, grid_ns=5.0, initial=init)
     row_pulse(c, 10.0, 18.0)               # a row pulse before the idle window: not counted
     for tk in ENERGY_EVENTS:
         avalanche(c, tk + 0.09); quench(c, tk + 0.09)   # no photon pin saved
@@ -433,8 +432,8 @@ def energy():
                 c[name].ramp(tk + at, r, idle + h).ramp(tk + at + r + f, r, idle)
     for name in ENERGY_BLOCKS:
         for corner in c[name].t:
-            if 145000 <= corner <= 745000:
-                assert (corner - 145000) % 30 == 0, (name, corner)
+            if 105000 <= corner <= 345000:
+                assert (corner - 105000) % 30 == 0, (name, corner)
     return c
 
 
@@ -483,7 +482,7 @@ def cases() -> dict:
         "channel_reset_row_glitch.raw": reset(row_glitch=True).sample(),
         "channel_reset_no_release.raw": reset(no_release=True).sample(),
         "channel_energy.raw": energy_sampled(),
-        "channel_energy_short.raw": energy_sampled(end_ns=500.0),
+        "channel_energy_short.raw": energy_sampled(end_ns=250.0),
     }
 
 

@@ -1,0 +1,20 @@
+* core -- the drawn sense, quench and recharge core of klaxon-quench
+* (SKY130, 1.8 V devices): the schematic that layout/core.py draws.
+*
+* What it holds: the anode sense Schmitt trigger, the quench switch MQ with
+* its predriver, and the recharge switch MR with its driver and the keeper MK,
+* wired on the anode as in architecture.md's block diagram. One block a file:
+* the devices and the reason for each size are in the three blocks' files.
+*
+* Ports: anode (the SPAD's anode), sense (to the logic), mr (the recharge
+* pulse's first clock, from the logic), ng (MR's gate, out: the re-armed
+* definition reads it), VDD, VSS. Internal: pg (MQ's gate).
+.include sense.spice
+.include quench.spice
+.include recharge.spice
+
+.subckt core anode sense mr ng VDD VSS
+xsense anode sense VDD VSS sense
+xquench sense mr ng pg anode VDD VSS quench
+xrecharge mr pg ng anode VDD VSS recharge
+.ends core
