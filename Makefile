@@ -4,8 +4,11 @@
 #                 kit-cell netlist and d_cosim object, the photon train
 #   make sim      set-up, then the channel on the photon train at tt (signoff
 #                 sim): its counts, and a plot of one event in build/sim/
-#   make test     set-up, then every test: pytest, and the sign-off run
-#                 (signoff run signoff/channel.toml), then signoff/pending
+#   make test     set-up, then every test: pytest, and both sign-off runs
+#                 (signoff/core.toml: the drawn core; signoff/channel.toml:
+#                 the channel on the core's extraction), after printing
+#                 signoff/pending. Each phase's wall and core time goes to
+#                 build/ci/phases.tsv (meas/ci_phase.py)
 #   make setup    the Python packages the project imports, and a check that
 #                 every tool is on PATH
 #
@@ -27,7 +30,7 @@ endif
 TOOLS := ngspice openvaf iverilog vvp yosys signoff
 
 .PHONY: all setup tools sim test pytest signoff clean train
-all: spad logic train
+all: spad logic train layout
 
 include mk/*.mk
 
@@ -46,13 +49,17 @@ sim: setup all
 	signoff sim signoff/channel.toml train --corner tt
 	$(PYTHON) meas/plot_event.py build/signoff/channel.sim.train/spec/train/tt/train.raw build/sim/event.png
 
+# One phase of CI, timed (wall and core time) into build/ci/phases.tsv.
+PHASE = $(PYTHON) meas/ci_phase.py
+
 pytest: setup all
-	$(PYTHON) -m pytest -q tests
+	$(PHASE) pytest -- $(PYTHON) -m pytest -q tests
 
 signoff: setup all
 	@echo "== signoff/pending (open items, printed by every sign-off run) =="
 	@cat signoff/pending
-	signoff run signoff/channel.toml
+	$(PHASE) signoff-core -- signoff run signoff/core.toml
+	$(PHASE) signoff-channel -- signoff run signoff/channel.toml
 
 test: pytest signoff
 
