@@ -9,9 +9,11 @@
 * pg high), and turns on again only once ng is back low. (Change against
 * architecture.md, which held MQ off for the whole `rch`: a late avalanche
 * in a long rch is now quenched and held until rch ends.)
-* sense is buffered by two small inverters so its load stays ~2 fF.
-* MQ has L=0.18: at ff_hot its off-leakage is ~20x below L=0.15's for ~8 %
-* less drive, so the keeper can stay <= 2 uA.
+* sense is buffered by two small inverters so its load stays under 2 fF
+* (1.8 fF at tt with sense low, 1.5 fF with it high).
+* MQ has L=0.18: at ff_hot its off-leakage (2.8 nA) is 66x below L=0.15's
+* (186 nA) for 8 % less drive there (18-19 % at ss), so the keeper can stay
+* <= 2 uA.
 *
 * Ports: sense (in), mr (in, first clock of rch), ng (in, MR's gate),
 *        pg (out, MQ's gate), anode (MQ's drain), VDD, VSS.
@@ -23,26 +25,32 @@
 * Junction areas: W x 0.29 um extension; nf=2: drain = shared middle strip.
 
 .subckt quench sense mr ng pg anode VDD VSS
-* sense buffer, stage 1: smallest useful inverter, ~2 fF on sense
+* sense buffer, stage 1: smallest useful inverter, 1.8 fF on sense (tt)
 Xmpa sb sense VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmna sb sense VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* sense buffer, stage 2: fanout ~3 into the NAND's sense input
+* sense buffer, stage 2: twice stage 1 (fanout 2); drives the NAND's sense
+* input, 5 um of gate (fanout 1.7)
 Xmpb s2 sb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmnb s2 sb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * en = NOR(mr, ng): high when MQ may be on. n side 1 um each (en falls fast on mr:
-* the interlock path); series p 2 um each (en rises when ng falls: not critical)
+* the interlock path, mr -> pg 0.14 ns at ss); series p 2 um each (en rises
+* when ng falls: not critical)
 Xmpe1 e1 mr VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmpe2 en ng e1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmne1 en mr VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmne2 en ng VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pg = NAND(s2, en), driving MQ's gate (~8 fF) directly.
-* series n 3 um each: pg falls (MQ on) in ~0.1 ns
+* pg = NAND(s2, en), driving MQ's gate directly (pg's load 8 fF with MQ off,
+* 14 fF with MQ on, at tt, with the NAND's own drains).
+* series n 3 um each: sense -> pg (MQ on) 0.09 ns at tt, 0.13 ns at ss_hot
+* (budget 0.5); pg's fall, 90-10 %, 28 ps at tt, 41 ps at ss_hot
 Xmnn1 pg s2 nn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 Xmnn2 nn en VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-* parallel p 2 um each: pg rises (MQ off) fast on mr (interlock) and on sense low
+* parallel p 2 um each: pg rises (MQ off) fast on mr (interlock: 0.10 ns at
+* tt, 0.14 ns at ss) and on sense low (0.12 ns at tt, 0.18 ns at ss_cold)
 Xmpn1 pg s2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmpn2 pg en VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MQ: 4 um (two fingers sharing the anode drain, ~5 fF) moves 250 fF from
-* 1.0 to 1.2 V in ~0.15 ns at ss_hot; L=0.18 for low off-leakage
+* MQ: 4 um (two fingers sharing the anode drain, 1.0 fF at tt) moves 250 fF
+* from 1.0 to 1.2 V in 0.19 ns at ss_hot, 0.21 ns at ss_cold (budget 0.3);
+* L=0.18 for low off-leakage
 Xmq anode pg VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 .ends quench

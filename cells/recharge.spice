@@ -20,20 +20,28 @@
 * Junction areas: W x 0.29 um extension; nf=2: drain = shared middle strip.
 
 .subckt recharge mr pg ng anode VDD VSS
-* nm = NAND(mr, pg): 1 um series n, 1 um p; drives the ng inverter (~6 fF)
+* nm = NAND(mr, pg), driving the ng inverter's 4.5 um of gate. Series n
+* 1.5 um each: nm's fall raises ng, the timed edge (mr -> ng 0.26 ns at ss,
+* 0.15 ns of it the wait for pg; budget 0.6)
 Xmn1 nm mr n1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xmn2 n1 pg VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* p 1 um each: nm rises when mr falls (mr -> ng low 0.10 ns at tt, 0.15 ns
+* at ss_cold)
 Xmp1 nm mr VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp2 nm pg VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ng driver: 3 um p raises MR's gate (~7 fF) in ~60 ps; 1.5 um n drops it
+* ng driver: 3 um p raises ng (MR's gate and the driver's drains, 6 fF with
+* MR off, 10 fF on, at tt; and quench's NOR) 10-90 % in 46 ps at tt, 61 ps
+* at ss_cold; 1.5 um n drops it
 Xmpd ng nm VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 Xmnd ng nm VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* MR: 4 um in two fingers sharing the anode drain (~4 fF); discharges 250 fF
-* from VDD to 0.12 V in ~0.4 ns at ss
+* MR: 4 um in two fingers sharing the anode drain (half the junction of one
+* finger); discharges 250 fF from VDD to 0.12 V in 0.42 ns at ss_hot, 0.35 ns
+* at ss_cold (budget 0.6)
 Xmr anode ng VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* keeper MK: six W=0.42 L=10 in series (L=60 um total): ~1.6 uA at sf_cold with
-* the anode at VDD (the strongest corner), ~0.15 uA at ff_hot with the anode at
-* 0.1 V, over 10x MQ's ff_hot leakage; minimum width for the least gate area
+* keeper MK: six W=0.42 L=10 in series (L=60 um total): 1.6 uA at sf_cold with
+* the anode at VDD (the strongest corner; budget 2), 0.16 uA at ff_hot with the
+* anode at 0.1 V, 58x MQ's ff_hot leakage of 2.8 nA (46x at worst over
+* mismatch; budget 10x); minimum width for the least gate area
 Xmk1 anode VDD k1 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmk2 k1 VDD k2 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmk3 k2 VDD k3 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

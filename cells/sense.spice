@@ -11,7 +11,8 @@
 *   mp3  (gate x) pulls the stack's middle node px down once x is low, which
 *        starves mp2 and sets V_TH- by the mp1 : mp3 ratio.
 * Output inverter mpo/mno drives `sense`. No static current with the anode at
-* 0 V (mn1 off) or at VDD (mp1, mp2 and mph off).
+* 0 V (mn1 off) or at VDD (mp1, mp2 and mph off): leakage only, 0.7 nA at tt
+* and 161 nA at ff_hot with the anode at 0 V.
 *
 * Ports: anode (input, SPAD anode), sense (output), VDD, VSS.
 * Budget (every corner, over mismatch): V_TH+ 0.55-0.85 V; V_TH- >= 0.25 V;
@@ -23,20 +24,28 @@
 * shared middle strip (one strip of W/nf), the sources the two outer strips.
 
 .subckt sense anode sense VDD VSS
-* input NMOS: wide enough to discharge x quickly just above V_TH+; two fingers
+* input NMOS: wide enough to discharge x quickly just above V_TH+ (anode
+* through V_TH+ -> sense 0.19 ns at tt, 0.24 ns at ss_cold); two fingers
 * halve its drain junction on x; one device (no m=) for matching
 Xmn1 x anode VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 * weak pull-up stack: L=0.56 top device keeps its current (and V_TH-) low,
-* its 0.47 um2 gate keeps V_TH-'s mismatch sigma ~15 mV; 0.84 um still
-* recharges x in ~0.2 ns once the anode is back near 0 V
+* its 0.47 um2 gate keeps V_TH-'s mismatch sigma at 12 mV (tt), 15 mV
+* (ss_cold); 0.84 um still recharges x (anode at 0.1 V -> x at VDD/2) in
+* 0.44 ns at tt, 0.81 ns at ss_cold
 Xmp1 px anode VDD VDD sky130_fd_pr__pfet_01v8 L=0.56 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* lower device of the stack, the one that mp3 starves: mp1's width, minimum
+* L for the least gate on the anode
 Xmp2 x anode px VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* V_TH- feedback: 1.8 um against mp1 (0.84/0.56) sets V_TH- ~0.29 V (ss_cold) .. 0.44 V (ff_hot)
+* V_TH- feedback: 1.8 um against mp1 (0.84/0.56) sets V_TH- 0.29 V (ss_cold;
+* 0.26 V at worst over mismatch) .. 0.44 V (ff_hot)
 Xmp3 VSS x px VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* V_TH+ feedback: minimum width, L=0.4 gives the few uA that lift V_TH+ to
-* ~0.75 V (0.73 ff_hot for hysteresis there, 0.78 ss_cold under the 0.85 cap)
+* V_TH+ feedback: minimum width, L=0.4 gives the current (15 uA at tt at the
+* trip, 9 uA ss_hot .. 24 uA sf_cold) that lifts V_TH+ to 0.75 V (0.73 V at
+* ff_hot for hysteresis there, 0.78 V at ss_cold under the 0.85 V cap)
 Xmph x sense VDD VDD sky130_fd_pr__pfet_01v8 L=0.4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output inverter: 1.5 um p rises 5 fF in ~30 ps; small gate keeps x light
+* output inverter: 1.5 um p rises sense (5 fF) 10-90 % in 79 ps at tt, 91 ps
+* at ss_cold; small gate keeps x light
 Xmpo sense x VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 0.5 um n: sense's fall (re-arm) is not timed; small gate keeps x light
 Xmno sense x VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends sense

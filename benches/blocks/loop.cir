@@ -7,10 +7,9 @@
 * anode 0.12 V), and the state after mr (anode, sense, pg, ng); held = 1 when
 * after mr the anode stays below 0.12 V (re-armed level; the keeper stack's
 * stored charge lifts it by ~50 mV for tens of ns), sense low, MQ and MR off.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.param vcath=13.2
-.temp 25
+* A plain sign-off deck: signoff supplies the models, temperature, seed and
+* the corner's params ({vdd}, {vcath}).
+*   signoff sim signoff/channel.toml blockloop --corner tt [--samples 30]
 .csparam vsup={vdd}
 .include ../../cells/sense.spice
 .include ../../cells/quench.spice

@@ -12,9 +12,16 @@
 *  c_mq_ff          MQ's drain capacitance on the anode (small signal, MQ off,
 *                   anode at 0 V and at 1 V)
 *  leak_mq_na       MQ's off-leakage with the anode at 0 V (sense low)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 25
+*  pg_fall_ps       pg's fall, 90-10 %, after sense rises (MQ turning on)
+*  cin_sense_ff     the block's load on sense (small signal, sense at 0 V
+*                   and at VDD)
+*  c_pg_off_ff      pg's load, what the NAND drives (MQ's gate and the
+*  c_pg_on_ff       NAND's own drains), small signal from a source at the
+*                   level the NAND gives: MQ off (pg at VDD, anode at 0 V)
+*                   and MQ on (pg at 0 V, anode at VDD)
+* A plain sign-off deck: signoff supplies the models, temperature, seed and
+* the corner's params ({vdd}).
+*   signoff sim signoff/channel.toml blockquench --corner tt [--samples 30]
 .csparam vsup={vdd}
 .include ../../cells/quench.spice
 .include ../../cells/recharge.spice
@@ -22,6 +29,8 @@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vhalf half 0 {vdd/2}
+V10 p10 0 {0.1*vdd}
+V90 p90 0 {0.9*vdd}
 
 * 1: timing of the predriver: sense up at 2 ns (pg falls), mr pulse 6-8 ns
 *    (pg rises) with ng from a source high 6.4-8.4 ns (a recharge driver
@@ -49,6 +58,18 @@ Sh a2 hold ctl 0 swhold
 Va3 a3 0 DC 0 AC 1
 Xq3 z z z pg3 a3 VDD VSS quench
 
+* 4: the sense pin's load (sense at 0 V; at VDD in the second ac)
+Vs4 s4 0 DC 0 AC 1
+Xq4 s4 z z pg4 VDD VDD VSS quench
+
+* 5: pg's load: MQ off (sense low, pg at VDD, anode at 0 V) and MQ on
+*    (sense high, pg at 0 V, anode at VDD)
+Vpg5 pg5 0 DC {vdd} AC 1
+Xq5 z z z pg5 z VDD VSS quench
+Vs6 s6 0 {vdd}
+Vpg6 pg6 0 DC 0 AC 1
+Xq6 s6 z z pg6 VDD VDD VSS quench
+
 .control
 tran 1p 20n
 meas tran t_s1r when v(s1)=v(half) rise=1
@@ -70,17 +91,31 @@ print sense_off_pg_ns
 print mr_to_pg_ns
 print ng_to_pg_ns
 print ng_hold_ok
+meas tran t_pgf90 when v(pg1)=v(p90) fall=1
+meas tran t_pgf10 when v(pg1)=v(p10) fall=1
+let pg_fall_ps = (t_pgf10 - t_pgf90)*1e12
+print pg_fall_ps
 meas tran t_a12 when v(a2)=1.2 rise=1
 let mq_time_ns = (t_a12 - 5n)*1e9
 print mq_time_ns
 ac lin 1 10e6 10e6
 let c_mq0_ff = abs(imag(i(Va3)))/(2*pi*10e6)*1e15
 print c_mq0_ff
+let cin_sense0_ff = abs(imag(i(Vs4)))/(2*pi*10e6)*1e15
+print cin_sense0_ff
+let c_pg_off_ff = abs(imag(i(Vpg5)))/(2*pi*10e6)*1e15
+print c_pg_off_ff
+let c_pg_on_ff = abs(imag(i(Vpg6)))/(2*pi*10e6)*1e15
+print c_pg_on_ff
 alter Va3 dc=1.0
+alter Vs4 dc=$&vsup
 ac lin 1 10e6 10e6
 let c_mq1_ff = abs(imag(i(Va3)))/(2*pi*10e6)*1e15
 print c_mq1_ff
+let cin_sense1_ff = abs(imag(i(Vs4)))/(2*pi*10e6)*1e15
+print cin_sense1_ff
 alter Va3 dc=0
+alter Vs4 dc=0
 op
 let leak_mq_na = abs(i(Va3))*1e9
 print leak_mq_na

@@ -18,9 +18,14 @@
 *  c_rech_ff      MR's drain and the keeper on the anode (small signal, 0 V,
 *                 at 10 MHz: the keeper stack's whole channel; c_rech_1g_ff
 *                 at 1 GHz: what a ns edge sees)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 25
+*  ng_rise_ps     ng's rise, 10-90 %, in the mr pulse of part 1
+*  c_ng_off_ff    ng's load, what the driver drives (MR's gate and the
+*  c_ng_on_ff     driver's own drains), small signal from a source at the
+*                 level the driver gives: MR off (ng at 0 V, anode at VDD)
+*                 and MR on (ng at VDD, anode at 0 V)
+* A plain sign-off deck: signoff supplies the models, temperature, seed and
+* the corner's params ({vdd}).
+*   signoff sim signoff/channel.toml blockrecharge --corner tt [--samples 30]
 .csparam vsup={vdd}
 .include ../../cells/quench.spice
 .include ../../cells/recharge.spice
@@ -30,6 +35,8 @@ Vss VSS 0 0
 Vhalf half 0 {vdd/2}
 Vz z 0 0
 Vone one 0 {vdd}
+V10 p10 0 {0.1*vdd}
+V90 p90 0 {0.9*vdd}
 
 * 1: mr pulse 5-7 ns; sense high throughout (MQ holds the anode at VDD before mr)
 Vm1 m1 0 PWL(0 0 5n 0 5.05n {vdd} 7n {vdd} 7.05n 0)
@@ -49,6 +56,13 @@ Xr3 z one ng3 a3 VDD VSS recharge
 Va4 a4 0 DC 0
 Xq4 z z z pg4 a4 VDD VSS quench
 
+* 4: ng's load: MR off (mr low, ng at 0 V, anode at VDD) and MR on (mr and
+*    pg high, ng at VDD, anode at 0 V)
+Vng5 ng5 0 DC 0 AC 1
+Xr5 z one ng5 VDD VDD VSS recharge
+Vng6 ng6 0 DC {vdd} AC 1
+Xr6 one one ng6 z VDD VSS recharge
+
 .control
 tran 1p 12n
 meas tran t_mr when v(m1)=v(half) rise=1
@@ -58,6 +72,10 @@ meas tran t_a012 when v(a1)=0.12 fall=1
 meas tran t_mrf when v(m1)=v(half) fall=1
 meas tran t_ngf when v(ng1)=v(half) fall=1
 meas tran ng_max_pglow max v(ng2) from=5n to=7n
+meas tran t_ng10 when v(ng1)=v(p10) rise=1
+meas tran t_ng90 when v(ng1)=v(p90) rise=1
+let ng_rise_ps = (t_ng90 - t_ng10)*1e12
+print ng_rise_ps
 let mr_to_ng_ns = (t_ng - t_mr)*1e9
 let mr_to_pg_ns = (t_pg - t_mr)*1e9
 let mr_time_ns = (t_a012 - t_ng)*1e9
@@ -72,6 +90,10 @@ print ng_max_pglow
 ac lin 1 10e6 10e6
 let c_rech_ff = abs(imag(i(Va3)))/(2*pi*10e6)*1e15
 print c_rech_ff
+let c_ng_off_ff = abs(imag(i(Vng5)))/(2*pi*10e6)*1e15
+print c_ng_off_ff
+let c_ng_on_ff = abs(imag(i(Vng6)))/(2*pi*10e6)*1e15
+print c_ng_on_ff
 ac lin 1 1e9 1e9
 let c_rech_1g_ff = abs(imag(i(Va3)))/(2*pi*1e9)*1e15
 print c_rech_1g_ff

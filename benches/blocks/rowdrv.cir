@@ -1,13 +1,13 @@
 * rowdrv -- block bench of the row-line driver (cells/rowdrv.spice)
 * dead from a source with 100 ps edges (a kit cell's output), row into
-* crow = 300 fF. Figures: rise_ns, fall_ns (10-90 % of the row edge),
-* tpd_r_ns, tpd_f_ns (dead -> row at VDD/2), energy_pj (from VDD over one
-* rise and one fall, including the row's CV^2), cv2_pj (crow*VDD^2),
-* cin_dead_ff (small signal at dead, 0 V and VDD), leak_na (VDD, dead low).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.param crow=300f
-.temp 25
+* crow (the corner's param, 300 fF). Figures: rise_ns, fall_ns (10-90 % of
+* the row edge), tpd_r_ns, tpd_f_ns (dead -> row at VDD/2), energy_pj (from
+* VDD over one rise and one fall, including the row's CV^2), cv2_pj
+* (crow*VDD^2), cin_dead_ff (small signal at dead, 0 V and VDD), leak_na
+* (VDD, dead low).
+* A plain sign-off deck: signoff supplies the models, temperature, seed and
+* the corner's params ({vdd}, {crow}).
+*   signoff sim signoff/channel.toml blockrowdrv --corner tt [--samples 30]
 .csparam vsup={vdd}
 .csparam crow={crow}
 .include ../../cells/rowdrv.spice

@@ -5,15 +5,22 @@
 * plus the input; sense loaded by 5 fF); cin_ff (small signal at anode 0 V
 * and at VDD, and the charge drawn over the 0->VDD ramp / VDD);
 * i_static (supply current with the anode at 0 V and at VDD).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 25
+* Also: i_mph_ua (mph's current at the V_TH+ trip, when x, the first
+* stage's output, falls through VDD/2 on the slow up-ramp); sense_rise_ps
+* (10-90 % of sense in the delay run, 5 fF); fall_delay_ns (the anode driven
+* from VDD to 0 V in 50 ps, as MR does: anode through V_TH- -> sense at
+* VDD/2) and x_up_ns (anode at 0.1 V -> x at VDD/2).
+* A plain sign-off deck: signoff supplies the models, temperature, seed and
+* the corner's params ({vdd}).
+*   signoff sim signoff/channel.toml blocksense --corner tt [--samples 30]
 .csparam vsup={vdd}
 .include ../../cells/sense.spice
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vhalf half 0 {vdd/2}
+V10 p10 0 {0.1*vdd}
+V90 p90 0 {0.9*vdd}
 * 1: thresholds, slow ramp
 Va anode 0 DC 0 AC 1 PWL(0 0 1u {vdd} 2u 0)
 X1 anode sense VDD VSS sense
@@ -23,13 +30,24 @@ Vd2 VDD2 0 {vdd}
 X2 aa sd VDD2 VSS sense
 Cl2 sd 0 5f
 Cspad aa 0 200f
+* a DC path for aa, so that the ac and op analyses find an operating point
+* (1 Gohm with 200 fF: 200 us, nothing over the 0.3 ns edge)
+Raa aa 0 1g
 Bav 0 aa I = 0.05m*ln(1+exp((1.2-v(aa))/0.1))*(time > 10n ? 1 : 0)
 .ic v(aa)=0
+* 3: fall, the anode driven down from VDD at 2 ns (50 ps edge)
+Vd3 VDD3 0 {vdd}
+Va3 a3 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
+X3 a3 s3 VDD3 VSS sense
+Cl3 s3 0 5f
 
 .control
 * thresholds
+save all @m.x1.xmph.msky130_fd_pr__pfet_01v8[id]
 tran 0.2n 2u
 meas tran vth_plus find v(anode) when v(sense)=v(half) rise=1
+let imph = abs(@m.x1.xmph.msky130_fd_pr__pfet_01v8[id])*1e6
+meas tran i_mph_ua find imph when v(x1.x)=v(half) fall=1
 meas tran vth_minus find v(anode) when v(sense)=v(half) fall=1
 meas tran q_up integ i(Va) from=0 to=1u
 let hysteresis = vth_plus - vth_minus
@@ -43,6 +61,19 @@ meas tran t_a when dd=0 rise=1
 meas tran t_s when v(sd)=v(half) rise=1
 let delay_ns = (t_s - t_a)*1e9
 print delay_ns
+meas tran t_s10 when v(sd)=v(p10) rise=1
+meas tran t_s90 when v(sd)=v(p90) rise=1
+let sense_rise_ps = (t_s90 - t_s10)*1e12
+print sense_rise_ps
+let dd3 = v(a3) - tran1.vth_minus
+meas tran t_a3 when dd3=0 fall=1
+meas tran t_a3z when v(a3)=0.1 fall=1
+meas tran t_x3 when v(x3.x)=v(half) rise=1
+meas tran t_s3 when v(s3)=v(half) fall=1
+let fall_delay_ns = (t_s3 - t_a3)*1e9
+let x_up_ns = (t_x3 - t_a3z)*1e9
+print fall_delay_ns
+print x_up_ns
 * small-signal input capacitance at anode 0 V and at VDD (f = 10 MHz)
 alter Va dc=0
 ac lin 1 10e6 10e6

@@ -1,23 +1,38 @@
 # Block benches (analog blocks of klaxon-quench)
 
-Plain ngspice decks, one figure family each; each prints `name = value` lines.
-Every deck carries `.lib .../sky130.lib.spice tt`, `.param vdd=1.8` and `.temp`;
-`run_corners.py` rewrites them per corner (and `vcath`), runs each corner in its
-own folder under /tmp (one thread, at most two runs at once) and prints a table.
+Plain ngspice decks, one block each, listed as benches of
+`signoff/channel.toml` (blocksense, blockquench, blockrecharge, blockrowdrv,
+blockloop). A deck has no `.lib`, `.temp` or supply parameter of its own:
+signoff supplies the models, the temperature, the mismatch seed and the
+corner's parameters (`{vdd}`, `{vcath}`, `{crow}`). Each deck prints its
+figures as `name = value` lines (and the `t_*` times they come from).
 
-| deck | block | figures |
-|---|---|---|
-| sense.cir | cells/sense.spice | vth_plus, vth_minus, hysteresis, delay_ns, cin0_ff, cin1_ff, cin_ramp_ff, i_static0_na, i_static1_na |
-| quench.cir | cells/quench.spice (+ recharge as load) | sense_to_pg_ns, sense_off_pg_ns, mr_to_pg_ns, ng_to_pg_ns, ng_hold_ok, mq_time_ns, c_mq0_ff, c_mq1_ff, leak_mq_na |
-| recharge.cir | cells/recharge.spice (+ quench for pg) | mr_to_ng_ns, mr_to_pg_ns, mr_time_ns, mr_to_a012_ns, ng_fall_ns, ng_max_pglow, c_rech_ff, c_rech_1g_ff, ik_vdd_ua, ik_01_ua, leak_mq_na, keeper_ratio |
-| rowdrv.cir | cells/rowdrv.spice | rise_ns, fall_ns, tpd_r_ns, tpd_f_ns, energy_pj, cv2_pj, cin_dead0_ff, cin_dead1_ff, leak_na |
-| loop.cir | sense + quench + recharge, 200 fF SPAD, bench avalanche | quench_time_ns, recharge_time_ns, sense_fall_margin_ns, held |
+    signoff sim -j 2 signoff/channel.toml blocksense --corner tt
+    signoff sim -j 2 signoff/channel.toml blockloop --corner tt,ss_cold,ss_hot,ff_hot,sf_cold
+    signoff sim -j 2 signoff/channel.toml blocksense --corner ss_cold --samples 30
 
-    python3 benches/blocks/run_corners.py benches/blocks/sense.cir
-    python3 benches/blocks/run_corners.py benches/blocks/loop.cir --corners tt ss_hot
-    python3 benches/blocks/run_corners.py benches/blocks/sense.cir --mc 30 --corners tt ss_cold ff_hot
+One line a corner, each figure's value; with `--samples 30`, one line a corner
+with each figure's least..greatest (and sigma) over the 30 mismatch samples.
+`-j 2` runs two ngspice at a time (one thread each). Each run's deck, cells
+and log are in `build/signoff/channel.sim.BENCH/spec/BENCH/CORNER/` (with
+`_sample_N` for mismatch).
 
-`--mc N` runs N mismatch samples per corner (section `<proc>_mm`,
-`.option seed=n` and `set rndseed=n` for n = 1..N) and prints mean, std, min, max.
-The stand-in SPAD in these decks is bench sources and capacitors (cj 150 fF to
-the cathode, ca 50 fF); the Verilog-A SPAD is used by the channel benches.
+The decks call the blocks themselves (`sense`, `quench`, `recharge`, their
+files `.include`d; `rowdrv` is a listed cell): they measure the blocks'
+schematics, never the drawn core's extraction (the sign-off decks in
+`benches/` call `core`; `tests/test_decks.py` leaves this folder out). No
+`[[spec]]` row names these benches, so `signoff run` does not run them (it
+notes "not run, as no row uses them"): CI spends no time on them and does not
+see them fail. Run them after changing a block, at every corner, against the
+budgets of `architecture.md` (below).
+
+| bench (deck) | block | figures | budget |
+|---|---|---|---|
+| blocksense (sense.cir) | cells/sense.spice | vth_plus, vth_minus, hysteresis (1 us ramps); delay_ns (anode through V_TH+ -> sense at VDD/2, stand-in avalanche into 200 fF, 5 fF on sense); cin0_ff, cin1_ff (anode at 0 V, VDD), cin_ramp_ff (charge over the ramp / VDD); i_static0_na, i_static1_na (anode at 0 V, VDD); i_mph_ua (mph's current at the V_TH+ trip); sense_rise_ps (10-90 %, 5 fF); fall_delay_ns (anode driven VDD -> 0 in 50 ps: through V_TH- -> sense at VDD/2), x_up_ns (anode at 0.1 V -> x at VDD/2) | V_TH+ 0.55-0.85 V; V_TH- >= 0.25 V; hysteresis >= 0.2 V; delay <= 0.3 ns; Cin <= 10 fF; no static current |
+| blockquench (quench.cir) | cells/quench.spice (+ recharge as load) | sense_to_pg_ns, sense_off_pg_ns, pg_fall_ps; mr_to_pg_ns (interlock), ng_to_pg_ns, ng_hold_ok (1: pg held high while ng is high, falls only once ng is low); mq_time_ns (MQ takes 250 fF + recharge from 1.0 to 1.2 V); c_mq0_ff, c_mq1_ff (MQ's drain, anode at 0 V, 1 V); leak_mq_na; cin_sense0_ff, cin_sense1_ff (load on sense); c_pg_off_ff, c_pg_on_ff (pg's load: MQ's gate and the NAND's drains) | sense -> pg <= 0.5 ns; MQ 1.0 -> 1.2 V <= 0.3 ns; drain <= 20 fF; MQ off while mr, on again only once ng is low |
+| blockrecharge (recharge.cir) | cells/recharge.spice (+ quench for pg) | mr_to_ng_ns (incl. interlock), mr_to_pg_ns (its interlock part), ng_rise_ps, mr_time_ns (ng at VDD/2 -> 250 fF anode at 0.12 V), mr_to_a012_ns, ng_fall_ns, ng_max_pglow (ng while pg is held low); c_rech_ff, c_rech_1g_ff (MR's drain and the keeper at 10 MHz, 1 GHz); c_ng_off_ff, c_ng_on_ff (ng's load: MR's gate and the driver's drains); ik_vdd_ua, ik_01_ua (keeper, anode at VDD, 0.1 V); leak_mq_na; keeper_ratio (ik_01 / leak_mq) | mr -> ng <= 0.6 ns; MR 250 fF VDD -> 0.12 V <= 0.6 ns; keeper >= 10x MQ's leakage at ff_hot; keeper <= 2 uA |
+| blockrowdrv (rowdrv.cir) | cells/rowdrv.spice | rise_ns, fall_ns (10-90 % into crow, 300 fF), tpd_r_ns, tpd_f_ns; energy_pj (one rise and one fall from VDD, with the row's CV^2), cv2_pj; cin_dead0_ff, cin_dead1_ff; leak_na | 10-90 % <= 0.5 ns; <= 1.3 pJ an event at tt, <= 1.5 pJ at ff_hot |
+| blockloop (loop.cir) | sense + quench + recharge, 200 fF SPAD stand-in, bench avalanche | quench_time_ns (onset -> anode 1.2 V), recharge_time_ns (mr at VDD/2 -> anode 0.12 V), sense_fall_margin_ns (sense falls before ng), va_max, va_after_max, held (1: after mr the anode stays below 0.12 V, sense low, MQ and MR off) | quench <= 1.8 ns, recharge <= 1.2 ns (the time budgets) |
+
+The stand-in SPAD in these decks is bench sources and capacitors (cj 150 fF
+to the cathode, ca 50 fF); the Verilog-A SPAD is used by the channel benches.
