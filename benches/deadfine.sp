@@ -1,13 +1,18 @@
 * deadfine: fine-range dead time, onset to re-armed, at 8 event phases a code
 * The whole channel on transistors (logic: the Yosys netlist of kit cells).
-* Three segments of 8 photons each; each photon lands 250 ps later against
-* the 2 ns clock than the one before (periods of a whole number of clocks plus
-* 250 ps), so the 8 events of a code sweep one clock period in steps of 250 ps,
-* on both sides of the synchroniser's capture boundary wherever it lies:
-*   d4w1  from  30 ns, every  30.25 ns  (dead_time_fine_d4: 10 to 18 ns)
-*   d31w1 from 290 ns, every  80.25 ns  (dead_time_fine_d31: 64 to 72 ns)
-*   d0w1  from 945 ns, every  16.25 ns  (printed at every corner: R7)
-* Codes change in quiet gaps (at 275 ns and 935 ns). meas/dead.py reads the raw
+* Three segments; each photon lands later against the 2 ns clock than the one
+* before (periods of a whole number of clocks plus a fraction), so the events
+* of a code sweep one clock period, on both sides of the synchroniser's
+* capture boundary wherever it lies:
+*   d4w1  from  30 ns, 8 photons every 30.25 ns: 250 ps apart in phase
+*         (dead_time_fine_d4: 10 to 18 ns)
+*   d31w1 from 290 ns, 4 photons every 78.5 ns: 500 ps apart in phase
+*         (dead_time_fine_d31: 64 to 72 ns; architecture.md asks 4 phases for
+*         d31, since the phase dependence lies in the synchroniser, the same
+*         at every code); each photon comes 6.5 ns after the row's upper bound
+*   d0w1  from 615 ns, 8 photons every 16.25 ns: 250 ps apart in phase
+*         (printed at every corner: R7)
+* Codes change in quiet gaps (at 275 ns and 605 ns). meas/dead.py reads the raw
 * file and prints one d<dly>w<wid>_ns line per event, the codes read from the
 * code pins at onset.
 .include ../cells/channel.spice
@@ -17,24 +22,24 @@
 vdd VDD 0 {vdd}
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 vcoarse coarse 0 0
-vdly0 dly0 0 pwl(0 0 275n 0 275.05n {vdd} 935n {vdd} 935.05n 0)
-vdly1 dly1 0 pwl(0 0 275n 0 275.05n {vdd} 935n {vdd} 935.05n 0)
-vdly2 dly2 0 pwl(0 {vdd} 935n {vdd} 935.05n 0)
-vdly3 dly3 0 pwl(0 0 275n 0 275.05n {vdd} 935n {vdd} 935.05n 0)
-vdly4 dly4 0 pwl(0 0 275n 0 275.05n {vdd} 935n {vdd} 935.05n 0)
+vdly0 dly0 0 pwl(0 0 275n 0 275.05n {vdd} 605n {vdd} 605.05n 0)
+vdly1 dly1 0 pwl(0 0 275n 0 275.05n {vdd} 605n {vdd} 605.05n 0)
+vdly2 dly2 0 pwl(0 {vdd} 605n {vdd} 605.05n 0)
+vdly3 dly3 0 pwl(0 0 275n 0 275.05n {vdd} 605n {vdd} 605.05n 0)
+vdly4 dly4 0 pwl(0 0 275n 0 275.05n {vdd} 605n {vdd} 605.05n 0)
 vwid0 wid0 0 {vdd}
 vwid1 wid1 0 0
 vwid2 wid2 0 0
 vwid3 wid3 0 0
 vwid4 wid4 0 0
 vpha ph pb pulse(0 1 30n 10p 10p 100p 30.25n 8)
-vphb pb pc pulse(0 1 290n 10p 10p 100p 80.25n 8)
-vphc pc 0 pulse(0 1 945n 10p 10p 100p 16.25n 8)
+vphb pb pc pulse(0 1 290n 10p 10p 100p 78.5n 4)
+vphc pc 0 pulse(0 1 615n 10p 10p 100p 16.25n 8)
 xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse VDD 0 channel
 crow row 0 {crow}
 
 .save v(anode) i(vspad) v(xch.xfe.ng) v(row) v(ph) v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(wid0) v(wid1) v(wid2) v(wid3) v(wid4) v(coarse)
-.tran 0.5n 1080n
+.tran 0.5n 750n
 .control
 run
 write deadfine.raw

@@ -27,6 +27,6 @@ crow row 0 {crow}
 .tran 0.5n 300n
 .meas tran iavg avg i(vdd) from=100n to=300n
 .meas tran ivdd_ua param='-iavg*1e6'
-.meas tran row_v find v(row) at=300n
-.meas tran anode_v find v(anode) at=300n
+.meas tran row_v find v(row) at=299n
+.meas tran anode_v find v(anode) at=299n
 .end

@@ -1,14 +1,17 @@
 * reset: after power-up and reset the channel is armed and counts (rearm_after_reset)
 * The whole channel on transistors, fine range, dly 4, wid 1. Four cases in
 * one run, each followed by a test photon once the channel should be armed:
-*   A  power-up: rst_n low from 0 to 30 ns, a photon held from t = 0 to 100 ps latches the
-*      SPAD in the operating point; test photon at 80 ns
-*   B  a photon during reset: rst_n low 120-160 ns, photon at 135 ns; test
-*      photon at 210 ns
-*   C  reset mid-avalanche: photon at 250 ns, rst_n low 250.5-290 ns; test
-*      photon at 340 ns
-*   D  clock stopped across release: rst_n low 360-400 ns, photon at 395 ns,
-*      the clock stopped from 390.5 ns to 410.5 ns; test photon at 470 ns
+*   A  power-up: rst_n low from 0 to 20 ns, a photon held from t = 0 to 100 ps
+*      latches the SPAD in the operating point; test photon at 55 ns
+*   B  a photon during reset: rst_n low 80-100 ns, photon at 90 ns; test
+*      photon at 135 ns
+*   C  reset mid-avalanche: photon at 160 ns, rst_n low 160.5-180 ns; test
+*      photon at 215 ns
+*   D  clock stopped across release: rst_n low 240-260 ns, photon at 255 ns,
+*      the clock stopped from 250.5 ns to 270.5 ns; test photon at 310 ns
+* Each test photon comes 13 ns or more after the latest time at which the
+* channel may re-arm (the release, or the clock's restart, + 22 ns), and each
+* case starts after the test photon's event has re-armed (hold-off + 8 ns).
 * meas/reset.py prints armed_and_counted = 1 only if no avalanche current
 * lasts longer than one dead time, the channel re-arms within one dead time
 * of each release (of the clock's restart in case D), and each test photon
@@ -18,16 +21,16 @@
 .include common/clock_gated.inc
 
 vdd VDD 0 {vdd}
-vclken clken 0 pwl(0 {vdd} 390.5n {vdd} 390.55n 0 410.5n 0 410.55n {vdd})
-vrst rst_n 0 pwl(0 0 30n 0 30.05n {vdd} 120n {vdd} 120.05n 0 160n 0 160.05n {vdd} 250.5n {vdd} 250.55n 0 290n 0 290.05n {vdd} 360n {vdd} 360.05n 0 400n 0 400.05n {vdd})
+vclken clken 0 pwl(0 {vdd} 250.5n {vdd} 250.55n 0 270.5n 0 270.55n {vdd})
+vrst rst_n 0 pwl(0 0 20n 0 20.05n {vdd} 80n {vdd} 80.05n 0 100n 0 100.05n {vdd} 160.5n {vdd} 160.55n 0 180n 0 180.05n {vdd} 240n {vdd} 240.05n 0 260n 0 260.05n {vdd})
 vph ph 0 pwl(0 1 100p 1 110p 0
-+ 80n 0 80.01n 1 80.1n 1 80.11n 0
++ 55n 0 55.01n 1 55.1n 1 55.11n 0
++ 90n 0 90.01n 1 90.1n 1 90.11n 0
 + 135n 0 135.01n 1 135.1n 1 135.11n 0
-+ 210n 0 210.01n 1 210.1n 1 210.11n 0
-+ 250n 0 250.01n 1 250.1n 1 250.11n 0
-+ 340n 0 340.01n 1 340.1n 1 340.11n 0
-+ 395n 0 395.01n 1 395.1n 1 395.11n 0
-+ 470n 0 470.01n 1 470.1n 1 470.11n 0)
++ 160n 0 160.01n 1 160.1n 1 160.11n 0
++ 215n 0 215.01n 1 215.1n 1 215.11n 0
++ 255n 0 255.01n 1 255.1n 1 255.11n 0
++ 310n 0 310.01n 1 310.1n 1 310.11n 0)
 vcoarse coarse 0 0
 vdly0 dly0 0 0
 vdly1 dly1 0 0
@@ -43,7 +46,7 @@ xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse
 crow row 0 {crow}
 
 .save v(anode) i(vspad) v(xch.xfe.ng) v(row) v(rst_n) v(clken) v(ph) v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(wid0) v(wid1) v(wid2) v(wid3) v(wid4) v(coarse)
-.tran 0.5n 500n
+.tran 0.5n 340n
 .control
 run
 write reset.raw

@@ -28,6 +28,6 @@ crow row 0 {crow}
 .tran 0.5n 400n
 .meas tran iavg avg i(vdd) from=200n to=400n
 .meas tran ivdd_ua param='-iavg*1e6'
-.meas tran row_v find v(row) at=400n
-.meas tran anode_v find v(anode) at=400n
+.meas tran row_v find v(row) at=399n
+.meas tran anode_v find v(anode) at=399n
 .end
