@@ -31,3 +31,18 @@ Each: what failed, its cause, and the fix.
 - **Four measurement bugs found by the synthetic-waveform tests**: the avalanche charge left out the ends between the ilatch crossings and the nearest samples; an event that never re-armed crashed the unarmed count; the reset bench took a row glitch as a count; the energy script read a run that ended before its windows. Each fixed in meas/, with its test.
 - **The row dipped for about 150 ps at E0** (seen on transistors in deadcoarse, at tt). Cause: `armed_q` (the complement of `open_q`) fell at the same edge at which `busy` rose, so `dead = busy | (sense & armed_q)` had a static hazard between two flops' clock-to-Q. The train's count merges gaps under 1 ns, so it did not show there. Fix: `open_q` takes `busy` one edge late, so `armed_q` falls a clock after `busy` has risen; the row now shows one rise per event.
 - **The first photon of deadcoarse found the SPAD quenched**: a quench loop that came up set at power-up gives one coarse hold-off (80 ns) after reset. Fix: the deck's first photon waits 120 ns after reset; the energy bench's idle window starts at 60 ns.
+
+## Drawn core (layout/core.py)
+Each found by the sign-off's DRC (KLayout's deck and Magic's full rules) or LVS while drawing, and fixed in the script:
+- **poly.2 at MR's gate bridge**: the ng pad's poly stood 5 nm above the bridge, leaving 10 nm slots. Fix: the bridge covers the pad.
+- **mpd's second finger open, and poly.2**: the poly bar under the PMOS row stopped 20 nm short of the finger's end cap. Fix: the bars reach 0.12 um from the diffusion.
+- **npc.2**: two npc squares 0.24 um apart on a diagonal, and grow-then-shrink dropped their thin join. Fix: one npc band over the channel.
+- **li.1, li.c1 and ct.4**: the taps' li began at the first licon, leaving slivers and a rail mcon without li. Fix: li covers the whole tap.
+- **li.3**: pad li (0.085 um above and below the cut) came 0.14 um from the anode drain's li. Fix: those pads take their li margin left and right.
+- **licon.9 and psdm.5a (Magic only)**: a poly contact must be 0.235 um from a p-tap, not 0.19. Fix: the VSS rail and the keeper lowered by 0.05 um.
+- **ct.2**: an extra mcon for the keeper's VSS tie sat beside the rail's own. Fix: the tie joins the rail in met1.
+
+## Benches (stage 2)
+- **The quench bench armed the core for too short a time** (found when drawing the core). Its first recharge pulse lasted 1 ns; at ss_cold and ss_hot `sense` fell only after it ended, so MQ came back on and the photon found the anode at 0.33 V (schematic, ss_cold) to 0.72 V (extraction, ss_cold), not 0 V: the quench time read short (0.875 ns on the schematic at ss_cold against 1.02 ns from an armed start). Fix: the arming pulse is one clock (2 ns), as the logic gives it, the photon comes at 4 ns, and the deck prints the anode just before the photon (`armed_v`); an unarmed start prints time_ns = 1000, so the row fails there.
+- **The idle and stopped decks' last `find ... at=` measures failed** ("out of interval" at the run's last point; nothing used them). Fix: read them one nanosecond before the end.
+
