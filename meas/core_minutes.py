@@ -73,7 +73,6 @@ def phase_table(path):
     wall = sum(p[1] for p in phases) / 60
     cpu = sum(p[2] for p in phases) / 60
     print(f"| all of CI | {wall:.1f} | {cpu:.1f} | |")
-    return wall, cpu
 
 
 def main(argv=None):
