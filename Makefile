@@ -1,7 +1,11 @@
 # klaxon-quench: one SPAD photon-counting channel on SKY130.
 #
 #   make          build what the benches need: the SPAD's OSDI, the logic's
-#                 kit-cell netlist and d_cosim object, the photon train
+#                 Yosys netlist and d_cosim object, its netlist after clock-
+#                 tree synthesis in the OpenROAD flow (mk/flow.mk), the photon
+#                 train, the drawn core's GDS
+#   make countrate  the model's counted against incident rate (mk/model.mk)
+#   make spadsweep  the datasheet's SPAD sweep (mk/datasheet.mk)
 #   make sim      set-up, then the channel on the photon train at tt (signoff
 #                 sim): its counts, and a plot of one event in build/sim/
 #   make test     set-up, then every test: pytest, and both sign-off runs
@@ -27,10 +31,10 @@ ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice),)
 $(error kit $(PDK) not found under PDK_ROOT=$(PDK_ROOT))
 endif
 
-TOOLS := ngspice openvaf iverilog vvp yosys signoff
+TOOLS := ngspice openvaf iverilog vvp yosys openroad signoff
 
 .PHONY: all setup tools sim test pytest signoff clean train
-all: spad logic train layout
+all: spad logic flow-netlist train layout
 
 include mk/*.mk
 

@@ -1,6 +1,6 @@
 * deadmin: the shortest fine-range dead time (codes 0 and 0), worst phase
-* The whole channel on transistors, dly = 0 and wid = 0 (each acts as 1 step:
-* rch from the first gated edge after E0, for one clock). 8 photons every
+* The whole channel on transistors, dly = 0 and wid = 0 (rch from E0's own
+* gated edge, for one clock: wid = 0 acts as 1). 8 photons every
 * 16.25 ns sweep the clock period in 250 ps steps; meas/dead.py prints each
 * event's d0w0_ns and, as fine_ns, the largest of them (the worst phase).
 .include ../cells/channel.spice

@@ -1,9 +1,10 @@
 * channel: one photon-counting channel on transistors -- the analog frontend
-* and the hold-off logic as a netlist of sky130_fd_sc_hd cells (built by
-* `make logic` from rtl/holdoff.sv into build/holdoff/holdoff.spice).
+* and the hold-off logic as a netlist of sky130_fd_sc_hd cells: the OpenROAD
+* flow's netlist after clock-tree synthesis (`make flow-netlist`, from
+* rtl/holdoff.sv, into build/holdoff_cts/holdoff.spice).
 * Ports as in architecture.md, with the code buses written bit by bit.
 .include frontend.spice
-.include ../build/holdoff/holdoff.spice
+.include ../build/holdoff_cts/holdoff.spice
 
 .subckt channel anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse VDD VSS
 xfe anode sense mr dead row VDD VSS frontend

@@ -8,8 +8,9 @@
 # Four corners of the kit's Liberty: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60,
 # ff_100C_1v95. Constraints (architecture: Operation, Code rules):
 #   - clk is the free 2 ns (500 MHz) bench clock, propagated through the
-#     clock gates (u_cg_main, then u_cg_code and u_cg_pre), so the skew of the
-#     second-level gated clocks is counted; no wires (pre-layout).
+#     clock gates (u_cg_main, then u_cg_step, u_cg_pre and u_cg_rst) and the
+#     clock buffer u_gclk_buf, so the skew of the second-level gated clocks is
+#     counted; no wires (pre-layout).
 #   - rst_n, sense, dly*, wid*, coarse are asynchronous: sense is synchronised
 #     (the gate's latch, then s1, s2), rst_n's release by rsync1, rsync2, and
 #     the codes are quasi-static, sampled once per event at E0. They get an

@@ -2,16 +2,19 @@
 """Turn Yosys's JSON netlist of a block mapped to sky130_fd_sc_hd into one
 SPICE subcircuit of kit-cell instances.
 
-Usage: yosys_json_to_spice.py NETLIST.json KIT.spice TOP OUT.spice
+Usage: yosys_json_to_spice.py [--ports "P1 P2 ..."] NETLIST.json KIT.spice TOP OUT.spice
 
-- Ports keep the module's order; bus bits are flattened to plain names
-  (dly[3] -> dly3); VDD and VSS are appended.
+- Ports keep the module's order, or the order given by --ports (flattened
+  names; it must name every port once and nothing else: a netlist written by
+  a place-and-route tool need not keep the RTL's order); bus bits are
+  flattened to plain names (dly[3] -> dly3); VDD and VSS are appended.
 - Each instance lists its pins in the order of the kit's own subcircuit (read
   from KIT.spice), with VGND and VNB on VSS and VPB and VPWR on VDD.
 - Only sky130_fd_sc_hd__ cells are accepted; a constant on a pin, a net named
   twice as a port, or a pin the kit cell lacks is an error, so a wrong netlist
-  never reaches a simulator (only a tie cell's unused output may stay open,
-  on a net of its own). The kit's subcircuits are not copied.
+  never reaches a simulator (only an output pin may stay open, on a net of its
+  own: a tie cell's unused side, a flop's unused Q_N, a clock-tree dummy
+  load's output). The kit's subcircuits are not copied.
 """
 import json
 import os
@@ -42,7 +45,20 @@ def flat(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
+def direction(design, cell, ctype, pin):
+    """A cell pin's direction: from the instance, else from the kit cell's
+    own (black-box) module that Yosys read from the Liberty."""
+    if pin in cell.get("port_directions", {}):
+        return cell["port_directions"][pin]
+    port = design["modules"].get(ctype, {}).get("ports", {}).get(pin, {})
+    return port.get("direction")
+
+
 def main(argv):
+    order = None
+    if len(argv) >= 3 and argv[1] == "--ports":
+        order = argv[2].split()
+        argv = argv[:1] + argv[3:]
     if len(argv) != 5:
         sys.exit(__doc__)
     src, kit, top, out = argv[1:]
@@ -63,6 +79,11 @@ def main(argv):
                 sys.exit(f"{src}: ports {names[bit]} and {label} share a net")
             names[bit] = label
             ports.append(label)
+    if order is not None:
+        if sorted(order) != sorted(ports) or len(set(order)) != len(order):
+            sys.exit(f"{src}: --ports names {sorted(order)}, the module has "
+                     f"{sorted(ports)}")
+        ports = order
     taken = set(names.values()) | {"VDD", "VSS"}
     for wname, wire in sorted(module["netnames"].items()):
         if wire.get("hide_name", 0):
@@ -96,10 +117,11 @@ def main(argv):
         for pin in orders[ctype]:
             if pin in POWER:
                 pins.append(POWER[pin])
-            elif pin in conns:
+            elif conns.get(pin):
                 (bit,) = conns[pin]
                 pins.append(net(bit))
-            elif pin in OPTIONAL_OUTPUTS.get(ctype, ()):
+            elif (pin in OPTIONAL_OUTPUTS.get(ctype, ())
+                  or direction(design, cell, ctype, pin) == "output"):
                 pins.append(f"nc_{idx}_{pin}")
             else:
                 sys.exit(f"{src}: {iname} ({ctype}) leaves pin {pin} open")

@@ -5,9 +5,10 @@
 - re-armed: the latest of the anode back below 0.1 vex (90 % of the excess
   bias restored), MR's gate ng below VDD/2 and the row below VDD/2, each the
   first such falling crossing after the event's start.
-- hold-off: (dly + wid) x step, step = tclk (fine) or 8 tclk (coarse), with the
-  codes read from the code pins at the event's start; dly = 0 and wid = 0
-  each act as 1.
+- hold-off: (dly + max(wid, 1)) x step, step = tclk (fine) or 8 tclk
+  (coarse), with the codes read from the code pins at the event's start:
+  dly = 0 starts the recharge pulse at the synchronising edge E0 itself
+  (architecture.md, Code rules), and wid = 0 acts as 1.
 
 The corner's figures come from the environment that signoff sets for a post
 script (SIGNOFF_VDD, SIGNOFF_VEX, SIGNOFF_ILATCH, SIGNOFF_TCLK); a missing one
@@ -111,7 +112,7 @@ class Waves:
     def holdoff(self, when) -> float:
         coarse, dly, wid = self.codes(when)
         step = self.corner.tclk * (8 if coarse else 1)
-        return (max(dly, 1) + max(wid, 1)) * step
+        return (dly + max(wid, 1)) * step
 
     def rows(self, min_width) -> tuple[np.ndarray, np.ndarray]:
         """Counted row pulses (starts, ends): a low gap shorter than min_width

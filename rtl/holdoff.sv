@@ -6,45 +6,65 @@
 // the kit's cell models (-DFUNCTIONAL).
 //
 // Clocking (design review R1): only u_cg_main sees the free clock `clk`. Its
-// enable is asynchronous (sense | open_q | reset_active; open_q = busy now or
-// at the last gated edge, i.e. ~armed_q) and its latch is the first
-// synchroniser stage. Its output drives one kit clock buffer (gclk: the
-// synchroniser and state flops) and three gates: u_cg_code (one clock per
-// event, samples the codes at E0), u_cg_pre (the coarse prescaler, enabled
-// only in the coarse range) and u_cg_step (sclk: the step counter, every edge
-// in the fine range, step edges only in the coarse range). Armed and idle,
-// gclk stands still and only u_cg_main's latch toggles.
+// enable is sense | ~rst_n (asynchronous, on the gate's SCE input) or
+// s2 | ~armed_q (on GATE, through one kit cell), and its latch is the first
+// synchroniser stage. Its output gclk_g feeds:
+//   - u_cg_step (sclk): the step clock of the hold-off state and the step
+//     counter: every gated edge in the fine range and outside a hold-off,
+//     every 8th edge (a step edge) in a coarse hold-off;
+//   - u_gclk_buf (gclk): s1 and mr, which see every gated edge; a kit clock
+//     delay buffer whose delay is near u_cg_step's, so gclk and sclk arrive
+//     together;
+//   - s2 and armed_q, straight on gclk_g: both feed u_cg_main's enable, which
+//     they so reach ~0.4 ns sooner;
+//   - u_cg_pre (pclk): the coarse prescaler, only in a coarse hold-off;
+//   - u_cg_rst (rclk): the reset synchroniser, only until a reset's release
+//     has passed it.
+// Armed and idle, gclk_g stands still and only u_cg_main's latch toggles. In
+// a fine hold-off 14 flops see every gated edge (10 on sclk, 2 on gclk, 2 on
+// gclk_g); the prescaler's 4 and the reset synchroniser's 2 see none.
+// The enable holds u_cg_main open from sense to E0 (sense, then s2), from E0
+// to the edge after it (s2: at dly = 0 the recharge starts at E0 and sense
+// may fall before the next edge) and until a gated clock after the hold-off
+// (~armed_q).
 //
-// Timing (R2): E0 = the gclk edge at which s2 captures 1 (sense to E0 in
-// (T, 2T] plus the gate's setup). The step edges after E0 count 1, 2, ...
-// (every gclk edge in the fine range, every 8th in the coarse range). Each
-// edge acts from flops through one or two gates (500 MHz at ss_n40C_1v60):
-// the step counter is a 5-bit LFSR loaded with a start state that is a
-// function of the code (computed from the quasi-static code inputs, off the
-// clock path) and ends at a fixed state; `hit` (the coming step ends the
-// phase) and `stp` (the coming edge is a step edge) are registered one edge
-// ahead, so the step edge that completes a phase ends it from flops only, and
-// rch, mr and busy come straight from flops: no cycle is lost after E0.
-//   rch rises at step max(dly,1) after E0 and falls max(wid,1) steps later;
-//   mr is high for the first gated clock of rch;
+// Timing (R2): E0 = the edge at which s2 captures 1 (sense to E0 in (T, 2T]
+// plus the gate's setup). The step edges after E0 count 1, 2, ... (every
+// gated edge in the fine range, every 8th in the coarse range), and no cycle
+// is lost after E0:
+//   rch rises at step dly after E0; at dly = 0 at E0 itself (from the rch
+//   flop, which takes `start & dz` at E0), so the shortest dead time is one
+//   step shorter than with dly = 1; rch falls max(wid,1) steps after it rises;
+//   mr is high for the first gated clock of rch, from its own flop;
 //   dead = busy | (sense & armed_q) | reset_active (R4).
+// The step counter c counts the code down: loaded with the code, it
+// decrements at each step, and the registered look-ahead `hit` (1 when the
+// coming step completes the phase: code <= 1 at a load, c == 2 before a
+// decrement) ends the phase from a flop. busy, rch and pen change only on step
+// edges, so they sit on sclk with the counter and act on `hit` alone; only
+// u_cg_step's enable stp (the coming gated edge is a step edge: 1 unless the
+// prescaler is running and not about to wrap) looks at the prescaler.
 // While rch is high the synchroniser is cleared by rch itself (a flop), so a
 // stale sense is never a new event; a sense still high when rch falls is
 // synchronised again and is a new event (R3, R4).
 //
-// Codes (R7): wid and coarse are sampled once per event, at E0, by a register
-// on a one-cycle clock gate (enable = the cycle before E0), and the delay
-// phase's start state is loaded into the counter at the same edge. A change
-// during a dead time acts at the next event. A torn sample can only give
-// another LFSR state or the lock-up state, which ends its phase at the first
-// step, so a phase lasts at most 31 steps from any state; rch and mr are
-// forced low whenever busy is low, so every state decodes back to IDLE.
+// Codes (R7): quasi-static, with a safe state machine. At E0 the counter
+// loads dly (or wid when dly = 0), the rch flop takes dly = 0 and pen takes
+// coarse; wid is loaded again when rch rises. A change during a dead time so
+// acts by the next event (a width change may act in the current one). A torn
+// sample gives a count from 0 to 31 with any hit, which ends its phase within
+// 32 steps (the counter wraps, never stalls), or a range that pen holds for
+// the whole event; so no dead time exceeds (32 + 32) steps plus latency. rch
+// and pen are cleared whenever busy is low, so every state decodes back to
+// IDLE within one edge or one event (tb/holdoff_tb.sv deposits random states;
+// one that only an upset of armed_q reaches, armed_q set during a hold-off,
+// closes the gate until the next input: docs/failures.md).
 //
 // Reset (R5): rst_n asserts asynchronously; its release is synchronised by two
-// flops on gclk (reset_active holds u_cg_main open) and reaches the other
-// gclk flops through a kit buffer. In reset rch = mr = 0, state and
-// synchroniser clear, armed_q = 0, dead = 1; the counter loads the delay
-// phase at every gated edge (busy is low), the prescaler clears on rst_n.
+// flops (rsync1, rsync2, on rclk) and reaches the other flops through a kit
+// buffer. In reset rch = mr = 0, state and synchroniser clear, armed_q = 0 (so
+// u_cg_main stays open), dead = 1; the counter loads at every gated edge
+// (busy is low and stp is 1), the prescaler clears on rst_n.
 
 // 10 ps precision: under d_cosim, Icarus's tick is the simulation's precision,
 // and ngspice may cut back a time step (by up to ~9 ps seen) after Icarus has
@@ -68,28 +88,46 @@ module holdoff (
     // Clock gate on the free clock (the only cell that sees clk)
     // ------------------------------------------------------------------
     logic rsync1, rsync2;        // reset release synchroniser
-    logic busy;                  // from E0 until rch falls
-    logic open_q;                // busy at the last gated edge
-    wire  armed_q      = ~open_q;    // set one gated clock after rch falls
+    logic armed_q;               // 0 from E0 until one gated clock after busy falls
+    logic s1, s2, busy;          // event synchroniser, hold-off running
     wire  reset_active = ~rst_n | ~rsync2;
-    wire  gate_en      = sense | open_q | reset_active;
     wire  gclk_g, gclk;
 
-    sky130_fd_sc_hd__dlclkp_1 u_cg_main (
-        .GATE (gate_en),
+    // The kit's clock gate with two latched enables: GATE takes the timed
+    // one, s2 | ~armed_q (two flops on gclk_g, through one kit cell: a flop
+    // on gclk_g that feeds the gate making gclk_g loses the gate's own delay
+    // off its cycle, so as little as possible stands between them); SCE takes
+    // the asynchronous ones, sense and ~rst_n (false paths). Drive 4: a sharp
+    // gclk_g edge shortens the clock-to-Q of every flop and gate behind it at
+    // the slow corner.
+    wire gate_timed;
+    sky130_fd_sc_hd__nand2b_2 u_gate_en (.A_N (s2), .B (armed_q), .Y (gate_timed));
+
+    sky130_fd_sc_hd__sdlclkp_4 u_cg_main (
+        .GATE (gate_timed),
+        .SCE  (sense | ~rst_n),
         .CLK  (clk),
         .GCLK (gclk_g)
     );
 
-    // The gated clock's tree: one kit clock buffer, so that the gate's small
-    // latch does not drive every clock pin (a slow clock edge slows every
-    // flop's clock-to-Q at the ss corners).
-    sky130_fd_sc_hd__clkbuf_8 u_gclk_buf (.A (gclk_g), .X (gclk));
+    // gclk (s1, mr): a kit clock delay buffer, so that gclk arrives with sclk
+    // (u_cg_step's output): mr's flop takes the step logic of sclk's flops.
+    sky130_fd_sc_hd__clkdlybuf4s15_1 u_gclk_buf (.A (gclk_g), .X (gclk));
 
     // ------------------------------------------------------------------
-    // Reset: asynchronous assert, release synchronised on gclk
+    // Reset: asynchronous assert, release synchronised on a clock that runs
+    // only while rsync2 is low (in reset, and until the release has passed),
+    // so that these two flops see no clock in a hold-off.
     // ------------------------------------------------------------------
-    always_ff @(posedge gclk or negedge rst_n) begin
+    wire rclk;
+
+    sky130_fd_sc_hd__dlclkp_1 u_cg_rst (
+        .GATE (~rsync2),
+        .CLK  (gclk_g),
+        .GCLK (rclk)
+    );
+
+    always_ff @(posedge rclk or negedge rst_n) begin
         if (!rst_n) begin
             rsync1 <= 1'b0;
             rsync2 <= 1'b0;
@@ -99,164 +137,137 @@ module holdoff (
         end
     end
 
-    // Asynchronous reset of the other gclk flops, through a kit buffer: rsync2
-    // itself only drives this buffer and the clock gate's enable.
+    // Asynchronous reset of the other flops, through a kit buffer: rsync2
+    // itself only drives this buffer, u_cg_rst's enable and the row output.
     wire arst_n;
     sky130_fd_sc_hd__buf_4 u_rst_buf (.A (rsync2), .X (arst_n));
 
     // ------------------------------------------------------------------
     // Event synchroniser: two flops on gclk, held clear while rch is high
     // ------------------------------------------------------------------
-    logic s1, s2;
-
+    // s2 sits on gclk_g with armed_q: it also holds u_cg_main open from E0
+    // until armed_q falls a gated clock later, since at dly = 0 the recharge
+    // starts at E0 and sense may fall before that edge.
     always_ff @(posedge gclk or negedge arst_n) begin
-        if (!arst_n) begin
-            s1 <= 1'b0;
-            s2 <= 1'b0;
-        end else begin
-            s1 <= sense & ~rch;
-            s2 <= s1 & ~rch;
-        end
+        if (!arst_n) s1 <= 1'b0;
+        else         s1 <= sense & ~rch;
+    end
+
+    always_ff @(posedge gclk_g or negedge arst_n) begin
+        if (!arst_n) s2 <= 1'b0;
+        else         s2 <= s1 & ~rch;
     end
 
     // The cycle before E0: s2 is about to capture 1 and no hold-off runs.
     wire start = s1 & ~s2 & ~busy;
 
     // ------------------------------------------------------------------
-    // Step counter: a 5-bit LFSR, c_next = {c[3:0], ~(c[4] ^ c[1])}, whose
-    // 31-state cycle ends each phase at the fixed state TERM = 5'b11110.
-    // A phase of N steps (N = max(code,1)) starts in the state N-1 steps
-    // before TERM; that start state is a function of the code alone, computed
-    // from the quasi-static code inputs (off the clock path) and loaded at E0
-    // (delay) or taken from the code register (width). `hit` is the
-    // registered (c[4:1] == 4'b1111): the coming step edge completes the
-    // phase. It is 1 at TERM and at the XNOR LFSR's lock-up state 5'b11111,
-    // which only a torn code sample can load: that phase then ends at its
-    // first step, so every state leads back to IDLE and no phase lasts more
-    // than 31 steps.
+    // Coarse prescaler: 3 bits and the look-ahead p7 (pre is about to wrap,
+    // so the coming gated edge is a step edge) on their own gate, clocked
+    // only in a coarse hold-off (pen). pre is 0 at every E0: reset clears it,
+    // and a coarse hold-off lasts a whole number of steps after E0 (it ends on
+    // a step edge, where pre wraps to 0). Its reset is rst_n itself: pclk is
+    // stopped whenever rst_n is released (pen is held clear until two gated
+    // edges later), so the release needs no synchroniser.
     // ------------------------------------------------------------------
-    function automatic logic [4:0] lfsr_prev(input logic [4:0] n);
-        return {~(n[0] ^ n[2]), n[4:1]};
-    endfunction
-
-    // Start state of a phase of max(code,1) steps.
-    function automatic logic [4:0] start_state(input logic [4:0] code);
-        logic [4:0] s;
-        s = 5'b11110;                          // TERM: one step left
-        for (int k = 2; k <= 31; k++)
-            if (k <= code) s = lfsr_prev(s);
-        return s;
-    endfunction
-
-    wire [4:0] ld_d  = start_state(dly);       // delay phase, loaded at E0
-    wire       dlo_d = (dly <= 5'd1);          // its hit: one step
-    wire [4:0] lw_d  = start_state(wid);       // width phase, to the register
-    wire       wlo_d = (wid <= 5'd1);
-
-    // ------------------------------------------------------------------
-    // Codes, sampled once per event at E0 on a one-cycle clock gate (the
-    // width phase's start state and hit, and the range). These flops need no
-    // reset: they are written at every E0 before any use.
-    // ------------------------------------------------------------------
-    logic [4:0] lw_q;
-    logic       wlo_q, coarse_q;
-    wire        cclk;
-
-    sky130_fd_sc_hd__dlclkp_1 u_cg_code (
-        .GATE (start),
-        .CLK  (gclk_g),
-        .GCLK (cclk)
-    );
-
-    always_ff @(posedge cclk) begin
-        lw_q     <= lw_d;
-        wlo_q    <= wlo_d;
-        coarse_q <= coarse;
-    end
-
-    // ------------------------------------------------------------------
-    // Coarse prescaler: 3 bits on its own gate, clocked only in the coarse
-    // range while busy. It is 0 at every E0 (reset clears it and each coarse
-    // event ends on a step edge, where it wraps to 0). Its reset is rst_n
-    // itself: pclk is stopped whenever rst_n is released (busy is held clear
-    // until two gclk edges later), so the release needs no synchroniser.
-    // ------------------------------------------------------------------
+    logic       pen;                           // this hold-off is coarse
     logic [2:0] pre;
+    logic       p7;
     wire        pclk;
 
     sky130_fd_sc_hd__dlclkp_1 u_cg_pre (
-        .GATE (coarse_q & busy),
+        .GATE (pen),
         .CLK  (gclk_g),
         .GCLK (pclk)
     );
 
-    logic       p6;                            // pre == 6, registered
-
     always_ff @(posedge pclk or negedge rst_n) begin
         if (!rst_n) begin
             pre <= 3'd0;
-            p6  <= 1'b0;
+            p7  <= 1'b0;
         end else begin
             pre <= pre + 3'd1;
-            p6  <= (pre == 3'd5);
+            p7  <= (pre == 3'd6);
         end
     end
 
     // ------------------------------------------------------------------
-    // Hold-off. Registered look-ahead flags, so each edge acts from flops:
-    //   stp: the coming gclk edge is a step edge (fine: every edge; coarse:
-    //        the edge where pre wraps, i.e. set when pre becomes 7);
-    //   hit: the coming step edge completes the phase;
-    //   fire = hit & stp: the coming edge ends a phase.
-    // Outside a hold-off the counter, hit and stp follow the delay code, so
-    // E0 loads them.
+    // Step clock: stp = ~pen | p7, one kit cell from two flops into the
+    // gate's enable (a path that starts on a gated clock and ends on gclk_g,
+    // ~0.4 ns earlier: the mapper chose a slow OR for it).
     // ------------------------------------------------------------------
-    logic [4:0] c;
-    logic       hit, stp;
-    wire        sclk;
+    wire stp, sclk;
 
-    wire        fire = hit & stp;               // this edge ends a phase
-    wire        load = ~busy | hit;             // at an sclk edge: load, else advance
-    wire  [4:0] l_st  = busy ? lw_q  : ld_d;    // width phase, or delay phase at E0
-    wire        l_hit = busy ? wlo_q : dlo_d;
+    sky130_fd_sc_hd__nand2b_1 u_stp (.A_N (p7), .B (pen), .Y (stp));
 
-    // Step clock: the counter and hit see only step edges (and every edge
-    // outside a hold-off, so E0 loads the delay phase). Fed, like the other
-    // two gates, from the main gate's output beside the clock buffer, so
-    // sclk and gclk arrive together.
-    sky130_fd_sc_hd__dlclkp_1 u_cg_step (
-        .GATE (~busy | stp),
+    sky130_fd_sc_hd__dlclkp_4 u_cg_step (
+        .GATE (stp),
         .CLK  (gclk_g),
         .GCLK (sclk)
     );
 
-    // No reset needed: reset holds busy low and gclk running, so every sclk
-    // edge in reset loads the delay phase.
+    // ------------------------------------------------------------------
+    // Step counter: counts the code down, one count a step. Outside a
+    // hold-off it loads at every step edge (every gated edge), so E0 loads
+    // the first phase: the delay code, or the width code when dly = 0 (rch
+    // then rises at E0). At the step that completes the delay phase it loads
+    // the width code. No reset needed: reset holds busy low and sclk running.
+    // busy_c is busy for the counter alone (no reset: it follows busy from
+    // the first edge in reset), so that busy's own load stays small.
+    // ------------------------------------------------------------------
+    logic [4:0] c;
+    logic       hit;                           // the coming step ends the phase
+    (* keep *) logic busy_c;
+
+    wire        dz    = (dly == 5'd0);
+    wire        done  = hit & rch;             // the coming step ends the hold-off
+    wire        load  = ~busy_c | hit;
+    wire        ldw   = busy_c | dz;           // load the width phase
+    wire  [4:0] l_c   = ldw ? wid : dly;
+    wire        l_hit = ldw ? (wid <= 5'd1) : (dly <= 5'd1);
+
     always_ff @(posedge sclk) begin
         if (load) begin
-            c   <= l_st;
+            c   <= l_c;
             hit <= l_hit;
         end else begin
-            c   <= {c[3:0], ~(c[4] ^ c[1])};
-            hit <= &c[3:0];                     // the next state is TERM (or lock-up)
+            c   <= c - 5'd1;
+            hit <= (c == 5'd2);                // the next count is 1: one step left
+        end
+        busy_c <= start | (busy & ~done);
+    end
+
+    // ------------------------------------------------------------------
+    // Hold-off state, on step edges
+    // ------------------------------------------------------------------
+    always_ff @(posedge sclk or negedge arst_n) begin
+        if (!arst_n) begin
+            busy <= 1'b0;
+            rch  <= 1'b0;
+            pen  <= 1'b0;
+        end else begin
+            busy <= start | (busy & ~done);
+            rch  <= (start & dz) | (busy & (rch ^ hit));
+            pen  <= (start & coarse) | (pen & busy & ~done);
         end
     end
 
+    // mr: the first gated clock of rch, straight from a flop on gclk (which
+    // sees every gated edge): set at the step edge where rch rises, cleared at
+    // the next gated edge. (As rch & ~(rch one edge late), it came through a
+    // gate 0.4 ns late at ss_cold and shortened the recharge: docs/failures.md.)
     always_ff @(posedge gclk or negedge arst_n) begin
-        if (!arst_n) begin
-            busy    <= 1'b0;
-            rch     <= 1'b0;
-            mr      <= 1'b0;
-            open_q  <= 1'b1;
-            stp     <= 1'b0;
-        end else begin
-            busy    <= start | (busy & ~(fire & rch));
-            rch     <= busy & (rch ^ fire);
-            mr      <= busy & fire & ~rch;
-            open_q  <= busy;                    // busy at the last edge: armed_q falls one clock
-                                                // after busy rises, so dead has no dip at E0
-            stp     <= busy ? (~coarse_q | p6) : ~coarse;
-        end
+        if (!arst_n) mr <= 1'b0;
+        else         mr <= stp & ((start & dz) | (busy & hit & ~rch));
+    end
+
+    // armed_q: set one gated clock after busy falls, cleared one after it
+    // rises (so dead has no dip at E0). rch and pen fall with busy; they are
+    // here so that a state with rch or pen set and busy clear (none that the
+    // logic reaches) keeps the gate open until it has cleared itself.
+    always_ff @(posedge gclk_g or negedge arst_n) begin
+        if (!arst_n) armed_q <= 1'b0;
+        else         armed_q <= ~(busy | rch | pen);
     end
 
     // ------------------------------------------------------------------

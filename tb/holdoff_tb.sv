@@ -1,14 +1,36 @@
-// holdoff_tb: directed self-checking bench of rtl/holdoff.sv (Icarus, zero
-// delay, with the kit's dlclkp model compiled in -DFUNCTIONAL).
+// holdoff_tb: self-checking bench of rtl/holdoff.sv (Icarus, zero delay, with
+// the kit's cell models compiled in -DFUNCTIONAL). The sign-off bench
+// `logicbench` and `make logic-tb` run it.
 //
-// The clock has period T = 2 ns (first rising edge at 1 ns). For an
-// avalanche whose sense rises at ts (off an edge), the first gated edge e1 is
-// the first rising edge after ts and E0 = e1 + T. With S the step (T fine, 8T
-// coarse), D = max(dly,1) and W = max(wid,1):
-//   rch rises at E0 + D*S and falls at E0 + (D+W)*S; mr is high for one clock
-//   from the rch rise; dead rises at ts and falls with rch; the next event can
-//   raise dead no sooner than one clock after that.
-// Prints one line per failure, then checks, failures and reset_failures.
+// The clock has period T = 2 ns (first rising edge at 1 ns). The bench keeps
+// its own model of the hold-off, written from architecture.md (Operation and
+// Code rules), not from the RTL: for an avalanche whose sense rises at ts (off
+// an edge) in an armed channel, the first gated edge e1 is the first rising
+// edge after ts (or the first after the last recharge pulse has ended, if
+// later) and E0 = e1 + T. With S the step (T fine, 8T coarse, the range at
+// E0), D = dly at E0 and W = max(wid, 1) with wid as it stands when rch rises:
+//   rch rises at E0 + D*S (dly = 0: at E0 itself) and falls W*S later; mr is
+//   high for one clock from the rch rise; dead rises at ts and falls with
+//   rch; the next event raises dead no sooner than one clock after that; the
+//   prescaler's clock runs 8(D + W) edges in a coarse hold-off, none in a
+//   fine one; no gated clock runs while the channel is armed.
+// Every event is also held to architecture.md's bound (R7): onset to the end
+// of rch within 2T + (32 + 32) steps.
+//
+// Parts: power-up reset and idle; a table of codes (0, 1, 4, 31 and others) in
+// both ranges; sense at 20 phases against the clock; back-to-back events,
+// sense rising at many points during rch, sense held through a hold-off;
+// codes changed during a dead time, just before and just after E0 and at E0
+// itself; random codes, ranges, phases and code changes (fixed seed); reset
+// asserted at many points of a fine, a fine dly = 0 and a coarse hold-off
+// (every state, at several phases against the clock), released with sense
+// low and high, and with the clock stopped; random states deposited in every
+// flop, each of which must come back to IDLE. After each reset and each
+// deposited state the next event must be exact.
+//
+// Prints one line per failure (starting with FAIL or RESET FAIL), then
+// `checks = N`, `failures = N` and `reset_failures = N`. Failure lines hold no
+// '=' sign, so that only the three figures read as `name = value`.
 
 `timescale 1ns / 1ps
 
@@ -53,8 +75,7 @@ module holdoff_tb;
     endfunction
 
     // First rising edge of the free clock strictly after t (t not before the
-    // last rising edge; the grid is taken from that edge, so a stopped and
-    // restarted clock is followed).
+    // last rising edge).
     real clk_last_r = 0.0;
     always @(posedge clk) clk_last_r = $realtime;
 
@@ -64,34 +85,53 @@ module holdoff_tb;
         return clk_last_r + k * T;
     endfunction
 
-    // ------------------------------------------------------------------
-    // Edge recorders
-    // ------------------------------------------------------------------
-    real    rch_r, rch_f, mr_r, mr_f, dead_r, dead_f;
-    integer n_rch = 0, n_dead = 0, n_gclk = 0, n_cclk = 0, n_pclk = 0;
+    function automatic real maxr(input real a, input real b);
+        return a > b ? a : b;
+    endfunction
 
-    always @(posedge rch)  begin rch_r  = $realtime; n_rch++;  end
+    // ------------------------------------------------------------------
+    // Edge recorders and gated-clock counters
+    // ------------------------------------------------------------------
+    real    rch_r = -1.0, rch_f = -1.0, mr_r = -1.0, mr_f = -1.0, dead_r = -1.0, dead_f = -1.0;
+    integer n_rch = 0, n_gclk = 0, n_sclk = 0, n_pclk = 0, n_rclk = 0;
+
+    always @(posedge rch)  begin rch_r = $realtime; n_rch++; end
     always @(negedge rch)  rch_f  = $realtime;
     always @(posedge mr)   mr_r   = $realtime;
     always @(negedge mr)   mr_f   = $realtime;
-    always @(posedge dead) begin dead_r = $realtime; n_dead++; end
+    always @(posedge dead) dead_r = $realtime;
     always @(negedge dead) dead_f = $realtime;
-    always @(posedge dut.gclk) n_gclk++;
-    always @(posedge dut.cclk) n_cclk++;
-    always @(posedge dut.pclk) n_pclk++;
+    always @(posedge dut.gclk_g) n_gclk++;
+    always @(posedge dut.sclk)   n_sclk++;
+    always @(posedge dut.pclk)   n_pclk++;
+    always @(posedge dut.rclk)   n_rclk++;
+
+    function automatic integer gated_edges();
+        return n_gclk + n_sclk + n_pclk + n_rclk;
+    endfunction
 
     // In reset, rch and mr stay low and dead high (checked every 0.25 ns and
-    // just after each reset assertion).
+    // just after each reset assertion). mr is never high without rch.
+    // (The periodic check looks 1 ps after its tick, and only once reset has
+    // been low for that picosecond: the order of events within one time step
+    // is not defined; the check below covers the assertion itself.)
+    real rst_fall = -1.0;
+    always @(negedge rst_n) rst_fall = $realtime;
     always begin
-        #0.25;
-        if (!rst_n) rcheck(!rch && !mr && dead, "rch/mr high or dead low in reset");
+        #0.249;
+        if (!rst_n) begin
+            #0.001;
+            if (!rst_n && $realtime >= rst_fall + EPS - EPS / 10)
+                rcheck(!rch && !mr && dead, $sformatf("in reset: rch %b, mr %b, dead %b (all must be 0, 0, 1)", rch, mr, dead));
+        end else #0.001;
+        if (mr === 1'b1 && rch !== 1'b1) check(0, "mr high while rch is low");
     end
     always @(negedge rst_n) begin
         #0.001;
-        rcheck(!rch && !mr && dead, "rch/mr not cleared at once by reset assertion");
+        rcheck(!rch && !mr && dead, "rch or mr not cleared at once by the reset's assertion");
     end
 
-    // Waits (bounded) for a signal value; returns 0 on timeout.
+    // Waits (bounded) for rch to take a value; returns 0 on timeout.
     task automatic wait_rch(input bit v, input real limit, output bit ok);
         real t0;
         t0 = $realtime;
@@ -102,87 +142,162 @@ module holdoff_tb;
         end
     endtask
 
-    // Waits until the channel is armed: dead low and gclk stopped.
-    task automatic wait_armed(output bit ok);
-        integer i;
+    // Waits (bounded) until the channel is armed: dead low, armed_q set and
+    // the main gate closed (no gated edge for two clocks).
+    task automatic wait_armed(input real limit, output bit ok);
+        real    t0;
+        integer g;
+        t0 = $realtime;
         ok = 0;
-        for (i = 0; i < 200; i++) begin
+        while ($realtime - t0 < limit) begin
             #(T);
-            if (dead === 1'b0 && dut.armed_q === 1'b1 && sense === 1'b0) begin ok = 1; return; end
+            if (dead === 1'b0 && rch === 1'b0 && mr === 1'b0 && dut.armed_q === 1'b1 && sense === 1'b0) begin
+                g = n_gclk;
+                #(2 * T);
+                if (n_gclk == g && dead === 1'b0 && rch === 1'b0) begin ok = 1; return; end
+            end
         end
     endtask
 
     // ------------------------------------------------------------------
-    // One avalanche. Sense rises `phase` ns after a rising edge; it falls
-    // 0.3 ns after mr rises (the recharge), unless hold_sense is set.
-    // Returns the expected rch fall time. Checks E0, rise, fall, mr, dead.
+    // One avalanche in an armed channel. sense rises `phase` ns after a
+    // rising edge and falls 0.3 ns after mr rises, unless hold_sense.
+    // Expected: D = d, W = max(w_rise, 1) (w_rise: the width code when rch
+    // rises), step from c. `after` is the end of the last recharge pulse
+    // (the synchroniser is clear until the edge after it). Checks E0, rise,
+    // fall, mr, dead, the prescaler and the bound; returns through ok.
     // ------------------------------------------------------------------
-    real ts_last, e0_last;
-
-    task automatic one_event(input int d, input int w, input bit c, input real phase,
-                             input string tag, input bit hold_sense = 0);
-        real    ts, e0, step, rise, fall;
-        integer dd, ww, c0, p0;
-        bit     ok;
-        dd   = (d == 0) ? 1 : d;
-        ww   = (w == 0) ? 1 : w;
+    task automatic event_check(input int d, input int w_rise, input bit c, input real ts,
+                               input real after, input string tag, input bit hold_sense,
+                               input bit dead_at_onset, output bit ok);
+        real    e0, step, rise, fall;
+        integer ww, p0;
         step = c ? 8 * T : T;
-        @(posedge clk);
-        #(phase);
-        ts = $realtime;
-        sense = 1'b1;
-        e0 = next_edge(ts) + T;
-        ts_last = ts;
-        e0_last = e0;
-        rise = e0 + dd * step;
+        ww   = (w_rise == 0) ? 1 : w_rise;
+        e0   = maxr(next_edge(ts), after + T) + T;
+        rise = e0 + d * step;
         fall = rise + ww * step;
-        c0 = n_cclk;
-        p0 = n_pclk;
-        #0.001;
-        check(dead === 1'b1, {tag, ": dead does not rise at onset"});
-        wait_rch(1'b1, (dd + 2) * step + 3 * T, ok);
+        p0   = n_pclk;
+        if (dead_at_onset) begin
+            #0.001;
+            check(dead === 1'b1, {tag, ": dead does not rise at onset"});
+        end
+        wait_rch(1'b1, rise - $realtime + 2 * T, ok);
         check(ok, {tag, ": rch never rises"});
         if (!ok) return;
-        check(near(rch_r, rise), $sformatf("%s: rch rises at %0.3f, expected E0 + %0d steps = %0.3f (E0 %0.3f, sense %0.3f)",
-              tag, rch_r, dd, rise, e0, ts));
-        check(rch_r - ts > T + dd * step - EPS && rch_r - ts <= 2 * T + dd * step + EPS,
-              $sformatf("%s: sense to E0 = %0.3f ns, not in (T, 2T]", tag, rch_r - dd * step - ts));
+        check(near(rch_r, rise), $sformatf("%s: rch rises at %0.3f, expected E0 (%0.3f) + %0d steps: %0.3f (sense at %0.3f)",
+              tag, rch_r, e0, d, rise, ts));
         check(near(mr_r, rch_r), {tag, ": mr does not rise with rch"});
         check(dead === 1'b1, {tag, ": dead low during the hold-off"});
         #0.3;
         if (!hold_sense) sense = 1'b0;
-        wait_rch(1'b0, ww * step + 2 * T, ok);
+        wait_rch(1'b0, fall - $realtime + 2 * T, ok);
         check(ok, {tag, ": rch never falls"});
         if (!ok) return;
-        check(near(rch_f, fall), $sformatf("%s: rch falls at %0.3f, expected rise + %0d steps = %0.3f",
+        check(near(rch_f, fall), $sformatf("%s: rch falls at %0.3f, expected rise + %0d steps: %0.3f",
               tag, rch_f, ww, fall));
         check(near(mr_f, mr_r + T), $sformatf("%s: mr lasts %0.3f ns, not one clock", tag, mr_f - mr_r));
+        check(rch_f - ts <= 2 * T + 64 * step + EPS,
+              $sformatf("%s: onset to the end of rch %0.3f ns, over 2T + 64 steps", tag, rch_f - ts));
         #0.001;
         check(near(dead_f, rch_f) && (dead === 1'b0 || hold_sense),
               $sformatf("%s: dead falls at %0.3f, not with rch at %0.3f", tag, dead_f, rch_f));
-        check(near(dead_r, ts), $sformatf("%s: dead rose at %0.3f, not at onset %0.3f", tag, dead_r, ts));
-        check(n_cclk - c0 == 1, $sformatf("%s: codes sampled %0d times", tag, n_cclk - c0));
         if (!c) check(n_pclk == p0, {tag, ": prescaler clocked in the fine range"});
-        else    check(n_pclk - p0 == 8 * (dd + ww), $sformatf("%s: prescaler clocked %0d times", tag, n_pclk - p0));
+        else    check(n_pclk - p0 == 8 * (d + ww),
+                      $sformatf("%s: prescaler clocked %0d times, not %0d", tag, n_pclk - p0, 8 * (d + ww)));
+    endtask
+
+    real ts_last;
+
+    task automatic one_event(input int d, input int w, input bit c, input real phase,
+                             input string tag, input bit hold_sense = 0);
+        bit ok;
+        dly = d; wid = w; coarse = c;
+        @(posedge clk);
+        #(phase);
+        ts_last = $realtime;
+        sense = 1'b1;
+        event_check(d, w, c, ts_last, -100.0, tag, hold_sense, 1'b1, ok);
+        if (!ok) sense = 1'b0;
+    endtask
+
+    // One event, then armed again.
+    task automatic event_armed(input int d, input int w, input bit c, input real phase, input string tag);
+        bit ok;
+        one_event(d, w, c, phase, tag);
+        wait_armed(40 * T, ok);
+        check(ok, {tag, ": not re-armed"});
     endtask
 
     // ------------------------------------------------------------------
     // Reset helpers
     // ------------------------------------------------------------------
-    task automatic do_reset;
-        rst_n = 1'b0;
-        #(5 * T + 0.4);
+    // Releases reset at `phase` after a rising edge; with sense high, a
+    // hold-off of codes d/w/c must follow (E0 at the release's next edge +
+    // 3T); with sense low the channel must arm. Then a normal event must be
+    // exact.
+    task automatic release_and_recover(input real phase, input bit sense_high,
+                                       input int d, input int w, input bit c, input string tag);
+        real rel, e0x, step;
+        bit  ok;
+        @(posedge clk); #(phase);
         rst_n = 1'b1;
+        rel = $realtime;
+        step = c ? 8 * T : T;
+        if (sense_high) begin
+            e0x = next_edge(rel) + 3 * T;
+            wait_rch(1'b1, e0x - $realtime + d * step + 2 * T, ok);
+            rcheck(ok, {tag, ": release with sense high gives no hold-off"});
+            if (ok) begin
+                rcheck(near(rch_r, e0x + d * step), $sformatf("%s: after release with sense high rch rises at %0.3f, expected %0.3f",
+                       tag, rch_r, e0x + d * step));
+                rcheck(dead === 1'b1, {tag, ": dead low in the hold-off after release"});
+            end
+            #0.3 sense = 1'b0;
+            wait_rch(1'b0, 70 * step, ok);
+        end else begin
+            #(next_edge(rel) + T - rel + 0.2);    // rsync2 set at the release's second edge
+            rcheck(dead === 1'b0, {tag, ": released with sense low, dead still high two edges later"});
+        end
+        wait_armed(80 * T, ok);
+        rcheck(ok, {tag, ": not armed after the release"});
+        // back to IDLE: the next event is exact
+        event_armed(4, 1, 1'b0, 0.7, {tag, ", next event"});
     endtask
 
+    // Asserts reset `at` ns after an event's onset (codes d/w/c, sense at
+    // phase 0.45), holds it 3T, releases it with sense low or high.
+    task automatic reset_during(input int d, input int w, input bit c, input real at,
+                                input bit sense_high, input string tag);
+        real ts;
+        dly = d; wid = w; coarse = c;
+        @(posedge clk); #0.45;
+        sense = 1'b1;
+        ts = $realtime;
+        #(at);
+        rst_n = 1'b0;
+        #0.001;
+        rcheck(rch === 1'b0 && mr === 1'b0 && dead === 1'b1, {tag, ": rch or mr not off, or dead low, at once"});
+        #(0.2);
+        if (!sense_high) sense = 1'b0;
+        #(3 * T);
+        rcheck(dut.busy === 1'b0 && dut.pen === 1'b0 && dut.pre === 3'd0, {tag, ": hold-off state not clear in reset"});
+        release_and_recover(0.3 + (at - $floor(at / T) * T) / 2.0, sense_high, d, w, c, tag);
+    endtask
+
+    // Deposits a value in a flop's variable (between clock edges; the flop
+    // keeps it until its next edge or reset).
+    `define DEPOSIT(sig, val) begin sig = val; end
+
     // ------------------------------------------------------------------
-    // Directed sequence
+    // Stimulus
     // ------------------------------------------------------------------
-    integer i, g0, seed, nr;
-    bit     ok;
-    real    t0, rel, e0x;
-    integer codes[10][2] = '{'{0, 0}, '{0, 1}, '{4, 1}, '{31, 1}, '{31, 31},
-                             '{1, 0}, '{9, 1}, '{2, 3}, '{16, 15}, '{15, 16}};
+    integer i, k, g0, seed, nr, d, w, d2, w2, wr, tabs;
+    bit     ok, c, c2;
+    real    ts, e0, rise, tc, ph, lim, t0;
+    string  st;
+    integer codes[16][2] = '{'{0, 0}, '{0, 1}, '{1, 0}, '{1, 1}, '{4, 1}, '{31, 1}, '{31, 31}, '{0, 31},
+                             '{4, 4}, '{9, 1}, '{2, 3}, '{16, 15}, '{15, 16}, '{1, 31}, '{31, 0}, '{4, 0}};
 
     initial begin
         seed = 20261222;
@@ -191,168 +306,208 @@ module holdoff_tb;
         #0.05 rst_n = 1'b0;
         #(3.25);
         rst_n = 1'b1;
-        wait_armed(ok);
+        wait_armed(20 * T, ok);
         rcheck(ok, "not armed after the power-up reset");
 
-        // Idle: gclk, cclk and pclk stand still while armed.
-        g0 = n_gclk + n_cclk + n_pclk;
+        // Idle: no gated clock runs while armed.
+        g0 = gated_edges();
         #(100 * T);
-        check(n_gclk + n_cclk + n_pclk == g0, "a gated clock toggles in idle");
+        check(gated_edges() == g0, "a gated clock runs in idle");
         check(dead === 1'b0, "dead high in idle");
 
-        // Dead time in steps, both ranges, at several event phases.
-        for (i = 0; i < 10; i++) begin
-            dly = codes[i][0]; wid = codes[i][1];
-            coarse = 1'b0;
-            one_event(codes[i][0], codes[i][1], 1'b0, 0.3 + 0.17 * i,
-                      $sformatf("fine d%0dw%0d", codes[i][0], codes[i][1]));
-            wait_armed(ok);
-            check(ok, "not re-armed after a fine event");
-            coarse = 1'b1;
-            one_event(codes[i][0], codes[i][1], 1'b1, 1.7 - 0.13 * i,
-                      $sformatf("coarse d%0dw%0d", codes[i][0], codes[i][1]));
-            wait_armed(ok);
-            check(ok, "not re-armed after a coarse event");
-        end
-
-        // Phases across the whole period (both sides of the capture edge).
-        coarse = 1'b0; dly = 5'd4; wid = 5'd1;
+        // ---------------- Codes, both ranges ----------------
         for (i = 0; i < 16; i++) begin
-            one_event(4, 1, 1'b0, 0.01 + i * 0.1249, $sformatf("phase %0d d4w1", i));
-            wait_armed(ok);
+            event_armed(codes[i][0], codes[i][1], 1'b0, 0.3 + 0.11 * i,
+                        $sformatf("fine d%0dw%0d", codes[i][0], codes[i][1]));
+            event_armed(codes[i][0], codes[i][1], 1'b1, 1.7 - 0.1 * i,
+                        $sformatf("coarse d%0dw%0d", codes[i][0], codes[i][1]));
         end
 
-        // Back-to-back: a new avalanche just after rch falls. dead must stay
-        // low one clock, then the event is counted with its own hold-off.
-        dly = 5'd4; wid = 5'd1;
+        // ---------------- sense at every phase against the clock ----------------
+        for (i = 0; i < 20; i++) begin
+            ph = 0.02 + i * 0.1;
+            event_armed(4, 1, 1'b0, ph, $sformatf("phase %0.2f fine d4w1", ph));
+            event_armed(0, 1, 1'b0, ph, $sformatf("phase %0.2f fine d0w1", ph));
+            if (i % 4 == 0) begin
+                event_armed(31, 1, 1'b0, ph, $sformatf("phase %0.2f fine d31w1", ph));
+                event_armed(4, 1, 1'b1, ph, $sformatf("phase %0.2f coarse d4w1", ph));
+                event_armed(0, 1, 1'b1, ph, $sformatf("phase %0.2f coarse d0w1", ph));
+            end
+        end
+
+        // ---------------- sense during and just after rch ----------------
+        // Back-to-back: a new avalanche 0.1 ns after rch falls; dead low one clock.
         one_event(4, 1, 1'b0, 0.5, "b2b first");
         #0.1;
+        ts = $realtime;
         sense = 1'b1;
-        nr = n_rch;
         #(T + 0.2);
         check(near(dead_r - dead_f, T), $sformatf("b2b: dead low for %0.3f ns, not one clock", dead_r - dead_f));
-        wait_rch(1'b1, 12 * T, ok);
-        check(ok && n_rch == nr + 1, "b2b: the second avalanche gets no hold-off");
-        check(near(rch_r, dead_f + T + T + 4 * T), $sformatf("b2b: second rch at %0.3f, expected %0.3f", rch_r, dead_f + 6 * T));
-        #0.3 sense = 1'b0;
-        wait_rch(1'b0, 4 * T, ok);
-        wait_armed(ok);
+        event_check(4, 1, 1'b0, ts, rch_f, "b2b second", 1'b0, 1'b0, ok);
+        wait_armed(40 * T, ok);
         check(ok, "b2b: not re-armed");
 
-        // A second avalanche during rch (after mr): held off, counted after rch.
-        dly = 5'd3; wid = 5'd4;
-        nr = n_rch;
-        @(posedge clk); #0.6;
-        sense = 1'b1;
-        wait (mr === 1'b1);
-        #0.3 sense = 1'b0;
-        wait (mr === 1'b0);
-        #0.7 sense = 1'b1;           // avalanche in the rest of rch
-        wait_rch(1'b0, 8 * T, ok);
-        #0.001;
-        check(dead === 1'b0, "late avalanche: dead does not fall with rch");
-        #(T + 0.1);
-        check(dead === 1'b1, "late avalanche: dead not high again one clock after rch");
-        check(near(dead_r - dead_f, T), $sformatf("late avalanche: dead low gap %0.3f ns", dead_r - dead_f));
-        wait_rch(1'b1, 10 * T, ok);
-        check(ok && n_rch == nr + 2, "late avalanche: not counted after rch");
-        check(near(rch_r, rch_f + 2 * T + 3 * T), $sformatf("late avalanche: new rch at %0.3f, expected %0.3f",
-              rch_r, rch_f + 5 * T));
-        #0.3 sense = 1'b0;
-        wait_rch(1'b0, 10 * T, ok);
-        wait_armed(ok);
-        check(ok, "late avalanche: not re-armed");
+        // sense rising at 24 points of a long rch (after mr), and at points
+        // around its end: one new event each, its E0 two edges after rch
+        // falls (or later), with dead low for one clock between.
+        for (k = 0; k < 28; k++) begin
+            dly = 2; wid = 12; coarse = 1'b0;
+            one_event(2, 12, 1'b0, 0.6, $sformatf("late sense %0d, first", k));
+            // one_event returns just after rch falls; rewind: wait for the next
+            // event start point relative to that fall
+            tc = rch_f;
+            // sense rises at a time before the fall (during rch) or after it
+            if (k < 24) begin
+                // replay: a second event, sense rising k*0.95 ns after mr falls
+                sense = 1'b0;
+                wait_armed(40 * T, ok);
+                dly = 2; wid = 12;
+                @(posedge clk); #0.6;
+                sense = 1'b1;
+                wait (mr === 1'b1);
+                #0.3 sense = 1'b0;
+                wait (mr === 1'b0);
+                #(0.05 + k * 0.95);
+                if (rch === 1'b1) begin
+                    ts = $realtime;
+                    sense = 1'b1;
+                    wait_rch(1'b0, 30 * T, ok);
+                    #0.001;
+                    check(dead === 1'b0, $sformatf("late sense %0d: dead does not fall with rch", k));
+                    event_check(2, 12, 1'b0, ts, rch_f, $sformatf("late sense %0d, counted", k), 1'b0, 1'b0, ok);
+                    check(near(dead_r - dead_f, 0.0) || dead_r > tc, $sformatf("late sense %0d: dead pulse order", k));
+                end
+            end else begin
+                // sense rising 0.05 to 3 ns after the fall
+                #(0.05 + (k - 24) * 0.9);
+                ts = $realtime;
+                sense = 1'b1;
+                event_check(2, 12, 1'b0, ts, tc, $sformatf("sense %0.2f ns after rch", ts - tc), 1'b0, 1'b0, ok);
+            end
+            wait_armed(60 * T, ok);
+            check(ok, $sformatf("late sense %0d: not re-armed", k));
+        end
 
-        // A sense held high through the whole hold-off is a new event after it.
+        // Coarse: sense rising during a 32 ns rch is counted after it.
+        for (k = 0; k < 4; k++) begin
+            dly = 1; wid = 2; coarse = 1'b1;
+            @(posedge clk); #0.6;
+            sense = 1'b1;
+            wait (mr === 1'b1);
+            #0.3 sense = 1'b0;
+            #(3.1 + k * 7.3);
+            ts = $realtime;
+            sense = 1'b1;
+            wait_rch(1'b0, 40 * T, ok);
+            event_check(1, 2, 1'b1, ts, rch_f, $sformatf("coarse late sense %0d", k), 1'b0, 1'b0, ok);
+            wait_armed(80 * T, ok);
+            check(ok, "coarse late sense: not re-armed");
+        end
+
+        // A sense held high through a whole hold-off is a new event after it.
         nr = n_rch;
-        dly = 5'd2; wid = 5'd2;
         one_event(2, 2, 1'b0, 0.9, "held sense", 1'b1);
-        wait_rch(1'b1, 10 * T, ok);
-        check(ok && n_rch == nr + 2, "held sense: not a new event after rch");
-        #0.3 sense = 1'b0;
-        wait_rch(1'b0, 10 * T, ok);
-        wait_armed(ok);
+        tc = rch_f;
+        event_check(2, 2, 1'b0, tc - 0.5, tc, "held sense, next", 1'b0, 1'b0, ok);
+        check(n_rch == nr + 2, "held sense: not a new event after rch");
+        wait_armed(40 * T, ok);
 
-        // Codes changed during a dead time act at the next event.
-        dly = 5'd6; wid = 5'd2; coarse = 1'b0;
+        // ---------------- codes changed during a dead time ----------------
+        // dly and coarse are taken at E0; wid when rch rises.
+        dly = 6; wid = 2; coarse = 1'b0;
         fork
-            one_event(6, 2, 1'b0, 0.4, "code change, this event");
-            begin wait (dut.busy === 1'b1); #(3 * T); dly = 5'd11; wid = 5'd3; coarse = 1'b1; end
+            one_event(6, 7, 1'b0, 0.4, "wid changed in the delay phase");   // wid 7 by the rise
+            begin wait (dut.busy === 1'b1); #(2 * T + 0.3); dly = 11; wid = 7; coarse = 1'b1; end
         join
-        wait_armed(ok);
-        one_event(11, 3, 1'b1, 0.4, "code change, next event");
-        wait_armed(ok);
+        wait_armed(40 * T, ok);
+        event_armed(11, 7, 1'b1, 0.4, "codes changed, next event");
+        fork
+            one_event(3, 5, 1'b1, 1.2, "codes changed in the width phase");
+            begin wait (rch === 1'b1); #(T + 0.3); dly = 20; wid = 9; coarse = 1'b0; end
+        join
+        wait_armed(80 * T, ok);
+        event_armed(20, 9, 1'b0, 1.2, "codes changed in the width phase, next event");
 
-        // Random codes, ranges and phases; codes also changed mid dead time.
-        for (i = 0; i < 60; i++) begin
-            integer d, w, c;
-            real ph;
+        // Codes changed 0.05 ns before E0 (they act), 0.05 ns after (dly and
+        // coarse do not; wid acts if rch is still to rise) and at E0 itself
+        // (either; the event must stay within the bound, the next be exact).
+        for (k = 0; k < 3; k++) begin
+            dly = 5; wid = 3; coarse = 1'b0;
+            @(posedge clk); #0.8;
+            sense = 1'b1;
+            ts = $realtime;
+            e0 = next_edge(ts) + T;
+            #(e0 - $realtime + (k == 0 ? -0.05 : (k == 1 ? 0.05 : 0.0)));
+            dly = 2; wid = 6; coarse = (k != 1);
+            if (k == 0) event_check(2, 6, 1'b1, ts, -100.0, "codes changed before E0", 1'b0, 1'b0, ok);
+            if (k == 1) event_check(5, 6, 1'b0, ts, -100.0, "codes changed after E0", 1'b0, 1'b0, ok);
+            if (k == 2) begin
+                // at E0: dly 5 or 2, wid 3 or 6 (6 if the rise comes later),
+                // step fine or coarse: only the bound and the return are checked
+                lim = 2 * T + 64 * 8 * T;
+                wait (mr === 1'b1);
+                #0.3 sense = 1'b0;
+                wait_rch(1'b0, lim, ok);
+                check(ok && rch_f - ts <= lim, "codes changed at E0: hold-off not ended within the bound");
+                check((near(rch_r, e0 + 5 * T) || near(rch_r, e0 + 2 * T) || near(rch_r, e0 + 5 * 8 * T) || near(rch_r, e0 + 2 * 8 * T)),
+                      $sformatf("codes changed at E0: rch rises at %0.3f, at none of the codes' times", rch_r));
+            end
+            wait_armed(100 * T, ok);
+            check(ok, "codes changed around E0: not re-armed");
+            event_armed(2, 6, (k != 1), 0.8, "codes changed around E0, next event");
+        end
+
+        // ---------------- random codes, ranges, phases and changes ----------------
+        for (i = 0; i < 80; i++) begin
             d  = $urandom(seed) % 32; seed = seed + 1;
             w  = $urandom(seed) % 32; seed = seed + 1;
             c  = ($urandom(seed) % 4) == 0; seed = seed + 1;
             ph = 0.01 + ($urandom(seed) % 1000) * 0.00198; seed = seed + 1;
+            d2 = $urandom(seed) % 32; seed = seed + 1;
+            w2 = $urandom(seed) % 32; seed = seed + 1;
+            c2 = $urandom(seed) % 2; seed = seed + 1;
+            // the change comes tc ns after E0, 0.37 ns off an edge
+            tc = (($urandom(seed) % 40) * T + 0.37) * (c ? 4 : 1); seed = seed + 1;
             dly = d; wid = w; coarse = c;
+            @(posedge clk); #(ph);
+            ts = $realtime;
+            sense = 1'b1;
+            e0 = next_edge(ts) + T;
+            rise = e0 + d * (c ? 8 * T : T);
+            wr = (e0 + tc < rise) ? w2 : w;      // the width code when rch rises
             fork
-                one_event(d, w, c, ph, $sformatf("random %0d d%0dw%0d%s", i, d, w, c ? "c" : "f"));
-                begin
-                    // after E0 (busy set), at a random point of the dead time
-                    wait (dut.busy === 1'b1);
-                    #(0.5 + (i % 7) * 0.9);
-                    dly = ~d; wid = ~w; coarse = ~c;
-                end
+                event_check(d, wr, c, ts, -100.0, $sformatf("random %0d d%0dw%0d%s", i, d, w, c ? "c" : "f"),
+                            1'b0, 1'b1, ok);
+                begin #(e0 - ts + tc); dly = d2; wid = w2; coarse = c2; end
             join
-            wait_armed(ok);
-            check(ok, "random: not re-armed");
+            if (!ok) sense = 1'b0;
+            wait_armed(70 * 8 * T, ok);
+            check(ok, $sformatf("random %0d: not re-armed", i));
+            if (i % 8 == 7) event_armed(d2, w2, c2, ph, $sformatf("random %0d, next event", i));
         end
-        coarse = 1'b0;
 
-        // ---------------- Reset ----------------
-        // Asserted mid dead time (delay phase), then released with sense low.
-        dly = 5'd31; wid = 5'd31; coarse = 1'b1;
-        @(posedge clk); #0.5 sense = 1'b1;
-        #(40 * T);
-        rcheck(dead === 1'b1 && rch === 1'b0, "reset test: no hold-off running before the reset");
+        // ---------------- reset in every state ----------------
+        // Asserted every 0.7 ns from 0.1 ns after onset until past the
+        // hold-off's end: synchroniser, E0, delay phase, rch rise and mr, width
+        // phase, end and the clock after it (fine d3w3: 18 ns, fine d0w2, coarse
+        // d1w1: 36 ns), at phases that walk round the clock; released with
+        // sense low, and with sense high at every third.
+        for (k = 0; k < 22; k++)
+            reset_during(3, 3, 1'b0, 0.1 + 0.7 * k, (k % 3) == 2, $sformatf("reset %0.1f ns into fine d3w3", 0.1 + 0.7 * k));
+        for (k = 0; k < 14; k++)
+            reset_during(0, 2, 1'b0, 0.1 + 0.7 * k, (k % 3) == 2, $sformatf("reset %0.1f ns into fine d0w2", 0.1 + 0.7 * k));
+        for (k = 0; k < 28; k++)
+            reset_during(1, 1, 1'b1, 0.1 + 1.45 * k, (k % 3) == 2, $sformatf("reset %0.2f ns into coarse d1w1", 0.1 + 1.45 * k));
+        // in idle (armed), released with sense low and high
         rst_n = 1'b0;
-        #0.3 sense = 1'b0;
-        #(10 * T);
-        rcheck(n_gclk > 0 && dut.gclk !== 1'bx, "gclk x in reset");
-        g0 = n_gclk;
         #(4 * T);
-        rcheck(n_gclk - g0 >= 3, "gclk does not run in reset");
-        @(posedge clk); #0.7 rst_n = 1'b1;
-        rel = $realtime;
-        #(2 * T + 0.2);    // rsync2 set at the second edge after release
-        rcheck(dead === 1'b0, "release with sense low: dead still high two clocks after release");
-        wait_armed(ok);
-        rcheck(ok, "release with sense low: not armed");
-        g0 = n_gclk;
-        #(20 * T);
-        rcheck(n_gclk == g0, "release with sense low: the gate does not close");
-
-        // Asserted while rch is high: rch and mr drop at once.
-        dly = 5'd2; wid = 5'd20; coarse = 1'b0;
-        @(posedge clk); #0.5 sense = 1'b1;
-        wait (mr === 1'b1);
-        #0.2 rst_n = 1'b0;
-        #0.001;
-        rcheck(rch === 1'b0 && mr === 1'b0 && dead === 1'b1, "reset during mr: rch/mr not off at once");
-        // A photon during reset: sense stays high across the release.
-        #(10 * T);
-        @(posedge clk); #0.9 rst_n = 1'b1;
-        rel = $realtime;
-        nr = n_rch;
-        // Release at e1 - 0.9 + ... : rsync2 at the 2nd edge, s1 at the 3rd,
-        // E0 at the 4th, rch 2 fine steps later.
-        e0x = next_edge(rel) + 3 * T;
-        wait_rch(1'b1, 20 * T, ok);
-        rcheck(ok && n_rch == nr + 1, "release with sense high: no hold-off");
-        rcheck(near(rch_r, e0x + 2 * T), $sformatf("release with sense high: rch at %0.3f, expected %0.3f",
-               rch_r, e0x + 2 * T));
-        rcheck(dead === 1'b1, "release with sense high: dead low during the hold-off");
-        #0.3 sense = 1'b0;
-        wait_rch(1'b0, 30 * T, ok);
-        wait_armed(ok);
-        rcheck(ok, "release with sense high: not armed after the hold-off");
+        rcheck(dut.busy === 1'b0 && rch === 1'b0, "reset in idle: state not clear");
+        release_and_recover(1.3, 1'b0, 4, 1, 1'b0, "reset in idle");
+        rst_n = 1'b0;
+        #0.4 sense = 1'b1;
+        #(4 * T);
+        dly = 4; wid = 1; coarse = 1'b0;
+        release_and_recover(0.9, 1'b1, 4, 1, 1'b0, "reset in idle, photon during reset");
 
         // Clock stopped across the release: reset holds until the clock runs.
         clk_run = 1'b0;
@@ -362,20 +517,75 @@ module holdoff_tb;
         rst_n = 1'b1;
         #(5 * T);
         rcheck(dead === 1'b1 && rch === 1'b0 && mr === 1'b0,
-               "clock stopped: release without a clock must keep the reset state");
+               "clock stopped: a release without a clock must keep the reset state");
         clk_run = 1'b1;
-        wait_armed(ok);
-        rcheck(ok, "clock stopped across release: not armed once the clock runs");
+        wait_armed(20 * T, ok);
+        rcheck(ok, "clock stopped across the release: not armed once the clock runs");
+        event_armed(4, 1, 1'b0, 1.1, "after the stopped-clock release");
 
-        // Still counting after all that.
-        dly = 5'd4; wid = 5'd1; coarse = 1'b0;
-        one_event(4, 1, 1'b0, 1.1, "after reset tests");
-        wait_armed(ok);
+        // ---------------- every state goes back to IDLE ----------------
+        // Random values in every flop (sense low, clock running, between
+        // edges; armed_q only as below), for any codes. Each state must reach
+        // IDLE within the bound; a coarse event then puts the prescaler's
+        // phase right, and the next fine and coarse events must be exact.
+        for (i = 0; i < 64; i++) begin
+            @(posedge clk); #0.9;
+            `DEPOSIT(dut.c,      5'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.hit,    1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.busy,   1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.busy_c, 1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.rch,    1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.pen,    1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.pre,    3'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.p7,     1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.s1,     1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.s2,     1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.mr,     1'($urandom(seed)) & dut.rch) seed = seed + 1;
+            // armed_q set with busy, rch or pen set would close the gate on a
+            // running hold-off (no edge, no recovery until the next input): a
+            // state that only an upset of armed_q reaches; it is left out.
+            `DEPOSIT(dut.armed_q, 1'($urandom(seed)) & ~(dut.busy | dut.rch | dut.pen)) seed = seed + 1;
+            dly = $urandom(seed) % 32; seed = seed + 1;
+            wid = $urandom(seed) % 32; seed = seed + 1;
+            coarse = $urandom(seed) % 2; seed = seed + 1;
+            lim = 2 * T + 64 * 8 * T + 4 * T;
+            t0 = $realtime;
+            st = $sformatf("c %0d hit %b busy %b busy_c %b rch %b pen %b pre %0d p7 %b s1 %b s2 %b mr %b armed_q %b, codes d%0dw%0d%s",
+                           dut.c, dut.hit, dut.busy, dut.busy_c, dut.rch, dut.pen, dut.pre, dut.p7, dut.s1, dut.s2,
+                           dut.mr, dut.armed_q, dly, wid, coarse ? "c" : "f");
+            wait_armed(lim, ok);
+            if (!ok) begin
+                // the gate closed on a busy state: an avalanche wakes it
+                // (sense high until the recharge switch turns on)
+                sense = 1'b1;
+                t0 = $realtime;
+                while (mr !== 1'b1 && $realtime - t0 < lim) #0.05;
+                #0.3 sense = 1'b0;
+                wait_armed(lim, ok);
+            end
+            check(ok, $sformatf("deposited state %0d (%s): not back to IDLE within the bound", i, st));
+            // A deposited prescaler phase is put right by the end of the next
+            // coarse hold-off (it ends on a step edge, where pre wraps to 0):
+            // one coarse event, held to the bound only, then pre must be 0.
+            dly = 1; wid = 1; coarse = 1'b1;
+            @(posedge clk); #0.6;
+            ts = $realtime;
+            sense = 1'b1;
+            while (mr !== 1'b1 && $realtime - ts < lim) #0.05;
+            #0.3 sense = 1'b0;
+            wait_rch(1'b0, lim, ok);
+            check(ok && rch_f - ts <= lim, $sformatf("deposited state %0d: the coarse event after it is not within the bound", i));
+            wait_armed(lim, ok);
+            check(ok && dut.pre === 3'd0 && dut.p7 === 1'b0,
+                  $sformatf("deposited state %0d: prescaler at %0d after a coarse event", i, dut.pre));
+            event_armed(4, 1, 1'b0, 0.6, $sformatf("deposited state %0d, next fine event", i));
+            event_armed(1, 1, 1'b1, 0.6, $sformatf("deposited state %0d, next coarse event", i));
+        end
 
         // Idle again.
-        g0 = n_gclk + n_cclk + n_pclk;
+        g0 = gated_edges();
         #(100 * T);
-        check(n_gclk + n_cclk + n_pclk == g0, "a gated clock toggles in idle (end)");
+        check(gated_edges() == g0, "a gated clock runs in idle (end)");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
@@ -385,7 +595,7 @@ module holdoff_tb;
 
     // Bound on the whole run (events are bounded; this catches a hang).
     initial begin
-        #2000000;
+        #3000000;
         $display("FAIL: bench timed out");
         $display("checks = %0d", checks);
         $display("failures = %0d", failures + 1);

@@ -371,13 +371,13 @@ def test_codes_and_holdoff(run_dir):
 
 
 @pytest.mark.parametrize("coarse, step", [(0, 2e-9), (1, 16e-9)])
-def test_holdoff_zero_codes_act_as_one(coarse, step):
+def test_holdoff_zero_delay_is_none_and_zero_width_one(coarse, step):
     t = np.array([0.0, 1e-9])
     v = {name: np.zeros(2) for name in GEN.CODE_PINS}
     v["v(coarse)"] = np.full(2, 1.8 * coarse)
     w = channel.Waves(t, v, CORNER)
     assert w.codes(0.5e-9) == (coarse, 0, 0)
-    assert w.holdoff(0.5e-9) == pytest.approx(2 * step, abs=S)
+    assert w.holdoff(0.5e-9) == pytest.approx(1 * step, abs=S)
 
 
 def test_onsets_rearmed_and_late_event(run_dir):

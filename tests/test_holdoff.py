@@ -93,13 +93,27 @@ def test_netlist_only_kit_cells_with_kit_pin_order(netlist):
                 assert node == POWER[pin], (words, pin)
 
 
+CTS_NETLIST = ROOT / "build" / "holdoff_cts" / "holdoff.spice"
+
+
 def test_only_the_clock_gate_sees_the_free_clock(netlist):
+    only_the_clock_gate_sees_the_free_clock(netlist)
+
+
+def test_only_the_clock_gate_sees_the_free_clock_after_the_flow():
+    """The same on the flow's netlist after clock-tree synthesis (the
+    transistor benches' view), built by `make flow-netlist` (make all)."""
+    assert CTS_NETLIST.is_file(), f"{CTS_NETLIST} is missing: run make flow-netlist"
+    only_the_clock_gate_sees_the_free_clock(CTS_NETLIST)
+
+
+def only_the_clock_gate_sees_the_free_clock(netlist):
     orders = kit_pin_orders()
     body = [l.split() for l in read_spice_lines(netlist) if not l.startswith(".")]
     on_clk = [w for w in body if "clk" in w[1:-1]]
     assert len(on_clk) == 1, [w[0] + " " + w[-1] for w in on_clk]
     words = on_clk[0]
-    assert words[-1] == "sky130_fd_sc_hd__dlclkp_1"
+    assert words[-1] in ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__sdlclkp_4"), words[-1]
     pins = orders[words[-1]]
     assert pins[words[1:-1].index("clk")] == "CLK"
 
@@ -140,10 +154,40 @@ def test_make_names_a_missing_tool(tmp_path, tool):
     assert f"'{tool}' not found" in result.stderr, result.stdout + result.stderr
 
 
+def test_bench_fails_when_it_cannot_run(tmp_path):
+    """make logic-bench (the sign-off bench logicbench) exits non-zero, naming
+    the tool, when the simulator is missing: a bench that did not run is no
+    figure."""
+    env = dict(os.environ, PATH=path_without(tmp_path, "vvp"))
+    build = tmp_path / "build"
+    result = make("logic-bench", f"LOGIC_BUILD={build}", f"PYTHON={sys.executable}",
+                  env=env, use_top=False)
+    assert result.returncode != 0
+    assert "'vvp' not found" in result.stderr, result.stdout + result.stderr
+    assert not re.search(r"^failures = ", result.stdout, re.M), result.stdout
+
+
+def test_bench_fails_on_a_truncated_run(tmp_path):
+    """A bench object that stops before printing its figures fails
+    make logic-bench."""
+    build = tmp_path / "build"
+    build.mkdir()
+    # a vvp program that prints one figure and ends
+    src = tmp_path / "short.sv"
+    src.write_text('module short; initial begin $display("checks = 5"); $finish; end endmodule\n')
+    subprocess.run(["iverilog", "-g2012", "-o", str(build / "holdoff_tb.vvp"), str(src)], check=True)
+    # newer than its sources, so make runs it as it is
+    os.utime(build / "holdoff_tb.vvp", (2**31 - 10, 2**31 - 10))
+    result = make("logic-bench", f"LOGIC_BUILD={build}", use_top=False)
+    assert result.returncode != 0
+    assert "printed no 'failures'" in result.stderr, result.stdout + result.stderr
+
+
 @pytest.mark.xfail(strict=True, reason=(
     "listed miss (signoff/pending, holdoff_sta): setup slack on the Yosys netlist "
-    "is -0.46 ns at ss_100C_1v60 and -0.80 ns at ss_n40C_1v60 in the kit's Liberty; "
-    "stage 3's OpenROAD flow (sizing, clock tree) is where it is to close"))
+    "is -0.07 ns at ss_n40C_1v60 (+0.14 ns at ss_100C_1v60) in the kit's Liberty; "
+    "the OpenROAD flow's own slack (flow_setup_slack, also pending) is the "
+    "sign-off's"))
 def test_static_timing_slack_non_negative():
     """OpenSTA (flow/sta.tcl, `make logic-sta`): 2 ns clock propagated through
     the clock gates, asynchronous inputs as false paths; setup (and recovery)

@@ -1,0 +1,49 @@
+# flow/orfs/constraint.sdc: constraints of the hold-off logic (rtl/holdoff.sv)
+# for the stock OpenROAD flow (flow/orfs/config.mk). Read at every step of the
+# flow, and again after clock-tree synthesis by flow/orfs/post_cts.tcl with
+# ::clock_tree_built set, so that timing repair sees the built tree.
+#
+# - clk: the free 500 MHz bench clock. Only u_cg_main sees it; the gated
+#   clocks (gclk through the RTL's clkbuf_8, cclk, pclk, sclk) follow from it
+#   through the kit's clock gates.
+# - rst_n, sense, dly, wid, coarse are asynchronous (architecture.md,
+#   Operation and Code rules): sense is synchronised by u_cg_main's latch and
+#   the flops s1, s2; rst_n's release by rsync1, rsync2; the codes are
+#   quasi-static and sampled once per event at E0. They get no hold check,
+#   and keep a bound of one clock period on their own path delay (to a latch
+#   or flop), so that the flow cannot leave them unbounded.
+# - rch, mr and dead drive analog blocks (the quench predriver, the recharge
+#   driver, the row driver), not a clocked receiver: no output delay; each
+#   carries the load of the gate it drives.
+
+current_design holdoff
+
+set clk_period 2.0
+create_clock -name clk -period $clk_period [get_ports clk]
+
+if { [info exists ::clock_tree_built] && $::clock_tree_built } {
+  set_propagated_clock [all_clocks]
+}
+
+# The kit cells that the RTL instantiates by name (its clock gates, the gated
+# clock's buffer, the reset buffer) stay as they are: the flow's buffer
+# removal and resizing leave them alone (OpenROAD only; a plain timer skips it).
+if { [llength [info commands set_dont_touch]] } {
+  set_dont_touch [get_cells u_*]
+}
+
+# The bench drives its inputs with kit cells and comparators: a 0.1 ns edge.
+set_input_transition 0.1 [all_inputs]
+
+# The analog receivers' gates: the quench predriver's and the recharge
+# driver's first stage, and the row driver's input, each about 10 fF.
+set_load 0.010 [get_ports {rch mr dead}]
+
+# Asynchronous inputs: no hold or removal check (they are synchronised or
+# quasi-static), and a bound of one period on the path from the pin.
+set async_in [get_ports {rst_n sense dly[*] wid[*] coarse}]
+set_input_delay 0 -clock clk $async_in
+# Asynchronous inputs: a path bound only (one period, clock latency left out).
+set_max_delay $clk_period -ignore_clock_latency -from $async_in
+# Asynchronous inputs: no hold or removal check (see above).
+set_false_path -hold -from $async_in

@@ -1,0 +1,175 @@
+"""Tests of the real-number model (model/channel.sv) and its scripts
+(model/run.py, model/characterise.py's collect step).
+
+- the corner table's parser and the rate arithmetic, on known inputs;
+- the model on single events whose dead times follow by hand from its
+  equations, with the hand-written table tests/cases/model_params.csv
+  (clock edges at odd ns, capture 0.5 ns, re-arm 1.3 ns after the edge that
+  ends rch) and the logic's timing of architecture.md: the onset is captured
+  by the first clock edge at least capture_ns after it, E0 is the next edge,
+  rch rises dly steps after E0 and falls wid steps later;
+- a short seeded Poisson train: every avalanche counted, dead times inside
+  the specification's window, and the same events with the bench clock
+  stopped while quiet as with it running throughout;
+- the train bench's photons replayed through the model against the
+  transistors' counts recorded in tests/cases/train_tt_transistors.txt, with
+  the committed table's row tt_cosim: tt with the logic as RTL through
+  d_cosim, the view the train bench ran (docs/failures.md, Model).
+"""
+
+from __future__ import annotations
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import characterise, run
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+HAND = run.load_params(CASES / "model_params.csv")["hand"]
+
+
+@pytest.fixture(scope="module")
+def vvp():
+    return run.build()
+
+
+def one_run(tmp_path, photons, codes=(0, 4, 1), params=HAND, **kw):
+    stim = run.Stimulus().reset(0, 0).reset(10, 1).codes(0, *codes).photons(photons)
+    stim.end(max(photons) + 200)
+    return run.run_model(stim, params, tmp_path, events=True, **kw)
+
+
+# ---- corner table -----------------------------------------------------------
+
+def test_table_reads_the_hand_row():
+    assert HAND["capture_ns"] == 0.5 and HAND["rearm_ns"] == 1.3 and HAND["capture_clocks"] == 2
+
+
+def test_committed_table_has_every_corner():
+    table = run.load_params()
+    assert sorted(table) == sorted(characterise.CORNERS + ["tt_cosim"])
+    for corner, row in table.items():
+        assert row["tclk_ns"] == 2.0, corner
+        assert 0 < row["capture_ns"] < row["tclk_ns"], corner
+        assert row["capture_span_ps"] <= 10.0, corner      # bisection to ~8 ps
+        assert 0 < row["rearm_ns"] < 3.0, corner
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner,tclk_ns\ntt,2\n", "no column"),
+    ((CASES / "model_params.csv").read_text().replace("hand,2.0,", "hand,two,"), "not a number"),
+    ((CASES / "model_params.csv").read_text() + "hand,2.0,1.0,0.0,0.4,0.5,8.0,2,1.0,1.5,1.2,1.3\n", "twice"),
+    ("# only a comment\n", "no corner"),
+])
+def test_table_refuses(tmp_path, text, message):
+    path = tmp_path / "params.csv"
+    path.write_text(text)
+    with pytest.raises(run.ModelError, match=message):
+        run.load_params(path)
+
+
+def test_collect_refuses_a_missing_corner(tmp_path):
+    folder = tmp_path / "char" / "spec" / "modelchar" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "params_row.csv").write_text(",".join(characterise.FIELDS) + "\n"
+                                           + "tt," + ",".join(["1"] * (len(characterise.FIELDS) - 1)) + "\n")
+    proc = subprocess.run([sys.executable, "-m", "model.characterise", "collect", str(tmp_path / "char"),
+                           str(tmp_path / "cosim"), "--out", str(tmp_path / "params.csv")], cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode != 0 and "ss_cold was not characterised" in proc.stderr
+    assert not (tmp_path / "params.csv").exists()
+
+
+# ---- rate arithmetic --------------------------------------------------------
+
+def test_nonparalysable_rate():
+    assert run.nonparalysable(3e6, 20e-9) == pytest.approx(3e6 / 1.06, rel=1e-12)
+    assert run.nonparalysable(1e3, 20e-9) == pytest.approx(1e3, rel=1e-4)
+
+
+def test_rate_error_both_sides():
+    expected = 3e6 / 1.06
+    assert run.rate_error_pct(expected * 1.01, 3e6, 20e-9) == pytest.approx(1.0, rel=1e-9)
+    assert run.rate_error_pct(expected * 0.99, 3e6, 20e-9) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_poisson_train_is_seeded():
+    a, b = run.poisson_ns(3e6, 1000, 7, 100.0), run.poisson_ns(3e6, 1000, 7, 100.0)
+    assert np.array_equal(a, b) and np.all(np.diff(a) > 0) and a[0] > 100.0
+    assert np.mean(np.diff(a)) == pytest.approx(333.3, rel=0.1)
+
+
+def test_stimulus_orders_and_needs_an_end(tmp_path):
+    stim = run.Stimulus().photons([5.0]).codes(5.0, 0, 4, 1).reset(0, 0)
+    with pytest.raises(run.ModelError, match="no end"):
+        stim.write(tmp_path / "s.txt")
+    stim.end(9.0).write(tmp_path / "s.txt")
+    assert [line[0] for line in (tmp_path / "s.txt").read_text().splitlines()] == ["r", "c", "p", "e"]
+    with pytest.raises(run.ModelError, match="0 to 31"):
+        run.Stimulus().codes(0, 0, 32, 1)
+
+
+# ---- single events, by hand -------------------------------------------------
+
+@pytest.mark.parametrize("photon, codes, dead", [
+    # captured at 31 (sense 30.7), E0 33, rch 41..43, re-armed 44.3
+    (30.2, (0, 4, 1), 14.1),
+    # sense 31.1 misses the edge at 31: captured at 33, one clock later
+    (30.6, (0, 4, 1), 15.7),
+    # coarse: 16 ns steps from E0 = 33: rch 97..113, re-armed 114.3
+    (30.2, (1, 4, 1), 84.1),
+])
+def test_single_event_dead_time(vvp, tmp_path, photon, codes, dead):
+    r = one_run(tmp_path, [photon], codes)
+    assert r["avalanches"] == 1 and r["counted"] == 1 and r["events"] == 1
+    assert r.dead_ns[0] == pytest.approx(dead, abs=1e-6)
+
+
+def test_photon_before_live_again_is_lost(vvp, tmp_path):
+    # mr 41..43: live from 42.0
+    r = one_run(tmp_path, [30.2, 41.5])
+    assert r["photons"] == 2 and r["avalanches"] == 1 and r["counted"] == 1
+
+
+def test_photon_under_mr_is_a_new_event(vvp, tmp_path):
+    # live at 42.0, mr high to 43: sense at 43.5, captured at 45, E0 47,
+    # rch 55..57, re-armed 58.3; the event starts at the first's re-arm, 44.3
+    r = one_run(tmp_path, [30.2, 42.5])
+    assert r["avalanches"] == 2 and r["counted"] == 2
+    assert r.events[1, 1] == pytest.approx(44.3, abs=1e-6)
+    assert r.dead_ns[1] == pytest.approx(14.0, abs=1e-6)
+
+
+# ---- a short seeded train ---------------------------------------------------
+
+def test_short_train_counts_every_avalanche(vvp, tmp_path):
+    photons = run.poisson_ns(10e6, 3000, 11, 100.0)
+    halted = one_run(tmp_path / "halted", photons, (0, 9, 1))
+    free = one_run(tmp_path / "free", photons, (0, 9, 1), free_clock=True)
+    assert halted["avalanches"] == halted["counted"] == halted["events"]
+    assert 1000 < halted["avalanches"] < 3000
+    holdoff = 20.0
+    assert np.all(halted.dead_ns >= holdoff) and np.all(halted.dead_ns <= holdoff + 8.0)
+    assert np.array_equal(halted.events, free.events)
+    assert halted.figures == free.figures
+
+
+def test_train_replay_counts_as_the_transistors(vvp, tmp_path):
+    """The train bench's photons (benches/photon_train.py, default seed) at tt."""
+    subprocess.run([sys.executable, "benches/photon_train.py", "--out", str(tmp_path)], cwd=ROOT,
+                   check=True, capture_output=True)
+    want = {}
+    for line in (CASES / "train_tt_transistors.txt").read_text().splitlines():
+        if line and not line.startswith("#"):
+            name, _, value = line.partition(" = ")
+            want[name] = int(value)
+    # the train's transistors ran the logic as RTL through d_cosim: its row
+    r = run.run_model(run.train_stimulus(tmp_path / "photons.csv"), run.load_params()["tt_cosim"],
+                      tmp_path / "model")
+    assert int(r["photons"]) == want["photons"]
+    assert int(r["avalanches"]) == want["avalanches"]
+    assert int(r["counted"]) == want["counted"]

@@ -25,6 +25,16 @@ Each: what failed, its cause, and the fix.
 - **ngspice could not find the kit cells inside the netlist cell**: a cell given as a `netlist` is included as it is. Fix: the generated netlist includes the kit's cell netlists itself.
 - **d_cosim with Icarus printed "time reversal" errors** (107 in the train at tt). Cause: ngspice cut back time steps by up to 9 ps after Icarus had advanced, and Icarus's tick was 1 ps. Fix: the logic's object runs at a 10 ps precision (RTL timescale, and a run-time copy of the kit's cell models with 10 ps precision).
 
+### Logic rewrite (issue 7: 500 MHz at the slow corner, minimum dead time, the logic bench)
+- **The LFSR counter's code maps were most of the logic and still missed 500 MHz** (248 cells, 150 of them mapping the codes to LFSR start states; -0.46 ns at ss_100C_1v60, -0.80 ns at ss_n40C_1v60). Causes, from the STA paths: flops on the clkbuf_8's output launched into the enables of second-level gates clocked ahead of that buffer (u_cg_step, u_cg_pre: the buffer's 0.35 ns came off the cycle), through a buffer and an or2; and open_q, a set flop (dfstp_1: 1.26 ns clock-to-Q at ss_n40C_1v60), fed u_cg_main's enable (-0.39 ns, hidden behind the worse paths). Fix: a down counter loaded with the code itself (no map, no code register or its gate); the hold-off state and the counter on the step clock (u_cg_step, a dlclkp_4 on the main gate's output), where they change, so that `hit` alone ends a phase and only the step gate's enable looks at the prescaler; that enable is one instantiated nand2b_1 from two flops; u_cg_main's enable comes from reset flops on the unbuffered gated clock (s2, armed_q). Now 104 cells; +0.17 ns at ss_100C_1v60, -0.07 ns at ss_n40C_1v60 (make logic-sta), still open.
+- **Yosys mapped the counter's enable to edfxtp_1** (0.97 ns clock-to-Q and 0.65 ns setup at ss_n40C_1v60: -0.69 ns). Fix: dfflibmap without enable flops (`-dont_use *edf*`); the counter then sat on its own step clock and needs no enable.
+- **ABC chose an or2_2 (0.68 to 0.74 ns at ss_n40C_1v60) and o21ai_0 cells on the critical paths**, and its timing report starts at the asynchronous code inputs (false paths for the flow): it does not see which paths count, nor the load that its upsized gates (nor2_4, nor2_8) put on the flops (clock-to-Q up to 0.89 ns). Its target (-D, in the script or on the command) changed nothing, and other scripts (&nf, amap, no buffering or sizing) were worse by 0.1 to 1 ns. Fix in part: the step gate's enable instantiated (above), a second copy of busy (busy_c) for the counter's load, and gclk (s1, mr) through a kit clock delay buffer (clkdlybuf4s15_1) so that it arrives with sclk, whose flops feed mr's. The -0.07 ns left is the counter's own loop as ABC sizes it; the flow's sizing is where it is to close.
+- **`mr` as `rch & ~rd` (a gate after two flops) failed rearm_after_reset at ss_cold** (reset bench: re-armed 131 ns and 51 ns after the first releases, never after the last two). The gate delayed mr's rise by about 0.5 ns and not its fall, so the recharge switch was on 1.6 ns in place of 2 ns; ng then fell while `sense` was still falling, MQ came on for a moment and left the anode at 0.23 to 0.31 V, which the keeper takes over 100 ns to pull below 0.12 V. deadfine at ss_cold had passed on the same netlist. Fix: mr straight from its own flop on gclk again (set with rch's rise, on step edges only).
+- **dly = 0 at E0 could stop the clock with the recharge switch on** (found while writing the bench's reset cases, before any simulation of it). With `rch` and `mr` rising at E0, the anode is recharged and `sense` may fall before the next edge, while armed_q falls only at that edge: u_cg_main's enable (sense | ~armed_q) would close the gate, leaving busy, rch and mr high with no clock. Fix: s2 (1 from E0 to the next edge) is in the enable too, on the unbuffered gated clock for its timing.
+- **A state with rch or pen set and busy clear closed the gate and stayed** (the bench's deposited states): armed_q took ~busy, so the gate closed, and rch kept the synchroniser clear, so even an avalanche was not taken until the prescaler came round. No input sequence reaches it. Fix: armed_q takes ~(busy | rch | pen). Still open and not fixed: armed_q set by an upset while busy closes the gate on a running hold-off (as open_q could before); the bench leaves that state out, and says so.
+- **Minimum fine dead time, attempt 2** (row min_fine_dead_time, deadmin, 8 ns at tt; attempt 1: 9.83 ns, dly = 0 acting as 1): dly = 0 now starts `rch` at E0 from its flop (architecture.md, Code rules). deadmin at tt: **7.66 ns** at the worst of 8 phases (5.91 to 7.66 ns), met (on the final netlist; 7.58 ns on the one with the gated mr of the entry above, which shortened the recharge); at ss_cold 8.43 ns (the row is at tt only).
+- **The bench's in-reset check failed 6 times on the RTL** at the very picosecond of a reset assertion (the check and the assertion in one time step, in either order). Fix: the periodic check looks 1 ps after its tick, and only once reset has been low for that picosecond; the assertion itself has its own check 1 ps after it.
+
 ## Benches and measurements
 - **A transistor-level dead-time deck with a 2 ps step limit ran over 10 minutes for 175 ns.** Cause: `.tran 2p` caps the step at 2 ps. Fix: `.tran 0.5n` (edges still set small steps) and the KLU solver: about 1 minute.
 - **The train counted 91 row pulses for 89 avalanches.** Cause: the row is high during reset, and a quench loop that came up set gives one hold-off after reset; neither is an avalanche. Fix: the train counts from the first re-arm after the last release of reset, and fails if any avalanche comes before it.
@@ -46,3 +56,15 @@ Each found by the sign-off's DRC (KLayout's deck and Magic's full rules) or LVS 
 - **The quench bench armed the core for too short a time** (found when drawing the core). Its first recharge pulse lasted 1 ns; at ss_cold and ss_hot `sense` fell only after it ended, so MQ came back on and the photon found the anode at 0.33 V (schematic, ss_cold) to 0.72 V (extraction, ss_cold), not 0 V: the quench time read short (0.875 ns on the schematic at ss_cold against 1.02 ns from an armed start). Fix: the arming pulse is one clock (2 ns), as the logic gives it, the photon comes at 4 ns, and the deck prints the anode just before the photon (`armed_v`); an unarmed start prints time_ns = 1000, so the row fails there.
 - **The idle and stopped decks' last `find ... at=` measures failed** ("out of interval" at the run's last point; nothing used them). Fix: read them one nanosecond before the end.
 
+
+## Flow (stock OpenROAD flow, flow/orfs/)
+- **The flow removed the RTL's clkbuf_8 and its reset buf_4**, and the tree builder then balanced the gated clocks with three delay buffers and two clkbuf_2 levels ahead of the synchroniser and state flops (1.5 ns of gated-clock latency at the slow corner; setup slack -1.67 ns). Cause: timing-driven global placement calls `remove_buffers`, which takes any buffer not marked. Fix: the SDC marks the RTL's own kit cells (`u_*`) dont_touch.
+- **Clock-tree synthesis then stopped with ODB-0370** ("disconnect term A of dont_touch instance u_gclk_buf"): the tree builder split the main gate's output into a register net and a clock-gate net, moving the kept clkbuf_8. Fix: `flow/orfs/pre_cts.tcl` has the tree builder skip the main gate's output net (the RTL's own balanced fan-out to the clkbuf_8 and the second-level gates); it builds trees below them only. Skipping the clkbuf_8's output as well is not possible: the latency balancer then tries to put buffers ahead of it (ODB-0370 again).
+- **The flow put a clkdlybuf4s15_1 on every port but clk** (sense, rst_n, rch, mr, dead; 0.4 to 0.9 ns each at the slow corner): `buffer_ports` took the delay cell as its buffer. That delayed the asynchronous onset path (sense to dead) and clk to re-armed. Fix: DONT_BUFFER_PORTS = 1; the SDC sets the ports' loads and the flow sizes their drivers. The free clock never got a buffer (the tree builder skips a one-sink net): `clk` reaches only u_cg_main in the post-CTS netlist.
+- **Dummy loads on the gated clocks**: the tree builder added clkbuf_2 dummy loads to balance leaves; each switches every gated cycle and times nothing. Fix: `-dont_use_dummy_load` in CTS_ARGS.
+- **The stock tree on the RTL's gated clocks cost energy and latency**: H-trees of three clkbuf_2 on each of the four gated nets of the committed RTL raised the logic's energy to 12.9 pJ an event at tt (energy_per_count 14.75 pJ against 15) and added 0.5 ns of latency at the slow corner. Fix: `pre_cts.tcl` has the tree builder leave every net driven by the RTL's own kit clock cells (named u_*: clock gates, clock buffers, clock delay buffers) as drawn; a first cut matched dlclkp and clkbuf only, and the RTL's later clkdlybuf4s15_1 clock buffer got an H-tree of three clkbuf_2 for its two flops; same RTL: logic 10.7 pJ, energy_per_count 12.6 pJ. Those cells lose their dont_touch for the tree builder only, so that a planted fault that puts flops on `clk` still gets its tree (ODB-0370 otherwise).
+- **Setup at the slow corner (ss_n40C_1v60) is not met**: -0.72 ns on the RTL of 2026-12-23 07:12 (the down-counter, uncommitted), -1.17 ns on the committed LFSR RTL; hold (+0.08, +0.11 ns at ff_n40C_1v95), period and routed DRC are met. Cause (the routed block's worst paths at the slow corner): the down-counter's ripple through two half adders, an xor and a mux (c[0] to c[3]: 2.41 ns from clock pin to D, against 2.0 less 0.32 ns of setup), and the main gate's enable from s2 (a dfrtp_1 on the gate's output: 0.59 ns of gate, 1.04 ns clock to Q, a buffer and two gates, then the gate's 0.38 ns setup: -0.61 ns). Synthesis on the slow Liberty (LIB_FILES) gained 5 ps; the stock tree under the RTL's clock delay buffer gained 90 ps for three clkbuf_2 on every gated cycle (not taken). Open: it needs the RTL (a look-ahead or registered borrow in the counter; a shorter path from a faster flop into u_cg_main's enable).
+- **Closing setup at the slow corner, the lead's attempts after the two helpers' first cut** (the flow's setup slack, worst of both corners, is at ss_n40C_1v60 every time; each run is `make flow-report`):
+  - The counter's upper borrows registered one step ahead (z flags): ORFS's synthesis still gave -0.76 ns, now through an o32a_2 (0.98 ns) and an or3_2 (1.33 ns) on the load path. Its ABC maps at tt; repair_timing, even with the footprint rule lifted (MATCH_CELL_FOOTPRINT = 0, kept), stalled at the same figure. Dropped.
+  - u_cg_main's timed enable as one set flop (`open_q = s2 | ~armed_q`) on the GATE of an sdlclkp_4, sense and rst_n on its SCE: -0.20 ns, but a deposited state with open_q clear and armed_q clear closed the gate on a running hold-off and never recovered (236 failures in the logic bench). Dropped: a design is not made weaker for a figure.
+  - The flow fed the project's own synthesis (mk/logic.mk's netlist, ABC for delay at ss_n40C_1v60, bus ports kept) through ORFS's SYNTH_NETLIST_FILES: -0.36 ns on the helper's RTL; with u_cg_main an sdlclkp_4 (a sharp gclk_g edge) whose GATE is s2 | ~armed_q through one nand2b_2 and whose SCE takes sense and rst_n: **-0.27 ns**, kept. Ten endpoints stay negative, the worst the hold-off state flops on sclk fed from flops on the earlier gclk_g and the gate's own enable (its setup on GATE is 0.53 ns, the OR with SCE inside the cell). Open (signoff/pending): the cycle at ss_n40C_1v60 holds a gate's delay, a flop's clock-to-Q of 0.8 to 1.0 ns and 0.3 to 0.5 ns of setup before any logic; a scheme that launches the gate's enable and the state from clocks of equal latency is the next step.

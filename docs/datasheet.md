@@ -1,0 +1,175 @@
+# klaxon-quench: datasheet
+
+One photon-counting channel for one single-photon avalanche diode (SPAD) on
+SKY130 (sky130A, 1.8 V devices only), for the pixel array of an NV-centre
+magnetometer. It senses an avalanche on the SPAD's anode, quenches it
+actively within 3 ns, holds the SPAD off for a programmed dead time counted
+on a 500 MHz clock (fine range: 2 ns steps; coarse range: 16 ns steps),
+recharges it, and marks each counted event with one pulse on a shared row
+line. The sense, quench and recharge core is drawn (234 um^2); the hold-off
+logic is SystemVerilog on sky130_fd_sc_hd cells, placed and routed by the
+stock OpenROAD flow.
+
+Every figure here is simulated (ngspice 45 with the kit's models, the core
+extracted, the bench SPAD of the specification); nothing has been measured
+on silicon. Each figure names the run that made it.
+
+## Pins
+
+| pin | direction | what |
+|---|---|---|
+| anode | analog in/out | the SPAD's anode. The channel holds it at 0 V when armed (keeper), pulls it to VDD to quench, and back to 0 V to recharge. Front-end capacitance 26.1 fF at tt (23.6 to 28.4 fF over the corners), extracted. |
+| row | out | the row line: high from avalanche onset (at once, when armed) until re-armed. Drives the row's lumped load of fifteen neighbouring pixels (300 fF in the benches). |
+| clk | in | the free-running 500 MHz clock (period 2.0 ns). Only the logic's main clock gate sees it; load: one sky130_fd_sc_hd__sdlclkp_4 CLK pin (4.3 fF in the tt Liberty). |
+| rst_n | in | reset, active low, asynchronous assert; its release is synchronised on the gated clock (two clocks). |
+| dly[4:0] | in | delay code: `rch` (the recharge pulse) starts dly steps after the event is synchronised. Asynchronous, quasi-static. |
+| wid[4:0] | in | width code: the recharge pulse lasts max(wid,1) steps. Asynchronous, quasi-static. |
+| coarse | in | range: 0 = fine (step 2 ns, one clock), 1 = coarse (step 16 ns, eight clocks). Asynchronous, quasi-static. |
+| VDD, VSS | supply | 1.62 to 1.98 V; one ground, which also taps the substrate. |
+
+The SPAD's cathode is a bench supply at vbd(T) + vex; it must come up after
+VDD (with VDD at 0 V, MQ's n-well diode clamps the anode at VDD).
+
+## Operating conditions
+
+| | min | typ | max |
+|---|---|---|---|
+| VDD | 1.62 V | 1.80 V | 1.98 V |
+| temperature | -20 C | 25 C | 85 C |
+| clock | | 500 MHz (2.0 ns) | |
+| excess bias vex | | 1.2 V | |
+| SPAD (bench model) | | rbrk 2 kohm, cj 150 fF, ca 50 fF, ilatch 100 uA, vbd 12.0 V at 25 C (8.455e-4 /C) | |
+
+The corners of every figure: tt (1.80 V, 25 C); ss_cold (1.62 V, -20 C);
+ss_hot (1.62 V, 85 C); ff_hot (1.98 V, 85 C); sf_cold (1.98 V, -20 C). The ss
+corners take the kit's high resistance and capacitance, ff_hot the low.
+
+## Figures
+
+Every row of the specification, from the sign-off's own values
+(`signoff run signoff/channel.toml` and `signoff run signoff/core.toml`).
+
+<!-- figures: begin -->
+<!-- figures: end -->
+
+## Timing: dead time and codes
+
+The dead time runs from avalanche onset (the SPAD's current rising through
+its latch current) to re-armed (the latest of: anode back below 0.12 V, 90 %
+of the excess bias; MR's gate below VDD/2; the row below VDD/2):
+
+    dead time = (dly + max(wid, 1)) x step + latency,   step = 2 ns (fine) or 16 ns (coarse)
+
+- **dly = 0** starts the recharge pulse at the synchronising edge E0 itself;
+  **wid = 0** acts as 1 (a recharge always happens).
+- **Latency** (every corner, every event phase against the clock): detection
+  (onset to `sense`, about 0.3 to 0.5 ns), synchronisation (`sense` to E0:
+  more than one and at most two clock periods, plus the clock gate's setup)
+  and the edge that ends the recharge pulse to re-armed (clock gate, clock-to-Q,
+  the `dead` gate, the row driver and MR's gate: 0.8 to 1.5 ns, the model's
+  table). The rows bound it at 0 to 8 ns; the figures above give it at each
+  corner.
+- **When a code change takes effect.** `dly` and `coarse` are taken at E0, the
+  clock edge at which the event's synchroniser captures it; `wid` when the
+  recharge pulse starts. A change between an event's onset and its
+  synchroniser's capture therefore acts on that event; a change of `wid`
+  before the recharge pulse starts acts on the current event too; any later
+  change acts on the next event. The codes are asynchronous and meant to be
+  quasi-static: a change that lands on the capturing edge may be read torn
+  (some bits old, some new), which gives that one event a dead time of some
+  code from 0 to 31 in either range, never more than (32 + 32) steps plus the
+  latency, and the logic returns to idle after it (the logic bench deposits
+  and checks such states; `logic_bench_*` rows).
+- **Row output.** The row rises at onset (combinationally, when armed) and
+  falls when re-armed: one pulse an event, and at least one clock low
+  between events. It is high during reset.
+- **Reset** (`rst_n` low): the recharge switch stays off, the row is high,
+  the quench loop stays live (an avalanche during reset is quenched and
+  held); after release (two gated clocks) a held avalanche starts a normal
+  hold-off, otherwise the channel is armed.
+
+## Curves
+
+![One cycle at tt: arm, photon, quench, recharge, second photon](quench_recharge.png)
+
+`quench_recharge.png` (`docs/plot_spadsweep.py`, from `make spadsweep`): the
+drawn core (extracted) on the bench SPAD at tt, with `mr` from a source as
+the logic gives it: arming, a photon at 4 ns, the quench, the recharge pulse
+at 16 ns, a second photon at 24 ns; solid for the bench SPAD (rbrk = 2 kohm),
+dashed for rbrk = 5.65 kohm, which the channel does not detect (below).
+
+![Dead time less hold-off against code, both ranges](deadtime.png)
+
+`deadtime.png` (`docs/plot_deadtime.py`, from the sign-off run's values):
+each event's dead time less its hold-off, at every event phase and corner.
+
+![Counted rate against incident rate](countrate.png)
+
+`countrate.png` (`model/countrate.py`, `make countrate`; the data in
+build/countrate/countrate.csv): the system model (model/channel.sv, the same
+hold-off RTL inside, its SPAD and anode times from the transistor-made corner
+table model/params.csv) at tt, seeded Poisson trains of 20,000 photons a
+point from 0.1 to 50 Mc/s, fine range d9w1 (20 ns hold-off) and coarse range
+d4w1 (80 ns), against n/(1+n tau) with tau the model's mean dead time (24.8 ns
+and 84.7 ns). At high rates the counted rate lies above that curve: a photon
+that arrives after the SPAD is live again but before the channel is re-armed
+(at tt the SPAD is live again 1.0 ns after the recharge switch turns on, and
+the channel re-arms 1.1 ns after the recharge pulse ends: a window of about
+2 ns with wid = 1) avalanches, is held, and is counted at re-arm, so the
+channel is slightly less than non-paralysable. At 3 Mc/s with 20 ns hold-off
+over 1,000,000 photons the difference is 0.56 % (row model_count_rate, limit
+1 %).
+
+![The drawn core](core_layout.png)
+
+`core_layout.png` (`layout/plot.py`, `make layout-png`): the drawn core, one
+PMOS row over one NMOS row; MQ and MR share the anode as their middle drain.
+
+## Which SPADs the channel serves
+
+The bench SPAD's series resistance rbrk was swept from 0.5 to 5.65 kohm (the
+value of the Delft thesis's SPAD, appendix A.2) with cj at 150 fF, and its
+junction capacitance cj from 50 to 500 fF with rbrk at 2 kohm, at all five
+corners, on the drawn core (extracted) with the recharge pulse from a source
+(`make spadsweep`: bench `spadsweep`, `signoff sim ... --at rbrk=...` and
+`--at cj=...`; figures in build/spadsweep/sweep.csv; commit named below).
+"Serves" means: the avalanche is detected (`sense` rises), quenched within
+3 ns, recharged within 2 ns, and the core is armed again and detects a
+second photon.
+
+![SPAD sweep: quench time against rbrk and cj](spadsweep.png)
+
+| corner | rbrk served up to (cj 150 fF) | quench there | first rbrk not detected | anode's peak there | cj served (rbrk 2 kohm) | quench at cj 500 fF | recharge at cj 500 fF |
+|---|---|---|---|---|---|---|---|
+| tt | 4.25 kohm | 1.84 ns | 4.5 kohm | 0.754 V | 50 to 500 fF | 1.96 ns | 0.87 ns |
+| ss_cold | 3.75 kohm | 2.10 ns | 4.25 kohm (4.0 kohm is detected, but quenched in 3.006 ns) | 0.780 V | 50 to 500 fF | 2.38 ns | 1.06 ns |
+| ss_hot | 4.5 kohm | 2.42 ns | 4.75 kohm | 0.730 V | 50 to 500 fF | 2.20 ns | 1.20 ns |
+| ff_hot | 4.5 kohm | 1.57 ns | 4.75 kohm | 0.729 V | 50 to 500 fF | 1.71 ns | 0.77 ns |
+| sf_cold | 4.5 kohm | 1.87 ns | 4.75 kohm | 0.729 V | 50 to 500 fF | 1.84 ns | 0.72 ns |
+
+Rbrk steps were 0.5, 1, 2, 3, 3.5, 3.75, 4, 4.25, 4.5, 4.75, 5 and 5.65 kohm;
+cj steps 50, 100, 150, 200, 300, 400 and 500 fF.
+
+**Where the channel stops counting, and why.** The channel serves SPADs of
+series resistance up to 3.75 kohm at every corner (4.25 to 4.5 kohm except
+at ss_cold), and every junction capacitance from 50 to 500 fF. A SPAD of
+higher resistance is not counted: its avalanche current, about
+(vex - v_anode) / rbrk, falls below the latch current (100 uA) while the
+anode is still below the sense trigger's V_TH+ (0.55 to 0.85 V by budget,
+highest at ss_cold), so the avalanche stops by itself (passive quenching)
+with the anode near vex - ilatch x rbrk: 0.64 V for the Delft thesis's
+5.65 kohm. `sense` never rises, no event starts, and the keeper returns the
+anode slowly (dashed curves above). Just below that bound the quench is slow,
+since the anode creeps past V_TH+ (ss_cold at 4.0 kohm: 3.006 ns, over the
+3 ns limit). Such a SPAD wants a higher excess bias (the anode's self-quench
+level rises with vex) or a lower V_TH+; neither was simulated here. The
+junction capacitance only slows the anode's swings: quench time and recharge
+time grow about linearly with cj (the quench loop charges cj + ca + the
+front end), and stay within their limits up to 500 fF at every corner
+(worst 2.38 ns and 1.20 ns). The SPAD's charge per avalanche grows with cj
+(0.13 pC at 50 fF to 0.53 pC at 500 fF at tt), and so does afterpulsing, which
+the bench SPAD does not model.
+
+## Runs left undone
+
+<!-- undone -->
