@@ -86,10 +86,12 @@ def table(configs: list[tuple[str, dict, dict]], commit: str, run: str) -> str:
     lines = [
         f"Made by `docs/make_datasheet.py` from the `spec/values.csv` files of {run} (commit {commit}).",
         "Least, typical and greatest are over every corner, event and mismatch sample the row names;",
-        "typical is the value (or range of values) at tt.",
+        "typical is the value (or range of values) at tt. Rows of a command that no simulation corner",
+        "bears on (the logic bench, the flow) carry the label tt; the flow's slacks are the worst over",
+        "its own slow and fast corners (the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty).",
         "",
-        "| row | condition | limit | least | typical (tt) | greatest | nearest its limit at | configuration, bench, corners |",
-        "|---|---|---|---|---|---|---|---|",
+        "| row | condition | limit | least | typical (tt) | greatest | nearest its limit at | status | configuration, bench, corners |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     missing = []
     for config, limits, values in configs:
@@ -116,9 +118,12 @@ def rows(config: str, limits: dict, values: dict, missing: list) -> list[str]:
         nums = [v for _, v, _ in vals]
         tt = [v for w, v, _ in vals if w.split()[0] == "tt"]
         typ = "-" if not tt else (fmt(tt[0]) if min(tt) == max(tt) else f"{fmt(min(tt))} to {fmt(max(tt))}")
-        where, _ = worst(spec, vals)
+        where, value = worst(spec, vals)
+        met = ((spec.get("min") is None or value >= spec["min"])
+               and (spec.get("max") is None or value <= spec["max"]))
+        status = "met" if met else "**missed**"
         lines.append(f"| {name} | {about} | {limit_text(spec)} | {fmt(min(nums))} | {typ} | "
-                     f"{fmt(max(nums))} | {where} | {config}, {bench}: {corners}{samples} |")
+                     f"{fmt(max(nums))} | {where} | {status} | {config}, {bench}: {corners}{samples} |")
     return lines
 
 

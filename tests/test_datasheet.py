@@ -39,8 +39,12 @@ def test_table_least_typical_greatest(tmp_path, monkeypatch):
     line = next(l for l in text.splitlines() if l.startswith("| dead_time_fine_d4 "))
     cells = [c.strip() for c in line.split("|")[1:-1]]
     assert cells[2] == "10 to 18 ns"
-    assert cells[3:7] == ["14", "14 to 15.5", "17", "ss_cold"]
+    assert cells[3:8] == ["14", "14 to 15.5", "17", "ss_cold", "met"]
     assert "| count_every_avalanche |" in text and "| = 1 |" in text
+    met = next(l for l in text.splitlines() if l.startswith("| quench_time "))
+    assert "| met |" in met
+    missed = next(l for l in text.splitlines() if l.startswith("| idle_current "))
+    assert "| **missed** |" in missed
     assert "| core_quench_time |" in text and "`signoff/core.toml`, corequench" in text
     # rows of the limits without values are named, not dropped
     assert "Not measured by that run:" in text and "`recharge_time`" in text

@@ -4,14 +4,15 @@
 # ::clock_tree_built set, so that timing repair sees the built tree.
 #
 # - clk: the free 500 MHz bench clock. Only u_cg_main sees it; the gated
-#   clocks (gclk through the RTL's clkbuf_8, cclk, pclk, sclk) follow from it
-#   through the kit's clock gates.
+#   clocks (gclk_g, gclk through the RTL's clock delay buffer, rclk, pclk,
+#   sclk) follow from it through the kit's clock gates.
 # - rst_n, sense, dly, wid, coarse are asynchronous (architecture.md,
 #   Operation and Code rules): sense is synchronised by u_cg_main's latch and
 #   the flops s1, s2; rst_n's release by rsync1, rsync2; the codes are
-#   quasi-static and sampled once per event at E0. They get no hold check,
-#   and keep a bound of one clock period on their own path delay (to a latch
-#   or flop), so that the flow cannot leave them unbounded.
+#   quasi-static, loaded at E0 (dly, coarse) and when rch rises (wid). They
+#   get no hold check, and keep a bound of one clock period on their own
+#   path delay (to a latch or flop), so that the flow cannot leave them
+#   unbounded.
 # - rch, mr and dead drive analog blocks (the quench predriver, the recharge
 #   driver, the row driver), not a clocked receiver: no output delay; each
 #   carries the load of the gate it drives.

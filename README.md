@@ -9,11 +9,15 @@ hold-off in SystemVerilog on sky130_fd_sc_hd. It quenches an avalanche within
 500 MHz clock; coarse: 16 ns steps), recharges it, and marks each event on the
 row line. The bench SPAD is a Verilog-A model after the Mita I-V form.
 
-This is stage 2 of `architecture.md`: the whole channel on transistors at
-five corners and over mismatch, with the sense, quench and recharge core
-drawn (`layout/core.py`, klayout.db), clean in DRC and LVS, and every channel
-row simulated on its extraction. The system model, the logic's own bench and
-its OpenROAD flow, and the datasheet are the next stage.
+All three stages of `architecture.md` are built: the whole channel on
+transistors at five corners and over mismatch; the sense, quench and recharge
+core drawn (`layout/core.py`, klayout.db), clean in DRC and LVS, and every
+channel row simulated on its extraction; the hold-off logic through the stock
+OpenROAD flow, whose netlist after clock-tree synthesis every transistor deck
+simulates; the logic's own self-checking bench; a real-number system model
+(`model/`) with its transistor-made corner table; and a datasheet
+(`docs/datasheet.md`). One row stays open: the flow misses 500 MHz at its slow
+corner (below).
 
 ## Block diagram
 
@@ -32,79 +36,116 @@ its OpenROAD flow, and the datasheet are the next stage.
  |      |                  ^ pg  ^ mr            ^ ng  ^ mr            |  |
  +------|------------------|-----|---------------|-----|---------------+
         | sense                  |                     |
-        +--> [holdoff] rtl/holdoff.sv (sky130_fd_sc_hd) -- mr, rch -----+
-                 ^ clk 500 MHz, rst_n, dly[4:0], wid[4:0], coarse
+        +--> [holdoff] rtl/holdoff.sv (sky130_fd_sc_hd, OpenROAD flow) -- mr, rch
+                 ^ clk 500 MHz (only the sdlclkp_4 main gate), rst_n, dly[4:0], wid[4:0], coarse
                  +-- dead --> [rowdrv] cells/rowdrv.spice --> row (crow = 300 fF)
 ```
 
 `cells/core.spice` holds the three core blocks (ports anode sense mr ng VDD
 VSS); `cells/frontend.spice` wires the core and the row driver;
-`cells/channel.spice` adds the logic as a netlist of kit cells (transistors),
-and `cells/channel_cosim.spice` adds it as RTL through ngspice's d_cosim.
+`cells/channel.spice` adds the logic as the OpenROAD flow's netlist after
+clock-tree synthesis (kit cells on transistors: `make flow-netlist`), and
+`cells/channel_cosim.spice` adds it as RTL through ngspice's d_cosim (the
+train bench). `model/channel.sv` is the system model: the same RTL inside,
+the SPAD and the analog times from `model/params.csv`.
 Every sign-off deck calls `core`, never its blocks one by one, so the
 sign-off puts the core's extraction in every deck (`tests/test_decks.py`
 fails otherwise).
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 0db3d7b with the shared
-documents beside it and an empty HOME (2026-12-23, 8 cores, 29.2 min wall for
-the whole CI, exit 0):
+Run: `bash .ci/run` on a clean clone of commit e651f77 with the shared
+documents beside it and an empty HOME (2026-12-23, 8 cores, 15.5 min wall for
+the whole CI, 93.6 core-minutes, exit 0):
 
 - `signoff run signoff/core.toml`: **SIGNOFF PASS** (drc in KLayout's deck
   and Magic's full rules, lvs, pex, and core_quench_time at all five corners
   on the extraction; area recorded).
-- `signoff run signoff/channel.toml`: **SIGNOFF OPEN**: every use-case-1 row
-  met at every corner it names, on the core's extraction; open are the rows
-  not built yet and one planted fault that is a listed miss (both in
-  `signoff/pending`).
+- `signoff run signoff/channel.toml`: **SIGNOFF OPEN**: every row met at
+  every corner it names, on the core's extraction and the flow's netlist
+  after clock-tree synthesis, but one: **flow_setup_slack**, -0.27 ns at the
+  flow's slow corner (listed in `signoff/pending` after three recorded
+  attempts, docs/failures.md). All five planted faults are caught.
 
-"Extraction" is that run's figure, the worst over the corners (and mismatch
-samples) the row names, with the core extracted (capacitance only) in every
-deck; the row driver and the bench's kit cells are on their schematics (the
-run's notes name them, and its table says "met on the schematic" for decks
-that hold them). "Schematic" is the same row with the core on its schematic:
-from the first cut's clean-clone run (commit d3751da, 2026-12-22), whose
-dead-time, reset and energy decks ran more phases, cases or events than
-today's (the same codes and phase steps); for quench and recharge from
-`signoff sim signoff/channel.toml quench|recharge --corner
-tt,ss_cold,ss_hot,ff_hot,sf_cold --schematic` on today's decks (commit
-0db3d7b), since the first cut's quench deck armed the core too briefly at the
-ss corners and read short there (docs/failures.md).
+Every figure is that run's, the worst over the corners (and mismatch samples,
+event phases) the row names, with the core extracted (capacitance only) in
+every deck. The row driver and the bench's kit cells are on their schematics
+(signoff's table says "met on the schematic" for decks that hold them). The
+full table, with least, typical and greatest, is in `docs/datasheet.md`
+(generated from that run's `spec/values.csv`).
 
-| row (specification) | limit | schematic | extraction | where (extraction) | bench |
-|---|---|---|---|---|---|
-| count_every_avalanche | = 1 | 1 (90 of 90) | 1 (90 of 90 avalanches counted) | all 5 corners | train (d_cosim) |
-| photon_train_avalanches | >= 40 | 90 | 90 | all 5 corners | train |
-| rearm_every_event | 0 | 0 | 0 | all 5 corners | train |
-| photons_under_mr | >= 3 | 18 | 18 | tt, ss_cold, ss_hot, sf_cold (18 to 19) | train |
-| photons_after_rearm | >= 3 | 4 | 4 | ff_hot (4 to 6) | train |
-| rearm_after_reset | 1 | 1 | 1 | all 5 corners | reset |
-| quench_time | <= 3 ns | 1.017 ns (ss_cold) | 1.133 ns | ss_cold | quench |
-| quench_time_mismatch | <= 3 ns | 1.057 ns (ss_cold, sample 15) | 1.175 ns | ss_cold, sample 30 of 30 | quench |
-| recharge_time | <= 2 ns | 0.605 ns (ss_hot) | 0.687 ns | ss_hot | recharge |
-| recharge_time_mismatch | <= 2 ns | 0.614 ns (ss_hot, sample 5) | 0.701 ns | ss_hot, sample 30 of 30 | recharge |
-| dead_time_fine_d4 | 10 to 18 ns | 13.85 to 16.63 ns | 13.85 to 16.96 ns | 40 events: 8 phases x 5 corners; worst ss_cold | deadfine |
-| dead_time_fine_d31 | 64 to 72 ns | 67.85 to 70.62 ns | 68.09 to 70.70 ns | 20 events: 4 phases x 5 corners; worst ss_cold | deadfine |
-| dead_time_coarse_d4 | 80 to 88 ns | 84.09 to 86.69 ns | 84.09 to 86.71 ns | 20 events: 4 phases x 5 corners; worst ss_cold | deadcoarse |
-| dead_time_coarse_d31 | 512 to 520 ns | 516.09 to 518.22 ns | 516.09 to 518.21 ns | 10 events: 2 phases x 5 corners; worst ss_cold | deadcoarse |
-| idle_current | <= 20 uA | 3.44 uA | 3.43 uA | tt | idle |
-| energy_per_count | <= 15 pJ | 10.89 pJ | 10.94 pJ (core 0.77, row driver 1.10, logic 9.08) | tt | energy |
-| stopped_clock_current (stretch) | <= 5 uA | 1.01 uA | 1.01 uA | ff_hot | stopped |
-| min_fine_dead_time (stretch) | <= 8 ns | 9.83 ns, **missed** | 9.83 ns, **missed** | tt, worst of 8 phases | deadmin |
-| core_quench_time (signoff/core.toml) | <= 3 ns | - | 1.133 ns | ss_cold (0.80 to 1.13 over 5 corners) | corequench (benches/quench.sp on `core` alone) |
+| row (specification) | limit | figure | where | bench |
+|---|---|---|---|---|
+| count_every_avalanche | = 1 | 1 (90 of 90 avalanches counted) | all 5 corners | train (logic as RTL, d_cosim) |
+| photon_train_avalanches | >= 40 | 90 | all 5 corners | train |
+| rearm_every_event | 0 | 0 | all 5 corners | train |
+| photons_under_mr | >= 3 | 18 (18 to 19) | tt | train |
+| photons_after_rearm | >= 3 | 4 (4 to 6) | ff_hot | train |
+| rearm_after_reset | 1 | 1 | all 5 corners | reset |
+| quench_time | <= 3 ns | 1.133 ns | ss_cold | quench |
+| quench_time_mismatch | <= 3 ns | 1.175 ns | ss_cold, sample 30 of 30 | quench |
+| recharge_time | <= 2 ns | 0.687 ns | ss_hot | recharge |
+| recharge_time_mismatch | <= 2 ns | 0.701 ns | ss_hot, sample 30 of 30 | recharge |
+| dead_time_fine_d4 | 10 to 18 ns | 13.64 to 16.51 ns | 40 events: 8 phases x 5 corners | deadfine |
+| dead_time_fine_d31 | 64 to 72 ns | 67.89 to 70.26 ns | 20 events | deadfine |
+| dead_time_coarse_d4 | 80 to 88 ns | 83.91 to 86.27 ns | 20 events | deadcoarse |
+| dead_time_coarse_d31 | 512 to 520 ns | 515.91 to 517.76 ns | 10 events | deadcoarse |
+| idle_current | <= 20 uA | 3.28 uA | tt | idle |
+| energy_per_count | <= 15 pJ | 11.58 pJ (core 0.76, row driver 1.10, logic 9.72) | tt | energy |
+| stopped_clock_current (stretch) | <= 5 uA | 1.01 uA | ff_hot | stopped |
+| min_fine_dead_time (stretch) | <= 8 ns | 7.65 ns (was 9.83 ns) | tt, worst of 8 phases | deadmin |
+| model_dead_time_agreement | <= 1 ns | 0.047 ns (0.015 to 0.047) | tt; 6 events at each corner | modelagree (transistors and model) |
+| model_count_rate | <= 1 % | 0.56 % | tt, 1,000,000 photons, seed fixed before the first run | modelrate |
+| model_count_rate_photons | >= 100,000 | 1,000,000 | tt | modelrate |
+| logic_bench_failures | 0 | 0 | RTL, zero delay | logicbench (tb/holdoff_tb.sv) |
+| logic_bench_checks | >= 100 | 8068 | | logicbench |
+| logic_reset_failures | 0 | 0 | | logicbench |
+| flow_clock_period | <= 2 ns | 2.0 ns | | flow (ORFS, sky130hd) |
+| flow_setup_slack | >= 0 ns | **-0.27 ns, missed** | ss_n40C_1v60 Liberty | flow |
+| flow_hold_slack | >= 0 ns | +0.09 ns | ff_n40C_1v95 Liberty | flow |
+| flow_drc_violations | 0 | 0 | routed block | flow |
+| core_quench_time (signoff/core.toml) | <= 3 ns | 1.133 ns | ss_cold (0.80 to 1.13 over 5 corners) | corequench (benches/quench.sp on `core` alone) |
+
+Planted faults (each a patch applied to a copy by the same run; all five
+caught): `state_on_free_clock` (the step gate on the free clock) and
+`sync_on_free_clock` (the two synchroniser flops on the free clock) by
+idle_current, 106.6 uA and 79.1 uA at tt; on the flow's netlist the tree builder
+buffers the free clock for them, so the second is no longer a listed miss;
+`sync_on_free_clock_structure` by the own test of the clock structure;
+`dead_follows_sense` and `reset_holds_mr` by the logic bench (470 failures;
+2308 reset failures).
+
+**The open row.** The flow misses 500 MHz at its slow corner, the kit's
+ss_n40C_1v60 Liberty, by 0.27 ns (ten endpoints): at that corner a flop's
+clock-to-Q is 0.8 to 1.0 ns and its setup 0.3 to 0.5 ns, and the hold-off
+state on the step clock is launched 0.45 ns later than the flops on the main
+gate's output that it feeds. Three recorded attempts (docs/failures.md):
+-1.17 ns (the LFSR logic), -0.72 ns (the down counter through ORFS's own
+synthesis), -0.27 ns (the project's slow-corner synthesis and an sdlclkp_4
+main gate). The project's own timing of its Yosys netlist without wires
+(`make logic-sta`, `holdoff_sta` in signoff/pending) gives -0.07 ns at
+ss_n40C_1v60 and +0.14 ns at ss_100C_1v60. On transistors at the
+specification's slow corners (ss_cold: -20 C, 1.62 V; ss_hot), every event
+of every deck is counted and timed.
+
+The logic after the flow: 110 kit cells (248 in the second stage). Also
+printed by the benches (same run): deadfine's d0w1 5.64 to 8.52 ns; the
+train's shortest low gap between row pulses 1.97 ns and largest SPAD charge
+per avalanche 1.16 pC; the reset bench re-arms 17.5 to 19.0 ns after a
+release (allowed: the hold-off + 8 ns + the reset synchroniser's 2 clocks).
+The model's corner table (model/params.csv, `make model-params`, 2026-12-23
+on the same netlist): capture offset 0.68 (ff_hot) to 0.91 ns (ss_cold),
+clock edge to re-armed 0.83 to 1.66 ns.
 
 The drawn core (`signoff/core.toml`, same run): **234.13 um^2** (17.51 x
 13.38 um; `core.area_um2`), 33 devices and 6 ports matched by LVS, 38.3 fF
 of extracted wiring in all (`core.wiring_fF`), 3.0 fF of it on the anode.
 The anode's capacitance as the avalanche sees it, devices and extracted
-wiring together (bench `coreload`: the anode ramped 0 to 1.2 V in 0.5 ns
-with mr low, the charge over the swing), is **26.1 fF at tt**, 23.6 to
-28.4 fF over the five corners (`signoff sim signoff/core.toml coreload
---corner tt,ss_cold,ss_hot,ff_hot,sf_cold`, commit 0db3d7b; 22.8 fF on the
-schematic at tt), against `architecture.md`'s front-end budget of 50 fF.
-`coreload` has no row, so `signoff run` does not run it: the figure comes
-from that `signoff sim` run only.
+wiring together (bench `coreload`), is **26.1 fF at tt**, 23.6 to 28.4 fF
+over the five corners (`signoff sim signoff/core.toml coreload --corner
+tt,ss_cold,ss_hot,ff_hot,sf_cold`, commit 0db3d7b; the core is unchanged
+since), against `architecture.md`'s front-end budget of 50 fF. `coreload` has
+no row, so `signoff run` does not run it.
 
 ![The drawn core](docs/core_layout.png)
 
@@ -117,32 +158,20 @@ on both sides; pg runs along the top, ng along the bottom, `mr` in the right
 half, none beside the anode; the keeper's six L = 10 um devices lie below
 under one poly sheet at VDD; one VSS; every port labelled on met1.
 
-Not built yet, and so unmet (listed in `signoff/pending`): the model's rows
-(model_dead_time_agreement, model_count_rate, model_count_rate_photons), the
-logic bench's rows (logic_bench_*, logic_reset_failures) and the flow's rows
-(flow_*). The planted faults, each applied to a copy by the same run:
-`state_on_free_clock` (the state flops and step counter on the free clock) is
-caught by idle_current (71.4 uA at tt); `dead_follows_sense` by
-count_every_avalanche (0.911 at ss_cold); `reset_holds_mr` by the directed
-logic bench's reset checks (`make logic-tb`: 270 reset failures);
-`sync_on_free_clock` (the two synchroniser flops on the free clock) by the own
-test of the clock structure, but not by idle_current, which it raises to only
-12.8 uA: a listed miss (design review, S3). The logic's Yosys netlist misses
-500 MHz in OpenSTA at the kit's ss Liberty (1.60 V) by 0.46 to 0.80 ns
-(listed, `holdoff_sta`); on transistors at the project's ss corners (1.62 V)
-every event above was counted and timed.
-
-Also printed by the benches (same run, extraction): deadfine's d0w1 7.85 to
-10.96 ns; the train's shortest low gap between row pulses 1.97 ns and largest
-SPAD charge per avalanche 1.16 pC; the reset bench re-arms 17.2 to 19.3 ns
-after a release (allowed: the hold-off + 8 ns + the reset synchroniser's 2
-clocks, 22 ns). The block decks (`benches/blocks/`, run with `signoff sim` on
+The block decks (`benches/blocks/`, run with `signoff sim` on
 the blocks' schematics at the five corners and over 30 mismatch samples)
 meet every block budget of `architecture.md`; the thinnest is the sense
 trigger's V_TH-, 0.258 V at ss_cold in the worst of 30 samples against
 0.25 V. No row names the block decks, so CI does not run them.
 
 ![One event of the photon train at tt](docs/train_event.png)
+
+The datasheet's curves (`docs/datasheet.md`): one quench and recharge cycle
+and the SPAD sweep (`docs/quench_recharge.png`, `docs/spadsweep.png`, by
+`docs/plot_spadsweep.py`, `make spadsweep`), the dead time less hold-off at
+every event (`docs/deadtime.png`, by `docs/plot_deadtime.py` from the CI run's
+values), counted against incident rate (`docs/countrate.png`, by
+`model/countrate.py`, `make countrate`).
 
 `docs/train_event.png` is generated by `meas/plot_event.py` from the first
 cut's train bench at tt (`make sim` makes the same plot in `build/sim/`, now
@@ -154,33 +183,57 @@ on the extracted core).
   high or `ng` is not yet low, no longer for the whole of `rch`; the quench
   block's port `rch` is `mr` (`cells/quench.spice`). An avalanche late in a
   long recharge pulse is quenched and held, and counted when `rch` ends.
-- **Logic:** the step counter is a 5-bit LFSR whose start state is mapped
-  from the code before the code register; a kit `clkbuf_8` after the main
-  clock gate drives the flops, and a fourth gate (`u_cg_step`) clocks the
-  counter on step edges. Still only `u_cg_main` sees the free clock.
+- **Logic:** the step counter counts the code down (no code map, no code
+  register); `dly` = 0 starts `rch` at E0 itself. The main clock gate is a
+  kit `sdlclkp_4`: the timed enable `s2 | ~armed_q` (one nand2b) on GATE, the
+  asynchronous `sense | ~rst_n` on SCE. Beside it: a gate for the step clock
+  (`u_cg_step`, a dlclkp_4), one for the coarse prescaler, one for the reset
+  synchroniser (it runs only while a release passes), and a kit clock delay
+  buffer (`clkdlybuf4s15_1`) for the flops that see every gated edge. Still
+  only the main gate sees the free clock. 110 cells after the flow's repair
+  (248 before).
+- **Flow:** ORFS starts from the project's own synthesis (Yosys with ABC
+  mapping for delay at the slow Liberty, passed as SYNTH_NETLIST_FILES), not
+  its own, which maps at tt; its tree builder leaves the RTL's own clock
+  cells as drawn and adds no dummy loads (energy, design review S4); no port
+  buffers (they put delay cells on `sense` and the outputs).
 - **Decks:** the bench SPAD's junction capacitance is drawn in the deck, so
   the current through `vspad` is the SPAD's own (onset = it rising through
   ilatch); the dead-time decks are one deck a bench (`deadfine` holds d4w1,
   d31w1 and d0w1; `deadcoarse` d4w1 and d31w1), since a row's figure names
   its bench.
-- **Planted faults:** `reset_holds_mr` is aimed at the directed logic bench
-  (seconds) rather than rearm_after_reset (the reset deck at five corners).
+- **Planted faults:** `reset_holds_mr` and `dead_follows_sense` are aimed at
+  the logic bench (seconds) rather than rearm_after_reset and
+  count_every_avalanche (transistor decks at five corners).
+- **Model:** the corner table holds a row `tt_cosim` besides the five corners:
+  the train bench runs the logic as RTL through d_cosim, and the model's
+  replay of the train's photons (a pytest) is compared with that view.
 
 ## Set-up and use
 
 On a machine of this project's kind (ngspice 45, openvaf, Icarus Verilog,
-Yosys with read_slang, KLayout's Python module, Magic and Netgen, the sky130A
-kit under `$PDK_ROOT`, and `signoff` on PATH), from a fresh clone:
+Yosys with read_slang, OpenROAD with ORFS in `$FLOW_HOME`, KLayout's Python
+module, Magic and Netgen, the sky130A kit under `$PDK_ROOT`, and `signoff` on
+PATH), from a fresh clone:
 
     make sim     # set-up, then the channel on the photon train at tt: counts,
                  # and a plot of one event in build/sim/event.png
     make test    # set-up, then every test: pytest and both sign-off runs
 
 `make` builds what the benches need: the SPAD's OSDI (`build/models`), the
-logic's kit-cell netlist and d_cosim object (`build/holdoff`), the photon
-train (`build/train`) and the drawn core's GDS (`build/layout/core.gds`, by
-`layout/core.py` under `$PYTHON_EXE`, a Python with the klayout module). A missing tool stops `make` with its name; only the
-sky130A kit is accepted (`make PDK=nokit` is refused).
+logic's Yosys netlist and d_cosim object (`build/holdoff`), its netlist after
+clock-tree synthesis in the OpenROAD flow (`build/holdoff_cts`, about a
+minute), the photon train (`build/train`) and the drawn core's GDS
+(`build/layout/core.gds`, by `layout/core.py` under `$PYTHON_EXE`, a Python
+with the klayout module). A missing tool stops `make` with its name; only
+the sky130A kit is accepted (`make PDK=nokit` is refused). Also:
+
+    make countrate     # the model's counted against incident rate, 0.1 to 50 Mc/s,
+                       # both ranges: build/countrate/countrate.csv, docs/countrate.png
+    make model-params  # the model's corner table from transistor runs (model/params.csv)
+    make flow-report   # the whole flow and its figures (period, slack, DRC)
+    make logic-tb      # the logic's self-checking bench (tb/holdoff_tb.sv)
+    make spadsweep     # the datasheet's SPAD sweep (docs/spadsweep.png)
 
 ## Sign-off
 
@@ -197,14 +250,15 @@ The specification's rows are locked in `signoff/channel.limits.toml` and
 ```
 cells/     one analog block a file, the core, the channel tops, the logic's d_cosim view
 layout/    core.py (draws the core with klayout.db), plot.py (its PNG)
-rtl/       holdoff.sv (the hold-off logic)          tb/  its directed bench
+rtl/       holdoff.sv (the hold-off logic)          tb/  its self-checking bench
+model/     channel.sv (system model), params.csv (corner table) and its Python
 models/    spad.va (bench SPAD)                     mk/  make fragments
 benches/   ngspice decks, one figure family each; blocks/: block-level decks
 meas/      Python (numpy) measurements of the decks' raw files
-flow/      Yosys-to-SPICE converter, ABC script, OpenSTA script
+flow/      orfs/ (the OpenROAD flow's config, SDC, scripts), Yosys-to-SPICE converter, ABC script, OpenSTA script
 signoff/   channel.toml, core.toml, the locked limits, pending
 tests/     pytest; cases/ (inputs written here), faults/ (planted bugs)
-docs/      review.md (review table), failures.md (design failures), the PNGs
+docs/      datasheet.md, review.md (review table), failures.md (design failures), the PNGs and their generators
 ```
 
 ## CI time, measured
@@ -217,36 +271,38 @@ phase); `python3 meas/core_minutes.py` prints this table at the end of CI.
 | phase | wall (min) | core-minutes |
 |---|---|---|
 | setup (pip) | 0.0 | 0.0 |
-| build (make all: OSDI, logic, train, GDS) | 0.0 | 0.1 |
-| pytest (200 passed, 1 xfailed) | 0.4 | 0.4 |
+| build (make all: OSDI, logic, the flow to clock-tree synthesis, train, GDS) | 0.5 | 0.5 |
+| pytest (247 passed, 1 xfailed) | 0.4 | 0.4 |
 | signoff run signoff/core.toml (drc, lvs, pex, corequench) | 0.1 | 0.3 |
-| signoff run signoff/channel.toml (rows, planted faults) | 28.7 | 141.2 |
-| **all of CI** | **29.2** | **142.0** |
+| signoff run signoff/channel.toml (rows, planted faults) | 14.6 | 92.4 |
+| **all of CI** | **15.5** | **93.6** |
 
 The channel's sign-off phase by bench (each run's log time less its deck's;
 one core a run):
 
 | bench | runs | core-minutes | longest run (min) |
 |---|---|---|---|
-| deadcoarse | 5 | 60.7 | 14.3 |
-| deadfine | 5 | 30.2 | 6.9 |
-| deadmin | 1 | 1.6 | 1.6 |
-| energy | 1 | 2.5 | 2.5 |
-| idle | 1 | 2.0 | 2.0 |
-| quench | 155 | 6.4 | 0.1 |
-| recharge | 155 | 8.7 | 0.1 |
-| reset | 5 | 13.8 | 3.0 |
-| stopped | 1 | 2.1 | 2.1 |
-| train | 5 | 4.1 | 0.8 |
-| planted faults' reruns (idle x2, train x5) | 7 | 10.1 | 2.2 |
-| all decks | | 142.1 | |
+| deadcoarse | 5 | 30.3 | 6.8 |
+| deadfine | 5 | 16.2 | 3.6 |
+| deadmin | 1 | 0.7 | 0.7 |
+| energy | 1 | 4.8 | 4.8 |
+| idle | 1 | 1.0 | 1.0 |
+| quench | 155 | 5.6 | 0.0 |
+| recharge | 155 | 8.3 | 0.1 |
+| reset | 5 | 6.5 | 1.4 |
+| stopped | 1 | 1.0 | 1.0 |
+| train | 5 | 3.9 | 0.8 |
+| planted faults' reruns (idle x2) | 2 | 2.2 | 1.1 |
+| all decks | | 80.6 | |
+
+The other 11.8 core-minutes of the channel's phase are the command benches
+(the flow from placement to its final reports, modelagree's transistor runs
+and model runs at five corners, modelrate's 1,000,000 photons, the logic
+bench), the planted faults' builds (two flow runs to clock-tree synthesis)
+and signoff's own work; `meas/core_minutes.py` does not split them by bench.
+In the second stage's run the deck core-minutes were 142.1: the smaller
+logic (110 cells in place of 248) halved every transistor dead-time deck.
 
 On two cores, estimated (not measured): the serial phases as they are
-(0.5 min) plus the sign-off's 141.5 core-minutes over two cores, about
-72 minutes, inside CI's 120; no single run (14.3 min at most) holds it up.
-The first cut took 221.5 deck core-minutes; what cut it: fine d31 at 4
-phases (`architecture.md`), deadcoarse leaving reset in the fine range (no
-80 ns power-up hold-off to wait out) with its d31 photons 525 ns apart, the
-reset deck's four cases closer together (340 ns in place of 500), the energy
-deck's 4 identical events in place of 10, and `reset_holds_mr` aimed at the
-directed logic bench. No solver setting was changed.
+(1.0 min) plus the channel's 92.4 core-minutes over two cores, about
+47 minutes, inside CI's 120; no single run (6.8 min at most) holds it up.

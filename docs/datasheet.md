@@ -50,6 +50,43 @@ Every row of the specification, from the sign-off's own values
 (`signoff run signoff/channel.toml` and `signoff run signoff/core.toml`).
 
 <!-- figures: begin -->
+Made by `docs/make_datasheet.py` from the `spec/values.csv` files of the clean-clone CI run (`bash .ci/run`, empty HOME, 8 cores, 2026-12-23): `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` (commit e651f77).
+Least, typical and greatest are over every corner, event and mismatch sample the row names;
+typical is the value (or range of values) at tt. Rows of a command that no simulation corner
+bears on (the logic bench, the flow) carry the label tt; the flow's slacks are the worst over
+its own slow and fast corners (the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty).
+
+| row | condition | limit | least | typical (tt) | greatest | nearest its limit at | status | configuration, bench, corners |
+|---|---|---|---|---|---|---|---|---|
+| count_every_avalanche | events counted at the row output over avalanches of a seeded photon train, logic through d_cosim | = 1 | 1 | 1 | 1 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| photon_train_avalanches | avalanches in that train, so that the ratio above is taken over a real train | >= 40 | 90 | 90 | 90 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| rearm_every_event | events not re-armed within (dly+wid) x step + 8 ns of onset, where no new avalanche began first | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| photons_under_mr | photons of the train that arrive while the recharge switch is on, so late avalanches are tested | >= 3 | 18 | 18 | 19 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| photons_after_rearm | photons of the train that arrive within 1 ns after re-arm | >= 3 | 4 | 5 | 6 | ff_hot | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| rearm_after_reset | 1 when, after power-up and reset, the channel is armed and counts the next photon | >= 1 | 1 | 1 | 1 | tt | met | `signoff/channel.toml`, reset: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| quench_time | avalanche onset to the anode reaching the excess bias | <= 3 ns | 0.8034 | 0.9167 | 1.133 | ss_cold | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| quench_time_mismatch | the same, over 30 mismatch samples at every corner | <= 3 ns | 0.78 | 0.9016 to 0.9517 | 1.175 | ss_cold sample 30 | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
+| recharge_time | recharge pulse start to 90% of the excess bias | <= 2 ns | 0.4163 | 0.4926 | 0.6872 | ss_hot | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| recharge_time_mismatch | the same, over 30 mismatch samples at every corner | <= 2 ns | 0.4119 | 0.4853 to 0.4993 | 0.7013 | ss_hot sample 30 | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
+| dead_time_fine_d4 | onset to re-armed, fine range, delay 4, width 1, at every event phase tried | 10 to 18 ns | 13.64 | 13.9 to 15.65 | 16.51 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_fine_d31 | onset to re-armed, fine range, delay 31, width 1 | 64 to 72 ns | 67.89 | 68.15 to 69.65 | 70.26 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_coarse_d4 | onset to re-armed, coarse range, delay 4, width 1 | 80 to 88 ns | 83.91 | 84.11 to 85.61 | 86.27 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_coarse_d31 | onset to re-armed, coarse range, delay 31, width 1 | 512 to 520 ns | 515.9 | 516.1 to 517.1 | 517.8 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| idle_current | 1.8 V supply current, armed, bench clock running at 500 MHz, from a transient | <= 20 uA | 3.278 | 3.278 | 3.278 | tt | met | `signoff/channel.toml`, idle: tt |
+| energy_per_count | energy from the 1.8 V supply per counted avalanche above idle, 20 ns hold-off | <= 15 pJ | 11.58 | 11.58 | 11.58 | tt | met | `signoff/channel.toml`, energy: tt |
+| stopped_clock_current | 1.8 V supply current, armed, bench clock stopped (stretch) | <= 5 uA | 1.006 | - | 1.006 | ff_hot | met | `signoff/channel.toml`, stopped: ff_hot |
+| min_fine_dead_time | shortest fine-range dead time, onset to re-armed, at the worst event phase (stretch) | <= 8 ns | 7.648 | 7.648 | 7.648 | tt | met | `signoff/channel.toml`, deadmin: tt |
+| model_dead_time_agreement | largest \|model - transistors\| dead time at the same event phase, over the codes and phases run | <= 1 ns | 0.01528 | 0.04675 | 0.04675 | tt | met | `signoff/channel.toml`, modelagree: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| model_count_rate | \|counted rate - n/(1+n tau)\| / (n/(1+n tau)) at 3 Mc/s and 20 ns hold-off | <= 1 % | 0.5596 | 0.5596 | 0.5596 | tt | met | `signoff/channel.toml`, modelrate: tt |
+| model_count_rate_photons | photons in that run | >= 1e+05 | 1e+06 | 1e+06 | 1e+06 | tt | met | `signoff/channel.toml`, modelrate: tt |
+| logic_bench_failures | logic_bench_failures | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, logicbench: tt |
+| logic_bench_checks | self-checked dead times and counts in that bench | >= 100 | 8068 | 8068 | 8068 | tt | met | `signoff/channel.toml`, logicbench: tt |
+| logic_reset_failures | logic_reset_failures | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, logicbench: tt |
+| flow_clock_period | flow_clock_period | <= 2 ns | 2 | 2 | 2 | tt | met | `signoff/channel.toml`, flow: tt |
+| flow_setup_slack | flow_setup_slack | >= 0 ns | -0.2655 | -0.2655 | -0.2655 | tt | **missed** | `signoff/channel.toml`, flow: tt |
+| flow_hold_slack | flow_hold_slack | >= 0 ns | 0.08946 | 0.08946 | 0.08946 | tt | met | `signoff/channel.toml`, flow: tt |
+| flow_drc_violations | flow_drc_violations | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, flow: tt |
+| core_quench_time | avalanche onset to the anode at the excess bias, on the extracted core alone with the bench SPAD | <= 3 ns | 0.8034 | 0.9167 | 1.133 | ss_cold | met | `signoff/core.toml`, corequench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 <!-- figures: end -->
 
 ## Timing: dead time and codes
@@ -100,8 +137,13 @@ dashed for rbrk = 5.65 kohm, which the channel does not detect (below).
 
 ![Dead time less hold-off against code, both ranges](deadtime.png)
 
-`deadtime.png` (`docs/plot_deadtime.py`, from the sign-off run's values):
-each event's dead time less its hold-off, at every event phase and corner.
+`deadtime.png` (`docs/plot_deadtime.py`, from the values of the CI run named
+under Figures): each event's dead time less its hold-off (the latency), at
+every event phase and corner: 3.6 to 6.5 ns, inside the rows' 0 to 8 ns.
+Only the codes d4w1 and d31w1 in each range were simulated on transistors;
+the latency does not depend on the code (it lies in the synchroniser and the
+re-arm path), and the model's agreement with the transistors (within
+0.05 ns) covers the codes in between only through the model.
 
 ![Counted rate against incident rate](countrate.png)
 
@@ -132,7 +174,8 @@ value of the Delft thesis's SPAD, appendix A.2) with cj at 150 fF, and its
 junction capacitance cj from 50 to 500 fF with rbrk at 2 kohm, at all five
 corners, on the drawn core (extracted) with the recharge pulse from a source
 (`make spadsweep`: bench `spadsweep`, `signoff sim ... --at rbrk=...` and
-`--at cj=...`; figures in build/spadsweep/sweep.csv; commit named below).
+`--at cj=...`; figures in build/spadsweep/sweep.csv; the run is named under
+"Runs left undone").
 "Serves" means: the avalanche is detected (`sense` rises), quenched within
 3 ns, recharged within 2 ns, and the core is armed again and detects a
 second photon.
@@ -172,4 +215,34 @@ the bench SPAD does not model.
 
 ## Runs left undone
 
-<!-- undone -->
+Said plainly, what was not run for this datasheet:
+
+- **No silicon**: every figure is simulated.
+- **Codes on transistors**: only d0w0 (tt), d0w1, d4w1 and d31w1 (fine) and
+  d4w1 and d31w1 (coarse), at the phases the decks sweep (8, 4, 4 and 2 a
+  code). Other codes were run only on the RTL (the logic bench, zero delay)
+  and in the model.
+- **Supply and temperature** only at the five corners; no sweep between them.
+- **Mismatch** only for quench and recharge (30 samples at each corner). The
+  dead-time, train, reset, idle and energy decks were not run over mismatch;
+  the block decks (benches/blocks/) were run over 30 mismatch samples at
+  the five corners in the second stage, not again in this one.
+- **idle_current and energy_per_count** only at tt, stopped_clock_current only
+  at ff_hot, min_fine_dead_time only at tt (the specification's corners).
+- **The row driver** and the bench's kit cells (clock buffer) on their
+  schematics; the logic is the flow's netlist after clock-tree synthesis
+  without its routed wiring (the drawn core is extracted, capacitance only).
+- **The flow's slow corner**: 500 MHz is missed by 0.27 ns in the kit's
+  ss_n40C_1v60 Liberty (row flow_setup_slack, open). The transistor benches at
+  ss_cold (-20 C, 1.62 V) and ss_hot count and time every event, but no
+  transistor run was made at -40 C or 1.60 V.
+- **The SPAD sweep** (rbrk, cj) was made on the core alone with `mr` from a
+  source, not on the whole channel; the excess bias was not swept.
+- **Afterpulsing, crosstalk, dark counts** are outside the bench SPAD's model.
+- The model's count rate is at tt only (the specification's row); its agreement
+  with the transistors is at every corner, for d4w1 in both ranges.
+
+Runs behind the other sections: `make spadsweep` on the work tree before
+commit e651f77, whose core cells, layout and spadsweep bench it holds
+unchanged (2026-12-23); `make countrate` on model/params.csv as committed in
+e651f77 (2026-12-23).
