@@ -1,6 +1,11 @@
 # mk/logic.mk: the hold-off logic (rtl/holdoff.sv), included by the top Makefile.
 #
-#   make logic      build/holdoff/holdoff.spice  transistor view: kit-cell netlist
+#   make logic      build/holdoff/holdoff.spice  the Yosys netlist as kit cells
+#                                                (pytest's structure tests; the
+#                                                transistor benches take the
+#                                                flow's: mk/flow.mk)
+#                   build/holdoff/holdoff_flow.v the same synthesis with bus
+#                                                ports: the OpenROAD flow's input
 #                   build/holdoff/holdoff.vvp    d_cosim view: Icarus (ivlng)
 #   make logic-bench  the self-checking bench tb/holdoff_tb.sv (Icarus, zero
 #                   delay): prints checks, failures and reset_failures; fails
