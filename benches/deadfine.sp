@@ -15,6 +15,8 @@
 * Codes change in quiet gaps (at 275 ns and 605 ns). meas/dead.py reads the raw
 * file and prints one d<dly>w<wid>_ns line per event, the codes read from the
 * code pins at onset.
+* sense, mr and rch are saved too: meas/compare_crossings.py compares their
+* crossings between two solver settings (the device-bypass check, issue 11).
 .include ../cells/channel.spice
 .include common/spad.inc
 .include common/clock.inc
@@ -38,7 +40,7 @@ vphc pc 0 pulse(0 1 615n 10p 10p 100p 16.25n 8)
 xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse VDD 0 channel
 crow row 0 {crow}
 
-.save v(anode) i(vspad) v(xch.xfe.ng) v(row) v(ph) v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(wid0) v(wid1) v(wid2) v(wid3) v(wid4) v(coarse)
+.save v(anode) i(vspad) v(xch.xfe.ng) v(row) v(ph) v(xch.sense) v(xch.mr) v(xch.rch) v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(wid0) v(wid1) v(wid2) v(wid3) v(wid4) v(coarse)
 .tran 0.5n 750n
 .control
 run
