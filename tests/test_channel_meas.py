@@ -296,7 +296,8 @@ def test_energy_truncated(run_dir):
 
 # script: (raw file, extra arguments (file names in the run folder), vectors it reads)
 SCRIPTS = {
-    "dead": ("channel_dead_fine.raw", ["--worst", "fine_ns"], GEN.DEAD),
+    "dead": ("channel_dead_fine.raw", ["--worst", "fine_ns"],
+             [v for v in GEN.DEAD if v not in (GEN.SENSE, GEN.MR, GEN.RCH)]),
     "train": ("channel_train.raw", ["@channel_train_photons.csv"],
               [v for v in GEN.TRAIN if v not in ("v(xch.mr)", "v(xch.rch)", "v(ph)")]),
     "reset": ("channel_reset_pass.raw", [], GEN.RESET),

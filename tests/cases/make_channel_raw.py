@@ -49,8 +49,10 @@ TCLK = 2e-9
 
 NG = "v(xch.xfe.ng)"
 CODE_PINS = [f"v(dly{b})" for b in range(5)] + [f"v(wid{b})" for b in range(5)] + ["v(coarse)"]
-# The vectors benches/deadfine.sp saves, in its order.
-DEAD = ["v(anode)", "i(vspad)", NG, "v(row)", "v(ph)"] + CODE_PINS
+SENSE, MR, RCH = "v(xch.sense)", "v(xch.mr)", "v(xch.rch)"
+# The vectors benches/deadfine.sp saves, in its order (sense, mr and rch for
+# meas/compare_crossings.py only: meas/dead.py does not read them).
+DEAD = ["v(anode)", "i(vspad)", NG, "v(row)", "v(ph)", SENSE, MR, RCH] + CODE_PINS
 TRAIN = ["v(anode)", "i(vspad)", NG, "v(xch.mr)", "v(xch.rch)", "v(row)", "v(ph)", "v(rst_n)"] + CODE_PINS
 RESET = ["v(anode)", "i(vspad)", NG, "v(row)", "v(rst_n)", "v(clken)", "v(ph)"] + CODE_PINS
 BLOCKS = ["i(vicore)", "i(virowdrv)", "i(vilogic)"]
@@ -237,6 +239,52 @@ def dead_no_avalanche():
 def dead_not_rearmed():
     """The third event's ng falls 5 ns after the fourth photon."""
     return dead_fine(stuck_ng_event=2)
+
+
+# ---------------------------------------------------------------- two runs compared
+
+# meas/compare_crossings.py: four fine d4w1 events (photon at P = 20 + 30 k ns,
+# k = 0..3), each with every compared signal's two edges, in ns from P:
+#   onset (spad rise) 0.11, spad fall 1.36 (1 mA, 0.8 ns flat, 0.4 ns fall)
+#   anode rise 0.1 + 0.1 vex x 1 ns = 0.2, anode fall 10.4
+#   sense rise 0.8, fall 9.2; rch rise 7.6, fall 9.6
+#   ng and mr rise 8.05, fall 11.3; row rise 2.35, fall 10.8
+# so ng falls last: dead time 11.3 - 0.11 = 11.19 ns. COMPARE_MOVES moves some
+# edges of the second run (signal, direction, event 1..4: shift in ps); the
+# expected figures are written beside it in tests/test_compare_crossings.py.
+COMPARE_EDGES = {"anode": (10.4,), "sense": (0.8, 9.2), "rch": (7.6, 9.6),
+                 "ng": (8.05, 11.3), "mr": (8.05, 11.3), "row": (2.35, 10.8)}
+COMPARE_MOVES = {("sense", "fall", 2): 7, ("ng", "fall", 3): -13,
+                 ("rch", "rise", 4): 4, ("anode", "fall", 1): 2}
+
+
+def compare_run(moves=None, glitch=False):
+    """The comparison case; moves: {(signal, direction, event): ps}; glitch:
+    a 300 ps sense pulse at 135 ns (a crossing pair that the other run lacks)."""
+    moves = moves or {}
+    c = Case(DEAD, end_ns=140.0, grid_ns=1.0, initial=code_levels(0, 4, 1))
+
+    def at(signal, direction, k, t_ns):
+        return t_ns + moves.get((signal, direction, k), 0) * 1e-3
+
+    for k in range(1, 5):
+        p = 20.0 + 30.0 * (k - 1)
+        photon(c, p)
+        avalanche(c, p + 0.1)
+        quench(c, p + 0.1)
+        for name, vector in (("sense", SENSE), ("rch", RCH)):
+            up, down = COMPARE_EDGES[name]
+            c[vector].ramp(at(name, "rise", k, p + up) - 0.05, 0.1, VDD)
+            c[vector].ramp(at(name, "fall", k, p + down) - 0.05, 0.1, 0.0)
+        for name, vector in (("ng", NG), ("mr", MR)):
+            up, down = COMPARE_EDGES[name]
+            ng_pulse(c, at(name, "rise", k, p + up) - 0.05, at(name, "fall", k, p + down), name=vector)
+        row_rise(c, at("row", "rise", k, p + COMPARE_EDGES["row"][0]))
+        recharge(c, at("anode", "fall", k, p + COMPARE_EDGES["anode"][0]))
+        row_fall(c, at("row", "fall", k, p + COMPARE_EDGES["row"][1]))
+    if glitch:
+        c[SENSE].ramp(135.0, 0.1, VDD).ramp(135.3, 0.1, 0.0)
+    return c
 
 
 # ---------------------------------------------------------------- train
@@ -483,6 +531,9 @@ def cases() -> dict:
         "channel_reset_no_release.raw": reset(no_release=True).sample(),
         "channel_energy.raw": energy_sampled(),
         "channel_energy_short.raw": energy_sampled(end_ns=250.0),
+        "channel_compare_a.raw": compare_run().sample(),
+        "channel_compare_b.raw": compare_run(COMPARE_MOVES).sample(),
+        "channel_compare_glitch.raw": compare_run(glitch=True).sample(),
     }
 
 
@@ -491,6 +542,7 @@ TRUNCATED = {
     "channel_train_truncated.raw": "channel_train.raw",
     "channel_reset_truncated.raw": "channel_reset_pass.raw",
     "channel_energy_truncated.raw": "channel_energy.raw",
+    "channel_compare_truncated.raw": "channel_compare_b.raw",
 }
 
 PHOTON_LISTS = {
