@@ -18,18 +18,23 @@ inner logic nets the decks save for this check:
     sense, ng, mr, rch, row   through VDD/2, both ways (ng and row falling =
              re-armed's other two)
 
-The n-th crossing of a signal in A is paired with the n-th in B, each
-direction apart; a signal that crosses a different number of times in the two
-runs is an error (exit 1, no figures): the two runs do not hold the same
-events. Each crossing is named by the event it falls in (the last onset of A
-at or before it; event 0 is before the first onset). The dead times of
+Crossings are paired event by event: event k of a run lasts from its k-th
+onset to its next (event 0 is before the first onset, reset and power-up), and
+the n-th crossing of a signal in one direction in event k of A is paired with
+the n-th of the same in event k of B. The two runs must have as many onsets
+(else exit 1, no figures). A crossing with no partner in the other run (an
+edge or a whole pulse that only one run has) is counted as unpaired and listed
+in a comment; it is a larger difference than any shift (and an extra
+crossing early in an event pairs that event's later ones of the same signal
+one off, so that its shifts there read large too). The dead times of
 meas/dead.py are compared event by event, and so are the codes it reads.
 
-Prints, in ps, `shift_max_ps` (the largest |B - A| of any crossing),
+Prints, in ps, `shift_max_ps` (the largest |B - A| of a paired crossing),
 `shift_<signal>_ps` for each signal, `dead_shift_max_ps` (the largest |B - A|
-of a dead time), and the counts `events`, `crossings` and `code_mismatches`;
-comment lines (starting with '*') name the largest crossing shift and list each
-event's dead times. The figures do not depend on the order of A and B.
+of a dead time), and the counts `events`, `crossings` (pairs),
+`unpaired_crossings` and `code_mismatches`; comment lines (starting with '*')
+name the largest crossing shift, each unpaired crossing and each event's dead
+times. The figures do not depend on the order of A and B.
 """
 
 from __future__ import annotations
@@ -93,26 +98,43 @@ def load(path: str, corner: channel.Corner) -> channel.Waves:
     return channel.Waves(plot.time, plot.vectors, corner)
 
 
+@dataclass(frozen=True)
+class Unpaired:
+    signal: str
+    direction: str
+    run: int            # 1 or 2: the run that has it
+    t: float
+    event: int
+
+
 def event_of(t: float, onsets: np.ndarray) -> int:
     """1-based index of the last onset at or before t (0 if none)."""
     return int(np.searchsorted(onsets, t, side="right"))
 
 
-def shifts(a: channel.Waves, b: channel.Waves) -> list[Shift]:
-    """Every crossing of A paired with B's; CompareError on unequal counts."""
-    onsets = a.onsets()
-    out = []
+def shifts(a: channel.Waves, b: channel.Waves) -> tuple[list[Shift], list[Unpaired]]:
+    """Every crossing of A paired with B's, event by event, and those left
+    without a partner; CompareError if the runs' onsets differ in number."""
+    onsets_a, onsets_b = a.onsets(), b.onsets()
+    if onsets_a.size != onsets_b.size:
+        raise CompareError(f"{onsets_a.size} onsets in the first run, {onsets_b.size} in the second")
+    paired, unpaired = [], []
     for s in SIGNALS:
         level = level_of(s, a.corner)
         for direction in s.directions:
             ta = waves.crossings(a.t, a[s.vector], level, direction)
             tb = waves.crossings(b.t, b[s.vector], level, direction)
-            if ta.size != tb.size:
-                raise CompareError(f"{s.name} crosses {level:.6g} ({direction}) {ta.size} times in the "
-                                   f"first run and {tb.size} times in the second")
-            out += [Shift(s.name, direction, k, x, y, event_of(x, onsets))
-                    for k, (x, y) in enumerate(zip(ta, tb))]
-    return out
+            ea = np.array([event_of(x, onsets_a) for x in ta], dtype=int)
+            eb = np.array([event_of(x, onsets_b) for x in tb], dtype=int)
+            count = 0
+            for event in range(onsets_a.size + 1):
+                xa, xb = ta[ea == event], tb[eb == event]
+                n = min(xa.size, xb.size)
+                paired += [Shift(s.name, direction, count + k, xa[k], xb[k], event) for k in range(n)]
+                unpaired += [Unpaired(s.name, direction, 1, x, event) for x in xa[n:]]
+                unpaired += [Unpaired(s.name, direction, 2, x, event) for x in xb[n:]]
+                count += xa.size
+    return paired, unpaired
 
 
 def compare_dead(a: channel.Waves, b: channel.Waves):
@@ -139,7 +161,7 @@ def main(argv=None):
     try:
         corner = channel.Corner.from_environment()
         a, b = load(args.first, corner), load(args.second, corner)
-        found = shifts(a, b)
+        found, lone = shifts(a, b)
         rows, mismatches = compare_dead(a, b)
     except (CompareError, channel.ChannelError, rawfile.RawFileError, waves.MeasureError) as error:
         print(f"compare_crossings: {error}", file=sys.stderr)
@@ -150,12 +172,16 @@ def main(argv=None):
     worst = max(found, key=lambda s: abs(s.delta))
     print(f"* largest shift: {worst.signal} {worst.direction} no. {worst.index + 1}, event {worst.event}, "
           f"at {worst.t_a * 1e9:.4f} ns (first run): {worst.delta / PS:+.2f} ps")
+    for x in lone:
+        print(f"* unpaired: {x.signal} {x.direction}, event {x.event}, at {x.t * 1e9:.4f} ns, "
+              f"only in the {'first' if x.run == 1 else 'second'} run")
     for k, code, dead_a, dead_b in rows:
         here = [abs(s.delta) for s in found if s.event == k]
         print(f"* event {k} {code}: dead {dead_a * 1e9:.4f} / {dead_b * 1e9:.4f} ns "
               f"({(dead_b - dead_a) / PS:+.2f} ps); largest crossing shift in it {max(here, default=0.0) / PS:.2f} ps")
     report.figure("events", len(rows))
     report.figure("crossings", len(found))
+    report.figure("unpaired_crossings", len(lone))
     report.figure("code_mismatches", mismatches)
     report.figure("shift_max_ps", abs(worst.delta), "ps")
     for s in SIGNALS:

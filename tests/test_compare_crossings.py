@@ -7,7 +7,9 @@ edges of the first: event 2's sense fall by +7 ps, event 3's ng fall by
 rch rise by +4 ps and event 1's anode fall by +2 ps (not its last signal: its
 dead time does not move). Every figure must come out the same in both orders
 of the two files; a truncated file, a run with an extra crossing, a missing
-vector and a missing corner variable must each fail with no figure.
+vector, a missing corner variable and runs with different numbers of onsets
+must each fail with no figure; a pulse that only one run has is counted as
+two unpaired crossings.
 """
 
 from __future__ import annotations
@@ -21,13 +23,13 @@ PS = 1e-6     # tolerance on a figure printed in ps (1 as)
 # Four events, each: photon rise, and both edges of spad, anode, sense, ng,
 # mr, rch and row.
 CROSSINGS = 4 * (1 + 7 * 2)
-MOVED = {"events": 4, "crossings": CROSSINGS, "code_mismatches": 0,
+MOVED = {"events": 4, "crossings": CROSSINGS, "unpaired_crossings": 0, "code_mismatches": 0,
          "shift_max_ps": 13.0, "shift_photon_ps": 0.0, "shift_spad_ps": 0.0,
          "shift_anode_ps": 2.0, "shift_sense_ps": 7.0, "shift_ng_ps": 13.0,
          "shift_mr_ps": 0.0, "shift_rch_ps": 4.0, "shift_row_ps": 0.0,
          "dead_shift_max_ps": 13.0}
-SAME = {name: (value if name in ("events", "crossings", "code_mismatches") else 0.0)
-        for name, value in MOVED.items()}
+COUNTS = ("events", "crossings", "unpaired_crossings", "code_mismatches")
+SAME = {name: (value if name in COUNTS else 0.0) for name, value in MOVED.items()}
 
 
 @pytest.fixture(scope="module")
@@ -88,10 +90,23 @@ def test_truncated_file_fails(folder, first, second):
 
 @pytest.mark.parametrize("first, second", [("channel_compare_a.raw", "channel_compare_glitch.raw"),
                                            ("channel_compare_glitch.raw", "channel_compare_a.raw")])
-def test_extra_crossing_fails(folder, first, second):
+def test_extra_pulse_is_unpaired(folder, first, second):
+    """The glitch run's 300 ps sense pulse at 135 ns (in event 4): two
+    crossings with no partner; every other crossing still pairs, unmoved."""
+    proc = compare(folder, first, second)
+    assert_same(passed(proc), SAME | {"unpaired_crossings": 2})
+    run_ = "first" if first == "channel_compare_glitch.raw" else "second"
+    assert f"* unpaired: sense rise, event 4, at 135.0500 ns, only in the {run_} run" in proc.stdout
+    assert f"* unpaired: sense fall, event 4, at 135.3500 ns, only in the {run_} run" in proc.stdout
+
+
+@pytest.mark.parametrize("first, second", [("channel_compare_a.raw", "channel_dead_fine.raw"),
+                                           ("channel_dead_fine.raw", "channel_compare_a.raw")])
+def test_different_onsets_fail(folder, first, second):
+    """Four events against six: the runs do not hold the same events."""
     proc = compare(folder, first, second)
     failed(proc)
-    assert "sense crosses" in proc.stderr
+    assert "onsets in the first run" in proc.stderr
 
 
 @pytest.mark.parametrize("vector", [GEN.SENSE, GEN.MR, GEN.RCH, GEN.NG, "v(row)", "v(anode)", "i(vspad)", "v(ph)"])
