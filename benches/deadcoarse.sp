@@ -10,6 +10,8 @@
 * ends by about 30 ns, and the codes change to coarse d4w1 at 37 ns, then to
 * coarse d31w1 at 445 ns, each in a quiet gap. meas/dead.py prints one
 * d<dly>w<wid>_ns line per event.
+* sense, mr and rch are saved too: meas/compare_crossings.py compares their
+* crossings between two solver settings (the device-bypass check, issue 11).
 .include ../cells/channel.spice
 .include common/spad.inc
 .include common/clock.inc
@@ -32,7 +34,7 @@ vphb pb 0 pulse(0 1 456n 10p 10p 100p 525n 2)
 xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse VDD 0 channel
 crow row 0 {crow}
 
-.save v(anode) i(vspad) v(xch.xfe.ng) v(row) v(ph) v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(wid0) v(wid1) v(wid2) v(wid3) v(wid4) v(coarse)
+.save v(anode) i(vspad) v(xch.xfe.ng) v(row) v(ph) v(xch.sense) v(xch.mr) v(xch.rch) v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(wid0) v(wid1) v(wid2) v(wid3) v(wid4) v(coarse)
 .tran 0.5n 1520n
 .control
 run
