@@ -68,3 +68,13 @@ Each found by the sign-off's DRC (KLayout's deck and Magic's full rules) or LVS 
   - The counter's upper borrows registered one step ahead (z flags): ORFS's synthesis still gave -0.76 ns, now through an o32a_2 (0.98 ns) and an or3_2 (1.33 ns) on the load path. Its ABC maps at tt; repair_timing, even with the footprint rule lifted (MATCH_CELL_FOOTPRINT = 0, kept), stalled at the same figure. Dropped.
   - u_cg_main's timed enable as one set flop (`open_q = s2 | ~armed_q`) on the GATE of an sdlclkp_4, sense and rst_n on its SCE: -0.20 ns, but a deposited state with open_q clear and armed_q clear closed the gate on a running hold-off and never recovered (236 failures in the logic bench). Dropped: a design is not made weaker for a figure.
   - The flow fed the project's own synthesis (mk/logic.mk's netlist, ABC for delay at ss_n40C_1v60, bus ports kept) through ORFS's SYNTH_NETLIST_FILES: -0.36 ns on the helper's RTL; with u_cg_main an sdlclkp_4 (a sharp gclk_g edge) whose GATE is s2 | ~armed_q through one nand2b_2 and whose SCE takes sense and rst_n: **-0.27 ns**, kept. Ten endpoints stay negative, the worst the hold-off state flops on sclk fed from flops on the earlier gclk_g and the gate's own enable (its setup on GATE is 0.53 ns, the OR with SCE inside the cell). Open (signoff/pending): the cycle at ss_n40C_1v60 holds a gate's delay, a flop's clock-to-Q of 0.8 to 1.0 ns and 0.3 to 0.5 ns of setup before any logic; a scheme that launches the gate's enable and the state from clocks of equal latency is the next step.
+
+## Solver: device bypass (issue 11)
+- **Device bypass moved the dead-time decks' crossings by up to 205 ps** (the design review's D3; the architecture, Closing the specification (stage 4), Solver and stale files). `[spice] options` held `klu bypass=1`, judged on deadfine at tt only ("under 1 ps"). The rule: bypass stays only if no crossing of deadfine moves by more than 10 ps between runs with and without it, at ss_cold and at sf_cold. Measured on the design of main at 848593f (the core's extraction, the flow's netlist after clock-tree synthesis), one run folder a run: `signoff sim signoff/channel.toml deadfine --corner C -j 1 --out build/bypass/C_on` (the [vars] entry `bypass` then held `bypass=1`) and the same with `-D bypass=bypass=0 --out build/bypass/C_off`, then `SIGNOFF_VDD=V SIGNOFF_VEX=1.2 SIGNOFF_ILATCH=1e-4 SIGNOFF_TCLK=2e-9 python3 -m meas.compare_crossings build/bypass/C_on/spec/deadfine/C/deadfine.raw build/bypass/C_off/spec/deadfine/C/deadfine.raw` (V = 1.62 at ss_cold, 1.98 at sf_cold). It pairs every crossing of the SPAD current through ilatch, the anode through 0.12 V and sense, ng, mr, rch and row through VDD/2, event by event (301 pairs over 20 events), and compares each event's dead time as meas/dead.py prints it.
+  - **ss_cold**: largest shift 190 ps (sense falling in event 4, the fourth d4w1 event, photon at 120.75 ns; mr rising there moved 110 ps and the anode's fall 103 ps); the dead time of that event moved 23.0 ps (16.0111 ns without bypass, 15.9881 with: its row fell last); the other 19 dead times within 2.7 ps. Without bypass the operating point took dynamic gmin stepping and came up with sense high (the quench loop set): a power-up hold-off after reset (row high 16.3 to 28.8 ns, ng falling at 28.27 ns) that the run with bypass does not have, 10 crossings with no partner. Its re-arm comes 1.2 ns before the deck's first photon (30 ns).
+  - **sf_cold**: largest shift 205 ps (the SPAD current falling through ilatch in event 9, the first d31w1 event; sense rising there 88 ps, row rising 77 ps); mr and ng rising moved 49 and 43 ps in d4w1 events 4 and 7; no unpaired crossing; every dead time within 1.94 ps.
+  - **deadcoarse at ss_cold** (same commands with deadcoarse): the same power-up hold-off only without bypass (10 unpaired crossings); largest paired shift 30.7 ps (the anode rising through 0.12 V in the first event); dead times within 1.10 ps.
+  - The large shifts sit on slow edges: the avalanche current's tail through ilatch, sense falling while the trigger's weak pull-up recharges x, and flop outputs that moved 50 to 110 ps as a whole. My reading, not checked: those events lie near the synchroniser's capture boundary, where a flop's clock-to-Q stretches, so any change of the solver moves them. A dead time reads only the latest of anode, ng and row falling; it moved 23 ps once (ss_cold, event 4) and under 3 ps elsewhere.
+  - Controls at ss_cold: a second run with bypass=1 gave the same raw data byte for byte (the runs are repeatable, so each shift is the option's); a run with `klu` alone gave the same data as `klu bypass=0` (ngspice 45's default is off).
+  - **Run time** (`/usr/bin/time` on each `signoff sim`, which includes the core's extraction and the post script; four runs at once on four cores): deadfine ss_cold 160.8 s of CPU with bypass, 236.1 s without (x1.47); deadfine sf_cold 199.1 s and 271.2 s (x1.36); deadcoarse ss_cold 280.7 s and 438.7 s (x1.56). Wall time within 1 s of CPU time in each.
+  - **Fix**: device bypass off in signoff/channel.toml (`bypass = "bypass=0"` in [vars], options `klu $bypass`; `-D bypass=bypass=1` runs a bench with it again) and in signoff/core.toml (`klu bypass=0`). Estimate, not measured: the last measured CI (93.6 core-minutes, of which the decks 80.6 and the dead-time decks 46.5) grows by 1.36 to 1.56 on its decks, to about 123 to 139 core-minutes, inside 200. CI was not run here; core.toml's own benches were not run with and without bypass.
