@@ -77,4 +77,5 @@ Each found by the sign-off's DRC (KLayout's deck and Magic's full rules) or LVS 
   - The large shifts sit on slow edges: the avalanche current's tail through ilatch, sense falling while the trigger's weak pull-up recharges x, and flop outputs that moved 50 to 110 ps as a whole. My reading, not checked: those events lie near the synchroniser's capture boundary, where a flop's clock-to-Q stretches, so any change of the solver moves them. A dead time reads only the latest of anode, ng and row falling; it moved 23 ps once (ss_cold, event 4) and under 3 ps elsewhere.
   - Controls at ss_cold: a second run with bypass=1 gave the same raw data byte for byte (the runs are repeatable, so each shift is the option's); a run with `klu` alone gave the same data as `klu bypass=0` (ngspice 45's default is off).
   - **Run time** (`/usr/bin/time` on each `signoff sim`, which includes the core's extraction and the post script; four runs at once on four cores): deadfine ss_cold 160.8 s of CPU with bypass, 236.1 s without (x1.47); deadfine sf_cold 199.1 s and 271.2 s (x1.36); deadcoarse ss_cold 280.7 s and 438.7 s (x1.56). Wall time within 1 s of CPU time in each.
+  - After the fix, `signoff sim signoff/channel.toml deadfine --corner ss_cold -j 1 --out build/bypass/ss_cold_final` on the committed configuration (`klu bypass=0`) gave the same raw data as the bypass=0 run above; it took 208.3 s of CPU against that run's 236.1 s (it ran beside pytest alone, not beside three other runs), so a single run's time spreads by some 10 %.
   - **Fix**: device bypass off in signoff/channel.toml (`bypass = "bypass=0"` in [vars], options `klu $bypass`; `-D bypass=bypass=1` runs a bench with it again) and in signoff/core.toml (`klu bypass=0`). Estimate, not measured: the last measured CI (93.6 core-minutes, of which the decks 80.6 and the dead-time decks 46.5) grows by 1.36 to 1.56 on its decks, to about 123 to 139 core-minutes, inside 200. CI was not run here; core.toml's own benches were not run with and without bypass.
