@@ -14,7 +14,7 @@
 .include recharge.spice
 
 .subckt core anode sense mr ng VDD VSS
-xsense anode sense VDD VSS sense
+xsense anode sense mr VDD VSS sense
 xquench sense mr ng pg anode VDD VSS quench
 xrecharge mr pg ng anode VDD VSS recharge
 .ends core

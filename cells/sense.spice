@@ -23,11 +23,22 @@
 * Junction areas: W x 0.29 um diffusion extension; for nf = 2 the drain is the
 * shared middle strip (one strip of W/nf), the sources the two outer strips.
 
-.subckt sense anode sense VDD VSS
+.subckt sense anode sense mr VDD VSS
 * input NMOS: wide enough to discharge x quickly just above V_TH+ (anode
 * through V_TH+ -> sense 0.19 ns at tt, 0.24 ns at ss_cold); two fingers
 * halve its drain junction on x; one device (no m=) for matching
-Xmn1 x anode VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+Xmn1 x anode xs VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* re-arm reset (mr high): the footer mnf cuts mn1 off from VSS and mpr pulls x
+* high, so sense is low during mr whatever the anode does, and the trigger
+* starts from its low state when mr ends. Nothing of it is on the anode.
+* mnf: mn1's width in two fingers at the strip's ends (one diffusion strip with
+* mn1); at full gate drive it adds FOOTER_NOTE
+Xmnf xs mrb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* mpr: PULLUP_NOTE
+Xmpr x mrb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* mr inverter: INV_NOTE
+Xmpi mrb mr VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmni mrb mr VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak pull-up stack: L=0.56 top device keeps its current (and V_TH-) low,
 * its 0.47 um2 gate keeps V_TH-'s mismatch sigma at 12 mV (tt), 15 mV
 * (ss_cold); 0.84 um still recharges x (anode at 0.1 V -> x at VDD/2) in

@@ -58,10 +58,11 @@ W1 = 0.23           # met1 track: mcon and 0.03 each side
 LEVEL = [0.355 + 0.4 * k for k in range(5)]        # channel levels L1..L5
 Y_PB = LEVEL[-1] + 0.355                            # 2.31
 Y_NWELL = 1.0                                       # n-well's lower edge
-X_LEFT, X_RIGHT = 0.65, 17.40                       # rails' ends
+X_LEFT, X_RIGHT = 0.65, 19.40                       # rails' ends
 Y_VSS = (-2.92, -2.63)                              # main p-tap rail
 Y_VDD = (4.95, 5.24)                                # n-tap rail
 Y_NG, Y_PG = -2.29, 4.64                            # MR's and MQ's gate routes
+Y_MRB = -1.87                                       # mrb to the sense footer's gate, below the N row
 
 
 def um(value: float) -> int:
@@ -285,10 +286,8 @@ def draw() -> Core:
     for x in (3.395, 5.395):
         c.li(x, Y_VSS[1] - 0.1, 0.0)
     mp12 = c.strip("P", 2.96, 0.84, [("c", "VDD"), ("g", "anode", 0.56), ("c", "px"), ("g", "anode", 0.15), ("c", "x")])
-    mn1 = c.strip("N", 3.81, 1.5, [("c", "VSS"), ("g", "anode", 0.15), ("c", "x"), ("g", "anode", 0.15), ("c", "VSS")])
+    mn1 = c.strip("N", 3.81, 1.5, [("c", "xs"), ("g", "anode", 0.15), ("c", "x"), ("g", "anode", 0.15), ("c", "xs")])
     to_vdd(mp12["c"][0])
-    to_vss(mn1["c"][0])
-    to_vss(mn1["c"][2])
     line(mp12["g"][1], mn1["g"][0])                                     # mp2 and mn1's first finger
     c.poly(mp12["g"][0][0], Y_PB - 0.29, mp12["g"][1][1], Y_PB - 0.12)  # mp1 to that line
     c.poly(mn1["g"][0][0], 0.12, mn1["g"][1][1], 0.29)                  # mn1's second finger
@@ -306,12 +305,34 @@ def draw() -> Core:
     # x is the Schmitt trigger's slow node on re-arming (it rises through mp1 and mp2 against
     # mp3): its three gates and mph's drain meet on one short poly bar at L2.
     mp3 = c.strip("P", 5.37, 1.8, [("c", "px"), ("g", "x", 0.15), ("c", "VSS")])
-    mph = c.strip("P", 6.37, 0.42, [("c", "x"), ("g", "sense", 0.40), ("c", "VDD")])
-    mpo = c.strip("P", 7.62, 1.5, [("c", "VDD"), ("g", "x", 0.15), ("c", "sense")])
-    mno = c.strip("N", 7.62, 0.5, [("c", "VSS"), ("g", "x", 0.15), ("c", "sense")])
+    mpr = c.strip("P", 6.37, 0.84, [("c", "x"), ("g", "mrb", 0.15), ("c", "VDD")])
+    mph = c.strip("P", 7.37, 0.42, [("c", "x"), ("g", "sense", 0.40), ("c", "VDD")])
+    mpo = c.strip("P", 8.62, 1.5, [("c", "VDD"), ("g", "x", 0.15), ("c", "sense")])
+    mno = c.strip("N", 8.62, 0.5, [("c", "VSS"), ("g", "x", 0.15), ("c", "sense")])
+    # mnf, mn1's footer, beside the tap column right of mn1: xs in its middle, VSS outside
+    mnf = c.strip("N", 5.81, 1.5, [("c", "VSS"), ("g", "mrb", 0.15), ("c", "xs"), ("g", "mrb", 0.15), ("c", "VSS")])
     to_vdd(mpo["c"][0])
     to_vdd(mph["c"][1])
+    to_vdd(mpr["c"][1])
     to_vss(mno["c"][0])
+    to_vss(mnf["c"][0])
+    to_vss(mnf["c"][2])
+    # xs: a met1 jumper over mn1, the tap column and mnf, joining mn1's sources to mnf's drain
+    for t in (mn1["c"][0], mn1["c"][2], mnf["c"][1]):
+        c.mcon(t[0], -0.75)
+    c.m1_h(-0.75, mn1["c"][0][0], mnf["c"][1][0])
+    # mnf's fingers joined below the strip, mrb's pad under its drain, on met1 at Y_MRB
+    c.poly(mnf["g"][0][0], -1.5 - 0.29, mnf["g"][1][1], -1.5 - 0.12)
+    x_mrb_pad = mnf["c"][1][0]
+    c.pad(x_mrb_pad, Y_MRB)
+    c.mcon(x_mrb_pad, Y_MRB)
+    # mpr: x to the bar at L2, its gate's pad at L5 (above the x poly bar), mrb on met1 at L5
+    down(mpr["c"][0], L2)
+    c.mcon(mpr["c"][0][0], L2)
+    gate_down(mpr["g"][0], L5)
+    x_mpr_pad = centre(mpr["g"][0]) + PAD_OFF
+    c.pad(x_mpr_pad, L5)
+    c.mcon(x_mpr_pad, L5)
     down(mp3["c"][0], L4)                                               # px
     c.mcon(mp3["c"][0][0], L4)
     c.m1_h(L4, mp12["c"][1][0], mp3["c"][0][0])
@@ -337,11 +358,28 @@ def draw() -> Core:
     c.mcon(x_mph_pad, L4)
     c.mcon(mpo["c"][1][0], L4)
 
+    # ---- column 3b: the mr inverter mpi/mni (mrb = not mr), drain on the left ----
+    mpi = c.strip("P", 9.62, 1.0, [("c", "mrb"), ("g", "mr", 0.15), ("c", "VDD")])
+    mni = c.strip("N", 9.62, 1.0, [("c", "mrb"), ("g", "mr", 0.15), ("c", "VSS")])
+    to_vdd(mpi["c"][1])
+    to_vss(mni["c"][1])
+    line(mpi["g"][0], mni["g"][0])
+    through(mpi["c"][0], mni["c"][0])                                   # mrb
+    x_mrb = mpi["c"][0][0]
+    c.li(x_mrb, Y_MRB - 0.085, mni["c"][0][1] + 0.01)
+    c.mcon(x_mrb, Y_MRB)
+    c.m1_h(Y_MRB, x_mrb_pad, x_mrb)                                     # to mnf's gate
+    c.mcon(x_mrb, L5)
+    c.m1_h(L5, x_mpr_pad, x_mrb)                                        # to mpr's gate
+    x_mr_pad0 = centre(mpi["g"][0]) + PAD_OFF
+    c.pad(x_mr_pad0, L3)
+    c.mcon(x_mr_pad0, L3)
+
     # ---- column 4: the sense buffer, mpa/mna then mpb/mnb -------------------
-    mpa = c.strip("P", 8.62, 1.0, [("c", "VDD"), ("g", "sense", 0.15), ("c", "sb")])
-    mna = c.strip("N", 8.62, 0.5, [("c", "VSS"), ("g", "sense", 0.15), ("c", "sb")])
-    mpb = c.strip("P", 9.62, 2.0, [("c", "VDD"), ("g", "sb", 0.15), ("c", "s2")])
-    mnb = c.strip("N", 9.62, 1.0, [("c", "VSS"), ("g", "sb", 0.15), ("c", "s2")])
+    mpa = c.strip("P", 10.62, 1.0, [("c", "VDD"), ("g", "sense", 0.15), ("c", "sb")])
+    mna = c.strip("N", 10.62, 0.5, [("c", "VSS"), ("g", "sense", 0.15), ("c", "sb")])
+    mpb = c.strip("P", 11.62, 2.0, [("c", "VDD"), ("g", "sb", 0.15), ("c", "s2")])
+    mnb = c.strip("N", 11.62, 1.0, [("c", "VSS"), ("g", "sb", 0.15), ("c", "s2")])
     for p, n in ((mpa, mna), (mpb, mnb)):
         to_vdd(p["c"][0])
         to_vss(n["c"][0])
@@ -357,8 +395,8 @@ def draw() -> Core:
     c.mcon(mpb["c"][1][0], L2)                                          # s2
 
     # ---- column 5: en = NOR(mr, ng), pg = NAND(s2, en) ---------------------
-    norp = c.strip("P", 10.62, 2.0, [("c", "VDD"), ("g", "mr", 0.15), ("u", SD), ("g", "ng", 0.15), ("c", "en")])
-    norn = c.strip("N", 10.62, 1.0, [("c", "VSS"), ("g", "mr", 0.15), ("c", "en"), ("g", "ng", 0.15), ("c", "VSS")])
+    norp = c.strip("P", 12.62, 2.0, [("c", "VDD"), ("g", "mr", 0.15), ("u", SD), ("g", "ng", 0.15), ("c", "en")])
+    norn = c.strip("N", 12.62, 1.0, [("c", "VSS"), ("g", "mr", 0.15), ("c", "en"), ("g", "ng", 0.15), ("c", "VSS")])
     to_vdd(norp["c"][0])
     to_vss(norn["c"][0])
     to_vss(norn["c"][2])
@@ -375,9 +413,9 @@ def draw() -> Core:
     up(norn["c"][1], L5)
     c.mcon(norn["c"][1][0], L5)
 
-    nandn = c.strip("N", 12.06, 1.5, [("c", "VSS"), ("g", "en", 0.15), ("c", "nn"), ("g", "s2", 0.15), ("c", "pg"),
+    nandn = c.strip("N", 14.06, 1.5, [("c", "VSS"), ("g", "en", 0.15), ("c", "nn"), ("g", "s2", 0.15), ("c", "pg"),
                                       ("g", "s2", 0.15), ("c", "nn", 0.42), ("g", "en", 0.15), ("c", "VSS")])
-    nandp = c.strip("P", 12.94, 2.0, [("c", "pg"), ("g", "s2", 0.15), ("c", "VDD", 0.42), ("g", "en", 0.15), ("c", "pg")])
+    nandp = c.strip("P", 14.94, 2.0, [("c", "pg"), ("g", "s2", 0.15), ("c", "VDD", 0.42), ("g", "en", 0.15), ("c", "pg")])
     to_vss(nandn["c"][0])
     to_vss(nandn["c"][4])
     to_vdd(nandp["c"][1])
@@ -406,8 +444,8 @@ def draw() -> Core:
     c.m1_h(Y_PG, x_anode, nandp["c"][2][0])
 
     # ---- column 6: nm = NAND(mr, pg), ng driver, MR's gate route -------------
-    rp = c.strip("P", 14.51, 1.0, [("c", "nm"), ("g", "mr", 0.15), ("c", "VDD", 0.42), ("g", "pg", 0.15), ("c", "nm")])
-    rn = c.strip("N", 14.51, 1.5, [("c", "nm"), ("g", "mr", 0.15), ("u", 0.42), ("g", "pg", 0.15), ("c", "VSS")])
+    rp = c.strip("P", 16.51, 1.0, [("c", "nm"), ("g", "mr", 0.15), ("c", "VDD", 0.42), ("g", "pg", 0.15), ("c", "nm")])
+    rn = c.strip("N", 16.51, 1.5, [("c", "nm"), ("g", "mr", 0.15), ("u", 0.42), ("g", "pg", 0.15), ("c", "VSS")])
     to_vdd(rp["c"][1])
     to_vss(rn["c"][1])
     for k in range(2):
@@ -419,15 +457,15 @@ def draw() -> Core:
     x_mr_pad2 = centre(rp["g"][0]) + 0.13
     c.pad(x_mr_pad2, L3)
     c.mcon(x_mr_pad2, L3)
-    c.m1_h(L3, x_mr_pad, x_mr_pad2)
+    c.m1_h(L3, x_mr_pad0, x_mr_pad2)                                    # mr: the inverter, NOR, NAND
     x_pg_pad = centre(rp["g"][1]) + PAD_OFF
     c.pad(x_pg_pad, L4)
     c.mcon(x_pg_pad, L4)
     c.mcon(nandp["c"][0][0], L4)
     c.m1_h(L4, nandp["c"][0][0], x_pg_pad)
 
-    mpd = c.strip("P", 16.08, 1.5, [("c", "VDD"), ("g", "nm", 0.15), ("c", "ng"), ("g", "nm", 0.15), ("c", "VDD")])
-    mnd = c.strip("N", 16.08, 1.5, [("c", "VSS"), ("g", "nm", 0.15), ("c", "ng")])
+    mpd = c.strip("P", 18.08, 1.5, [("c", "VDD"), ("g", "nm", 0.15), ("c", "ng"), ("g", "nm", 0.15), ("c", "VDD")])
+    mnd = c.strip("N", 18.08, 1.5, [("c", "VSS"), ("g", "nm", 0.15), ("c", "ng")])
     to_vdd(mpd["c"][0])
     to_vdd(mpd["c"][2])
     to_vss(mnd["c"][0])
@@ -481,8 +519,8 @@ def draw() -> Core:
 
     # ---- labels ------------------------------------------------------------------
     c.label("anode", x_anode, L3)
-    c.label("sense", 7.40, L4)
-    c.label("mr", 12.60, L3)
+    c.label("sense", 8.40, L4)
+    c.label("mr", 14.60, L3)
     c.label("ng", 6.00, Y_NG)
     c.label("VDD", 3.00, yc_vdd)
     c.label("VSS", 3.00, yc_vss)
@@ -509,7 +547,7 @@ def finish(c: Core) -> None:
     n_implant = grow(grow(n_implant, 0.19), -0.19) - grow(pdiff + ptap, 0.125)
     # one npc band over the channel's gate contacts (0.15 um from the diffusion, whose contacts
     # lie 0.06 further in), and npc over each contact outside it
-    band = db.Region(db.Box(um(2.70), um(0.15), um(16.80), um(Y_PB - 0.15)))
+    band = db.Region(db.Box(um(2.70), um(0.15), um(18.80), um(Y_PB - 0.15)))
     npc = (c.npc + band).merged()
     for layer, region in ((NWELL, nwell_box), (PSDM, p_implant), (NSDM, n_implant), (NPC, npc)):
         c.cell.shapes(c.layout.layer(*layer)).insert(region.merged())

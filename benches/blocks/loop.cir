@@ -28,7 +28,7 @@ Bst 0 stop I = 1m*(1+tanh((v(anode)-1.015)/0.003))/2
 Cst stop 0 5f
 Rst stop 0 1e12
 Vmr mr 0 PWL(0 0 10n 0 10.05n {vdd} 12n {vdd} 12.05n 0)
-Xs anode sense VDD VSS sense
+Xs anode sense mr VDD VSS sense
 Xq sense mr ng pg anode VDD VSS quench
 Xr mr pg ng anode VDD VSS recharge
 * logic input on sense (a kit gate, ~2 fF)
