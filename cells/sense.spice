@@ -12,12 +12,24 @@
 *        starves mp2 and sets V_TH- by the mp1 : mp3 ratio.
 * Output inverter mpo/mno drives `sense`. No static current with the anode at
 * 0 V (mn1 off) or at VDD (mp1, mp2 and mph off): leakage only, 0.7 nA at tt
-* and 161 nA at ff_hot with the anode at 0 V.
+* and 161 nA at ff_hot with the anode at 0 V (37 nA with it at VDD: mpr's
+* off-leakage, 3.7 nA before mpr).
+* Re-arm reset (architecture.md, "Closing the specification", re-arm race):
+* while `mr` is high, mpr pulls x high and the footer mnf cuts mn1 from VSS, so
+* `sense` is low during `mr` whatever the anode does (a photon under MR holds it
+* at 0.1-0.35 V; at mr's start it is still at VDD), and the trigger starts
+* from its low state when `mr` ends. It replaces a race of x's weak pull-up
+* (mp1, mp2) against the clock: sense fell only 0.33 ns before mr ended at
+* ss_cold. The added devices sit on x, on mn1's source and on mr: none on the
+* anode (Cin unchanged, 7.5 fF at tt).
 *
-* Ports: anode (input, SPAD anode), sense (output), VDD, VSS.
+* Ports: anode (input, SPAD anode), sense (output), mr (input, the recharge
+* pulse's first clock: high resets the trigger), VDD, VSS.
 * Budget (every corner, over mismatch): V_TH+ 0.55-0.85 V; V_TH- >= 0.25 V;
 *   hysteresis >= 0.2 V; delay anode crossing V_TH+ -> sense at VDD/2 <= 0.3 ns
 *   with 5 fF on sense; Cin <= 10 fF; no static current at anode 0 V or VDD.
+*   (All met with mr low at the five corners and over 30 samples at ss_cold:
+*   signoff sim signoff/channel.toml blocksense, 2026-12-23.)
 * Bench: benches/blocks/sense.cir.
 *
 * Junction areas: W x 0.29 um diffusion extension; for nf = 2 the drain is the
@@ -25,18 +37,24 @@
 
 .subckt sense anode sense mr VDD VSS
 * input NMOS: wide enough to discharge x quickly just above V_TH+ (anode
-* through V_TH+ -> sense 0.19 ns at tt, 0.24 ns at ss_cold); two fingers
+* through V_TH+ -> sense 0.22 ns at tt, 0.26 ns at ss_cold, with mnf below
+* it; 0.19 and 0.24 ns before the footer); two fingers
 * halve its drain junction on x; one device (no m=) for matching
 Xmn1 x anode xs VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 * re-arm reset (mr high): the footer mnf cuts mn1 off from VSS and mpr pulls x
 * high, so sense is low during mr whatever the anode does, and the trigger
 * starts from its low state when mr ends. Nothing of it is on the anode.
-* mnf: mn1's width in two fingers at the strip's ends (one diffusion strip with
-* mn1); at full gate drive it adds FOOTER_NOTE
+* mnf: mn1's width, two fingers (1.5 um, mn1's height in the layout). In series
+* it slows the trip a little: delay 0.216 ns at tt, 0.263 ns at ss_cold (0.194,
+* 0.236 ns without it), 0.289 ns at the worst of 30 samples at ss_cold (budget
+* 0.3); W=4 bought 5 ps at ss_cold, not worth the gate on mrb
 Xmnf xs mrb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-* mpr: PULLUP_NOTE
+* mpr: with mnf off it charges x alone: mr at VDD/2 -> sense at VDD/2 with the
+* anode held at VDD 0.20 ns at tt, 0.30 ns at ss_cold (0.33 ns at the worst of
+* 30 samples); W=0.42 took 0.52 ns at ss_cold; its drain is all it adds to x
 Xmpr x mrb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* mr inverter: INV_NOTE
+* mr inverter: mrb drives mnf's 3 um and mpr's 0.84 um of gate; 1 um each way
+* (0.5 um n with W=0.42 mpr was part of the 0.52 ns above)
 Xmpi mrb mr VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmni mrb mr VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak pull-up stack: L=0.56 top device keeps its current (and V_TH-) low,
