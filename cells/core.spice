@@ -9,6 +9,9 @@
 * Ports: anode (the SPAD's anode), sense (to the logic), mr (the recharge
 * pulse's first clock, from the logic), ng (MR's gate, out: the re-armed
 * definition reads it), VDD, VSS. Internal: pg (MQ's gate).
+* `mr` also resets the sense trigger (cells/sense.spice: x held high, sense
+* low, while mr is high), so the re-arm does not race the clock against the
+* trigger's slow recharge of x (architecture.md, "Closing the specification").
 .include sense.spice
 .include quench.spice
 .include recharge.spice

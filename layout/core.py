@@ -13,13 +13,23 @@ vertical, so the Schmitt trigger's stacks share one orientation):
 
     VDD  n-tap rail, met1 ........................................................
          pg on met1 (MQ's gate, from the NAND in the quench predriver)
-    P    MQ | guard | mp1 mp2 | guard | mp3 mph mpo | mpa mpb | NOR NAND | NAND mpd
+    P    MQ | guard | mp1 mp2 | guard | mp3 mpr mph mpo | mpi | mpa mpb | NOR NAND | NAND mpd
          channel: five met1 levels L1..L5 (gate pads on poly, li drops)
-    N    MR | guard | mn1     | guard |         mno | mna mnb | NOR NAND | NAND mnd
+    N    MR | guard | mn1     | guard | mnf         mno | mni | mna mnb | NOR NAND | NAND mnd
+         mrb on met1 (the sense footer mnf's gate, from the mr inverter mpi/mni)
          ng on met1 (MR's gate, from the recharge driver)
     VSS  p-tap rail, met1 ........................................................
          keeper MK1..MK6: six W=0.42 L=10 strips under one poly sheet at VDD
     VSS  p-tap rail
+
+The re-arm reset (mr high: x pulled high, mn1 cut from VSS) adds mpr on x, the
+footer mnf right of the sense input's right tap column (mn1's two sources, now
+xs, joined to mnf's drain by a met1 jumper over the strip at -0.75 um) and the
+mr inverter after mpo/mno (the x poly bar at L2 ends at mpo's gate, so nothing
+with another gate net stands between mp3 and mpo). mrb reaches mpr's gate on
+met1 at L5 and mnf's gate pad below the N row on met1 at Y_MRB; mr comes in at
+L3 from the NOR and NAND to the inverter's gate. None of them touches the
+anode's wiring, which is unchanged.
 
 The anode is MQ's and MR's shared drain strip (both two fingers, drain in the
 middle), a met1 bar between them, one met1 level across to the sense input's

@@ -28,11 +28,11 @@ budgets of `architecture.md` (below).
 
 | bench (deck) | block | figures | budget |
 |---|---|---|---|
-| blocksense (sense.cir) | cells/sense.spice | vth_plus, vth_minus, hysteresis (1 us ramps); delay_ns (anode through V_TH+ -> sense at VDD/2, stand-in avalanche into 200 fF, 5 fF on sense); cin0_ff, cin1_ff (anode at 0 V, VDD), cin_ramp_ff (charge over the ramp / VDD); i_static0_na, i_static1_na (anode at 0 V, VDD); i_mph_ua (mph's current at the V_TH+ trip); sense_rise_ps (10-90 %, 5 fF); fall_delay_ns (anode driven VDD -> 0 in 50 ps: through V_TH- -> sense at VDD/2), x_up_ns (anode at 0.1 V -> x at VDD/2) | V_TH+ 0.55-0.85 V; V_TH- >= 0.25 V; hysteresis >= 0.2 V; delay <= 0.3 ns; Cin <= 10 fF; no static current |
+| blocksense (sense.cir) | cells/sense.spice | vth_plus, vth_minus, hysteresis (1 us ramps); delay_ns (anode through V_TH+ -> sense at VDD/2, stand-in avalanche into 200 fF, 5 fF on sense); cin0_ff, cin1_ff (anode at 0 V, VDD), cin_ramp_ff (charge over the ramp / VDD); i_static0_na, i_static1_na (anode at 0 V, VDD); i_mph_ua (mph's current at the V_TH+ trip); sense_rise_ps (10-90 %, 5 fF); fall_delay_ns (anode driven VDD -> 0 in 50 ps: through V_TH- -> sense at VDD/2), x_up_ns (anode at 0.1 V -> x at VDD/2), all with `mr` low; the re-arm reset: reset_ns (`mr` at VDD/2 -> sense at VDD/2 with the anode held at VDD), sense_in_mr_max_v (sense from 0.5 ns into `mr` to its end), x_after_v, sense_after_v (the low state after `mr`) | V_TH+ 0.55-0.85 V; V_TH- >= 0.25 V; hysteresis >= 0.2 V; delay <= 0.3 ns; Cin <= 10 fF; no static current |
 | blockquench (quench.cir) | cells/quench.spice (+ recharge as load) | sense_to_pg_ns, sense_off_pg_ns, pg_fall_ps; mr_to_pg_ns (interlock), ng_to_pg_ns, ng_hold_ok (1: pg held high while ng is high, falls only once ng is low); mq_time_ns (MQ takes 250 fF + recharge from 1.0 to 1.2 V); c_mq0_ff, c_mq1_ff (MQ's drain, anode at 0 V, 1 V); leak_mq_na; cin_sense0_ff, cin_sense1_ff (load on sense); c_pg_off_ff, c_pg_on_ff (pg's load: MQ's gate and the NAND's drains) | sense -> pg <= 0.5 ns; MQ 1.0 -> 1.2 V <= 0.3 ns; drain <= 20 fF; MQ off while mr, on again only once ng is low |
 | blockrecharge (recharge.cir) | cells/recharge.spice (+ quench for pg) | mr_to_ng_ns (incl. interlock), mr_to_pg_ns (its interlock part), ng_rise_ps, mr_time_ns (ng at VDD/2 -> 250 fF anode at 0.12 V), mr_to_a012_ns, ng_fall_ns, ng_max_pglow (ng while pg is held low); c_rech_ff, c_rech_1g_ff (MR's drain and the keeper at 10 MHz, 1 GHz); c_ng_off_ff, c_ng_on_ff (ng's load: MR's gate and the driver's drains); ik_vdd_ua, ik_01_ua (keeper, anode at VDD, 0.1 V); leak_mq_na; keeper_ratio (ik_01 / leak_mq) | mr -> ng <= 0.6 ns; MR 250 fF VDD -> 0.12 V <= 0.6 ns; keeper >= 10x MQ's leakage at ff_hot; keeper <= 2 uA |
 | blockrowdrv (rowdrv.cir) | cells/rowdrv.spice | rise_ns, fall_ns (10-90 % into crow, 300 fF), tpd_r_ns, tpd_f_ns; energy_pj (one rise and one fall from VDD, with the row's CV^2), cv2_pj; cin_dead0_ff, cin_dead1_ff; leak_na | 10-90 % <= 0.5 ns; <= 1.3 pJ an event at tt, <= 1.5 pJ at ff_hot |
-| blockloop (loop.cir) | sense + quench + recharge, 200 fF SPAD stand-in, bench avalanche | quench_time_ns (onset -> anode 1.2 V), recharge_time_ns (mr at VDD/2 -> anode 0.12 V), sense_fall_margin_ns (sense falls before ng), va_max, va_after_max, held (1: after mr the anode stays below 0.12 V, sense low, MQ and MR off) | quench <= 1.8 ns, recharge <= 1.2 ns (the time budgets) |
+| blockloop (loop.cir) | sense (with `mr`) + quench + recharge, 200 fF SPAD stand-in, bench avalanche | quench_time_ns (onset -> anode 1.2 V), recharge_time_ns (mr at VDD/2 -> anode 0.12 V), sense_fall_margin_ns (sense falls before ng; with the re-arm reset sense falls early in `mr`), va_max, va_after_max, held (1: after mr the anode stays below 0.12 V, sense low, MQ and MR off) | quench <= 1.8 ns, recharge <= 1.2 ns (the time budgets) |
 
 The stand-in SPAD in these decks is bench sources and capacitors (cj 150 fF
 to the cathode, ca 50 fF); the Verilog-A SPAD is used by the channel benches.
