@@ -56,6 +56,14 @@ Each found by the sign-off's DRC (KLayout's deck and Magic's full rules) or LVS 
 - **The quench bench armed the core for too short a time** (found when drawing the core). Its first recharge pulse lasted 1 ns; at ss_cold and ss_hot `sense` fell only after it ended, so MQ came back on and the photon found the anode at 0.33 V (schematic, ss_cold) to 0.72 V (extraction, ss_cold), not 0 V: the quench time read short (0.875 ns on the schematic at ss_cold against 1.02 ns from an armed start). Fix: the arming pulse is one clock (2 ns), as the logic gives it, the photon comes at 4 ns, and the deck prints the anode just before the photon (`armed_v`); an unarmed start prints time_ns = 1000, so the row fails there.
 - **The idle and stopped decks' last `find ... at=` measures failed** ("out of interval" at the run's last point; nothing used them). Fix: read them one nanosecond before the end.
 
+## Re-arm reset and core redraw (issue 11)
+`mr` now resets the sense trigger (cells/sense.spice: mpr pulls x high, the footer mnf cuts mn1 from VSS, an mr inverter inside the block); layout/core.py redrawn. Failures met on the way, each with what was run:
+- **The race itself, measured with the new recharge deck on the old core** (848593f's cells and layout, the new benches/recharge.sp, `signoff sim signoff/channel.toml recharge --corner ss_cold,ss_hot,tt --samples 0` in a scratch copy): re-arm margin 0.343 ns at ss_cold, 0.467 ns at ss_hot, 0.945 ns at tt (the review's 0.33, 0.46, 0.94 ns); with `mr` cut to 1.0 ns the anode was left at 0.73 V (ss_cold) and 0.61 V (ss_hot). Cause: x's weak pull-up (mp1, mp2, sized for V_TH-) recharges x slowly, so `sense` falls late in `mr`. Fix: the reset; on the new core the margin is 1.65 to 1.82 ns over the five corners (1.61 ns at the worst of 150 samples) and the 1.0 ns `mr` leaves the anode at 0.053 to 0.092 V.
+- **A reset too weak at ss_cold** (blocksense, first sizes: mpr W=0.42, mr inverter n 0.42 um): `mr` at VDD/2 to `sense` at VDD/2 took 0.52 ns at ss_cold with the anode held at VDD, and `sense` was still at 1.15 V 0.5 ns into `mr`. Cause: with the footer off, mpr alone charges x and mn1's source node, and a small inverter drove mnf's 3 um of gate. Fix: mpr W=0.84, inverter 1 um each way: 0.30 ns at ss_cold (0.33 ns at the worst of 30 samples), 0.20 ns at tt.
+- **The footer costs trip delay** (not a miss, a thin margin): sense delay 0.263 ns at ss_cold against 0.236 ns without mnf, 0.289 ns at the worst of 30 samples (budget 0.3). A wider footer (W=4) bought 5 ps; a narrower mpr (0.42) 3 ps and a slow reset. Kept W=3; on the extraction the quench time rose from 1.133 to 1.183 ns at ss_cold (1.175 to 1.212 ns at the worst of 30 samples), inside the 0.1 ns allowed.
+- **The recharge deck's first margin measure did not parse**: `.meas ... find v(sense) at=t_mr_end` (a measure's result as `at=`) stops ngspice ("Undefined parameter"). Fix: `find v(sense) when v(mr)=vdd/2 fall=1`.
+- **Three cores at a 1 ps step took 10 s a run** (today's deck 3.6 s; the deck runs 155 times in CI). Fix: a 2 ps step (ngspice's default maximum step is the print step): 5.6 s a run; recharge_time moved by 0.2 ps at ss_cold (0.64519 to 0.64498 ns).
+- **Layout, avoided before drawing** (no run failed): mnf in mn1's own strip would need a poly bar joining its two outer fingers past mn1's anode gates, and the mr inverter between mp3 and mpo would cross the x poly bar at L2 with its gate line (mr shorted to x). So mnf is its own strip right of the sense input's tap column, joined to mn1's sources by a met1 jumper, and the inverter stands after mpo/mno. DRC (KLayout and Magic), LVS and extraction passed on the first drawing.
 
 ## Flow (stock OpenROAD flow, flow/orfs/)
 - **The flow removed the RTL's clkbuf_8 and its reset buf_4**, and the tree builder then balanced the gated clocks with three delay buffers and two clkbuf_2 levels ahead of the synchroniser and state flops (1.5 ns of gated-clock latency at the slow corner; setup slack -1.67 ns). Cause: timing-driven global placement calls `remove_buffers`, which takes any buffer not marked. Fix: the SDC marks the RTL's own kit cells (`u_*`) dont_touch.
