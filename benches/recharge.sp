@@ -27,6 +27,9 @@
 *    0.8 ns after the photon, is printed. The rows on it run at ss_hot with
 *    rbrk 1 and 2 kohm (--at rbrk=1000,2000); at the other corners and at
 *    2 kohm it runs along and is printed.
+* Step: 2 ps (ngspice takes the print step as its largest step): three cores
+* at 1 ps took 10 s a run at ss_cold, 5.6 s at 2 ps (one core at 1 ps, the
+* deck before this change: 3.6 s); recharge_time moved by 0.2 ps.
 .include ../cells/core.spice
 .include common/spad.inc
 
