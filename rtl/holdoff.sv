@@ -5,18 +5,19 @@
 // Synthesisable for sky130_fd_sc_hd (Yosys read_slang); simulable by Icarus with
 // the kit's cell models (-DFUNCTIONAL).
 //
-// Clocking (design review R1): only u_cg_main sees the free clock `clk`. Its
-// enable is sense | ~rst_n (asynchronous, on the gate's SCE input) or
-// s2 | ~armed_q (on GATE, through one kit cell), and its latch is the first
-// synchroniser stage. Its output gclk_g feeds:
+// Clocking (design review R1): only u_cg_main (a dlclkp_4) sees the free clock
+// `clk`. Its enable is s2 | ~armed_q | sense | ~rst_n, one kit nand3 of the two
+// timed flops (s2n = ~s2, armed_q) and of the asynchronous pair (sense, rst_n
+// through one nor2b), and its latch is the first synchroniser stage. Its
+// output gclk_g feeds:
 //   - u_cg_step (sclk): the step clock of the hold-off state and the step
 //     counter: every gated edge in the fine range and outside a hold-off,
 //     every 8th edge (a step edge) in a coarse hold-off;
 //   - u_gclk_buf (gclk): s1 and mr, which see every gated edge; a kit clock
 //     delay buffer whose delay is near u_cg_step's, so gclk and sclk arrive
 //     together;
-//   - s2 and armed_q, straight on gclk_g: both feed u_cg_main's enable, which
-//     they so reach ~0.4 ns sooner;
+//   - s2n and armed_q, straight on gclk_g: both feed u_cg_main's enable,
+//     which they so reach ~0.4 ns sooner;
 //   - u_cg_pre (pclk): the coarse prescaler, only in a coarse hold-off;
 //   - u_cg_rst (rclk): the reset synchroniser, only until a reset's release
 //     has passed it.
@@ -27,6 +28,14 @@
 // to the edge after it (s2: at dly = 0 the recharge starts at E0 and sense
 // may fall before the next edge) and until a gated clock after the hold-off
 // (~armed_q).
+// Timing at ss_n40C_1v60 (attempt 4, docs/failures.md): the gate's loop is
+// u_cg_main's delay + a dfxtp_1 or dfrtp_1 clock-to-Q (rising Q, the same in
+// both) + the nand3 + the dlclkp_4's GATE setup (0.37 ns, against 0.59 on an
+// sdlclkp_4's GATE or SCE); flops without an asynchronous reset (dfxtp_1,
+// 0.64 ns falling clock-to-Q against the dfrtp_1's 0.81) wherever a
+// synchronous clear serves: the gated clocks run in reset (rst_n opens
+// u_cg_main, armed_q is cleared asynchronously and holds it open until the
+// release has passed, pen is cleared so that sclk runs).
 //
 // Timing (R2): E0 = the edge at which s2 captures 1 (sense to E0 in (T, 2T]
 // plus the gate's setup). The step edges after E0 count 1, 2, ... (every
@@ -62,9 +71,12 @@
 //
 // Reset (R5): rst_n asserts asynchronously; its release is synchronised by two
 // flops (rsync1, rsync2, on rclk) and reaches the other flops through a kit
-// buffer. In reset rch = mr = 0, state and synchroniser clear, armed_q = 0 (so
-// u_cg_main stays open), dead = 1; the counter loads at every gated edge
-// (busy is low and stp is 1), the prescaler clears on rst_n.
+// buffer (arst_n). In reset dead = 1 at once (reset_active); rch, mr, pen and
+// armed_q clear at once (asynchronous clear: armed_q = 0 keeps u_cg_main open
+// even with the clock stopped); busy, s1 and s2 clear synchronously at the
+// first gated edge (u_cg_main is open in reset; pen = 0 keeps sclk running);
+// the counter loads at every gated edge (busy is low and stp is 1), the
+// prescaler clears on rst_n.
 
 // 10 ps precision: under d_cosim, Icarus's tick is the simulation's precision,
 // and ngspice may cut back a time step (by up to ~9 ps seen) after Icarus has
@@ -89,23 +101,23 @@ module holdoff (
     // ------------------------------------------------------------------
     logic rsync1, rsync2;        // reset release synchroniser
     logic armed_q;               // 0 from E0 until one gated clock after busy falls
-    logic s1, s2, busy;          // event synchroniser, hold-off running
+    logic s1, s2n, busy;         // event synchroniser (s2n = ~s2), hold-off running
     wire  reset_active = ~rst_n | ~rsync2;
     wire  gclk_g, gclk;
 
-    // The kit's clock gate with two latched enables: GATE takes the timed
-    // one, s2 | ~armed_q (two flops on gclk_g, through one kit cell: a flop
-    // on gclk_g that feeds the gate making gclk_g loses the gate's own delay
-    // off its cycle, so as little as possible stands between them); SCE takes
-    // the asynchronous ones, sense and ~rst_n (false paths). Drive 4: a sharp
-    // gclk_g edge shortens the clock-to-Q of every flop and gate behind it at
-    // the slow corner.
-    wire gate_timed;
-    sky130_fd_sc_hd__nand2b_2 u_gate_en (.A_N (s2), .B (armed_q), .Y (gate_timed));
+    // The main gate's enable, s2 | ~armed_q | sense | ~rst_n, as one kit
+    // nand3 into a dlclkp_4's GATE: the timed inputs are two flops on gclk_g
+    // (s2n, armed_q) straight into the nand3; the asynchronous ones (sense,
+    // rst_n) come through one nor2b (false paths). At ss_n40C_1v60 the
+    // dlclkp_4's GATE setup is 0.37 ns (enable falling) against the
+    // sdlclkp_4's 0.59 (its SCE OR sits inside the cell), and the nand3 is
+    // ~0.2 ns.
+    wire quiet, gate_en;
+    sky130_fd_sc_hd__nor2b_1 u_quiet   (.A (sense), .B_N (rst_n), .Y (quiet));
+    sky130_fd_sc_hd__nand3_2 u_gate_en (.A (s2n), .B (armed_q), .C (quiet), .Y (gate_en));
 
-    sky130_fd_sc_hd__sdlclkp_4 u_cg_main (
-        .GATE (gate_timed),
-        .SCE  (sense | ~rst_n),
+    sky130_fd_sc_hd__dlclkp_4 u_cg_main (
+        .GATE (gate_en),
         .CLK  (clk),
         .GCLK (gclk_g)
     );
@@ -137,29 +149,29 @@ module holdoff (
         end
     end
 
-    // Asynchronous reset of the other flops, through a kit buffer: rsync2
-    // itself only drives this buffer, u_cg_rst's enable and the row output.
+    // arst_n: rsync2 through a kit buffer. It clears four flops
+    // asynchronously (armed_q, which holds u_cg_main open through reset even
+    // with the clock stopped; pen, so that the step clock runs in reset; rch
+    // and mr, off at once) and is the synchronous clear of busy, s1 and s2n,
+    // which see gated edges all through reset (the gate is open).
     wire arst_n;
     sky130_fd_sc_hd__buf_4 u_rst_buf (.A (rsync2), .X (arst_n));
 
     // ------------------------------------------------------------------
-    // Event synchroniser: two flops on gclk, held clear while rch is high
+    // Event synchroniser: two flops, held clear while rch is high
     // ------------------------------------------------------------------
-    // s2 sits on gclk_g with armed_q: it also holds u_cg_main open from E0
-    // until armed_q falls a gated clock later, since at dly = 0 the recharge
-    // starts at E0 and sense may fall before that edge.
-    always_ff @(posedge gclk or negedge arst_n) begin
-        if (!arst_n) s1 <= 1'b0;
-        else         s1 <= sense & ~rch;
-    end
+    // s2n (s2 inverted, for the gate's nand3) sits on gclk_g with armed_q:
+    // it also holds u_cg_main open from E0 until armed_q falls a gated clock
+    // later, since at dly = 0 the recharge starts at E0 and sense may fall
+    // before that edge.
+    always_ff @(posedge gclk)
+        s1 <= sense & ~rch & arst_n;
 
-    always_ff @(posedge gclk_g or negedge arst_n) begin
-        if (!arst_n) s2 <= 1'b0;
-        else         s2 <= s1 & ~rch;
-    end
+    always_ff @(posedge gclk_g)
+        s2n <= ~(s1 & ~rch & arst_n);
 
     // The cycle before E0: s2 is about to capture 1 and no hold-off runs.
-    wire start = s1 & ~s2 & ~busy;
+    wire start = s1 & s2n & ~busy;
 
     // ------------------------------------------------------------------
     // Coarse prescaler: 3 bits and the look-ahead p7 (pre is about to wrap,
@@ -193,8 +205,7 @@ module holdoff (
 
     // ------------------------------------------------------------------
     // Step clock: stp = ~pen | p7, one kit cell from two flops into the
-    // gate's enable (a path that starts on a gated clock and ends on gclk_g,
-    // ~0.4 ns earlier: the mapper chose a slow OR for it).
+    // gate's enable.
     // ------------------------------------------------------------------
     wire stp, sclk;
 
@@ -221,34 +232,36 @@ module holdoff (
 
     wire        dz    = (dly == 5'd0);
     wire        done  = hit & rch;             // the coming step ends the hold-off
-    wire        load  = ~busy_c | hit;
-    wire        ldw   = busy_c | dz;           // load the width phase
-    wire  [4:0] l_c   = ldw ? wid : dly;
-    wire        l_hit = ldw ? (wid <= 5'd1) : (dly <= 5'd1);
+    // The load outside a hold-off (E0's): the delay code, or the width code
+    // when dly = 0; a function of the quasi-static codes alone (false paths).
+    // Written so that busy_c chooses last (between this load and the running
+    // count) and hit next (between the width code and the decrement), which
+    // shortened the worst path by 0.1 ns on ABC's mapping.
+    wire  [4:0] l0_c   = dz ? wid : dly;
+    wire        l0_hit = dz ? (wid <= 5'd1) : (dly <= 5'd1);
+    wire  [4:0] run_c   = hit ? wid : c - 5'd1;
+    wire        run_hit = hit ? (wid <= 5'd1) : (c == 5'd2);   // next count 1: one step left
 
     always_ff @(posedge sclk) begin
-        if (load) begin
-            c   <= l_c;
-            hit <= l_hit;
-        end else begin
-            c   <= c - 5'd1;
-            hit <= (c == 5'd2);                // the next count is 1: one step left
-        end
+        c      <= busy_c ? run_c   : l0_c;
+        hit    <= busy_c ? run_hit : l0_hit;
         busy_c <= start | (busy & ~done);
     end
 
     // ------------------------------------------------------------------
-    // Hold-off state, on step edges
+    // Hold-off state, on step edges: busy cleared synchronously (sclk runs
+    // in reset: pen is clear), rch and pen asynchronously.
     // ------------------------------------------------------------------
+    always_ff @(posedge sclk)
+        busy <= arst_n & (start | (busy & ~done));
+
     always_ff @(posedge sclk or negedge arst_n) begin
         if (!arst_n) begin
-            busy <= 1'b0;
-            rch  <= 1'b0;
-            pen  <= 1'b0;
+            rch <= 1'b0;
+            pen <= 1'b0;
         end else begin
-            busy <= start | (busy & ~done);
-            rch  <= (start & dz) | (busy & (rch ^ hit));
-            pen  <= (start & coarse) | (pen & busy & ~done);
+            rch <= (start & dz) | (busy & (rch ^ hit));
+            pen <= (start & coarse) | (pen & busy & ~done);
         end
     end
 

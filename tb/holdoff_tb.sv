@@ -539,7 +539,7 @@ module holdoff_tb;
             `DEPOSIT(dut.pre,    3'($urandom(seed))) seed = seed + 1;
             `DEPOSIT(dut.p7,     1'($urandom(seed))) seed = seed + 1;
             `DEPOSIT(dut.s1,     1'($urandom(seed))) seed = seed + 1;
-            `DEPOSIT(dut.s2,     1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.s2n,    1'($urandom(seed))) seed = seed + 1;
             `DEPOSIT(dut.mr,     1'($urandom(seed)) & dut.rch) seed = seed + 1;
             // armed_q set with busy, rch or pen set would close the gate on a
             // running hold-off (no edge, no recovery until the next input): a
@@ -550,8 +550,8 @@ module holdoff_tb;
             coarse = $urandom(seed) % 2; seed = seed + 1;
             lim = 2 * T + 64 * 8 * T + 4 * T;
             t0 = $realtime;
-            st = $sformatf("c %0d hit %b busy %b busy_c %b rch %b pen %b pre %0d p7 %b s1 %b s2 %b mr %b armed_q %b, codes d%0dw%0d%s",
-                           dut.c, dut.hit, dut.busy, dut.busy_c, dut.rch, dut.pen, dut.pre, dut.p7, dut.s1, dut.s2,
+            st = $sformatf("c %0d hit %b busy %b busy_c %b rch %b pen %b pre %0d p7 %b s1 %b s2n %b mr %b armed_q %b, codes d%0dw%0d%s",
+                           dut.c, dut.hit, dut.busy, dut.busy_c, dut.rch, dut.pen, dut.pre, dut.p7, dut.s1, dut.s2n,
                            dut.mr, dut.armed_q, dly, wid, coarse ? "c" : "f");
             wait_armed(lim, ok);
             if (!ok) begin

@@ -113,7 +113,8 @@ def only_the_clock_gate_sees_the_free_clock(netlist):
     on_clk = [w for w in body if "clk" in w[1:-1]]
     assert len(on_clk) == 1, [w[0] + " " + w[-1] for w in on_clk]
     words = on_clk[0]
-    assert words[-1] in ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__sdlclkp_4"), words[-1]
+    assert words[-1] in ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dlclkp_4",
+                         "sky130_fd_sc_hd__sdlclkp_4"), words[-1]
     pins = orders[words[-1]]
     assert pins[words[1:-1].index("clk")] == "CLK"
 
@@ -185,9 +186,9 @@ def test_bench_fails_on_a_truncated_run(tmp_path):
 
 @pytest.mark.xfail(strict=True, reason=(
     "listed miss (signoff/pending, holdoff_sta): setup slack on the Yosys netlist "
-    "is -0.07 ns at ss_n40C_1v60 (+0.14 ns at ss_100C_1v60) in the kit's Liberty; "
-    "the OpenROAD flow's own slack (flow_setup_slack, also pending) is the "
-    "sign-off's"))
+    "is -0.29 ns at ss_n40C_1v60 (-0.05 ns at ss_100C_1v60) in the kit's Liberty "
+    "(logic attempt 4, docs/failures.md: ABC's unrepaired mapping); the OpenROAD "
+    "flow's own slack (flow_setup_slack, also pending, -0.13 ns) is the sign-off's"))
 def test_static_timing_slack_non_negative():
     """OpenSTA (flow/sta.tcl, `make logic-sta`): 2 ns clock propagated through
     the clock gates, asynchronous inputs as false paths; setup (and recovery)
