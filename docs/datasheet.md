@@ -20,7 +20,7 @@ on silicon. Each figure names the run that made it.
 |---|---|---|
 | anode | analog in/out | the SPAD's anode. The channel holds it at 0 V when armed (keeper), pulls it to VDD to quench, and back to 0 V to recharge. Front-end capacitance 26.1 fF at tt (23.6 to 28.4 fF over the corners), extracted. |
 | row | out | the row line: high from avalanche onset (at once, when armed) until re-armed. Drives the row's lumped load of fifteen neighbouring pixels (300 fF in the benches). |
-| clk | in | the free-running 500 MHz clock (period 2.0 ns). Only the logic's main clock gate sees it; load: one sky130_fd_sc_hd__sdlclkp_4 CLK pin (4.3 fF in the tt Liberty). |
+| clk | in | the free-running 500 MHz clock (period 2.0 ns). Only the logic's main clock gate sees it; load: one sky130_fd_sc_hd__dlclkp_4 CLK pin (4.9 fF in the tt Liberty). |
 | rst_n | in | reset, active low, asynchronous assert; its release is synchronised on the gated clock (two clocks). |
 | dly[4:0] | in | delay code: `rch` (the recharge pulse) starts dly steps after the event is synchronised. Asynchronous, quasi-static. |
 | wid[4:0] | in | width code: the recharge pulse lasts max(wid,1) steps. Asynchronous, quasi-static. |

@@ -68,3 +68,15 @@ Each found by the sign-off's DRC (KLayout's deck and Magic's full rules) or LVS 
   - The counter's upper borrows registered one step ahead (z flags): ORFS's synthesis still gave -0.76 ns, now through an o32a_2 (0.98 ns) and an or3_2 (1.33 ns) on the load path. Its ABC maps at tt; repair_timing, even with the footprint rule lifted (MATCH_CELL_FOOTPRINT = 0, kept), stalled at the same figure. Dropped.
   - u_cg_main's timed enable as one set flop (`open_q = s2 | ~armed_q`) on the GATE of an sdlclkp_4, sense and rst_n on its SCE: -0.20 ns, but a deposited state with open_q clear and armed_q clear closed the gate on a running hold-off and never recovered (236 failures in the logic bench). Dropped: a design is not made weaker for a figure.
   - The flow fed the project's own synthesis (mk/logic.mk's netlist, ABC for delay at ss_n40C_1v60, bus ports kept) through ORFS's SYNTH_NETLIST_FILES: -0.36 ns on the helper's RTL; with u_cg_main an sdlclkp_4 (a sharp gclk_g edge) whose GATE is s2 | ~armed_q through one nand2b_2 and whose SCE takes sense and rst_n: **-0.27 ns**, kept. Ten endpoints stay negative, the worst the hold-off state flops on sclk fed from flops on the earlier gclk_g and the gate's own enable (its setup on GATE is 0.53 ns, the OR with SCE inside the cell). Open (signoff/pending): the cycle at ss_n40C_1v60 holds a gate's delay, a flop's clock-to-Q of 0.8 to 1.0 ns and 0.3 to 0.5 ns of setup before any logic; a scheme that launches the gate's enable and the state from clocks of equal latency is the next step.
+
+### Logic, attempt 4 (issue 11)
+The logic re-planned for the cycle at ss_n40C_1v60 (design review D1), the binary down counter kept. Each figure below is `make flow-report` (routed, the flow's slow corner) or `make logic-sta` (Yosys netlist, no wires) on the RTL named; paths from OpenSTA on the routed block (6_final.odb, its SPEF, ss_n40C_1v60 alone, known-here.md's recipe).
+- **The main gate's loop**, -0.16 ns before (sdlclkp_4: gate 0.40 + dfrtp_1 0.85 + nand2b_2 0.38 + GATE setup 0.53): now **+0.25 ns** routed. From the ss_n40C_1v60 Liberty: an sdlclkp's GATE and SCE setups (enable falling) are 0.58 to 0.60 ns, a dlclkp's 0.37 to 0.39 ns; a dfxtp_1's and a dfrtp_1's rising clock-to-Q are the same (0.72 to 0.74 ns at light load), the dfxtp_1's falling one 0.64 against 0.81 ns. So u_cg_main is a dlclkp_4 whose GATE is one nand3 of s2n (s2 stored inverted, a dfxtp_1, so that the gate closes on a rising Q), armed_q (a dfrtp_1: it must clear at once in reset, and closes the gate on a rising Q) and `~sense & rst_n` (one nor2b, asynchronous). The sense path to the gate has one more cell than SCE had: deadmin at tt is 7.59 ns (7.65 before).
+- **Flops without an asynchronous reset**: s1, s2n, busy, the counter, hit, busy_c are dfxtp (busy, s1, s2n with a synchronous clear; reset opens u_cg_main and pen's asynchronous clear keeps sclk running in reset). rch, mr, pen, armed_q keep the asynchronous clear: the logic bench requires rch and mr off at once in reset, armed_q holds the gate open with the clock stopped, pen lets the step clock run. A first cut with rch cleared synchronously (routed -0.08 ns) gave 167 reset failures in the logic bench (rch still high in reset): not kept.
+- **The counter's load** chosen last: c <= busy_c ? (hit ? wid : c - 1) : (dz ? wid : dly), where the inner choice is the codes' alone (false paths): -0.09 ns (logic-sta) on this form against -0.12 ns on a load = ~busy_c | hit form.
+- **Result: flow_setup_slack -0.13 ns** (-0.127; was -0.265), hold +0.089 ns at the fast corner, routed DRC 0, period 2.0 (`make flow-report` on commit e5977ae); nine endpoints negative, -0.57 ns in all (was eleven, -1.49). Not closed: still open in signoff/pending. logic-sta gives -0.29 ns at ss_n40C_1v60 and -0.05 ns at ss_100C_1v60 (it was -0.07 and +0.14): ABC's mapping, which the flow's repair then resizes, is worse on this RTL (o21ai_0, a21boi_0 on the busy paths), so test_static_timing_slack_non_negative stays an expected failure.
+- **What the routed paths are now** (slack at ss_n40C_1v60): busy_c (dfxtp_4, 0.79 ns) through an or2_0 (0.47 ns, left unsized), an a41oi_1 and an a21oi_1 into c[3] (-0.13); rch (dfrtp_1 falling, 0.86 ns) through a buf_6 and a nor3_4 into armed_q (-0.12: sclk's latency is 0.85 ns, gclk_g's 0.40, so a path from the step clock to gclk_g loses u_cg_step's 0.45 ns); c[0] through a buffer, o21ai, a21oi, o22ai into c[1] (-0.09); rch into s2n (-0.08).
+- **Tried and dropped** (each measured on the named RTL): a registered borrow flag z2 (c[1:0] == 0, one more flop): logic-sta -0.12 ns, worse, since ABC rebuilt the rest; every state flop's next state written as a choice on busy with rch on busy_c: logic-sta -0.23 ns; ABC with a different sizing script (topo; upsize; dnsize; upsize, no buffering): logic-sta -0.15 ns but the flow -0.21 ns. ABC's mapping moves the worst path by 0.1 to 0.2 ns for small changes of the RTL; the flow's result is not monotonic in it.
+- **The floor, cell by cell** (ss_n40C_1v60 Liberty, light loads; not closed, so written down): a loadable binary down-counter bit on one clock is clock-to-Q (dfxtp_1, 0.64 to 0.74 ns) + the toggle (xor2_1, 0.40 to 0.45 ns, with the borrow registered) + the load choice (mux2i_1, 0.17 to 0.46 ns; or the scan flop sdfxtp_1 with the choice inside, whose D setup is 0.65 ns falling) + setup (0.15 to 0.41 ns): 1.4 to 2.0 ns, so under the period only with every borrow registered (the flags need more flops on sclk, each about 0.7 pJ an event) and with the cells placed by hand, not by ABC. A path from a flop on sclk to one on gclk_g is the same plus u_cg_step's 0.45 ns. No encoding of the kept binary counter is shorter than the xor and the choice; a one-hot or shift counter (one cell a bit) is ruled out by energy_per_count (T4). Next step, not run: the counter bits and armed_q's D as instantiated kit cells (xor2, mux2i, borrow flags), armed_q's inputs from flops on gclk_g.
+- Flops and clock cells on every-cycle clocks: none added (14 flops in a fine hold-off, as before; u_cg_main a dlclkp_4 in place of the sdlclkp_4). One kit gate added beside the gate (u_quiet, a nor2b); u_gate_en is a nand3 in place of a nand2b.
+- Rerun on this RTL, the flow's netlist after clock-tree synthesis (one bench at one corner, `signoff sim signoff/channel.toml BENCH --corner C`): deadmin tt 7.59 ns (5.84 to 7.59 over 8 phases); deadfine ss_cold d4w1 14.59 to 16.34 ns, d31w1 68.59 to 70.09 ns; energy tt 11.82 pJ a count (logic 9.95, core 0.77, row driver 1.10; was 11.58 with logic 9.72); idle tt 3.24 uA; reset ss_cold armed_and_counted 1; train tt counted_ratio 1 (90 of 90); stopped ff_hot 1.01 uA. The logic bench: 8068 checks, 0 failures, 0 reset failures. Planted faults on patched copies: state_on_free_clock 106.5 uA and sync_on_free_clock 79.1 uA at tt (idle); dead_follows_sense 470 failures and 1420 reset failures, reset_holds_mr 2308 reset failures (logic bench).
