@@ -76,7 +76,7 @@ The logic re-planned for the cycle at ss_n40C_1v60 (design review D1), the binar
 - **The counter's load** chosen last: c <= busy_c ? (hit ? wid : c - 1) : (dz ? wid : dly), where the inner choice is the codes' alone (false paths): -0.09 ns (logic-sta) on this form against -0.12 ns on a load = ~busy_c | hit form.
 - **Result: flow_setup_slack -0.13 ns** (-0.127; was -0.265), hold +0.089 ns at the fast corner, routed DRC 0, period 2.0 (`make flow-report` on commit e5977ae); nine endpoints negative, -0.57 ns in all (was eleven, -1.49). Not closed: still open in signoff/pending. logic-sta gives -0.29 ns at ss_n40C_1v60 and -0.05 ns at ss_100C_1v60 (it was -0.07 and +0.14): ABC's mapping, which the flow's repair then resizes, is worse on this RTL (o21ai_0, a21boi_0 on the busy paths), so test_static_timing_slack_non_negative stays an expected failure.
 - **What the routed paths are now** (slack at ss_n40C_1v60): busy_c (dfxtp_4, 0.79 ns) through an or2_0 (0.47 ns, left unsized), an a41oi_1 and an a21oi_1 into c[3] (-0.13); rch (dfrtp_1 falling, 0.86 ns) through a buf_6 and a nor3_4 into armed_q (-0.12: sclk's latency is 0.85 ns, gclk_g's 0.40, so a path from the step clock to gclk_g loses u_cg_step's 0.45 ns); c[0] through a buffer, o21ai, a21oi, o22ai into c[1] (-0.09); rch into s2n (-0.08).
-- **Tried and dropped** (each measured on the named RTL): a registered borrow flag z2 (c[1:0] == 0, one more flop): logic-sta -0.12 ns, worse, since ABC rebuilt the rest; every state flop's next state written as a choice on busy with rch on busy_c: logic-sta -0.23 ns; ABC with a different sizing script (topo; upsize; dnsize; upsize, no buffering): logic-sta -0.15 ns but the flow -0.21 ns. ABC's mapping moves the worst path by 0.1 to 0.2 ns for small changes of the RTL; the flow's result is not monotonic in it.
+- **Tried and dropped** (each measured on the named RTL): a registered borrow flag z2 (c[1:0] == 0, one more flop): logic-sta -0.12 ns, worse, since ABC rebuilt the rest; every state flop's next state written as a choice on busy with rch on busy_c: logic-sta -0.23 ns; ABC with a different sizing script (topo; upsize; dnsize; upsize, no buffering): logic-sta -0.15 ns but the flow -0.21 ns. rch as a dfxtp with a synchronous clear, the port `rch` that flop ANDed with arst_n (off at once in reset; logic bench 0 failures and 0 reset failures on it): the flow -0.10 ns, hold +0.15 ns (a scratch copy; not taken: 0.03 ns of gain did not close the row and would have meant rerunning every bench). ABC's mapping moves the worst path by 0.1 to 0.2 ns for small changes of the RTL; the flow's result is not monotonic in it.
 - **The floor, cell by cell** (ss_n40C_1v60 Liberty, light loads; not closed, so written down): a loadable binary down-counter bit on one clock is clock-to-Q (dfxtp_1, 0.64 to 0.74 ns) + the toggle (xor2_1, 0.40 to 0.45 ns, with the borrow registered) + the load choice (mux2i_1, 0.17 to 0.46 ns; or the scan flop sdfxtp_1 with the choice inside, whose D setup is 0.65 ns falling) + setup (0.15 to 0.41 ns): 1.4 to 2.0 ns, so under the period only with every borrow registered (the flags need more flops on sclk, each about 0.7 pJ an event) and with the cells placed by hand, not by ABC. A path from a flop on sclk to one on gclk_g is the same plus u_cg_step's 0.45 ns. No encoding of the kept binary counter is shorter than the xor and the choice; a one-hot or shift counter (one cell a bit) is ruled out by energy_per_count (T4). Next step, not run: the counter bits and armed_q's D as instantiated kit cells (xor2, mux2i, borrow flags), armed_q's inputs from flops on gclk_g.
 - Flops and clock cells on every-cycle clocks: none added (14 flops in a fine hold-off, as before; u_cg_main a dlclkp_4 in place of the sdlclkp_4). One kit gate added beside the gate (u_quiet, a nor2b); u_gate_en is a nand3 in place of a nand2b.
 - Rerun on this RTL, the flow's netlist after clock-tree synthesis (one bench at one corner, `signoff sim signoff/channel.toml BENCH --corner C`): deadmin tt 7.59 ns (5.84 to 7.59 over 8 phases); deadfine ss_cold d4w1 14.59 to 16.34 ns, d31w1 68.59 to 70.09 ns; energy tt 11.82 pJ a count (logic 9.95, core 0.77, row driver 1.10; was 11.58 with logic 9.72); idle tt 3.24 uA; reset ss_cold armed_and_counted 1; train tt counted_ratio 1 (90 of 90); stopped ff_hot 1.01 uA. The logic bench: 8068 checks, 0 failures, 0 reset failures. Planted faults on patched copies: state_on_free_clock 106.5 uA and sync_on_free_clock 79.1 uA at tt (idle); dead_follows_sense 470 failures and 1420 reset failures, reset_holds_mr 2308 reset failures (logic bench).
