@@ -184,11 +184,11 @@ second photon.
 
 | corner | rbrk served up to (cj 150 fF) | quench there | first rbrk not detected | anode's peak there | cj served (rbrk 2 kohm) | quench at cj 500 fF | recharge at cj 500 fF |
 |---|---|---|---|---|---|---|---|
-| tt | 4.25 kohm | 1.84 ns | 4.5 kohm | 0.754 V | 50 to 500 fF | 1.96 ns | 0.87 ns |
-| ss_cold | 3.75 kohm | 2.10 ns | 4.25 kohm (4.0 kohm is detected, but quenched in 3.006 ns) | 0.780 V | 50 to 500 fF | 2.38 ns | 1.06 ns |
-| ss_hot | 4.5 kohm | 2.42 ns | 4.75 kohm | 0.730 V | 50 to 500 fF | 2.20 ns | 1.20 ns |
-| ff_hot | 4.5 kohm | 1.57 ns | 4.75 kohm | 0.729 V | 50 to 500 fF | 1.71 ns | 0.77 ns |
-| sf_cold | 4.5 kohm | 1.87 ns | 4.75 kohm | 0.729 V | 50 to 500 fF | 1.84 ns | 0.72 ns |
+| tt | 4.25 kohm | 2.17 ns | 4.5 kohm | 0.755 V | 50 to 500 fF | 2.01 ns | 0.87 ns |
+| ss_cold | 3.75 kohm | 2.33 ns | 4.0 kohm | 0.806 V | 50 to 500 fF | 2.43 ns | 1.07 ns |
+| ss_hot | 4.25 kohm | 2.20 ns | 4.75 kohm (4.5 kohm is detected, but quenched in 3.02 ns) | 0.730 V | 50 to 500 fF | 2.25 ns | 1.21 ns |
+| ff_hot | 4.5 kohm | 1.84 ns | 4.75 kohm | 0.729 V | 50 to 500 fF | 1.76 ns | 0.78 ns |
+| sf_cold | 4.25 kohm | 1.69 ns | 4.5 kohm | 0.754 V | 50 to 500 fF | 1.88 ns | 0.72 ns |
 
 Rbrk steps were 0.5, 1, 2, 3, 3.5, 3.75, 4, 4.25, 4.5, 4.75, 5 and 5.65 kohm;
 cj steps 50, 100, 150, 200, 300, 400 and 500 fF.
@@ -203,14 +203,14 @@ highest at ss_cold), so the avalanche stops by itself (passive quenching)
 with the anode near vex - ilatch x rbrk: 0.64 V for the Delft thesis's
 5.65 kohm. `sense` never rises, no event starts, and the keeper returns the
 anode slowly (dashed curves above). Just below that bound the quench is slow,
-since the anode creeps past V_TH+ (ss_cold at 4.0 kohm: 3.006 ns, over the
+since the anode creeps past V_TH+ (ss_hot at 4.5 kohm: 3.02 ns, over the
 3 ns limit). Such a SPAD wants a higher excess bias (the anode's self-quench
 level rises with vex) or a lower V_TH+; neither was simulated here. The
 junction capacitance only slows the anode's swings: quench time and recharge
 time grow about linearly with cj (the quench loop charges cj + ca + the
 front end), and stay within their limits up to 500 fF at every corner
-(worst 2.38 ns and 1.20 ns). The SPAD's charge per avalanche grows with cj
-(0.13 pC at 50 fF to 0.53 pC at 500 fF at tt), and so does afterpulsing, which
+(worst 2.43 ns and 1.21 ns). The SPAD's charge per avalanche grows with cj
+(0.13 pC at 50 fF to 0.54 pC at 500 fF at tt), and so does afterpulsing, which
 the bench SPAD does not model.
 
 ## Runs left undone
@@ -242,7 +242,8 @@ Said plainly, what was not run for this datasheet:
 - The model's count rate is at tt only (the specification's row); its agreement
   with the transistors is at every corner, for d4w1 in both ranges.
 
-Runs behind the other sections: `make spadsweep` on the work tree before
-commit e651f77, whose core cells, layout and spadsweep bench it holds
-unchanged (2026-12-23); `make countrate` on model/params.csv as committed in
+Runs behind the other sections: `make spadsweep` on commit 25f98e1 (the
+redrawn core whose `mr` resets the sense trigger, device bypass off;
+2026-12-23), whose core cells, layout and spadsweep bench later commits hold
+unchanged; `make countrate` on model/params.csv as committed in
 e651f77 (2026-12-23).
