@@ -102,11 +102,12 @@ The logic re-planned for the cycle at ss_n40C_1v60 (design review D1), the binar
 
 ## Logic, attempt 5 (issue 11)
 Not closed: the RTL stays as at 7bf96de (flow_setup_slack -0.127 ns there, `make flow-report`). Each variant below was built in a scratch copy of the worktree under /tmp (the RTL, and where named the logic bench or the flow's configuration, changed there alone) and measured with `FLOW_CORES=1 make logic flow-report` (routed, the flow's slow corner, 2.0 ns); its paths with OpenSTA on its 6_final.odb, SPEF and ss_n40C_1v60 alone (known-here.md's recipe); its logic with `make logic-tb`, with the new flops added to the bench's deposited states in that copy. Hold stayed +0.07 to +0.23 ns and routed DRC 0 in every run.
-- **A lightly loaded copy of rch** (rch_a, a dfxtp with a synchronous clear on sclk, the same next state as rch) for armed_q's D and the synchroniser's clears (s1, s2n): **-0.068 ns**, hold +0.163, tns -0.18 (was -0.57), 4 endpoints negative: c[4] -0.07 (hit through an or2_0 left unsized, 0.47 ns, an a41oi_1, an a21oi_1; dfxtp_1 setup 0.30 for a falling D), mr -0.07 (rch, dfrtp_1 falling 0.92 ns, through the flow's buf_6 0.30, a nand3b 0.34, an a21boi 0.33), c[3] -0.04, c[2] 0.00. armed_q's path from rch is gone from the list (the sclk-to-gclk_g loss of 0.45 ns remains, but the copy's light load pays for it). `make logic-sta`: -0.076 ns at ss_n40C_1v60 (-0.29 at 7bf96de), +0.152 at ss_100C_1v60. Logic bench 8068 checks, 0 failures, 0 reset failures with rch_a deposited at random as well. The best figure of the attempt, and one flop more on sclk.
+- **A lightly loaded copy of rch** (rch_a, a dfxtp with a synchronous clear on sclk, the same next state as rch) for armed_q's D and the synchroniser's clears (s1, s2n): **-0.068 ns**, hold +0.163, tns -0.18 (was -0.57), 4 endpoints negative: c[4] -0.07 (hit through an or2_0 left unsized, 0.47 ns, an a41oi_1, an a21oi_1; dfxtp_1 setup 0.30 for a falling D), mr -0.07 (rch, dfrtp_1 falling 0.92 ns, through the flow's buf_6 0.30, a nand3b 0.34, an a21boi 0.33), c[3] -0.04, c[2] 0.00. armed_q's path from rch is gone from the list (the sclk-to-gclk_g loss of 0.45 ns remains, but the copy's light load pays for it). `make logic-sta`: -0.076 ns at ss_n40C_1v60 (-0.29 at 7bf96de), +0.152 at ss_100C_1v60. Logic bench 8068 checks, 0 failures, 0 reset failures with rch_a deposited at random as well. One flop more on sclk.
 - **mr from the copy** (`~rch_a` in mr's next state): the logic bench gave 48 failures ("mr high while rch is low") after deposited states: mr followed the copy while the port's rch followed rch. Dropped. **An internal rch** (rch_i, a dfxtp read by all the logic; the dfrtp rch, with the same next state from rch_i, drives the port alone): bench 0/0, flow -0.117 ns.
 - **The counter as kit cells** named k_* (the flow may size them), on the copy above: per bit a mux2i choosing ~(c - 1)[i] (an xnor2 of c[i] and its borrow, nor2/nor3/and2 of the lower bits) or ~ld[i] (a mux2i of wid and dz ? wid : dly on busy_c), with run = busy_c & ~hit (nor2b): -0.152 ns (busy_c, dfxtp_4 0.84 ns, through the run nor2b_4 rising 0.55 ns into the hit flop -0.15; c[0] through nor2, and2, xnor2, mux2i into c[4] -0.14). The same with ~run from a nand2b (fast rising output): -0.293. With a registered borrow z2 (c[1:0] == 0, a second added flop) feeding c[2..4]'s borrows: -0.144 (hit and the counter's bits now -0.01 to 0.00; mr -0.14, z2's own D -0.13 and rch_a -0.08 through ABC's cells). The same with mr's next state as kit cells (nand3, nand3b, nand2b, mux2i on busy): -0.154; and rch_a without its clear besides: -0.200. Adding rch's, mr's and z2's next states as kit cells too (mux2i on busy): -0.169 (busy_c through a mux2i_1 whose rising output takes 0.59 ns into z2 -0.17; hit through a buf_6 and rch's next state (xnor2, mux2i_1) into rch_a -0.15; pen, dfrtp_1 falling 0.92 plus a buf_6, into armed_q -0.07). z2 as a nor2 of the count's next bits: -0.200. Those mux2i forced to mux2i_2: -0.165; the count's choice as mux2i_4: -0.334. In the runs looked at, the flow sized k_* nor2b and nor2 cells up but left every mux2i_1 as drawn.
+- **The registered borrow with the load's zero flag chosen on busy_c** (z2's next state nrun ? (busy_c ? wid[1:0] == 0 : l0[1:0] == 0) : c[1:0] == 1 as two mux2i and a nand2b; mr and rch from ABC; rch_a and z2 the two added flops): -0.072, tns -0.25: z2 -0.07, c[3] -0.06, c[0] -0.05, c[4] -0.04, c[1] -0.03, every one from busy_c (dfxtp_4, 8 loads, 1.02 ns rising clock-to-Q, slew 0.33) through a load-choice mux2i_1 (0.53 to 0.54 ns) and the count's mux2i_1 (0.19 to 0.20) into a falling D (setup 0.30 to 0.31). With rch's and mr's next states as kit cells besides: -0.116. **The same with the five load choices on busy instead of busy_c: -0.062 ns**, hold +0.146, tns -0.16, the best figure of the attempt: rch_a -0.06 (busy, now dfxtp_4 with 9 loads, 1.02 ns, through ABC's inv, a21oi, o21ai, a21oi), c[3] -0.05 (busy through the load mux2i_1 0.52 and the count's mux2i_1 0.20), c[4] -0.03, c[0] and c[2] -0.01, armed_q -0.01 (pen, dfrtp_1 falling 0.92, through a nor3_1 0.42). Bits 0 to 2 on busy and 3, 4 and z2 on busy_c: -0.098. Logic bench 0 failures and 0 reset failures on each (rch_a and z2 deposited too). The fan-out moves between busy and busy_c; with at most two flops added in this stage, no third copy could take it.
 - **ABC's counter with the copy, mr as kit cells** (nand3, nand3b, nand2b, mux2i on busy): -0.201 (ABC's mapping of c[3], c[4] moved to -0.20).
 - **Written for ABC** as run ? c - 1 : (busy_c ? wid : l0), on the copy: -0.328.
 - **The flow's knobs on the copy's RTL**: SETUP_SLACK_MARGIN 0.1: -0.116; 0.2: -0.067; ABC without the zero-drive cells (`-dont_use *_0`, no or2_0): -0.145 (with mr as kit cells: -0.175). None kept: the same RTL ends between -0.145 and -0.067 ns with these settings, as far apart as the RTL changes above.
 - **The floor, measured** (routed, ss_n40C_1v60): a dfxtp's clock-to-Q is 0.72 to 0.74 ns at light load, 0.84 to 1.00 ns on busy_c (dfxtp_4, 4 to 8 loads); a dfrtp_1's falling one 0.91 to 0.92 ns (rch, pen), and the flow puts a buf_6 (0.24 to 0.30 ns) after each; a dfxtp_1's setup is 0.30 to 0.32 ns for a falling D and 0.11 to 0.17 for a rising one; a mux2i_1's rising output into two loads 0.45 to 0.59 ns, an xnor2_1 0.22 to 0.24, a nor2b_4's rising output 0.55. So c[4] with its borrow from the lower bits, the toggle and one choice is 0.74 (c[0]) + 0.30 (nor2) + 0.35 (and2) + 0.24 (xnor2) + 0.19 (mux2i) + 0.32 (setup) = 2.14 ns against 2.0 (measured, kit-cell counter), and the load choice through busy_c is a second mux after a loaded flop; only a registered borrow (z2, measured: the counter's bits then met) brings the bits under, and then the control paths (mr, busy_c's fan-out into the loads, rch into its copy) carry the same 0.1 to 0.2 ns. The cycle at 2.0 ns has no margin for any three-gate path from a loaded flop; the copy of rch is the only change that helped, and every change made on top of it moved the result by as much as the flow's own settings do.
-- Next step, not run: keep the copy of rch (the one change that gained alone: -0.127 to -0.068 ns) and take the remaining 0.07 ns out of c[2..4] and mr with the registered borrow z2 (with it the counter's bits met), keeping mr's and z2's next states off the fan-out of busy and busy_c (0.84 to 1.00 ns clock-to-Q here). Not run in this attempt: the planted faults, `python3 -m pytest -q tests` and the transistor benches, since no variant was accepted; the sign-off figures of attempt 4 stand for the committed RTL.
+- Next step, not run: from the -0.062 ns variant (rch_a, z2, the count and its load as kit cells, the load chosen on busy), take the load choice off a flop's clock-to-Q: the five codes' choice is needed only at E0 and at the end of the delay phase, so it could be chosen a step ahead from a flop that no other path reads, which would need a third added flop on sclk (over this stage's two) or one of rch_a, z2 given up. Not run in this attempt: the planted faults, `python3 -m pytest -q tests` and the transistor benches, since no variant was accepted; the sign-off figures of attempt 4 stand for the committed RTL.
