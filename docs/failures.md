@@ -109,5 +109,5 @@ Not closed: the RTL stays as at 7bf96de (flow_setup_slack -0.127 ns there, `make
 - **ABC's counter with the copy, mr as kit cells** (nand3, nand3b, nand2b, mux2i on busy): -0.201 (ABC's mapping of c[3], c[4] moved to -0.20).
 - **Written for ABC** as run ? c - 1 : (busy_c ? wid : l0), on the copy: -0.328.
 - **The flow's knobs on the copy's RTL**: SETUP_SLACK_MARGIN 0.1: -0.116; 0.2: -0.067; ABC without the zero-drive cells (`-dont_use *_0`, no or2_0): -0.145 (with mr as kit cells: -0.175). None kept: the same RTL ends between -0.145 and -0.067 ns with these settings, as far apart as the RTL changes above.
-- **The floor, measured** (routed, ss_n40C_1v60): a dfxtp's clock-to-Q is 0.72 to 0.74 ns at light load, 0.84 to 1.00 ns on busy_c (dfxtp_4, 4 to 8 loads); a dfrtp_1's falling one 0.91 to 0.92 ns (rch, pen), and the flow puts a buf_6 (0.24 to 0.30 ns) after each; a dfxtp_1's setup is 0.30 to 0.32 ns for a falling D and 0.11 to 0.17 for a rising one; a mux2i_1's rising output into two loads 0.45 to 0.59 ns, an xnor2_1 0.22 to 0.24, a nor2b_4's rising output 0.55. So c[4] with its borrow from the lower bits, the toggle and one choice is 0.74 (c[0]) + 0.30 (nor2) + 0.35 (and2) + 0.24 (xnor2) + 0.19 (mux2i) + 0.32 (setup) = 2.14 ns against 2.0 (measured, kit-cell counter), and the load choice through busy_c is a second mux after a loaded flop; only a registered borrow (z2, measured: the counter's bits then met) brings the bits under, and then the control paths (mr, busy_c's fan-out into the loads, rch into its copy) carry the same 0.1 to 0.2 ns. The cycle at 2.0 ns has no margin for any three-gate path from a loaded flop; the copy of rch is the only change that helped, and every change made on top of it moved the result by as much as the flow's own settings do.
+- **The floor, measured** (routed, ss_n40C_1v60): a dfxtp's clock-to-Q is 0.72 to 0.74 ns at light load, 0.84 to 1.00 ns on busy_c (dfxtp_4, 4 to 8 loads); a dfrtp_1's falling one 0.91 to 0.92 ns (rch, pen), and the flow puts a buf_6 (0.24 to 0.30 ns) after each; a dfxtp_1's setup is 0.30 to 0.32 ns for a falling D and 0.11 to 0.17 for a rising one; a mux2i_1's rising output into two loads 0.45 to 0.59 ns, an xnor2_1 0.22 to 0.24, a nor2b_4's rising output 0.55. So c[4] with its borrow from the lower bits, the toggle and one choice is 0.74 (c[0]) + 0.30 (nor2) + 0.35 (and2) + 0.24 (xnor2) + 0.19 (mux2i) + 0.32 (setup) = 2.14 ns against 2.0 (measured, kit-cell counter), and the load choice through busy_c is a second mux after a loaded flop; only a registered borrow (z2, measured: the counter's bits then met) brings the bits under, and then the control paths (mr, the fan-out of busy or busy_c into the loads, rch into its copy) are 0.01 to 0.17 ns short. The cycle at 2.0 ns has no margin for any three-gate path from a loaded flop; the copy of rch gave most of the gain (-0.127 to -0.068 ns), the best variant 0.006 ns more, and the other changes on top of the copy moved the result by as much as the flow's own settings do.
 - Next step, not run: from the -0.062 ns variant (rch_a, z2, the count and its load as kit cells, the load chosen on busy), take the load choice off a flop's clock-to-Q: the five codes' choice is needed only at E0 and at the end of the delay phase, so it could be chosen a step ahead from a flop that no other path reads, which would need a third added flop on sclk (over this stage's two) or one of rch_a, z2 given up. Not run in this attempt: the planted faults, `python3 -m pytest -q tests` and the transistor benches, since no variant was accepted; the sign-off figures of attempt 4 stand for the committed RTL.
