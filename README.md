@@ -9,15 +9,20 @@ hold-off in SystemVerilog on sky130_fd_sc_hd. It quenches an avalanche within
 500 MHz clock; coarse: 16 ns steps), recharges it, and marks each event on the
 row line. The bench SPAD is a Verilog-A model after the Mita I-V form.
 
-All three stages of `architecture.md` are built: the whole channel on
+All three stages of `architecture.md` are built, and the fourth, the
+specification's sign-off, is done but for one row: the whole channel on
 transistors at five corners and over mismatch; the sense, quench and recharge
 core drawn (`layout/core.py`, klayout.db), clean in DRC and LVS, and every
 channel row simulated on its extraction; the hold-off logic through the stock
 OpenROAD flow, whose netlist after clock-tree synthesis every transistor deck
 simulates; the logic's own self-checking bench; a real-number system model
 (`model/`) with its transistor-made corner table; and a datasheet
-(`docs/datasheet.md`). One row stays open: the flow misses 500 MHz at its slow
-corner (below).
+(`docs/datasheet.md`). The re-arm has no race: the recharge pulse's first
+clock `mr` resets the sense trigger. One row stays open: the flow misses
+500 MHz at its slow corner by 0.127 ns after five recorded attempts (below).
+
+`signoff` is a tool this project needs (section Sign-off): only a last line
+of SIGNOFF PASS is signed off.
 
 ## Block diagram
 
@@ -54,18 +59,19 @@ fails otherwise).
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit e651f77 with the shared
-documents beside it and an empty HOME (2026-12-23, 8 cores, 15.5 min wall for
-the whole CI, 93.6 core-minutes, exit 0):
+Run: `bash .ci/run` on a clean clone of commit d240487 with the shared
+documents beside it and an empty HOME (2026-12-23, 8 cores, 27.4 min wall for
+the whole CI, 144.0 core-minutes, exit 0):
 
 - `signoff run signoff/core.toml`: **SIGNOFF PASS** (drc in KLayout's deck
   and Magic's full rules, lvs, pex, and core_quench_time at all five corners
   on the extraction; area recorded).
 - `signoff run signoff/channel.toml`: **SIGNOFF OPEN**: every row met at
   every corner it names, on the core's extraction and the flow's netlist
-  after clock-tree synthesis, but one: **flow_setup_slack**, -0.27 ns at the
-  flow's slow corner (listed in `signoff/pending` after three recorded
-  attempts, docs/failures.md). All five planted faults are caught.
+  after clock-tree synthesis, but one: **flow_setup_slack**, -0.127 ns at the
+  flow's slow corner (listed in `signoff/pending` after five recorded
+  attempts and the floor analysis, docs/failures.md). All five planted
+  faults are caught. Device bypass is off in every run.
 
 Every figure is that run's, the worst over the corners (and mismatch samples,
 event phases) the row names, with the core extracted (capacitance only) in
@@ -79,78 +85,99 @@ full table, with least, typical and greatest, is in `docs/datasheet.md`
 | count_every_avalanche | = 1 | 1 (90 of 90 avalanches counted) | all 5 corners | train (logic as RTL, d_cosim) |
 | photon_train_avalanches | >= 40 | 90 | all 5 corners | train |
 | rearm_every_event | 0 | 0 | all 5 corners | train |
-| photons_under_mr | >= 3 | 18 (18 to 19) | tt | train |
-| photons_after_rearm | >= 3 | 4 (4 to 6) | ff_hot | train |
+| photons_under_mr | >= 3 | 17 (17 to 18) | ss_cold | train |
+| photons_after_rearm | >= 3 | 5 (5 to 7) | tt, ff_hot | train |
 | rearm_after_reset | 1 | 1 | all 5 corners | reset |
-| quench_time | <= 3 ns | 1.133 ns | ss_cold | quench |
-| quench_time_mismatch | <= 3 ns | 1.175 ns | ss_cold, sample 30 of 30 | quench |
-| recharge_time | <= 2 ns | 0.687 ns | ss_hot | recharge |
-| recharge_time_mismatch | <= 2 ns | 0.701 ns | ss_hot, sample 30 of 30 | recharge |
-| dead_time_fine_d4 | 10 to 18 ns | 13.64 to 16.51 ns | 40 events: 8 phases x 5 corners | deadfine |
-| dead_time_fine_d31 | 64 to 72 ns | 67.89 to 70.26 ns | 20 events | deadfine |
-| dead_time_coarse_d4 | 80 to 88 ns | 83.91 to 86.27 ns | 20 events | deadcoarse |
-| dead_time_coarse_d31 | 512 to 520 ns | 515.91 to 517.76 ns | 10 events | deadcoarse |
-| idle_current | <= 20 uA | 3.28 uA | tt | idle |
-| energy_per_count | <= 15 pJ | 11.58 pJ (core 0.76, row driver 1.10, logic 9.72) | tt | energy |
-| stopped_clock_current (stretch) | <= 5 uA | 1.01 uA | ff_hot | stopped |
-| min_fine_dead_time (stretch) | <= 8 ns | 7.65 ns (was 9.83 ns) | tt, worst of 8 phases | deadmin |
-| model_dead_time_agreement | <= 1 ns | 0.047 ns (0.015 to 0.047) | tt; 6 events at each corner | modelagree (transistors and model) |
-| model_count_rate | <= 1 % | 0.56 % | tt, 1,000,000 photons, seed fixed before the first run | modelrate |
+| quench_time | <= 3 ns | 1.183 ns | ss_cold | quench |
+| quench_time_mismatch | <= 3 ns | 1.212 ns | ss_cold, sample 3 of 30 | quench |
+| recharge_time | <= 2 ns | 0.695 ns | ss_hot | recharge |
+| recharge_time_mismatch | <= 2 ns | 0.708 ns | ss_hot, sample 18 of 30 | recharge |
+| dead_time_fine_d4 | 10 to 18 ns | 13.63 to 16.35 ns | 40 events: 8 phases x 5 corners | deadfine |
+| dead_time_fine_d31 | 64 to 72 ns | 67.87 to 70.09 ns | 20 events | deadfine |
+| dead_time_coarse_d4 | 80 to 88 ns | 83.88 to 86.12 ns | 20 events | deadcoarse |
+| dead_time_coarse_d31 | 512 to 520 ns | 515.9 to 517.6 ns | 10 events | deadcoarse |
+| idle_current | <= 20 uA | 3.24 uA | tt | idle |
+| energy_per_count | <= 15 pJ | 11.87 pJ (core 0.80, row driver 1.10, logic 9.97) | tt | energy |
+| stopped_clock_current (stretch) | <= 5 uA | 0.97 uA | ff_hot | stopped |
+| min_fine_dead_time (stretch) | <= 8 ns | 7.60 ns | tt, worst of 8 phases | deadmin |
+| model_dead_time_agreement | <= 1 ns | 0.046 ns (0.011 to 0.046) | ss_hot; 6 events at each corner | modelagree (transistors and model) |
+| model_count_rate | <= 1 % | 0.54 % | tt, 1,000,000 photons, seed fixed before the first run | modelrate |
 | model_count_rate_photons | >= 100,000 | 1,000,000 | tt | modelrate |
 | logic_bench_failures | 0 | 0 | RTL, zero delay | logicbench (tb/holdoff_tb.sv) |
 | logic_bench_checks | >= 100 | 8068 | | logicbench |
 | logic_reset_failures | 0 | 0 | | logicbench |
 | flow_clock_period | <= 2 ns | 2.0 ns | | flow (ORFS, sky130hd) |
-| flow_setup_slack | >= 0 ns | **-0.27 ns, missed** | ss_n40C_1v60 Liberty | flow |
-| flow_hold_slack | >= 0 ns | +0.09 ns | ff_n40C_1v95 Liberty | flow |
+| flow_setup_slack | >= 0 ns | **-0.127 ns, missed** | ss_n40C_1v60 Liberty | flow |
+| flow_hold_slack | >= 0 ns | +0.089 ns | ff_n40C_1v95 Liberty | flow |
 | flow_drc_violations | 0 | 0 | routed block | flow |
-| core_quench_time (signoff/core.toml) | <= 3 ns | 1.133 ns | ss_cold (0.80 to 1.13 over 5 corners) | corequench (benches/quench.sp on `core` alone) |
+| core_quench_time (signoff/core.toml) | <= 3 ns | 1.183 ns | ss_cold (0.84 to 1.18 over 5 corners) | corequench (benches/quench.sp on `core` alone) |
+
+The re-arm without a race (own rows of `signoff/channel.toml`, not in the
+locked limits; bench `recharge`, the extracted core alone, `mr` from a
+source; same run):
+
+| own row | bar | figure | where |
+|---|---|---|---|
+| rearm_margin (`mr` falling less `sense` falling, 2 ns `mr`) | >= 1.0 ns | 1.647 ns (1.647 to 1.822) | ss_cold |
+| rearm_margin_mismatch | >= 1.0 ns | 1.608 ns | ss_cold, sample 30 of 30 |
+| rearm_cut_mr (`mr` cut to 1.0 ns: the anode's highest level after) | <= 0.12 V | 0.090 V | sf_cold |
+| photon_under_mr (a photon while MR is on: `mr` falling to the anode at vex) | <= 1.8 ns | 1.197 ns (rbrk 2 kohm; 0.794 ns at 1 kohm) | ss_hot |
+
+On 848593f's core the same deck gave a margin of 0.343 ns at ss_cold and left
+the anode at 0.73 V after a 1.0 ns `mr` (docs/failures.md, "Re-arm reset and
+core redraw"): both rows catch the old race.
 
 Planted faults (each a patch applied to a copy by the same run; all five
 caught): `state_on_free_clock` (the step gate on the free clock) and
 `sync_on_free_clock` (the two synchroniser flops on the free clock) by
-idle_current, 106.6 uA and 79.1 uA at tt; on the flow's netlist the tree builder
-buffers the free clock for them, so the second is no longer a listed miss;
+idle_current, 106.5 uA and 79.0 uA at tt;
 `sync_on_free_clock_structure` by the own test of the clock structure;
 `dead_follows_sense` and `reset_holds_mr` by the logic bench (470 failures;
 2308 reset failures).
 
 **The open row.** The flow misses 500 MHz at its slow corner, the kit's
-ss_n40C_1v60 Liberty, by 0.27 ns (ten endpoints): at that corner a flop's
-clock-to-Q is 0.8 to 1.0 ns and its setup 0.3 to 0.5 ns, and the hold-off
-state on the step clock is launched 0.45 ns later than the flops on the main
-gate's output that it feeds. Three recorded attempts (docs/failures.md):
--1.17 ns (the LFSR logic), -0.72 ns (the down counter through ORFS's own
-synthesis), -0.27 ns (the project's slow-corner synthesis and an sdlclkp_4
-main gate). The project's own timing of its Yosys netlist without wires
-(`make logic-sta`, `holdoff_sta` in signoff/pending) gives -0.07 ns at
-ss_n40C_1v60 and +0.14 ns at ss_100C_1v60. On transistors at the
+ss_n40C_1v60 Liberty, by 0.127 ns (nine endpoints, -0.57 ns in all). Five
+recorded attempts (docs/failures.md): -1.17 ns (the LFSR logic), -0.72 ns
+(the down counter through ORFS's own synthesis), -0.27 ns (the project's
+slow-corner synthesis and an sdlclkp_4 main gate), -0.127 ns (attempt 4,
+committed: a dlclkp_4 main gate whose GATE is one nand3, its loop now +0.25
+ns; flops without asynchronous reset where a synchronous clear serves), and
+attempt 5 in scratch copies, best -0.062 ns (a light copy of rch, a
+registered borrow, the counter as kit cells: two more flops on the step
+clock and still short, so not taken). The floor, from the routed cells: at
+that corner a flop's clock-to-Q is 0.72 to 1.02 ns and its setup 0.11 to
+0.32 ns, so a counter bit with its borrow, toggle and load choice needs 2.14
+ns, and with the borrow registered the control paths from a loaded flop
+through two cells stay 0.01 to 0.17 ns short; the next step needs a third
+added flop on the step clock. The project's own timing of its Yosys netlist
+without wires (`make logic-sta`, `holdoff_sta` in signoff/pending) gives
+-0.29 ns at ss_n40C_1v60 and -0.05 ns at ss_100C_1v60. On transistors at the
 specification's slow corners (ss_cold: -20 C, 1.62 V; ss_hot), every event
 of every deck is counted and timed.
 
-The logic after the flow: 110 kit cells (248 in the second stage). Also
-printed by the benches (same run): deadfine's d0w1 5.64 to 8.52 ns; the
+The logic after the flow: 115 kit cells (248 in the second stage). Also
+printed by the benches (same run): deadfine's d0w1 5.63 to 8.35 ns; the
 train's shortest low gap between row pulses 1.97 ns and largest SPAD charge
-per avalanche 1.16 pC; the reset bench re-arms 17.5 to 19.0 ns after a
+per avalanche 1.16 pC; the reset bench re-arms 17.4 to 18.8 ns after a
 release (allowed: the hold-off + 8 ns + the reset synchroniser's 2 clocks).
-The model's corner table (model/params.csv, `make model-params`, 2026-12-23
-on the same netlist): capture offset 0.68 (ff_hot) to 0.91 ns (ss_cold),
-clock edge to re-armed 0.83 to 1.66 ns.
+The model's corner table (model/params.csv, the steps of `make model-params`
+on commit 7bf96de, the same design as d240487).
 
-The drawn core (`signoff/core.toml`, same run): **234.13 um^2** (17.51 x
-13.38 um; `core.area_um2`), 33 devices and 6 ports matched by LVS, 38.3 fF
-of extracted wiring in all (`core.wiring_fF`), 3.0 fF of it on the anode.
-The anode's capacitance as the avalanche sees it, devices and extracted
-wiring together (bench `coreload`), is **26.1 fF at tt**, 23.6 to 28.4 fF
-over the five corners (`signoff sim signoff/core.toml coreload --corner
-tt,ss_cold,ss_hot,ff_hot,sf_cold`, commit 0db3d7b; the core is unchanged
-since), against `architecture.md`'s front-end budget of 50 fF. `coreload` has
-no row, so `signoff run` does not run it.
+The drawn core (`signoff/core.toml`, same run): **260.88 um^2** (19.51 x
+13.38 um; `core.area_um2`; 234.13 um^2 before the `mr` reset's four
+devices), 37 devices and 6 ports matched by LVS, 43.9 fF of extracted wiring
+in all (`core.wiring_fF`), 3.0 fF of it on the anode. The anode's
+capacitance as the avalanche sees it, devices and extracted wiring together
+(bench `coreload`), is **26.1 fF at tt**, 23.5 to 28.4 fF over the five
+corners (`signoff sim signoff/core.toml coreload --corner
+tt,ss_cold,ss_hot,ff_hot,sf_cold` on commit 7342a90, whose layout d240487
+holds unchanged), against `architecture.md`'s front-end budget of 50 fF.
+`coreload` has no row, so `signoff run` does not run it.
 
 ![The drawn core](docs/core_layout.png)
 
-`docs/core_layout.png` is generated by `layout/plot.py` (`make layout-png`)
-from the GDS that `layout/core.py` writes: one row of PMOS in the n-well over
+`docs/core_layout.png` is generated by `layout/plot.py` (`make layout-png`,
+on commit 7342a90) from the GDS that `layout/core.py` writes: one row of PMOS in the n-well over
 one row of NMOS, every gate vertical (the Schmitt trigger's stacks in one
 orientation); MQ (top left) and MR (below it) are two fingers each sharing
 the anode as their middle drain; the sense input's devices have tap columns
@@ -158,11 +185,15 @@ on both sides; pg runs along the top, ng along the bottom, `mr` in the right
 half, none beside the anode; the keeper's six L = 10 um devices lie below
 under one poly sheet at VDD; one VSS; every port labelled on met1.
 
-The block decks (`benches/blocks/`, run with `signoff sim` on
-the blocks' schematics at the five corners and over 30 mismatch samples)
-meet every block budget of `architecture.md`; the thinnest is the sense
-trigger's V_TH-, 0.258 V at ss_cold in the worst of 30 samples against
-0.25 V. No row names the block decks, so CI does not run them.
+The block decks (`benches/blocks/`, run with `signoff sim` on the blocks'
+schematics) meet every block budget of `architecture.md`. In this stage only
+blocksense (five corners; 30 mismatch samples at ss_cold, ss_hot and ff_hot)
+and blockloop (five corners) were rerun, after `mr` began to reset the
+trigger; the others were last run over 30 samples at the five corners in the
+second stage. The thinnest are the sense trigger's delay, 0.289 ns at the
+worst of 30 samples at ss_cold against 0.3 ns (the footer that the reset
+needs costs 27 ps), and its V_TH-, 0.262 V at ss_cold against 0.25 V. No row
+names the block decks, so CI does not run them.
 
 ![One event of the photon train at tt](docs/train_event.png)
 
@@ -171,7 +202,8 @@ and the SPAD sweep (`docs/quench_recharge.png`, `docs/spadsweep.png`, by
 `docs/plot_spadsweep.py`, `make spadsweep`), the dead time less hold-off at
 every event (`docs/deadtime.png`, by `docs/plot_deadtime.py` from the CI run's
 values), counted against incident rate (`docs/countrate.png`, by
-`model/countrate.py`, `make countrate`).
+`model/countrate.py`, `make countrate`). Each was remade in this stage on the
+design it shows; `docs/datasheet.md` names each one's run and commit.
 
 `docs/train_event.png` is generated by `meas/plot_event.py` from the train
 bench at tt (`make sim`, which writes the same plot to build/sim/event.png),
@@ -286,38 +318,40 @@ phase); `python3 meas/core_minutes.py` prints this table at the end of CI.
 | phase | wall (min) | core-minutes |
 |---|---|---|
 | setup (pip) | 0.0 | 0.0 |
-| build (make all: OSDI, logic, the flow to clock-tree synthesis, train, GDS) | 0.5 | 0.5 |
-| pytest (247 passed, 1 xfailed) | 0.4 | 0.4 |
+| build (make all: OSDI, logic, the flow to clock-tree synthesis, train, GDS) | 0.4 | 0.4 |
+| pytest (271 passed, 1 xfailed) | 0.4 | 0.5 |
 | signoff run signoff/core.toml (drc, lvs, pex, corequench) | 0.1 | 0.3 |
-| signoff run signoff/channel.toml (rows, planted faults) | 14.6 | 92.4 |
-| **all of CI** | **15.5** | **93.6** |
+| signoff run signoff/channel.toml (rows, planted faults) | 26.4 | 142.7 |
+| **all of CI** | **27.4** | **144.0** |
 
 The channel's sign-off phase by bench (each run's log time less its deck's;
 one core a run):
 
 | bench | runs | core-minutes | longest run (min) |
 |---|---|---|---|
-| deadcoarse | 5 | 30.3 | 6.8 |
-| deadfine | 5 | 16.2 | 3.6 |
-| deadmin | 1 | 0.7 | 0.7 |
-| energy | 1 | 4.8 | 4.8 |
-| idle | 1 | 1.0 | 1.0 |
-| quench | 155 | 5.6 | 0.0 |
-| recharge | 155 | 8.3 | 0.1 |
-| reset | 5 | 6.5 | 1.4 |
-| stopped | 1 | 1.0 | 1.0 |
-| train | 5 | 3.9 | 0.8 |
-| planted faults' reruns (idle x2) | 2 | 2.2 | 1.1 |
-| all decks | | 80.6 | |
+| deadcoarse | 5 | 53.1 | 15.0 |
+| deadfine | 5 | 21.9 | 5.2 |
+| deadmin | 1 | 1.2 | 1.2 |
+| energy | 1 | 1.8 | 1.8 |
+| idle | 1 | 1.4 | 1.4 |
+| quench | 155 | 7.3 | 0.1 |
+| recharge | 157 | 16.0 | 0.1 |
+| reset | 5 | 8.5 | 1.8 |
+| stopped | 1 | 1.2 | 1.2 |
+| train | 5 | 5.6 | 1.1 |
+| planted faults' reruns (idle x2) | 2 | 3.7 | 1.9 |
+| all decks | | 121.7 | |
 
-The other 11.8 core-minutes of the channel's phase are the command benches
+The other 21.0 core-minutes of the channel's phase are the command benches
 (the flow from placement to its final reports, modelagree's transistor runs
 and model runs at five corners, modelrate's 1,000,000 photons, the logic
 bench), the planted faults' builds (two flow runs to clock-tree synthesis)
 and signoff's own work; `meas/core_minutes.py` does not split them by bench.
-In the second stage's run the deck core-minutes were 142.1: the smaller
-logic (110 cells in place of 248) halved every transistor dead-time deck.
+Against the previous stage's run (93.6 core-minutes, decks 80.6): device
+bypass is off (the dead-time decks 46.5 to 75.0 core-minutes), and the
+recharge deck holds three cores in one run (8.3 to 16.0).
 
 On two cores, estimated (not measured): the serial phases as they are
-(1.0 min) plus the channel's 92.4 core-minutes over two cores, about
-47 minutes, inside CI's 120; no single run (6.8 min at most) holds it up.
+(0.9 min) plus the channel's 142.7 core-minutes over two cores, about
+72 minutes, inside CI's 120; the longest single run (deadcoarse at one
+corner, 15.0 min) fits beside the rest.

@@ -50,7 +50,7 @@ Every row of the specification, from the sign-off's own values
 (`signoff run signoff/channel.toml` and `signoff run signoff/core.toml`).
 
 <!-- figures: begin -->
-Made by `docs/make_datasheet.py` from the `spec/values.csv` files of the clean-clone CI run (`bash .ci/run`, empty HOME, 8 cores, 2026-12-23): `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` (commit e651f77).
+Made by `docs/make_datasheet.py` from the `spec/values.csv` files of the clean-clone CI run (`bash .ci/run`, empty HOME, 8 cores, 2026-12-23): `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` (commit d240487).
 Least, typical and greatest are over every corner, event and mismatch sample the row names;
 typical is the value (or range of values) at tt. Rows of a command that no simulation corner
 bears on (the logic bench, the flow) carry the label tt; the flow's slacks are the worst over
@@ -61,33 +61,45 @@ its own slow and fast corners (the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty).
 | count_every_avalanche | events counted at the row output over avalanches of a seeded photon train, logic through d_cosim | = 1 | 1 | 1 | 1 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | photon_train_avalanches | avalanches in that train, so that the ratio above is taken over a real train | >= 40 | 90 | 90 | 90 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | rearm_every_event | events not re-armed within (dly+wid) x step + 8 ns of onset, where no new avalanche began first | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| photons_under_mr | photons of the train that arrive while the recharge switch is on, so late avalanches are tested | >= 3 | 18 | 18 | 19 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| photons_after_rearm | photons of the train that arrive within 1 ns after re-arm | >= 3 | 4 | 5 | 6 | ff_hot | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| photons_under_mr | photons of the train that arrive while the recharge switch is on, so late avalanches are tested | >= 3 | 17 | 18 | 18 | ss_cold | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| photons_after_rearm | photons of the train that arrive within 1 ns after re-arm | >= 3 | 5 | 5 | 7 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | rearm_after_reset | 1 when, after power-up and reset, the channel is armed and counts the next photon | >= 1 | 1 | 1 | 1 | tt | met | `signoff/channel.toml`, reset: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| quench_time | avalanche onset to the anode reaching the excess bias | <= 3 ns | 0.8034 | 0.9167 | 1.133 | ss_cold | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| quench_time_mismatch | the same, over 30 mismatch samples at every corner | <= 3 ns | 0.78 | 0.9016 to 0.9517 | 1.175 | ss_cold sample 30 | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
-| recharge_time | recharge pulse start to 90% of the excess bias | <= 2 ns | 0.4163 | 0.4926 | 0.6872 | ss_hot | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| recharge_time_mismatch | the same, over 30 mismatch samples at every corner | <= 2 ns | 0.4119 | 0.4853 to 0.4993 | 0.7013 | ss_hot sample 30 | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
-| dead_time_fine_d4 | onset to re-armed, fine range, delay 4, width 1, at every event phase tried | 10 to 18 ns | 13.64 | 13.9 to 15.65 | 16.51 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| dead_time_fine_d31 | onset to re-armed, fine range, delay 31, width 1 | 64 to 72 ns | 67.89 | 68.15 to 69.65 | 70.26 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| dead_time_coarse_d4 | onset to re-armed, coarse range, delay 4, width 1 | 80 to 88 ns | 83.91 | 84.11 to 85.61 | 86.27 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| dead_time_coarse_d31 | onset to re-armed, coarse range, delay 31, width 1 | 512 to 520 ns | 515.9 | 516.1 to 517.1 | 517.8 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| idle_current | 1.8 V supply current, armed, bench clock running at 500 MHz, from a transient | <= 20 uA | 3.278 | 3.278 | 3.278 | tt | met | `signoff/channel.toml`, idle: tt |
-| energy_per_count | energy from the 1.8 V supply per counted avalanche above idle, 20 ns hold-off | <= 15 pJ | 11.58 | 11.58 | 11.58 | tt | met | `signoff/channel.toml`, energy: tt |
-| stopped_clock_current | 1.8 V supply current, armed, bench clock stopped (stretch) | <= 5 uA | 1.006 | - | 1.006 | ff_hot | met | `signoff/channel.toml`, stopped: ff_hot |
-| min_fine_dead_time | shortest fine-range dead time, onset to re-armed, at the worst event phase (stretch) | <= 8 ns | 7.648 | 7.648 | 7.648 | tt | met | `signoff/channel.toml`, deadmin: tt |
-| model_dead_time_agreement | largest \|model - transistors\| dead time at the same event phase, over the codes and phases run | <= 1 ns | 0.01528 | 0.04675 | 0.04675 | tt | met | `signoff/channel.toml`, modelagree: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| model_count_rate | \|counted rate - n/(1+n tau)\| / (n/(1+n tau)) at 3 Mc/s and 20 ns hold-off | <= 1 % | 0.5596 | 0.5596 | 0.5596 | tt | met | `signoff/channel.toml`, modelrate: tt |
+| quench_time | avalanche onset to the anode reaching the excess bias | <= 3 ns | 0.8399 | 0.9538 | 1.183 | ss_cold | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| quench_time_mismatch | the same, over 30 mismatch samples at every corner | <= 3 ns | 0.8303 | 0.9356 to 0.9798 | 1.212 | ss_cold sample 3 | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
+| recharge_time | recharge pulse start to 90% of the excess bias | <= 2 ns | 0.4212 | 0.4982 | 0.6945 | ss_hot | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| recharge_time_mismatch | the same, over 30 mismatch samples at every corner | <= 2 ns | 0.4166 | 0.4915 to 0.5066 | 0.7082 | ss_hot sample 18 | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
+| dead_time_fine_d4 | onset to re-armed, fine range, delay 4, width 1, at every event phase tried | 10 to 18 ns | 13.63 | 13.86 to 15.59 | 16.35 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_fine_d31 | onset to re-armed, fine range, delay 31, width 1 | 64 to 72 ns | 67.87 | 68.09 to 69.59 | 70.09 | ss_hot | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_coarse_d4 | onset to re-armed, coarse range, delay 4, width 1 | 80 to 88 ns | 83.88 | 84.09 to 85.59 | 86.12 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_coarse_d31 | onset to re-armed, coarse range, delay 31, width 1 | 512 to 520 ns | 515.9 | 516.1 to 517.1 | 517.6 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| idle_current | 1.8 V supply current, armed, bench clock running at 500 MHz, from a transient | <= 20 uA | 3.244 | 3.244 | 3.244 | tt | met | `signoff/channel.toml`, idle: tt |
+| energy_per_count | energy from the 1.8 V supply per counted avalanche above idle, 20 ns hold-off | <= 15 pJ | 11.87 | 11.87 | 11.87 | tt | met | `signoff/channel.toml`, energy: tt |
+| stopped_clock_current | 1.8 V supply current, armed, bench clock stopped (stretch) | <= 5 uA | 0.9744 | - | 0.9744 | ff_hot | met | `signoff/channel.toml`, stopped: ff_hot |
+| min_fine_dead_time | shortest fine-range dead time, onset to re-armed, at the worst event phase (stretch) | <= 8 ns | 7.6 | 7.6 | 7.6 | tt | met | `signoff/channel.toml`, deadmin: tt |
+| model_dead_time_agreement | largest \|model - transistors\| dead time at the same event phase, over the codes and phases run | <= 1 ns | 0.01138 | 0.01674 | 0.04624 | ss_hot | met | `signoff/channel.toml`, modelagree: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| model_count_rate | \|counted rate - n/(1+n tau)\| / (n/(1+n tau)) at 3 Mc/s and 20 ns hold-off | <= 1 % | 0.5448 | 0.5448 | 0.5448 | tt | met | `signoff/channel.toml`, modelrate: tt |
 | model_count_rate_photons | photons in that run | >= 1e+05 | 1e+06 | 1e+06 | 1e+06 | tt | met | `signoff/channel.toml`, modelrate: tt |
 | logic_bench_failures | logic_bench_failures | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, logicbench: tt |
 | logic_bench_checks | self-checked dead times and counts in that bench | >= 100 | 8068 | 8068 | 8068 | tt | met | `signoff/channel.toml`, logicbench: tt |
 | logic_reset_failures | logic_reset_failures | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, logicbench: tt |
 | flow_clock_period | flow_clock_period | <= 2 ns | 2 | 2 | 2 | tt | met | `signoff/channel.toml`, flow: tt |
-| flow_setup_slack | flow_setup_slack | >= 0 ns | -0.2655 | -0.2655 | -0.2655 | tt | **missed** | `signoff/channel.toml`, flow: tt |
-| flow_hold_slack | flow_hold_slack | >= 0 ns | 0.08946 | 0.08946 | 0.08946 | tt | met | `signoff/channel.toml`, flow: tt |
+| flow_setup_slack | flow_setup_slack | >= 0 ns | -0.1273 | -0.1273 | -0.1273 | tt | **missed** | `signoff/channel.toml`, flow: tt |
+| flow_hold_slack | flow_hold_slack | >= 0 ns | 0.08948 | 0.08948 | 0.08948 | tt | met | `signoff/channel.toml`, flow: tt |
 | flow_drc_violations | flow_drc_violations | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, flow: tt |
-| core_quench_time | avalanche onset to the anode at the excess bias, on the extracted core alone with the bench SPAD | <= 3 ns | 0.8034 | 0.9167 | 1.133 | ss_cold | met | `signoff/core.toml`, corequench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| core_quench_time | avalanche onset to the anode at the excess bias, on the extracted core alone with the bench SPAD | <= 3 ns | 0.8399 | 0.9538 | 1.183 | ss_cold | met | `signoff/core.toml`, corequench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 <!-- figures: end -->
+
+**The re-arm without a race** (own rows of `signoff/channel.toml`, not in the
+locked limits; bench `recharge`, the extracted core alone with `mr` from a
+source; same CI run). `mr` resets the sense trigger, so `sense` is low before
+`mr` ends whatever the anode does:
+
+| row | condition | bar | least | greatest | nearest its bar at |
+|---|---|---|---|---|---|
+| rearm_margin | `mr` falling less `sense` falling, 2 ns `mr`, five corners | >= 1.0 ns | 1.647 ns | 1.822 ns | ss_cold |
+| rearm_margin_mismatch | the same over 30 mismatch samples at each corner | >= 1.0 ns | 1.608 ns | 1.834 ns | ss_cold, sample 30 |
+| rearm_cut_mr | `mr` cut to 1.0 ns: the anode's highest level after MR is off | <= 0.12 V | 0.052 V | 0.090 V | sf_cold |
+| photon_under_mr | a photon while MR is on, at ss_hot: `mr` falling to the anode at vex (quenched, `sense` high: a new event) | <= 1.8 ns | 0.794 ns (rbrk 1 kohm) | 1.197 ns (rbrk 2 kohm) | rbrk 2 kohm |
 
 ## Timing: dead time and codes
 
@@ -139,7 +151,7 @@ dashed for rbrk = 5.65 kohm, which the channel does not detect (below).
 
 `deadtime.png` (`docs/plot_deadtime.py`, from the values of the CI run named
 under Figures): each event's dead time less its hold-off (the latency), at
-every event phase and corner: 3.6 to 6.5 ns, inside the rows' 0 to 8 ns.
+every event phase and corner: 3.6 to 6.4 ns, inside the rows' 0 to 8 ns.
 Only the codes d4w1 and d31w1 in each range were simulated on transistors;
 the latency does not depend on the code (it lies in the synchroniser and the
 re-arm path), and the model's agreement with the transistors (within
@@ -159,7 +171,7 @@ that arrives after the SPAD is live again but before the channel is re-armed
 the channel re-arms 1.0 ns after the recharge pulse ends: a window of about
 2 ns with wid = 1) avalanches, is held, and is counted at re-arm, so the
 channel is slightly less than non-paralysable. At 3 Mc/s with 20 ns hold-off
-over 1,000,000 photons the difference is 0.56 % (row model_count_rate, limit
+over 1,000,000 photons the difference is 0.54 % (row model_count_rate, limit
 1 %).
 
 ![The drawn core](core_layout.png)
@@ -226,13 +238,17 @@ Said plainly, what was not run for this datasheet:
 - **Mismatch** only for quench and recharge (30 samples at each corner). The
   dead-time, train, reset, idle and energy decks were not run over mismatch;
   the block decks (benches/blocks/) were run over 30 mismatch samples at
-  the five corners in the second stage, not again in this one.
+  the five corners in the second stage; in this one only the sense block's
+  (blocksense at the five corners, and over 30 samples at ss_cold, ss_hot and
+  ff_hot) and blockloop at the five corners, after `mr` began to reset the
+  trigger. The sense trigger's delay is 0.289 ns at the worst of 30 samples
+  at ss_cold against its 0.3 ns budget (0.263 ns nominal).
 - **idle_current and energy_per_count** only at tt, stopped_clock_current only
   at ff_hot, min_fine_dead_time only at tt (the specification's corners).
 - **The row driver** and the bench's kit cells (clock buffer) on their
   schematics; the logic is the flow's netlist after clock-tree synthesis
   without its routed wiring (the drawn core is extracted, capacitance only).
-- **The flow's slow corner**: 500 MHz is missed by 0.27 ns in the kit's
+- **The flow's slow corner**: 500 MHz is missed by 0.13 ns in the kit's
   ss_n40C_1v60 Liberty (row flow_setup_slack, open). The transistor benches at
   ss_cold (-20 C, 1.62 V) and ss_hot count and time every event, but no
   transistor run was made at -40 C or 1.60 V.
