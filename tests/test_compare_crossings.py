@@ -39,6 +39,11 @@ def folder(tmp_path_factory):
     return where
 
 
+def both_orders(first, second):
+    """Runs a test with the two raw files in either order."""
+    return pytest.mark.parametrize("first, second", [(first, second), (second, first)])
+
+
 def compare(folder, first, second, drop=()):
     return run(folder, "compare_crossings", folder / first, folder / second, drop=drop)
 
@@ -55,8 +60,7 @@ def test_moves_are_what_the_expected_figures_say():
                                  ("rch", "rise", 4): 4, ("anode", "fall", 1): 2}
 
 
-@pytest.mark.parametrize("first, second", [("channel_compare_a.raw", "channel_compare_b.raw"),
-                                           ("channel_compare_b.raw", "channel_compare_a.raw")])
+@both_orders("channel_compare_a.raw", "channel_compare_b.raw")
 def test_known_moves_in_both_orders(folder, first, second):
     proc = compare(folder, first, second)
     assert_same(passed(proc), MOVED)
@@ -80,16 +84,14 @@ def test_a_run_against_itself(folder):
     assert_same(passed(compare(folder, "channel_compare_a.raw", "channel_compare_a.raw")), SAME)
 
 
-@pytest.mark.parametrize("first, second", [("channel_compare_a.raw", "channel_compare_truncated.raw"),
-                                           ("channel_compare_truncated.raw", "channel_compare_a.raw")])
+@both_orders("channel_compare_a.raw", "channel_compare_truncated.raw")
 def test_truncated_file_fails(folder, first, second):
     proc = compare(folder, first, second)
     failed(proc)
     assert "truncated" in proc.stderr
 
 
-@pytest.mark.parametrize("first, second", [("channel_compare_a.raw", "channel_compare_glitch.raw"),
-                                           ("channel_compare_glitch.raw", "channel_compare_a.raw")])
+@both_orders("channel_compare_a.raw", "channel_compare_glitch.raw")
 def test_extra_pulse_is_unpaired(folder, first, second):
     """The glitch run's 300 ps sense pulse at 135 ns (in event 4): two
     crossings with no partner; every other crossing still pairs, unmoved."""
@@ -100,8 +102,7 @@ def test_extra_pulse_is_unpaired(folder, first, second):
     assert f"* unpaired: sense fall, event 4, at 135.3500 ns, only in the {run_} run" in proc.stdout
 
 
-@pytest.mark.parametrize("first, second", [("channel_compare_a.raw", "channel_dead_fine.raw"),
-                                           ("channel_dead_fine.raw", "channel_compare_a.raw")])
+@both_orders("channel_compare_a.raw", "channel_dead_fine.raw")
 def test_different_onsets_fail(folder, first, second):
     """Four events against six: the runs do not hold the same events."""
     proc = compare(folder, first, second)
