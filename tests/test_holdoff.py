@@ -113,8 +113,7 @@ def only_the_clock_gate_sees_the_free_clock(netlist):
     on_clk = [w for w in body if "clk" in w[1:-1]]
     assert len(on_clk) == 1, [w[0] + " " + w[-1] for w in on_clk]
     words = on_clk[0]
-    assert words[-1] in ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dlclkp_4",
-                         "sky130_fd_sc_hd__sdlclkp_4"), words[-1]
+    assert words[-1] in ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dlclkp_4"), words[-1]
     pins = orders[words[-1]]
     assert pins[words[1:-1].index("clk")] == "CLK"
 
