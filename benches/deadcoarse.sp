@@ -1,5 +1,9 @@
 * deadcoarse: coarse-range dead time, onset to re-armed
-* The whole channel on transistors. Coarse step = 8 clocks = 16 ns.
+* The whole channel on transistors (cells/channel.spice): the drawn core
+* `core` (sense, quench, recharge; simulated on its extraction in sign-off),
+* the row driver, and the hold-off logic as the OpenROAD flow's netlist after
+* clock-tree synthesis (build/holdoff_cts/holdoff.spice, `make flow-netlist`).
+* Coarse step = 8 clocks = 16 ns.
 *   d4w1  from 47 ns, 4 photons every 100.5 ns (50 clocks + 500 ps): phases
 *         1.0, 1.5, 0, 0.5 ns against the clock (dead_time_coarse_d4: 80 to 88 ns)
 *   d31w1 from 456 ns, 2 photons every 525 ns (262 clocks + 1 ns): phases 0

@@ -1,5 +1,8 @@
 * deadfine: fine-range dead time, onset to re-armed, at 8 event phases a code
-* The whole channel on transistors (logic: the Yosys netlist of kit cells).
+* The whole channel on transistors (cells/channel.spice): the drawn core
+* `core` (sense, quench, recharge; simulated on its extraction in sign-off),
+* the row driver, and the hold-off logic as the OpenROAD flow's netlist after
+* clock-tree synthesis (build/holdoff_cts/holdoff.spice, `make flow-netlist`).
 * Three segments; each photon lands later against the 2 ns clock than the one
 * before (periods of a whole number of clocks plus a fraction), so the events
 * of a code sweep one clock period, on both sides of the synchroniser's
@@ -7,11 +10,12 @@
 *   d4w1  from  50 ns, 8 photons every 30.25 ns: 250 ps apart in phase
 *         (dead_time_fine_d4: 10 to 18 ns)
 *   d31w1 from 310 ns, 4 photons every 78.5 ns: 500 ps apart in phase
-*         (dead_time_fine_d31: 64 to 72 ns; architecture.md asks 4 phases for
-*         d31, since the phase dependence lies in the synchroniser, the same
-*         at every code); each photon comes 6.5 ns after the row's upper bound
+*         (dead_time_fine_d31: 64 to 72 ns; the channel's architecture,
+*         section "Views and benches", asks 4 phases for d31, since the phase
+*         dependence lies in the synchroniser, the same at every code); each
+*         photon comes 6.5 ns after the row's upper bound
 *   d0w1  from 635 ns, 8 photons every 16.25 ns: 250 ps apart in phase
-*         (printed at every corner: R7)
+*         (printed at every corner: the design review, R7)
 * Codes change in quiet gaps (at 295 ns and 625 ns). The first photon comes
 * 40 ns after reset's release: a quench loop that came up set at power-up
 * gives one d4w1 hold-off after the release, which ended at 28.8 ns at

@@ -1,5 +1,9 @@
 * deadmin: the shortest fine-range dead time (codes 0 and 0), worst phase
-* The whole channel on transistors, dly = 0 and wid = 0 (rch from E0's own
+* The whole channel on transistors (cells/channel.spice): the drawn core
+* `core` (sense, quench, recharge; simulated on its extraction in sign-off),
+* the row driver, and the hold-off logic as the OpenROAD flow's netlist after
+* clock-tree synthesis (build/holdoff_cts/holdoff.spice, `make flow-netlist`).
+* dly = 0 and wid = 0 (rch from E0's own
 * gated edge, for one clock: wid = 0 acts as 1). 8 photons every
 * 16.25 ns sweep the clock period in 250 ps steps; meas/dead.py prints each
 * event's d0w0_ns and, as fine_ns, the largest of them (the worst phase).

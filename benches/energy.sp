@@ -1,7 +1,14 @@
 * energy: energy from the 1.8 V supply per counted avalanche (energy_per_count)
 * The channel's leaf cells wired as in cells/frontend.spice and
-* cells/channel.spice (the drawn core, the row driver, the logic), each on its
-* own 0 V ammeter from the one VDD, so the energy splits by cell. Fine range,
+* cells/channel.spice, each on its own 0 V ammeter from the one VDD, so the
+* energy splits by cell: the drawn core `core` (sense, quench, recharge;
+* simulated on its extraction in sign-off), the row driver, and the hold-off
+* logic. In sign-off the logic is the cell holdoff of signoff/channel.toml,
+* the OpenROAD flow's netlist after clock-tree synthesis
+* (build/holdoff_cts/holdoff.spice, `make flow-netlist`): signoff takes the
+* deck's own definitions of its listed cells and of kit cells out, so the
+* Yosys netlist included below (build/holdoff/holdoff.spice, the same ports)
+* is simulated only when the deck is run by hand. Fine range,
 * dly 9, wid 1: 20 ns hold-off.
 * 0-100 ns: reset, arming and idle (the idle window is 60-100 ns, twenty
 * clocks, after any power-up hold-off);

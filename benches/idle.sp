@@ -1,5 +1,9 @@
 * idle: 1.8 V supply current, armed, bench clock running (idle_current)
-* The whole channel on transistors. Reset is released at 10 ns; the channel
+* The whole channel on transistors (cells/channel.spice): the drawn core
+* `core` (sense, quench, recharge; simulated on its extraction in sign-off),
+* the row driver, and the hold-off logic as the OpenROAD flow's netlist after
+* clock-tree synthesis (build/holdoff_cts/holdoff.spice, `make flow-netlist`).
+* Reset is released at 10 ns; the channel
 * arms within a few clocks and then only its clock gate sees the clock. The
 * figure is the mean VDD current from 100 ns to 300 ns (100 clock periods),
 * from a transient: an operating point alone can leave latches undecided.

@@ -1,6 +1,6 @@
 * quench: avalanche onset to the anode at the excess bias (quench_time)
-* The drawn core (sense, quench, recharge: cells/core.spice) on the bench
-* SPAD, armed (anode held at 0 V by the keeper); no logic: a first recharge
+* The drawn core (sense, quench, recharge: cells/core.spice; signoff puts its
+* extraction in place of the schematic) on the bench SPAD, armed (anode held at 0 V by the keeper); no logic: a first recharge
 * pulse mr of one clock (0.2-2.2 ns, as the logic gives it) arms it from
 * whichever state the quench loop took at power-up (it is a latch: sense high
 * keeps MQ on). A photon at 4 ns latches the avalanche; onset is the SPAD

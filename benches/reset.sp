@@ -1,5 +1,9 @@
 * reset: after power-up and reset the channel is armed and counts (rearm_after_reset)
-* The whole channel on transistors, fine range, dly 4, wid 1. Four cases in
+* The whole channel on transistors (cells/channel.spice): the drawn core
+* `core` (sense, quench, recharge; simulated on its extraction in sign-off),
+* the row driver, and the hold-off logic as the OpenROAD flow's netlist after
+* clock-tree synthesis (build/holdoff_cts/holdoff.spice, `make flow-netlist`).
+* Fine range, dly 4, wid 1. Four cases in
 * one run, each followed by a test photon once the channel should be armed:
 *   A  power-up: rst_n low from 0 to 20 ns, a photon held from t = 0 to 100 ps
 *      latches the SPAD in the operating point; test photon at 55 ns

@@ -1,7 +1,8 @@
 * spadsweep: which SPADs the channel serves (the datasheet's sweep of the
 * bench SPAD's series resistance rbrk and junction capacitance cj; no row
 * names this bench: run it with signoff sim --at rbrk=... or --at cj=...).
-* The drawn core on the bench SPAD, with mr from sources as the logic gives
+* The drawn core (cells/core.spice; signoff puts its extraction in place of
+* the schematic) on the bench SPAD, with mr from sources as the logic gives
 * it: a first recharge pulse of one clock (0.2-2.2 ns) arms the core; a photon
 * at 4 ns; a recharge pulse of one clock at 16 ns (about where a d4w1 hold-off
 * puts it); a second photon at 24 ns. meas/spadsweep.py prints whether the

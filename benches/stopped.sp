@@ -1,5 +1,9 @@
 * stopped: 1.8 V supply current, armed, bench clock stopped (stopped_clock_current)
-* The whole channel on transistors. The clock runs through reset (released at
+* The whole channel on transistors (cells/channel.spice): the drawn core
+* `core` (sense, quench, recharge; simulated on its extraction in sign-off),
+* the row driver, and the hold-off logic as the OpenROAD flow's netlist after
+* clock-tree synthesis (build/holdoff_cts/holdoff.spice, `make flow-netlist`).
+* The clock runs through reset (released at
 * 10 ns) and arming, and is stopped at 60.5 ns, low. The figure is the mean
 * VDD current from 200 ns to 400 ns: leakage of the logic, MQ, MR, the
 * row driver and the sense trigger.

@@ -1,6 +1,7 @@
 * train: the channel counts every avalanche of a seeded photon train
-* The analog frontend on transistors, the hold-off logic as RTL through
-* d_cosim (cells/channel_cosim.spice). The photon train and its codes are
+* The analog frontend on transistors (the drawn core `core`, simulated on its
+* extraction in sign-off, and the row driver), the hold-off logic as RTL
+* through d_cosim (cells/channel_cosim.spice; not the flow's netlist). The photon train and its codes are
 * written by benches/photon_train.py into build/train/photons.spice (make
 * train): fine dly 9 wid 1, then coarse dly 1 wid 1, then coarse dly 1 wid 31.
 * meas/train.py reads the raw file and the train's photon list and prints

@@ -2,7 +2,9 @@
 * (model/characterise.py: detect, capture boundary, recharge, live-again and
 * re-arm delays; model/agree.py: dead times at chosen event phases).
 * Logic: the netlist of kit cells that signoff gives the command bench
-* ($SIGNOFF_NETLIST, cell holdoff), with the drawn core's extraction.
+* ($SIGNOFF_NETLIST, cell holdoff: the OpenROAD flow's netlist after
+* clock-tree synthesis, build/holdoff_cts/holdoff.spice, `make
+* flow-netlist`), with the drawn core's extraction (cell core).
 *
 * model/transistor.py writes two files beside this deck in the run folder and
 * runs ngspice there (project files are found through sourcepath):
