@@ -3,18 +3,24 @@
     python3 docs/make_datasheet.py CHANNEL_VALUES_CSV --core CORE_VALUES_CSV --commit SHA --run "TEXT"
 
 Reads the sign-off's own spec/values.csv (columns row, where, value, unit,
-netlist: one line a row, corner and event or sample) and the locked limits
-(signoff/channel.limits.toml and signoff/core.limits.toml: each row's figure,
-bench, limit and conditions) of both configurations,
-and replaces the part of the datasheet between the two marker lines
+netlist: one line a row, corner and event or sample) of both configurations,
+and the configurations themselves, signoff/channel.toml and signoff/core.toml,
+each with the files it includes (`include`: the locked limits files
+signoff/channel.limits.toml and signoff/core.limits.toml). Every [[spec]] row
+of a configuration is written: the locked file's rows first, then the
+project's own rows of the configuration, marked "own row". From them it
+replaces the part of the datasheet between the two marker lines
 `<!-- figures: begin -->` and `<!-- figures: end -->` with a table: for every
 row its condition, limit, least, typical (the tt values) and greatest value,
 where the worst one was met, and its source (configuration, bench, corners,
-commit). A row with no value in the file is listed below the table as not
-measured by that run. The rest of the datasheet is written by hand.
+mismatch samples, swept parameters, commit). A row with no value in the file
+is listed below the table as not measured by that run. The rest of the
+datasheet is written by hand, and points to this table for a row's figure.
 
 A values file that is missing, empty, or has a line that does not parse is an
-error, as is a datasheet without the markers.
+error, as is a configuration (or a file it includes) that is missing or does
+not parse, an include that comes back to a file already read, and a datasheet
+without the markers.
 """
 
 from __future__ import annotations
@@ -26,11 +32,32 @@ import tomllib
 from pathlib import Path
 
 BEGIN, END = "<!-- figures: begin -->", "<!-- figures: end -->"
-LIMITS = {"channel": Path("signoff/channel.limits.toml"), "core": Path("signoff/core.limits.toml")}
+CONFIGS = {"channel": Path("signoff/channel.toml"), "core": Path("signoff/core.toml")}
 
 
 class DatasheetError(Exception):
     pass
+
+
+def read_config(path: Path, seen: tuple[Path, ...] = ()) -> dict:
+    """A configuration with the files it includes (paths from the project's
+    root, as signoff reads them): its corners and [[spec]] rows, the included
+    files' first. Each row carries `own`: True where it is the configuration's
+    own, False where it comes from an included (locked) file."""
+    if path in seen:
+        raise DatasheetError(f"{path}: included again by {seen[-1]}")
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file" + (f" (included by {seen[-1]})" if seen else ""))
+    text = tomllib.loads(path.read_text())
+    includes = text.get("include", [])
+    out = {"spec": [], "corner": []}
+    for name in [includes] if isinstance(includes, str) else includes:
+        inner = read_config(Path(name), (*seen, path))
+        out["corner"] += inner["corner"]
+        out["spec"] += [{**spec, "own": False} for spec in inner["spec"]]
+    out["corner"] += text.get("corner", [])
+    out["spec"] += [{**spec, "own": not seen} for spec in text.get("spec", [])]
+    return out
 
 
 def read_values(path: Path) -> dict[str, list[tuple[str, float, str]]]:
@@ -89,6 +116,8 @@ def table(configs: list[tuple[str, dict, dict]], commit: str, run: str) -> str:
         "typical is the value (or range of values) at tt. Rows of a command that no simulation corner",
         "bears on (the logic bench, the flow) carry the label tt; the flow's slacks are the worst over",
         "its own slow and fast corners (the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty).",
+        "Every [[spec]] row of both configurations is here: the locked limits files' rows, then each",
+        "configuration's own rows (marked \"own row\": the project's, not in the locked file).",
         "",
         "| row | condition | limit | least | typical (tt) | greatest | nearest its limit at | status | configuration, bench, corners |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -101,17 +130,25 @@ def table(configs: list[tuple[str, dict, dict]], commit: str, run: str) -> str:
     return "\n".join(lines)
 
 
+def source(config: str, spec: dict, corners: list[str]) -> str:
+    bench = spec["figure"].split(".")[0]
+    where = ", ".join(spec.get("corners", corners))
+    samples = f", {spec['samples']} samples" if spec.get("samples") else ""
+    swept = "".join(f", at {name} = {', '.join(map(str, v if isinstance(v, list) else [v]))}"
+                    for name, v in spec.get("at", {}).items())
+    own = " (own row)" if spec["own"] else ""
+    return f"{config}{own}, {bench}: {where}{samples}{swept}"
+
+
 def rows(config: str, limits: dict, values: dict, missing: list) -> list[str]:
     lines = []
+    corners = [c["name"] for c in limits["corner"]]
     for spec in limits["spec"]:
         name = spec["name"]
         vals = values.get(name)
         about = spec.get("about", name).replace("|", "\\|")
         if spec.get("stretch"):
             about += " (stretch)"
-        bench = spec["figure"].split(".")[0]
-        corners = ", ".join(spec.get("corners", [c["name"] for c in limits["corner"]]))
-        samples = f", {spec['samples']} samples" if spec.get("samples") else ""
         if not vals:
             missing.append(name)
             continue
@@ -123,7 +160,7 @@ def rows(config: str, limits: dict, values: dict, missing: list) -> list[str]:
                and (spec.get("max") is None or value <= spec["max"]))
         status = "met" if met else "**missed**"
         lines.append(f"| {name} | {about} | {limit_text(spec)} | {fmt(min(nums))} | {typ} | "
-                     f"{fmt(max(nums))} | {where} | {status} | {config}, {bench}: {corners}{samples} |")
+                     f"{fmt(max(nums))} | {where} | {status} | {source(config, spec, corners)} |")
     return lines
 
 
@@ -136,7 +173,7 @@ def main(argv=None) -> int:
     ap.add_argument("--datasheet", type=Path, default=Path("docs/datasheet.md"))
     args = ap.parse_args(argv)
     try:
-        configs = [(f"`signoff/{name}.toml`", tomllib.loads(LIMITS[name].read_text()), read_values(path))
+        configs = [(f"`{CONFIGS[name]}`", read_config(CONFIGS[name]), read_values(path))
                    for name, path in (("channel", args.values), ("core", args.core))]
         text = args.datasheet.read_text()
         if BEGIN not in text or END not in text:

@@ -46,8 +46,11 @@ corners take the kit's high resistance and capacitance, ff_hot the low.
 
 ## Figures
 
-Every row of the specification, from the sign-off's own values
-(`signoff run signoff/channel.toml` and `signoff run signoff/core.toml`).
+Every row of both sign-off configurations, from the sign-off's own values
+(`signoff run signoff/channel.toml` and `signoff run signoff/core.toml`),
+written by `docs/make_datasheet.py`: the specification's rows (the locked
+limits files) and the project's own rows. No figure of a row is typed
+anywhere else in this datasheet.
 
 <!-- figures: begin -->
 Made by `docs/make_datasheet.py` from the `spec/values.csv` files of the clean-clone CI run (`bash .ci/run`, empty HOME, 8 cores, 2026-12-23): `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` (commit d240487).
@@ -89,17 +92,16 @@ its own slow and fast corners (the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty).
 | core_quench_time | avalanche onset to the anode at the excess bias, on the extracted core alone with the bench SPAD | <= 3 ns | 0.8399 | 0.9538 | 1.183 | ss_cold | met | `signoff/core.toml`, corequench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 <!-- figures: end -->
 
-**The re-arm without a race** (own rows of `signoff/channel.toml`, not in the
-locked limits; bench `recharge`, the extracted core alone with `mr` from a
-source; same CI run). `mr` resets the sense trigger, so `sense` is low before
-`mr` ends whatever the anode does:
-
-| row | condition | bar | least | greatest | nearest its bar at |
-|---|---|---|---|---|---|
-| rearm_margin | `mr` falling less `sense` falling, 2 ns `mr`, five corners | >= 1.0 ns | 1.647 ns | 1.822 ns | ss_cold |
-| rearm_margin_mismatch | the same over 30 mismatch samples at each corner | >= 1.0 ns | 1.608 ns | 1.834 ns | ss_cold, sample 30 |
-| rearm_cut_mr | `mr` cut to 1.0 ns: the anode's highest level after MR is off | <= 0.12 V | 0.052 V | 0.090 V | sf_cold |
-| photon_under_mr | a photon while MR is on, at ss_hot: `mr` falling to the anode at vex (quenched, `sense` high: a new event) | <= 1.8 ns | 0.794 ns (rbrk 1 kohm) | 1.197 ns (rbrk 2 kohm) | rbrk 2 kohm |
+**The re-arm without a race.** `mr` resets the sense trigger, so `sense` is
+low before `mr` ends whatever the anode does. Its rows, rearm_margin,
+rearm_margin_mismatch, rearm_cut_mr and photon_under_mr (bench `recharge`,
+the extracted core alone with `mr` from a source), are the project's own rows
+of `signoff/channel.toml`, not in the locked limits file; their figures are
+not typed here: `docs/make_datasheet.py` writes every row of both
+configurations, own rows too (marked "own row"), into the table above. The
+table above was made before the generator wrote own rows, from a run whose
+values files this tree does not hold, so these four rows are in it only once
+the table is made again from a run's values.
 
 ## Timing: dead time and codes
 
@@ -154,8 +156,9 @@ under Figures): each event's dead time less its hold-off (the latency), at
 every event phase and corner: 3.6 to 6.4 ns, inside the rows' 0 to 8 ns.
 Only the codes d4w1 and d31w1 in each range were simulated on transistors;
 the latency does not depend on the code (it lies in the synchroniser and the
-re-arm path), and the model's agreement with the transistors (within
-0.05 ns) covers the codes in between only through the model.
+re-arm path), and the model's agreement with the transistors (row
+model_dead_time_agreement in the table above) covers the codes in between
+only through the model.
 
 ![Counted rate against incident rate](countrate.png)
 
@@ -171,8 +174,8 @@ that arrives after the SPAD is live again but before the channel is re-armed
 the channel re-arms 1.0 ns after the recharge pulse ends: a window of about
 2 ns with wid = 1) avalanches, is held, and is counted at re-arm, so the
 channel is slightly less than non-paralysable. At 3 Mc/s with 20 ns hold-off
-over 1,000,000 photons the difference is 0.54 % (row model_count_rate, limit
-1 %).
+over 1,000,000 photons the difference is the figure of row
+model_count_rate in the table above (limit 1 %).
 
 ![The drawn core](core_layout.png)
 
@@ -248,10 +251,10 @@ Said plainly, what was not run for this datasheet:
 - **The row driver** and the bench's kit cells (clock buffer) on their
   schematics; the logic is the flow's netlist after clock-tree synthesis
   without its routed wiring (the drawn core is extracted, capacitance only).
-- **The flow's slow corner**: 500 MHz is missed by 0.13 ns in the kit's
-  ss_n40C_1v60 Liberty (row flow_setup_slack, open). The transistor benches at
-  ss_cold (-20 C, 1.62 V) and ss_hot count and time every event, but no
-  transistor run was made at -40 C or 1.60 V.
+- **The flow's slow corner**: 500 MHz is missed in the kit's ss_n40C_1v60
+  Liberty (row flow_setup_slack in the table above, open). The transistor
+  benches at ss_cold (-20 C, 1.62 V) and ss_hot count and time every event,
+  but no transistor run was made at -40 C or 1.60 V.
 - **The SPAD sweep** (rbrk, cj) was made on the core alone with `mr` from a
   source, not on the whole channel; the excess bias was not swept.
 - **Afterpulsing, crosstalk, dark counts** are outside the bench SPAD's model.
