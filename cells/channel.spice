@@ -2,7 +2,8 @@
 * and the hold-off logic as a netlist of sky130_fd_sc_hd cells: the OpenROAD
 * flow's netlist after clock-tree synthesis (`make flow-netlist`, from
 * rtl/holdoff.sv, into build/holdoff_cts/holdoff.spice).
-* Ports as in architecture.md, with the code buses written bit by bit.
+* Ports as in the channel's architecture (section "Blocks, ports,
+* budgets"), with the code buses written bit by bit.
 .include frontend.spice
 .include ../build/holdoff_cts/holdoff.spice
 

@@ -3,15 +3,17 @@
 *
 * What it holds: the anode sense Schmitt trigger, the quench switch MQ with
 * its predriver, and the recharge switch MR with its driver and the keeper MK,
-* wired on the anode as in architecture.md's block diagram. One block a file:
-* the devices and the reason for each size are in the three blocks' files.
+* wired on the anode as in the block diagram of the channel's architecture
+* (section "Block diagram"). One block a file: the devices and the reason for
+* each size are in the three blocks' files.
 *
 * Ports: anode (the SPAD's anode), sense (to the logic), mr (the recharge
 * pulse's first clock, from the logic), ng (MR's gate, out: the re-armed
 * definition reads it), VDD, VSS. Internal: pg (MQ's gate).
 * `mr` also resets the sense trigger (cells/sense.spice: x held high, sense
 * low, while mr is high), so the re-arm does not race the clock against the
-* trigger's slow recharge of x (architecture.md, "Closing the specification").
+* trigger's slow recharge of x (the channel's architecture,
+* section "Closing the specification (stage 4)").
 .include sense.spice
 .include quench.spice
 .include recharge.spice

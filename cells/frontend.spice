@@ -1,8 +1,8 @@
 * frontend: the analog part of one channel -- the drawn core (anode sense,
 * quench, recharge with the keeper: cells/core.spice) and the row driver --
-* wired as in architecture.md's block diagram. The hold-off logic closes the
-* loop one level up (channel.spice, or channel_cosim.spice with the logic
-* through d_cosim).
+* wired as in the block diagram of the channel's architecture (section "Block
+* diagram"). The hold-off logic closes the loop one level up (channel.spice,
+* or channel_cosim.spice with the logic through d_cosim).
 *
 * Ports: anode (to the SPAD), sense (to the logic), mr (recharge pulse from the
 * logic), dead (row request from the logic), row (the row line), VDD, VSS.

@@ -7,8 +7,9 @@
 * Interlock: MQ turns off as soon as the recharge pulse's first clock `mr`
 * rises (mr -> NOR -> NAND pull-up: two stages, the recharge driver waits for
 * pg high), and turns on again only once ng is back low. (Change against
-* architecture.md, which held MQ off for the whole `rch`: a late avalanche
-* in a long rch is now quenched and held until rch ends.)
+* the channel's architecture as first written, section "Operation", step 5,
+* which held MQ off for the whole `rch`: a late avalanche in a long rch is
+* now quenched and held until rch ends.)
 * sense is buffered by two small inverters so its load stays under 2 fF
 * (1.8 fF at tt with sense low, 1.5 fF with it high).
 * MQ has L=0.18: at ff_hot its off-leakage (2.8 nA) is 66x below L=0.15's

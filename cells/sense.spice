@@ -14,7 +14,8 @@
 * 0 V (mn1 off) or at VDD (mp1, mp2 and mph off): leakage only, 0.7 nA at tt
 * and 161 nA at ff_hot with the anode at 0 V (37 nA with it at VDD: mpr's
 * off-leakage, 3.7 nA before mpr).
-* Re-arm reset (architecture.md, "Closing the specification", re-arm race):
+* Re-arm reset (the channel's architecture, section "Closing the
+* specification (stage 4)", re-arm race):
 * while `mr` is high, mpr pulls x high and the footer mnf cuts mn1 from VSS, so
 * `sense` is low during `mr` whatever the anode does (a photon under MR holds it
 * at 0.1-0.35 V; at mr's start it is still at VDD), and the trigger starts

@@ -1,4 +1,5 @@
-"""Event measurements of the whole channel, as architecture.md defines them.
+"""Event measurements of the whole channel, as the channel's architecture
+defines them (section "Blocks, ports, budgets", its definitions):
 
 - onset: the SPAD's conduction current (through the bench's vspad) rising
   through ilatch.
@@ -8,7 +9,8 @@
 - hold-off: (dly + max(wid, 1)) x step, step = tclk (fine) or 8 tclk
   (coarse), with the codes read from the code pins at the event's start:
   dly = 0 starts the recharge pulse at the synchronising edge E0 itself
-  (architecture.md, Code rules), and wid = 0 acts as 1.
+  (the channel's architecture, section "Operation", its code rules), and
+  wid = 0 acts as 1.
 
 The corner's figures come from the environment that signoff sets for a post
 script (SIGNOFF_VDD, SIGNOFF_VEX, SIGNOFF_ILATCH, SIGNOFF_TCLK); a missing one

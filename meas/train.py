@@ -21,7 +21,7 @@ An event starts at its avalanche's onset; an avalanche that begins while the
 previous event is still dead (late in its recharge pulse, or under MR) is
 taken by the logic as a new event when the previous event's recharge pulse
 ends (the later of its row and MR's gate falling), so its event starts there
-(architecture.md, Operation, step 6).
+(the channel's architecture, section "Operation", step 6).
 """
 
 import argparse

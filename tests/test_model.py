@@ -5,7 +5,7 @@
 - the model on single events whose dead times follow by hand from its
   equations, with the hand-written table tests/cases/model_params.csv
   (clock edges at odd ns, capture 0.5 ns, re-arm 1.3 ns after the edge that
-  ends rch) and the logic's timing of architecture.md: the onset is captured
+  ends rch) and the logic's timing of the channel's architecture (section "Operation"): the onset is captured
   by the first clock edge at least capture_ns after it, E0 is the next edge,
   rch rises dly steps after E0 and falls wid steps later;
 - a short seeded Poisson train: every avalanche counted, dead times inside

@@ -9,7 +9,7 @@ hold-off in SystemVerilog on sky130_fd_sc_hd. It quenches an avalanche within
 500 MHz clock; coarse: 16 ns steps), recharges it, and marks each event on the
 row line. The bench SPAD is a Verilog-A model after the Mita I-V form.
 
-All three stages of `architecture.md` are built, and the fourth, the
+All three stages of the channel's architecture are built, and the fourth, the
 specification's sign-off, is done but for one row: the whole channel on
 transistors at five corners and over mismatch; the sense, quench and recharge
 core drawn (`layout/core.py`, klayout.db), clean in DRC and LVS, and every
@@ -171,7 +171,8 @@ capacitance as the avalanche sees it, devices and extracted wiring together
 (bench `coreload`), is **26.1 fF at tt**, 23.5 to 28.4 fF over the five
 corners (`signoff sim signoff/core.toml coreload --corner
 tt,ss_cold,ss_hot,ff_hot,sf_cold` on commit 7342a90, whose layout d240487
-holds unchanged), against `architecture.md`'s front-end budget of 50 fF.
+holds unchanged), against the front-end budget of 50 fF in the channel's
+architecture (section "Blocks, ports, budgets").
 `coreload` has no row, so `signoff run` does not run it.
 
 ![The drawn core](docs/core_layout.png)
@@ -186,11 +187,11 @@ half, none beside the anode; the keeper's six L = 10 um devices lie below
 under one poly sheet at VDD; one VSS; every port labelled on met1.
 
 The block decks (`benches/blocks/`, run with `signoff sim` on the blocks'
-schematics) meet every block budget of `architecture.md`. In this stage only
-blocksense (five corners; 30 mismatch samples at ss_cold, ss_hot and ff_hot)
-and blockloop (five corners) were rerun, after `mr` began to reset the
-trigger; the others were last run over 30 samples at the five corners in the
-second stage. The thinnest are the sense trigger's delay, 0.289 ns at the
+schematics) meet every block budget of the channel's architecture (section
+"Blocks, ports, budgets"). In this stage only blocksense (five corners; 30
+mismatch samples at ss_cold, ss_hot and ff_hot) and blockloop (five corners)
+were rerun, after `mr` began to reset the trigger; the others were last run
+over 30 samples at the five corners in the second stage. The thinnest are the sense trigger's delay, 0.289 ns at the
 worst of 30 samples at ss_cold against 0.3 ns (the footer that the reset
 needs costs 27 ps), and its V_TH-, 0.262 V at ss_cold against 0.25 V. No row
 names the block decks, so CI does not run them.
@@ -210,7 +211,7 @@ bench at tt (`make sim`, which writes the same plot to build/sim/event.png),
 run on commit bf61856: the redrawn core extracted, the logic as RTL through
 d_cosim.
 
-## Changes against architecture.md
+## Changes against the channel's architecture
 
 - **Quench interlock (second review, case 1):** MQ is held off while `mr` is
   high or `ng` is not yet low, no longer for the whole of `rch`; the quench

@@ -32,7 +32,7 @@ Each: what failed, its cause, and the fix.
 - **`mr` as `rch & ~rd` (a gate after two flops) failed rearm_after_reset at ss_cold** (reset bench: re-armed 131 ns and 51 ns after the first releases, never after the last two). The gate delayed mr's rise by about 0.5 ns and not its fall, so the recharge switch was on 1.6 ns in place of 2 ns; ng then fell while `sense` was still falling, MQ came on for a moment and left the anode at 0.23 to 0.31 V, which the keeper takes over 100 ns to pull below 0.12 V. deadfine at ss_cold had passed on the same netlist. Fix: mr straight from its own flop on gclk again (set with rch's rise, on step edges only).
 - **dly = 0 at E0 could stop the clock with the recharge switch on** (found while writing the bench's reset cases, before any simulation of it). With `rch` and `mr` rising at E0, the anode is recharged and `sense` may fall before the next edge, while armed_q falls only at that edge: u_cg_main's enable (sense | ~armed_q) would close the gate, leaving busy, rch and mr high with no clock. Fix: s2 (1 from E0 to the next edge) is in the enable too, on the unbuffered gated clock for its timing.
 - **A state with rch or pen set and busy clear closed the gate and stayed** (the bench's deposited states): armed_q took ~busy, so the gate closed, and rch kept the synchroniser clear, so even an avalanche was not taken until the prescaler came round. No input sequence reaches it. Fix: armed_q takes ~(busy | rch | pen). Still open and not fixed: armed_q set by an upset while busy closes the gate on a running hold-off (as open_q could before); the bench leaves that state out, and says so.
-- **Minimum fine dead time, attempt 2** (row min_fine_dead_time, deadmin, 8 ns at tt; attempt 1: 9.83 ns, dly = 0 acting as 1): dly = 0 now starts `rch` at E0 from its flop (architecture.md, Code rules). deadmin at tt: **7.66 ns** at the worst of 8 phases (5.91 to 7.66 ns), met (on the final netlist; 7.58 ns on the one with the gated mr of the entry above, which shortened the recharge); at ss_cold 8.43 ns (the row is at tt only).
+- **Minimum fine dead time, attempt 2** (row min_fine_dead_time, deadmin, 8 ns at tt; attempt 1: 9.83 ns, dly = 0 acting as 1): dly = 0 now starts `rch` at E0 from its flop (the channel's architecture, section "Operation", its code rules). deadmin at tt: **7.66 ns** at the worst of 8 phases (5.91 to 7.66 ns), met (on the final netlist; 7.58 ns on the one with the gated mr of the entry above, which shortened the recharge); at ss_cold 8.43 ns (the row is at tt only).
 - **The bench's in-reset check failed 6 times on the RTL** at the very picosecond of a reset assertion (the check and the assertion in one time step, in either order). Fix: the periodic check looks 1 ps after its tick, and only once reset has been low for that picosecond; the assertion itself has its own check 1 ps after it.
 
 ## Benches and measurements
@@ -89,7 +89,7 @@ Each found by the sign-off's DRC (KLayout's deck and Magic's full rules) or LVS 
   - **Fix**: device bypass off in signoff/channel.toml (`bypass = "bypass=0"` in [vars], options `klu $bypass`; `-D bypass=bypass=1` runs a bench with it again) and in signoff/core.toml (`klu bypass=0`). Estimate, not measured: the last measured CI (93.6 core-minutes, of which the decks 80.6 and the dead-time decks 46.5) grows by 1.36 to 1.56 on its decks, to about 123 to 139 core-minutes, inside 200. CI was not run here; core.toml's own benches were not run with and without bypass.
 
 ## Logic, attempt 4 (issue 11)
-The logic re-planned for the cycle at ss_n40C_1v60 (design review D1), the binary down counter kept. Each figure below is `make flow-report` (routed, the flow's slow corner) or `make logic-sta` (Yosys netlist, no wires) on the RTL named; paths from OpenSTA on the routed block (6_final.odb, its SPEF, ss_n40C_1v60 alone, known-here.md's recipe).
+The logic re-planned for the cycle at ss_n40C_1v60 (design review D1), the binary down counter kept. Each figure below is `make flow-report` (routed, the flow's slow corner) or `make logic-sta` (Yosys netlist, no wires) on the RTL named; paths from OpenSTA on the routed block (6_final.odb, its SPEF, ss_n40C_1v60 alone, the recipe of the tool notes, section "Layout, extraction and the flow").
 - **The main gate's loop**, -0.16 ns before (sdlclkp_4: gate 0.40 + dfrtp_1 0.85 + nand2b_2 0.38 + GATE setup 0.53): now **+0.25 ns** routed. From the ss_n40C_1v60 Liberty: an sdlclkp's GATE and SCE setups (enable falling) are 0.58 to 0.60 ns, a dlclkp's 0.37 to 0.39 ns; a dfxtp_1's and a dfrtp_1's rising clock-to-Q are the same (0.72 to 0.74 ns at light load), the dfxtp_1's falling one 0.64 against 0.81 ns. So u_cg_main is a dlclkp_4 whose GATE is one nand3 of s2n (s2 stored inverted, a dfxtp_1, so that the gate closes on a rising Q), armed_q (a dfrtp_1: it must clear at once in reset, and closes the gate on a rising Q) and `~sense & rst_n` (one nor2b, asynchronous). The sense path to the gate has one more cell than SCE had: deadmin at tt is 7.59 ns (7.65 before).
 - **Flops without an asynchronous reset**: s1, s2n, busy, the counter, hit, busy_c are dfxtp (busy, s1, s2n with a synchronous clear; reset opens u_cg_main and pen's asynchronous clear keeps sclk running in reset). rch, mr, pen, armed_q keep the asynchronous clear: the logic bench requires rch and mr off at once in reset, armed_q holds the gate open with the clock stopped, pen lets the step clock run. A first cut with rch cleared synchronously (routed -0.08 ns) gave 167 reset failures in the logic bench (rch still high in reset): not kept.
 - **The counter's load** chosen last: c <= busy_c ? (hit ? wid : c - 1) : (dz ? wid : dly), where the inner choice is the codes' alone (false paths): -0.09 ns (logic-sta) on this form against -0.12 ns on a load = ~busy_c | hit form.
@@ -101,7 +101,7 @@ The logic re-planned for the cycle at ss_n40C_1v60 (design review D1), the binar
 - Rerun on this RTL, the flow's netlist after clock-tree synthesis (one bench at one corner, `signoff sim signoff/channel.toml BENCH --corner C`): deadmin tt 7.59 ns (5.84 to 7.59 over 8 phases); deadfine ss_cold d4w1 14.59 to 16.34 ns, d31w1 68.59 to 70.09 ns; energy tt 11.82 pJ a count (logic 9.95, core 0.77, row driver 1.10; was 11.58 with logic 9.72); idle tt 3.24 uA; reset ss_cold armed_and_counted 1; train tt counted_ratio 1 (90 of 90); stopped ff_hot 1.01 uA. The logic bench: 8068 checks, 0 failures, 0 reset failures. Planted faults on patched copies: state_on_free_clock 106.5 uA and sync_on_free_clock 79.1 uA at tt (idle); dead_follows_sense 470 failures and 1420 reset failures, reset_holds_mr 2308 reset failures (logic bench).
 
 ## Logic, attempt 5 (issue 11)
-Not closed: the RTL stays as at 7bf96de (flow_setup_slack -0.127 ns there, `make flow-report`). Each variant below was built in a scratch copy of the worktree under /tmp (the RTL, and where named the logic bench or the flow's configuration, changed there alone) and measured with `FLOW_CORES=1 make logic flow-report` (routed, the flow's slow corner, 2.0 ns); its paths with OpenSTA on its 6_final.odb, SPEF and ss_n40C_1v60 alone (known-here.md's recipe); its logic with `make logic-tb`, with the new flops added to the bench's deposited states in that copy. Hold stayed +0.07 to +0.23 ns and routed DRC 0 in every run.
+Not closed: the RTL stays as at 7bf96de (flow_setup_slack -0.127 ns there, `make flow-report`). Each variant below was built in a scratch copy of the worktree under /tmp (the RTL, and where named the logic bench or the flow's configuration, changed there alone) and measured with `FLOW_CORES=1 make logic flow-report` (routed, the flow's slow corner, 2.0 ns); its paths with OpenSTA on its 6_final.odb, SPEF and ss_n40C_1v60 alone (the recipe of the tool notes, section "Layout, extraction and the flow"); its logic with `make logic-tb`, with the new flops added to the bench's deposited states in that copy. Hold stayed +0.07 to +0.23 ns and routed DRC 0 in every run.
 - **A lightly loaded copy of rch** (rch_a, a dfxtp with a synchronous clear on sclk, the same next state as rch) for armed_q's D and the synchroniser's clears (s1, s2n): **-0.068 ns**, hold +0.163, tns -0.18 (was -0.57), 4 endpoints negative: c[4] -0.07 (hit through an or2_0 left unsized, 0.47 ns, an a41oi_1, an a21oi_1; dfxtp_1 setup 0.30 for a falling D), mr -0.07 (rch, dfrtp_1 falling 0.92 ns, through the flow's buf_6 0.30, a nand3b 0.34, an a21boi 0.33), c[3] -0.04, c[2] 0.00. armed_q's path from rch is gone from the list (the sclk-to-gclk_g loss of 0.45 ns remains, but the copy's light load pays for it). `make logic-sta`: -0.076 ns at ss_n40C_1v60 (-0.29 at 7bf96de), +0.152 at ss_100C_1v60. Logic bench 8068 checks, 0 failures, 0 reset failures with rch_a deposited at random as well. One flop more on sclk.
 - **mr from the copy** (`~rch_a` in mr's next state): the logic bench gave 48 failures ("mr high while rch is low") after deposited states: mr followed the copy while the port's rch followed rch. Dropped. **An internal rch** (rch_i, a dfxtp read by all the logic; the dfrtp rch, with the same next state from rch_i, drives the port alone): bench 0/0, flow -0.117 ns.
 - **The counter as kit cells** named k_* (the flow may size them), on the copy above: per bit a mux2i choosing ~(c - 1)[i] (an xnor2 of c[i] and its borrow, nor2/nor3/and2 of the lower bits) or ~ld[i] (a mux2i of wid and dz ? wid : dly on busy_c), with run = busy_c & ~hit (nor2b): -0.152 ns (busy_c, dfxtp_4 0.84 ns, through the run nor2b_4 rising 0.55 ns into the hit flop -0.15; c[0] through nor2, and2, xnor2, mux2i into c[4] -0.14). The same with ~run from a nand2b (fast rising output): -0.293. With a registered borrow z2 (c[1:0] == 0, a second added flop) feeding c[2..4]'s borrows: -0.144 (hit and the counter's bits now -0.01 to 0.00; mr -0.14, z2's own D -0.13 and rch_a -0.08 through ABC's cells). The same with mr's next state as kit cells (nand3, nand3b, nand2b, mux2i on busy): -0.154; and rch_a without its clear besides: -0.200. Adding rch's, mr's and z2's next states as kit cells too (mux2i on busy): -0.169 (busy_c through a mux2i_1 whose rising output takes 0.59 ns into z2 -0.17; hit through a buf_6 and rch's next state (xnor2, mux2i_1) into rch_a -0.15; pen, dfrtp_1 falling 0.92 plus a buf_6, into armed_q -0.07). z2 as a nor2 of the count's next bits: -0.200. Those mux2i forced to mux2i_2: -0.165; the count's choice as mux2i_4: -0.334. In the runs looked at, the flow sized k_* nor2b and nor2 cells up but left every mux2i_1 as drawn.

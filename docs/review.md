@@ -37,7 +37,8 @@ reading alone.
 | T4 | a one-hot or shift counter overruns energy_per_count | binary down counter kept; no flop or clock cell added on every-cycle clocks in this stage (14 in a fine hold-off, as before; six may be added over stages 4 to 6); row `energy_per_count` on the flow's netlist with its split | met at tt: energy_per_count 11.87 pJ (core 0.80, row driver 1.10, logic 9.97; the logic over its 0.6 pJ a cycle budget: logic_energy in signoff/pending); none added |
 | T5 | held off with `sense` high holds the main gate open (~170 uA) | the force-off stage (issue 12): a registered held-off mask, keeper off while `hold` | not built yet (stage 5) |
 
-C1 changes `architecture.md`'s quench port list (`sense rch ng pg anode VDD VSS`
-becomes `sense mr ng pg anode VDD VSS`) and Operation step 5 ("`rch` holds MQ
-off for its whole length" becomes "`mr` holds MQ off, and MQ turns on again
-only once `ng` is low").
+C1 changes the quench port list of the channel's architecture (section
+"Blocks, ports, budgets": `sense rch ng pg anode VDD VSS` becomes `sense mr ng
+pg anode VDD VSS`) and its section "Operation", step 5 ("`rch` holds MQ off for
+its whole length" becomes "`mr` holds MQ off, and MQ turns on again only once
+`ng` is low").

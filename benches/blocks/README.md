@@ -24,7 +24,7 @@ schematics, never the drawn core's extraction (the sign-off decks in
 `[[spec]]` row names these benches, so `signoff run` does not run them (it
 notes "not run, as no row uses them"): CI spends no time on them and does not
 see them fail. Run them after changing a block, at every corner, against the
-budgets of `architecture.md` (below).
+budgets of the channel's architecture, section "Blocks, ports, budgets" (below).
 
 | bench (deck) | block | figures | budget |
 |---|---|---|---|
