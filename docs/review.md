@@ -1,12 +1,16 @@
 # Review table
 
-Each finding of the plan's design review (R1 to R11, `design-review.md` in the
-project's shared documents), of the second review of the plan (C1) and of the
-review of the plan for the drawn core, the model and the flow (S1 to S5), and
-of the review of the landed channel and of the plan for stages 4 to 6 (D1 to
-D4, T1 to T5), with what covers it here and its status. "Met" means the named row or test passed
-in the run named in the README's results table; nothing here was judged by
-reading alone.
+Each finding of the design review (one of the project's shared documents):
+of its section "Design review of the plan (before any circuit)" (R1 to R11),
+of the second review of the plan (C1), of the review of the plan for the drawn
+core, the model and the flow (S1 to S5), of the review of the landed channel
+and of the plan for stages 4 to 6 (D1 to D4, T1 to T5), and of the third
+review, of the landed sign-off stage and of the plan for attempt 6 and the
+drawn row driver (U1 to U4, V1 to V5), with what covers it here and its
+status. "Met" means the named row or test passed in the run named in the
+README's results table; nothing here was judged by reading alone. "See the
+lead's run: pending" marks a row whose figures come from the lead's run of
+this stage and are not in yet.
 
 | id | finding, in short | covered by | status |
 |---|---|---|---|
@@ -36,6 +40,15 @@ reading alone.
 | T3 | `hr` at V_TH+ <= 0.52 V puts the input NMOS in weak inversion | re-arm rests on the `mr` reset (built here, D2); the `hr` mode itself is stage 6 | not built yet (stage 6) |
 | T4 | a one-hot or shift counter overruns energy_per_count | binary down counter kept; no flop or clock cell added on every-cycle clocks in this stage (14 in a fine hold-off, as before; six may be added over stages 4 to 6); row `energy_per_count` on the flow's netlist with its split | met at tt: energy_per_count 11.87 pJ (core 0.80, row driver 1.10, logic 9.97; the logic over its 0.6 pJ a cycle budget: logic_energy in signoff/pending); none added |
 | T5 | held off with `sense` high holds the main gate open (~170 uA) | the force-off stage (issue 12): a registered held-off mask, keeper off while `hold` | not built yet (stage 5) |
+| U1 | flow_setup_slack still -0.127 ns at ss_n40C_1v60 after five attempts; attempt 6 must gain at least +0.05 ns and cost at most +1.0 pJ an event | row `flow_setup_slack` (bench flow); OpenSTA's paths for the committed variant on the routed block in docs/failures.md, "Logic, attempt 6"; row `energy_per_count` with its split (`core_pj`, `rowdrv_pj`, `logic_pj`) on the flow's netlist | see the lead's run: pending |
+| U2 | benches/deadfine.sp's header called its logic "the Yosys netlist"; the deck runs the flow's netlist after clock-tree synthesis | every deck header under benches/ and benches/blocks/ read against what the deck includes; the channel decks (deadfine, deadcoarse, deadmin, idle, reset, stopped, energy) now name the flow's netlist after clock-tree synthesis (build/holdoff_cts/holdoff.spice, `make flow-netlist`) and the core `core` on its extraction; energy says that signoff replaces the Yosys netlist it includes; comments only. `tests/test_decks.py::test_each_header_says_what_the_deck_simulates` (one case a sign-off deck: what its includes reach against what its header says) and `test_the_header_check_finds_a_stale_header` (deadfine's old header, caught). benches/model/event.sp gets its logic through a file written at run time, which the test does not follow | done on wip-review: the tests passed there (`python3 -m pytest -q tests/test_decks.py`); met once they pass in the lead's CI run |
+| U3 | the datasheet's table of the re-arm rows was typed from a run | docs/make_datasheet.py writes every [[spec]] row of signoff/channel.toml and signoff/core.toml, read with the files they include, the project's own rows marked "own row", from the run's values (rows without a value named as not measured); the typed table and the prose's typed row figures removed from docs/datasheet.md; `tests/test_datasheet.py::test_own_rows_of_the_configuration` (rearm_margin, an own row, with its values) and `test_own_row_of_a_made_up_configuration` (include order, bar, corners, swept parameter), with the error tests | done on wip-review: the tests passed there; the datasheet's table is still the one made from d240487's run, without the own rows, until it is made again from the values of the lead's run |
+| U4 | CI grew from 87.3 to 167 core-minutes; stages 5 and 6 at that rate pass 200 | the README's measured table ("CI time, measured"), each new bench's cost in it; a clean-clone CI at each review, on 8 cores and on two | from the lead's CI run: pending |
+| V1 | force-off: `off`'s change term would open the main gate from a flop on its own gated clock, 2.0-2.3 ns against 1.63 ns at ss_n40C_1v60 | every timed input of u_cg_main's GATE launched from gclk_g; row `flow_setup_slack` and OpenSTA on the force-off logic; a netlist test that every flop feeding GATE is clocked by gclk_g | not built yet (stage 5) |
+| V2 | attempt 6's named route costs 1.5-2.1 pJ an event, over its +1.0 pJ allowance | the allowance in pJ (at most +1.0 pJ at tt on the flow's netlist); row `energy_per_count` with its split for each accepted variant (docs/failures.md, "Logic, attempt 6") | see the lead's run: pending |
+| V3 | cj = 1 pF with `hr` low at ss_cold: the SPAD's own rise to V_TH+ takes ~2.6 ns before sense, predriver and MQ | the quench budget gains the SPAD's rise term; the SPAD sweep over cj in both modes at every corner (`make spadsweep`), the largest cj served with `hr` low | not built yet (stage 6) |
+| V4 | stages 5 and 6 at today's rates cost ~233 core-minutes, over 200 | planted faults of stages 5 and 6 aimed at the logic bench; the offgate deck sized to ~10 core-minutes; each bench's cost in the README's measured table; a clean-clone CI at each review, on 8 cores and on two | not built yet (stages 5 and 6) |
+| V5 | model/params.csv made by hand from one netlist; a drift of the detect or re-arm delay puts events on the other side of the capture edge | model/params.csv remade on the committed logic (`make model-params`, naming its commit); row `model_dead_time_agreement` (bench modelagree) at every corner in CI | see the lead's run: pending |
 
 C1 changes the quench port list of the channel's architecture (section
 "Blocks, ports, budgets": `sense rch ng pg anode VDD VSS` becomes `sense mr ng
