@@ -16,26 +16,42 @@
 //   - u_gclk_buf (gclk): s1 and mr, which see every gated edge; a kit clock
 //     delay buffer whose delay is near u_cg_step's, so gclk and sclk arrive
 //     together;
-//   - s2n and armed_q, straight on gclk_g: both feed u_cg_main's enable,
-//     which they so reach ~0.4 ns sooner;
+//   - s2n, armed_q and uwn, straight on gclk_g: s2n and armed_q feed
+//     u_cg_main's enable, which they so reach ~0.4 ns sooner; uwn chooses the
+//     counter's next load, and so reaches the counter ~0.45 ns sooner;
 //   - u_cg_pre (pclk): the coarse prescaler, only in a coarse hold-off;
 //   - u_cg_rst (rclk): the reset synchroniser, only until a reset's release
 //     has passed it.
 // Armed and idle, gclk_g stands still and only u_cg_main's latch toggles. In
-// a fine hold-off 14 flops see every gated edge (10 on sclk, 2 on gclk, 2 on
+// a fine hold-off 16 flops see every gated edge (11 on sclk, 2 on gclk, 3 on
 // gclk_g); the prescaler's 4 and the reset synchroniser's 2 see none.
 // The enable holds u_cg_main open from sense to E0 (sense, then s2), from E0
 // to the edge after it (s2: at dly = 0 the recharge starts at E0 and sense
 // may fall before the next edge) and until a gated clock after the hold-off
 // (~armed_q).
-// Timing at ss_n40C_1v60 (attempt 4, docs/failures.md): the gate's loop is
-// u_cg_main's delay + a dfxtp_1 or dfrtp_1 clock-to-Q (rising Q, the same in
-// both) + the nand3 + the dlclkp_4's GATE setup (0.37 ns, against 0.59 on an
-// sdlclkp_4's GATE or SCE); flops without an asynchronous reset (dfxtp_1,
-// 0.64 ns falling clock-to-Q against the dfrtp_1's 0.81) wherever a
-// synchronous clear serves: the gated clocks run in reset (rst_n opens
-// u_cg_main, armed_q is cleared asynchronously and holds it open until the
-// release has passed, pen is cleared so that sclk runs).
+// Timing at ss_n40C_1v60 (attempts 4 and 6, docs/failures.md): each flop's
+// next state is at most two cells from a loaded flop, or three from a light
+// one, so that clock-to-Q (0.72 to 1.0 ns), the cells and the setup (0.11 to
+// 0.32 ns) fit in the 2.0 ns cycle:
+//   - the gate's loop is u_cg_main's delay + a flop's clock-to-Q + the nand3
+//     + the dlclkp_4's GATE setup (0.37 ns, against 0.59 on an sdlclkp_4);
+//   - the counter's two choices are made by two selects, each from one cell:
+//     which load (the delay or the width code) by uwn, a flop on gclk_g
+//     whose value is set at least one edge before it is used, and load or
+//     count by ld = nand2(busy_c, hitn); the borrow into bits 3 and 4 is
+//     the registered flag z3n (c[2:0] == 0), and the terminal count is 0,
+//     one nor3 from z3n, since the counter is loaded with the code less 2;
+//   - the hold-off state is two copies of one next state: busy (the state,
+//     read by the row, by the flops on gclk_g and by s1) and busy_c (read by
+//     the step logic: rch, pen, mr, start and ld), so that neither drives
+//     more than about six pins; busy_c has no reset and follows busy from
+//     the next step edge;
+//   - rch's and mr's next states are instantiated kit cells (k_*, which the
+//     flow may size); the codes' own arithmetic is false-path logic;
+//   - flops without an asynchronous reset (dfxtp) wherever a synchronous
+//     clear serves: the gated clocks run in reset (rst_n opens u_cg_main,
+//     armed_q is cleared asynchronously and holds it open until the release
+//     has passed, pen is cleared so that sclk runs).
 //
 // Timing (R2): E0 = the edge at which s2 captures 1 (sense to E0 in (T, 2T]
 // plus the gate's setup). The step edges after E0 count 1, 2, ... (every
@@ -46,36 +62,44 @@
 //   step shorter than with dly = 1; rch falls max(wid,1) steps after it rises;
 //   mr is high for the first gated clock of rch, from its own flop;
 //   dead = busy | (sense & armed_q) | reset_active (R4).
-// The step counter c counts the code down: loaded with the code, it
-// decrements at each step, and the registered look-ahead `hit` (1 when the
-// coming step completes the phase: code <= 1 at a load, c == 2 before a
-// decrement) ends the phase from a flop. busy, rch and pen change only on step
-// edges, so they sit on sclk with the counter and act on `hit` alone; only
-// u_cg_step's enable stp (the coming gated edge is a step edge: 1 unless the
-// prescaler is running and not about to wrap) looks at the prescaler.
-// While rch is high the synchroniser is cleared by rch itself (a flop), so a
-// stale sense is never a new event; a sense still high when rch falls is
-// synchronised again and is a new event (R3, R4).
+// The step counter c counts the phase down: at a load (every step edge
+// outside a hold-off, so E0 loads the first phase; and the step that ends
+// the delay phase) it takes the phase's code less 2, and it decrements at
+// each other step. The registered look-ahead `hit` (stored inverted, hitn: 1
+// when the coming step completes the phase) is set at a load when the code
+// is 0 or 1, and at the step where the count stands at 0 (a code of 4,
+// loaded as 2, sets hit at its 3rd step and ends at its 4th). busy, rch and pen
+// change only on step edges, so they sit on sclk with the counter and act on
+// `hit` alone; only u_cg_step's enable stp (the coming gated edge is a step
+// edge: 1 unless the prescaler is running and not about to wrap) looks at the
+// prescaler. While busy is high the synchroniser is cleared by busy itself (a
+// flop), so a stale sense is never a new event; a sense still high when the
+// hold-off ends is synchronised again and is a new event (R3, R4). (Before
+// attempt 6 rch cleared it; busy is high over the same end edge, so events
+// are timed as before.)
 //
 // Codes (R7): quasi-static, with a safe state machine. At E0 the counter
-// loads dly (or wid when dly = 0), the rch flop takes dly = 0 and pen takes
-// coarse; wid is loaded again when rch rises. A change during a dead time so
-// acts by the next event (a width change may act in the current one). A torn
-// sample gives a count from 0 to 31 with any hit, which ends its phase within
-// 32 steps (the counter wraps, never stalls), or a range that pen holds for
-// the whole event; so no dead time exceeds (32 + 32) steps plus latency. rch
-// and pen are cleared whenever busy is low, so every state decodes back to
-// IDLE within one edge or one event (tb/holdoff_tb.sv deposits random states;
-// one that only an upset of armed_q reaches, armed_q set during a hold-off,
+// loads dly less 2 (or wid less 2 when dly = 0), the rch flop takes dly = 0
+// and pen takes coarse; wid is loaded again when rch rises. A change during a
+// dead time so acts by the next event (a width change may act in the current
+// one). The choice of the first load (uwn, with dly = 0 in it) is registered
+// one gated edge before E0: a dly change between 0 and another value in the
+// clock before E0 tears, as any change at E0 may. A torn sample gives a
+// count from 0 to 31 with any hit, which ends its phase within 32 steps (the
+// counter wraps, never stalls), or a range that pen holds for the whole
+// event; so no dead time exceeds (32 + 32) steps plus latency. rch and pen
+// are cleared whenever busy_c is low, so every state decodes back to IDLE
+// within one edge or one event (tb/holdoff_tb.sv deposits random states; one
+// that only an upset of armed_q reaches, armed_q set during a hold-off,
 // closes the gate until the next input: docs/failures.md).
 //
 // Reset (R5): rst_n asserts asynchronously; its release is synchronised by two
-// flops (rsync1, rsync2, on rclk) and reaches the other flops through a kit
-// buffer (arst_n). In reset dead = 1 at once (reset_active); rch, mr, pen and
-// armed_q clear at once (asynchronous clear: armed_q = 0 keeps u_cg_main open
-// even with the clock stopped); busy, s1 and s2 clear synchronously at the
-// first gated edge (u_cg_main is open in reset; pen = 0 keeps sclk running);
-// the counter loads at every gated edge (busy is low and stp is 1), the
+// flops (rsync1, rsync2, on rclk). In reset dead = 1 at once (reset_active);
+// rch, mr, pen and armed_q clear at once (asynchronous clear through a kit
+// buffer, arst_n: armed_q = 0 keeps u_cg_main open even with the clock
+// stopped); busy, s1 and s2n clear synchronously at the first gated edge
+// from rsync2 itself (u_cg_main is open in reset; pen = 0 keeps sclk
+// running), and busy_c, hitn and the counter follow at the next; the
 // prescaler clears on rst_n.
 
 // 10 ps precision: under d_cosim, Icarus's tick is the simulation's precision,
@@ -102,6 +126,7 @@ module holdoff (
     logic rsync1, rsync2;        // reset release synchroniser
     logic armed_q;               // 0 from E0 until one gated clock after busy falls
     logic s1, s2n, busy;         // event synchroniser (s2n = ~s2), hold-off running
+    (* keep *) logic busy_c;     // busy's copy for the step logic (rch, pen, mr, start, ld)
     wire  reset_active = ~rst_n | ~rsync2;
     wire  gclk_g, gclk;
 
@@ -152,26 +177,27 @@ module holdoff (
     // arst_n: rsync2 through a kit buffer. It clears four flops
     // asynchronously (armed_q, which holds u_cg_main open through reset even
     // with the clock stopped; pen, so that the step clock runs in reset; rch
-    // and mr, off at once) and is the synchronous clear of busy, s1 and s2n,
-    // which see gated edges all through reset (the gate is open).
+    // and mr, off at once). busy, s1 and s2n, which see gated edges all
+    // through reset (the gate is open), take rsync2 itself as their
+    // synchronous clear: through the buffer it came 0.6 ns later (attempt 6).
     wire arst_n;
     sky130_fd_sc_hd__buf_4 u_rst_buf (.A (rsync2), .X (arst_n));
 
     // ------------------------------------------------------------------
-    // Event synchroniser: two flops, held clear while rch is high
+    // Event synchroniser: two flops, held clear while busy is high
     // ------------------------------------------------------------------
     // s2n (s2 inverted, for the gate's nand3) sits on gclk_g with armed_q:
     // it also holds u_cg_main open from E0 until armed_q falls a gated clock
     // later, since at dly = 0 the recharge starts at E0 and sense may fall
     // before that edge.
     always_ff @(posedge gclk)
-        s1 <= sense & ~rch & arst_n;
+        s1 <= sense & ~busy & rsync2;
 
     always_ff @(posedge gclk_g)
-        s2n <= ~(s1 & ~rch & arst_n);
+        s2n <= ~(s1 & ~busy & rsync2);
 
     // The cycle before E0: s2 is about to capture 1 and no hold-off runs.
-    wire start = s1 & s2n & ~busy;
+    wire start = s1 & s2n & ~busy_c;
 
     // ------------------------------------------------------------------
     // Coarse prescaler: 3 bits and the look-ahead p7 (pre is about to wrap,
@@ -218,50 +244,107 @@ module holdoff (
     );
 
     // ------------------------------------------------------------------
-    // Step counter: counts the code down, one count a step. Outside a
-    // hold-off it loads at every step edge (every gated edge), so E0 loads
-    // the first phase: the delay code, or the width code when dly = 0 (rch
-    // then rises at E0). At the step that completes the delay phase it loads
-    // the width code. No reset needed: reset holds busy low and sclk running.
-    // busy_c is busy for the counter alone (no reset: it follows busy from
-    // the first edge in reset), so that busy's own load stays small.
+    // Step counter: counts the phase down, one count a step (see the header).
+    // Loaded with the phase's code less 2, so that the terminal count is 0
+    // (z3 & ~c[3] & ~c[4], one nor3); a code of 0 or 1 ends its phase from
+    // hit alone, so its count is not used. No reset needed: reset holds busy
+    // low and sclk running, so the counter loads at every gated edge.
     // ------------------------------------------------------------------
     logic [4:0] c;
-    logic       hit;                           // the coming step ends the phase
-    (* keep *) logic busy_c;
+    logic       hitn;        // ~hit: hit = the coming step completes the phase
+    logic       z3n;         // ~(c[2:0] == 0): the registered borrow into c[3]
+    logic       uwn;         // on gclk_g: 0 when the next load is the width code
+    wire        hit  = ~hitn;
+    wire        dz   = (dly == 5'd0);
+    wire        done = hit & rch;                 // the coming step ends the hold-off
+    // The codes' own logic (false paths): each load, its "ends at once" flag
+    // and its low bits' zero flag.
+    wire  [4:0] d2   = dly - 5'd2;
+    wire  [4:0] w2   = wid - 5'd2;
+    wire        d1n  = (dly > 5'd1), w1n = (wid > 5'd1);
+    wire        d2zn = (dly[2:0] != 3'd2), w2zn = (wid[2:0] != 3'd2);
 
-    wire        dz    = (dly == 5'd0);
-    wire        done  = hit & rch;             // the coming step ends the hold-off
-    // The load outside a hold-off (E0's): the delay code, or the width code
-    // when dly = 0; a function of the quasi-static codes alone (false paths).
-    // Written so that busy_c chooses last (between this load and the running
-    // count) and hit next (between the width code and the decrement), which
-    // shortened the worst path by 0.1 ns on ABC's mapping.
-    wire  [4:0] l0_c   = dz ? wid : dly;
-    wire        l0_hit = dz ? (wid <= 5'd1) : (dly <= 5'd1);
-    wire  [4:0] run_c   = hit ? wid : c - 5'd1;
-    wire        run_hit = hit ? (wid <= 5'd1) : (c == 5'd2);   // next count 1: one step left
+    // uw (the next load is the width code) is busy | s1 | dz one gated edge
+    // late: 0 before E0 (E0's load is dly, unless dly = 0), 1 from E0 until
+    // the edge after the hold-off's end, which comes before the next E0. The
+    // load's choice thus has a select launched ~0.45 ns before sclk's flops.
+    always_ff @(posedge gclk_g)
+        uwn <= ~(busy | s1 | dz);
+
+    // The load, inverted (l2n = ~(code - 2)), and its two flags: uwn chooses.
+    wire [4:0] l2n;
+    wire       lh, lz3;
+    sky130_fd_sc_hd__mux2i_1 k_l0 (.A0(w2[0]), .A1(d2[0]), .S(uwn), .Y(l2n[0]));
+    sky130_fd_sc_hd__mux2i_1 k_l1 (.A0(w2[1]), .A1(d2[1]), .S(uwn), .Y(l2n[1]));
+    sky130_fd_sc_hd__mux2i_1 k_l2 (.A0(w2[2]), .A1(d2[2]), .S(uwn), .Y(l2n[2]));
+    sky130_fd_sc_hd__mux2i_1 k_l3 (.A0(w2[3]), .A1(d2[3]), .S(uwn), .Y(l2n[3]));
+    sky130_fd_sc_hd__mux2i_1 k_l4 (.A0(w2[4]), .A1(d2[4]), .S(uwn), .Y(l2n[4]));
+    sky130_fd_sc_hd__mux2i_1 k_lh (.A0(w1n), .A1(d1n), .S(uwn), .Y(lh));
+    sky130_fd_sc_hd__mux2i_1 k_lz (.A0(w2zn), .A1(d2zn), .S(uwn), .Y(lz3));
+
+    // ld = ~busy_c | hit: the coming step loads (outside a hold-off, or at
+    // the end of a phase). One nand2 from two flops drives the seven choices.
+    wire ld;
+    sky130_fd_sc_hd__nand2_1 k_ld (.A(busy_c), .B(hitn), .Y(ld));
+
+    // The decrement, inverted (dm1n = ~(c - 1)): the borrow into c[2] from
+    // c[1:0], into c[3] and c[4] from the registered z3n; eq0 = (c == 0),
+    // eqc1 = (c[2:0] == 1) (the next z3).
+    wire [4:0] dm1n;
+    wire b2, b4, eq0, eqc1;
+    assign dm1n[0] = c[0];
+    sky130_fd_sc_hd__xor2_1  k_d1  (.A(c[1]), .B(c[0]), .X(dm1n[1]));
+    sky130_fd_sc_hd__nor2_1  k_b2  (.A(c[1]), .B(c[0]), .Y(b2));
+    sky130_fd_sc_hd__xnor2_1 k_d2  (.A(c[2]), .B(b2), .Y(dm1n[2]));
+    sky130_fd_sc_hd__xor2_1  k_d3  (.A(c[3]), .B(z3n), .X(dm1n[3]));
+    sky130_fd_sc_hd__nor2_1  k_b4  (.A(z3n), .B(c[3]), .Y(b4));
+    sky130_fd_sc_hd__xnor2_1 k_d4  (.A(c[4]), .B(b4), .Y(dm1n[4]));
+    sky130_fd_sc_hd__nor3_1  k_e0  (.A(z3n), .B(c[3]), .C(c[4]), .Y(eq0));
+    sky130_fd_sc_hd__nor3b_1 k_e1  (.A(c[2]), .B(c[1]), .C_N(c[0]), .Y(eqc1));
+
+    // Load or count: one mux2i a bit, the same for hit and z3.
+    wire [4:0] cn;
+    wire hitn_d, z3n_d;
+    sky130_fd_sc_hd__mux2i_1 k_c0 (.A0(dm1n[0]), .A1(l2n[0]), .S(ld), .Y(cn[0]));
+    sky130_fd_sc_hd__mux2i_1 k_c1 (.A0(dm1n[1]), .A1(l2n[1]), .S(ld), .Y(cn[1]));
+    sky130_fd_sc_hd__mux2i_1 k_c2 (.A0(dm1n[2]), .A1(l2n[2]), .S(ld), .Y(cn[2]));
+    sky130_fd_sc_hd__mux2i_1 k_c3 (.A0(dm1n[3]), .A1(l2n[3]), .S(ld), .Y(cn[3]));
+    sky130_fd_sc_hd__mux2i_1 k_c4 (.A0(dm1n[4]), .A1(l2n[4]), .S(ld), .Y(cn[4]));
+    sky130_fd_sc_hd__mux2i_1 k_h  (.A0(eq0),  .A1(lh),  .S(ld), .Y(hitn_d));
+    sky130_fd_sc_hd__mux2i_1 k_z  (.A0(eqc1), .A1(lz3), .S(ld), .Y(z3n_d));
 
     always_ff @(posedge sclk) begin
-        c      <= busy_c ? run_c   : l0_c;
-        hit    <= busy_c ? run_hit : l0_hit;
-        busy_c <= start | (busy & ~done);
+        c    <= cn;
+        hitn <= hitn_d;
+        z3n  <= z3n_d;
     end
 
     // ------------------------------------------------------------------
     // Hold-off state, on step edges: busy cleared synchronously (sclk runs
-    // in reset: pen is clear), rch and pen asynchronously.
+    // in reset: pen is clear), busy_c following it, rch and pen cleared
+    // asynchronously.
     // ------------------------------------------------------------------
-    always_ff @(posedge sclk)
-        busy <= arst_n & (start | (busy & ~done));
+    always_ff @(posedge sclk) begin
+        busy   <= rsync2 & (start | (busy & ~done));
+        busy_c <= start | (busy & ~done);
+    end
+
+    // rch's next state as kit cells, two cells from the flops and a nand2
+    // (m_t1n = ~(start & dz) is shared with mr):
+    //   rch <= (start & dz) | (busy_c & (rch ^ hit))
+    wire m_t1n, m_t2n, m_h, mr_d;
+    wire r_x, r_xn, rch_d;
+    sky130_fd_sc_hd__xnor2_1  k_r1 (.A(rch), .B(hitn), .Y(r_x));
+    sky130_fd_sc_hd__nand2_1  k_r2 (.A(busy_c), .B(r_x), .Y(r_xn));
+    sky130_fd_sc_hd__nand2_1  k_r3 (.A(m_t1n), .B(r_xn), .Y(rch_d));
 
     always_ff @(posedge sclk or negedge arst_n) begin
         if (!arst_n) begin
             rch <= 1'b0;
             pen <= 1'b0;
         end else begin
-            rch <= (start & dz) | (busy & (rch ^ hit));
-            pen <= (start & coarse) | (pen & busy & ~done);
+            rch <= rch_d;
+            pen <= (start & coarse) | (pen & busy_c & ~done);
         end
     end
 
@@ -269,18 +352,29 @@ module holdoff (
     // sees every gated edge): set at the step edge where rch rises, cleared at
     // the next gated edge. (As rch & ~(rch one edge late), it came through a
     // gate 0.4 ns late at ss_cold and shortened the recharge: docs/failures.md.)
+    // mr's next state, stp & ((start & dz) | (busy_c & hit & ~rch)), as kit
+    // cells: two cells from the flops, then one a21boi.
+    sky130_fd_sc_hd__nand4b_1 k_m1 (.A_N(busy_c), .B(s1), .C(s2n), .D(dz), .Y(m_t1n));
+    sky130_fd_sc_hd__nor2_1   k_m2 (.A(hitn), .B(rch), .Y(m_h));
+    sky130_fd_sc_hd__nand2_1  k_m3 (.A(busy_c), .B(m_h), .Y(m_t2n));
+    sky130_fd_sc_hd__a21boi_1 k_m4 (.A1(m_t1n), .A2(m_t2n), .B1_N(stp), .Y(mr_d));
+
     always_ff @(posedge gclk or negedge arst_n) begin
         if (!arst_n) mr <= 1'b0;
-        else         mr <= stp & ((start & dz) | (busy & hit & ~rch));
+        else         mr <= mr_d;
     end
 
     // armed_q: set one gated clock after busy falls, cleared one after it
-    // rises (so dead has no dip at E0). rch and pen fall with busy; they are
-    // here so that a state with rch or pen set and busy clear (none that the
-    // logic reaches) keeps the gate open until it has cleared itself.
+    // rises (so dead has no dip at E0). busy_c and pen fall with busy; they
+    // are here so that a state with either set and busy clear (none that the
+    // logic reaches) keeps the gate open until it has cleared itself: busy_c
+    // set alone would set rch and mr for one step, and the gate must stay
+    // open to clear them (a deposited state of the logic bench found it).
+    // rch is left out: it is set only with busy_c (the path from rch, a
+    // dfrtp, through a nor3 to gclk_g was the attempt's worst).
     always_ff @(posedge gclk_g or negedge arst_n) begin
         if (!arst_n) armed_q <= 1'b0;
-        else         armed_q <= ~(busy | rch | pen);
+        else         armed_q <= ~(busy | busy_c | pen);
     end
 
     // ------------------------------------------------------------------

@@ -3,8 +3,8 @@
 // `logicbench` and `make logic-tb` run it.
 //
 // The clock has period T = 2 ns (first rising edge at 1 ns). The bench keeps
-// its own model of the hold-off, written from architecture.md (Operation and
-// Code rules), not from the RTL: for an avalanche whose sense rises at ts (off
+// its own model of the hold-off, written from the channel's architecture
+// (section "Operation" and its code rules), not from the RTL: for an avalanche whose sense rises at ts (off
 // an edge) in an armed channel, the first gated edge e1 is the first rising
 // edge after ts (or the first after the last recharge pulse has ended, if
 // later) and E0 = e1 + T. With S the step (T fine, 8T coarse, the range at
@@ -14,7 +14,7 @@
 //   rch; the next event raises dead no sooner than one clock after that; the
 //   prescaler's clock runs 8(D + W) edges in a coarse hold-off, none in a
 //   fine one; no gated clock runs while the channel is armed.
-// Every event is also held to architecture.md's bound (R7): onset to the end
+// Every event is also held to the architecture's bound (R7): onset to the end
 // of rch within 2T + (32 + 32) steps.
 //
 // Parts: power-up reset and idle; a table of codes (0, 1, 4, 31 and others) in
@@ -530,8 +530,10 @@ module holdoff_tb;
         // phase right, and the next fine and coarse events must be exact.
         for (i = 0; i < 64; i++) begin
             @(posedge clk); #0.9;
-            `DEPOSIT(dut.c,      5'($urandom(seed))) seed = seed + 1;
-            `DEPOSIT(dut.hit,    1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.c,      5'($urandom(seed))) seed = seed + 1;   // and the counter's flags and load choice
+            `DEPOSIT(dut.hitn,   1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.z3n,    1'($urandom(seed))) seed = seed + 1;
+            `DEPOSIT(dut.uwn,    1'($urandom(seed))) seed = seed + 1;
             `DEPOSIT(dut.busy,   1'($urandom(seed))) seed = seed + 1;
             `DEPOSIT(dut.busy_c, 1'($urandom(seed))) seed = seed + 1;
             `DEPOSIT(dut.rch,    1'($urandom(seed))) seed = seed + 1;
@@ -550,8 +552,8 @@ module holdoff_tb;
             coarse = $urandom(seed) % 2; seed = seed + 1;
             lim = 2 * T + 64 * 8 * T + 4 * T;
             t0 = $realtime;
-            st = $sformatf("c %0d hit %b busy %b busy_c %b rch %b pen %b pre %0d p7 %b s1 %b s2n %b mr %b armed_q %b, codes d%0dw%0d%s",
-                           dut.c, dut.hit, dut.busy, dut.busy_c, dut.rch, dut.pen, dut.pre, dut.p7, dut.s1, dut.s2n,
+            st = $sformatf("c %0d hitn %b busy %b busy_c %b rch %b pen %b pre %0d p7 %b s1 %b s2n %b mr %b armed_q %b, codes d%0dw%0d%s",
+                           dut.c, dut.hitn, dut.busy, dut.busy_c, dut.rch, dut.pen, dut.pre, dut.p7, dut.s1, dut.s2n,
                            dut.mr, dut.armed_q, dly, wid, coarse ? "c" : "f");
             wait_armed(lim, ok);
             if (!ok) begin

@@ -183,11 +183,6 @@ def test_bench_fails_on_a_truncated_run(tmp_path):
     assert "printed no 'failures'" in result.stderr, result.stdout + result.stderr
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss (signoff/pending, holdoff_sta): setup slack on the Yosys netlist "
-    "is -0.29 ns at ss_n40C_1v60 (-0.05 ns at ss_100C_1v60) in the kit's Liberty "
-    "(logic attempt 4, docs/failures.md: ABC's unrepaired mapping); the OpenROAD "
-    "flow's own slack (flow_setup_slack, also pending, -0.13 ns) is the sign-off's"))
 def test_static_timing_slack_non_negative():
     """OpenSTA (flow/sta.tcl, `make logic-sta`): 2 ns clock propagated through
     the clock gates, asynchronous inputs as false paths; setup (and recovery)
