@@ -13,7 +13,8 @@
 #                      (the train bench's view of the logic), then
 #                      model/characterise.py collect. About 30 core-minutes;
 #                      rerun it whenever the logic (RTL or netlist) or the
-#                      core changes, and commit the table
+#                      core changes, and commit the table (its header names
+#                      the commit characterised)
 
 PYTHON      ?= python3
 IVERILOG    ?= iverilog
@@ -39,4 +40,5 @@ countrate: $(MODEL_VVP) model/params.csv
 model-params: all
 	signoff sim signoff/channel.toml modelchar --corner $(MODEL_CORNERS) -j 2 --out $(MODEL_BUILD)/char
 	signoff sim signoff/channel.toml modelcharcosim --corner tt --out $(MODEL_BUILD)/charcosim
-	$(PYTHON) -m model.characterise collect $(MODEL_BUILD)/char $(MODEL_BUILD)/charcosim --out model/params.csv
+	$(PYTHON) -m model.characterise collect $(MODEL_BUILD)/char $(MODEL_BUILD)/charcosim --out model/params.csv \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl cells layout flow || echo ' with uncommitted changes')"

@@ -79,7 +79,7 @@ def test_collect_refuses_a_missing_corner(tmp_path):
     (folder / "params_row.csv").write_text(",".join(characterise.FIELDS) + "\n"
                                            + "tt," + ",".join(["1"] * (len(characterise.FIELDS) - 1)) + "\n")
     proc = subprocess.run([sys.executable, "-m", "model.characterise", "collect", str(tmp_path / "char"),
-                           str(tmp_path / "cosim"), "--out", str(tmp_path / "params.csv")], cwd=ROOT, capture_output=True, text=True)
+                           str(tmp_path / "cosim"), "--out", str(tmp_path / "params.csv"), "--commit", "0000000"], cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode != 0 and "ss_cold was not characterised" in proc.stderr
     assert not (tmp_path / "params.csv").exists()
 
