@@ -111,3 +111,19 @@ Not closed: the RTL stays as at 7bf96de (flow_setup_slack -0.127 ns there, `make
 - **The flow's knobs on the copy's RTL**: SETUP_SLACK_MARGIN 0.1: -0.116; 0.2: -0.067; ABC without the zero-drive cells (`-dont_use *_0`, no or2_0): -0.145 (with mr as kit cells: -0.175). None kept: the same RTL ends between -0.145 and -0.067 ns with these settings, as far apart as the RTL changes above.
 - **The floor, measured** (routed, ss_n40C_1v60): a dfxtp's clock-to-Q is 0.72 to 0.74 ns at light load, 0.84 to 1.00 ns on busy_c (dfxtp_4, 4 to 8 loads); a dfrtp_1's falling one 0.91 to 0.92 ns (rch, pen), and the flow puts a buf_6 (0.24 to 0.30 ns) after each; a dfxtp_1's setup is 0.30 to 0.32 ns for a falling D and 0.11 to 0.17 for a rising one; a mux2i_1's rising output into two loads 0.45 to 0.59 ns, an xnor2_1 0.22 to 0.24, a nor2b_4's rising output 0.55. So c[4] with its borrow from the lower bits, the toggle and one choice is 0.74 (c[0]) + 0.30 (nor2) + 0.35 (and2) + 0.24 (xnor2) + 0.19 (mux2i) + 0.32 (setup) = 2.14 ns against 2.0 (measured, kit-cell counter), and the load choice through busy_c is a second mux after a loaded flop; only a registered borrow (z2, measured: the counter's bits then met) brings the bits under, and then the control paths (mr, the fan-out of busy or busy_c into the loads, rch into its copy) are 0.01 to 0.17 ns short. The cycle at 2.0 ns has no margin for any three-gate path from a loaded flop; the copy of rch gave most of the gain (-0.127 to -0.068 ns), the best variant 0.006 ns more, and the other changes on top of the copy moved the result by as much as the flow's own settings do.
 - Next step, not run: from the -0.062 ns variant (rch_a, z2, the count and its load as kit cells, the load chosen on busy), take the load choice off a flop's clock-to-Q: the five codes' choice is needed only at E0 and at the end of the delay phase, so it could be chosen a step ahead from a flop that no other path reads, which would need a third added flop on sclk (over this stage's two) or one of rch_a, z2 given up. Not run in this attempt: the planted faults, `python3 -m pytest -q tests` and the transistor benches, since no variant was accepted; the sign-off figures of attempt 4 stand for the committed RTL.
+
+## Logic, attempt 6 (issue 16): closed, +0.078 ns
+The row flow_setup_slack is met: **+0.078 ns** at ss_n40C_1v60, hold +0.108 ns at the fast corner, routed DRC 0, period 2.0 (`make flow-report` on commit 154dead). The project's own timing of its Yosys netlist closes too (`make logic-sta`: +0.041 ns at ss_n40C_1v60, +0.086 ns at ss_100C_1v60), so holdoff_sta leaves signoff/pending and its test is no longer an expected failure. Each variant below was built in a scratch copy of the work tree under /tmp, its RTL alone changed (and, for its new flops, the logic bench's list of deposited states), and measured with `FLOW_CORES=1 make logic flow-report` (routed, the flow's slow corner), `make logic-bench`, OpenSTA on its 6_final.odb, SPEF and ss_n40C_1v60 alone (the tool notes' recipe), and, where named, `signoff sim signoff/channel.toml energy --corner tt` on its post-CTS netlist. Energy at tt before the attempt (commit f125dba, the same run): 11.874 pJ an event, the logic 9.972 pJ.
+- **The step-ahead load choice.** The counter's two choices, which load (the delay code or the width code) and load or count, were two mux2i after busy or busy_c (a loaded flop, 1.02 ns): -0.062 at best in attempt 5. Here the first choice has a select of its own, `uwn`, a flop on gclk_g (so launched ~0.45 ns before the step clock's flops) that no other path reads: its next state is ~(busy | s1 | dz), so it is 0 at the edge before E0 (E0's load is dly, or wid when dly = 0) and 1 from E0 until the edge after the hold-off's end, before any next E0. The second choice, ld = ~busy_c | hit, is one nand2 of busy_c and hit stored inverted (hitn), two flops. The counter is loaded with the code less 2 (false-path logic on the codes), so the terminal count is 0, and the borrow into bits 3 and 4 is a registered flag z3n (c[2:0] != 0): the terminal test is one nor3 from z3n, c[3], c[4], and no bit has more than two cells before its load-or-count mux2i. Flops added on every-cycle clocks: uwn (gclk_g) and z3n (sclk); busy_c stays (now the step logic's copy of busy). Two of the three that the issue allows.
+- **A1, the plan written as plain RTL** (ABC maps it; armed_q from busy_c): **-0.024 ns**. Yosys merged busy and busy_c (one next state), so one flop drove all. The logic bench gave 36 failures: a deposited busy = 1, busy_c = 0 set armed_q (then read from busy_c) and the gate closed on a running hold-off with mr high. Its energy run did not end: ngspice had not finished the 350 ns deck after signoff's 10-minute limit (the cause was not looked into; no later variant showed it).
+- **A2, the counter, its two selects and flags as instantiated kit cells** (k_*: the flow may size them), one busy: **-0.156 ns**. The counter's bits were +0.04 to +0.26; the misses were busy (11 loads, two buf_6 in series) into the flops on gclk_g: s2n -0.16, armed_q -0.04, uwn -0.02, and s1 -0.07, mr -0.04. Logic bench 0 failures; energy 11.885 pJ (logic 9.978).
+- **A3, a copy of busy for the flops on gclk_g with the same next state**: Yosys merged the copy again (its `keep` keeps a flop, not two alike): -0.156 as A2, and 36 bench failures (armed_q from the copy, as A1).
+- **A4, busy the state and busy_c its copy**: busy (read by the row, armed_q, s1, s2n, uwn) has a synchronous clear, busy_c (no reset: it follows busy from the next step edge, so Yosys keeps both) is read by the step logic (rch, pen, mr, start, ld): **+0.035 ns**, but 9 bench failures: a deposited busy_c = 1, busy = 0 with hit set raised rch and mr for one step while armed_q (from busy and pen) rose, and the gate closed with mr high, the recharge switch on and no clock to end it.
+- **A5, armed_q from busy, busy_c and pen** (rch left out: it is set only with busy_c): bench 0 failures, energy 11.819 pJ (logic 9.901), but **-0.074 ns**: the reset release (rsync2 through u_rst_buf and a buf_6 into busy's synchronous clear) and mr (ABC's four cells after s1) came out worst.
+- **A6, the synchronous clears of busy, s1 and s2n from rsync2 itself** (u_rst_buf keeps the asynchronous clears) and mr's next state as kit cells (nand4b, nor2, nand2 into an a21boi): the clock paths all +0.05 ns or more, but the codes' path bound (one period, the SDC's max_delay) missed by 0.018 ns: dly through the subtraction, the dly = 0 choice of the width code, the flags, and both mux2i. Energy 12.156 pJ (logic 10.238).
+- **A7, dz in uwn's next state** (uwn = 0 chooses the width code when dly = 0, so the codes' logic is a plain subtraction and two compares; a dly change between 0 and another value in the clock before E0 tears, bounded as any torn sample): **+0.067 ns**, bench 0 failures.
+- **A8, rch's and pen's next states as kit cells**: -0.029 ns (pen, a dfrtp_1 that the flow did not upsize, took one more load: u_cg_step's GATE -0.03, mr +0.01). Dropped.
+- **A9, rch's next state alone as kit cells** (xnor2, nand2, nand2, sharing mr's nand4b): **+0.078 ns**, hold +0.108 ns, DRC 0, TNS 0; logic bench 8068 checks, 0 failures, 0 reset failures (the bench's armed_q deposits left as before, ~(busy | rch | pen): it passes without also leaving out busy_c); energy 12.001 pJ at tt (logic 10.082, +0.11 pJ against the attempt's start; the allowance was +1.0). **Committed** (154dead).
+- **OpenSTA's paths on the committed block** (6_final.odb, its SPEF, ss_n40C_1v60 alone, clocks propagated; latencies: gclk_g 0.405 ns, sclk and gclk 0.868): armed_q +0.078 (busy_c, dfxtp_2 falling 0.719 ns, through the flow's buf_6 0.252 and a nor3_2 rising 0.335; setup 0.152 at gclk_g); pen +0.087 (busy_c, buf_6, nand3b_1 0.408, o22ai_2 0.381); u_cg_step's GATE +0.088 (pen, dfrtp_1 rising 0.912, u_stp 0.227; GATE setup 0.309); rch +0.099 (rch, dfrtp_1 0.872, buf_6 0.287, xnor2 0.234, nand2, nand2); uwn +0.104 (s1, dfxtp_1 0.681, one a311oi_1 0.546); c[1] +0.111 (hitn, dfxtp_1 0.859, k_ld nand2 0.195, the flow's buf_12 into the seven choices 0.312, k_c1 mux2i 0.204). The codes' path bound: +0.34 ns at its worst (hitn's D). TNS 0. 121 cells, 1160 um2 in Yosys's count of the post-CTS netlist.
+- **Not built**: the half-rate upper bits (a second step gate passing every other step edge): a load can come at any step edge, and at dly = 1 two loads come on consecutive edges (E0 and the end of the delay phase), so the upper bits' paths after a load stay one step long unless the SDC is told otherwise, which the design could not guarantee; and the LFSR count loaded with the codes' images, whose image tables would sit on the codes' path bound, which A6 missed with a subtraction alone. Neither was measured.
+- **A failed energy calibration**: a flop added on sclk with no reader (to price one flop) was removed by the flow, so the run measured nothing (logic 9.974 pJ); the variants' own energy runs stand in.
