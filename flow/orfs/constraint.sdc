@@ -6,12 +6,13 @@
 # - clk: the free 500 MHz bench clock. Only u_cg_main sees it; the gated
 #   clocks (gclk_g, gclk through the RTL's clock delay buffer, rclk, pclk,
 #   sclk) follow from it through the kit's clock gates.
-# - rst_n, sense, dly, wid, coarse are asynchronous (architecture.md,
-#   Operation and Code rules): sense is synchronised by u_cg_main's latch and
+# - rst_n, sense, dly, wid, coarse are asynchronous (the channel's
+#   architecture, section "Operation" and its code rules): sense is synchronised by u_cg_main's latch and
 #   the flops s1, s2 (s2 stored inverted, s2n); sense and rst_n reach
 #   u_cg_main's GATE through the RTL's nor2b and nand3 (u_quiet, u_gate_en),
 #   beside the timed s2n and armed_q; rst_n's release by rsync1, rsync2; the codes are
-#   quasi-static, loaded at E0 (dly, coarse) and when rch rises (wid). They
+#   quasi-static, loaded at E0 (dly, coarse; the choice of dly = 0 one gated
+#   edge before, in uwn) and when rch rises (wid). They
 #   get no hold check, and keep a bound of one clock period on their own
 #   path delay (to a latch or flop), so that the flow cannot leave them
 #   unbounded.
