@@ -29,9 +29,10 @@ from meas import channel, dead, report, waves
 from model import run, transistor
 from model.transistor import Segment
 
-FINE_AT = 30.0      # ns: first fine photon's clock-period base (after reset and any power-up hold-off)
+FINE_AT = 40.0      # ns: first fine photon's clock-period base (after reset and clear of any
+                    # power-up hold-off, as model/characterise.py's T_PHOTON)
 FINE_EVERY = 22.0   # ns between fine bases: a d4w1 dead time is at most 18 ns (row dead_time_fine_d4)
-COARSE_AT = 100.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel
+COARSE_AT = 120.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel
 COARSE_EVERY = 92.0  # ns between coarse bases: at most 88 ns (row dead_time_coarse_d4)
 TAIL = 92.0         # ns after the last coarse base
 SHIFT = 0.1         # ns either side of the boundary

@@ -72,12 +72,16 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold"]
 FIELDS = ["corner", "tclk_ns", "clk_phase_ns", "onset_ns", "detect_ns", "capture_ns", "capture_span_ps",
           "capture_clocks", "live_ns", "sense_fall_ns", "recharge_ns", "rearm_ns"]
 HALVINGS = 8            # 2 ns / 2^8 = 7.8 ps
-T_PHOTON = 30e-9        # first photon time of the sweep: after reset (10 ns) and any
-                        # hold-off of a quench loop that came up set at power-up (it ends
-                        # by ~22 ns). A first sweep from 24 ns split in two: MR's gate rose
-                        # 0.12 ns later when mr came 10 ns after that hold-off than 8 ns
-                        # after it (tt). From 30 ns on (mr at least 14 ns after it) the
-                        # runs' live-again times agree within 2 ps (tt)
+T_PHOTON = 40e-9        # first photon time of the sweep: after reset (10 ns) and clear of
+                        # any hold-off of a quench loop that came up set at power-up. That
+                        # hold-off ends 26 to 29 ns after t = 0 without device bypass (mr
+                        # from 25.6 ns and 26.0 ns at tt and ss_hot on logic attempt 6): from 30 ns
+                        # the first photon came 1.5 ns after its re-arm, and at ss_hot its
+                        # capture boundary lay about 0.1 ns earlier than that of events 7 ns or
+                        # more after a re-arm (modelagree missed by a whole clock there:
+                        # docs/failures.md). A first sweep from 24 ns split in two: MR's
+                        # gate rose 0.12 ns later when mr came 10 ns after that hold-off
+                        # than 8 ns after it (tt)
 RUN_AFTER = 20e-9       # a run ends this long after its photon (fine d4w1 re-arms in 18 ns at most)
 CODES = [Segment(0.0, 0, 4, 1)]   # fine, dly 4, wid 1: the shortest code of modelagree. With
                                   # dly 1 (mr 5 to 7 ns after onset) the anode recharged more
