@@ -6,8 +6,10 @@ Usage (signoff's command bench, once per corner, in the project's root):
 
 One transistor run of the whole channel (benches/model/event.sp through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST) and one model run take the same
-photons and codes: fine dly 4 wid 1, then coarse dly 4 wid 1, each at three
-onset phases against the clock: the capture boundary less 100 ps, the
+photons and codes: a conditioning photon (fine dly 4 wid 1, printed, not
+compared: every compared event then follows one of the channel's own events,
+as in the characterisation), then fine dly 4 wid 1 and coarse dly 4 wid 1,
+each at three onset phases against the clock: the capture boundary less 100 ps, the
 boundary plus 100 ps, and mid-cycle (half a clock from the boundary). The
 boundary is the corner table's: onsets at clk_phase - capture_ns (mod tclk)
 (design review R8). Transistor dead times are meas/dead.py's (onset to
@@ -29,10 +31,12 @@ from meas import channel, dead, report, waves
 from model import run, transistor
 from model.transistor import Segment
 
-FINE_AT = 40.0      # ns: first fine photon's clock-period base (after reset and clear of any
-                    # power-up hold-off, as model/characterise.py's T_PHOTON)
+COND_AT = 40.0      # ns: a conditioning photon (fine d4w1, not compared), so that every compared
+                    # event follows one of the channel's own events, as in the characterisation
+                    # (model/characterise.py, T_COND), not a power-up hold-off
+FINE_AT = 62.0      # ns: first fine photon's clock-period base, 11 ns after the conditioning event's mr
 FINE_EVERY = 22.0   # ns between fine bases: a d4w1 dead time is at most 18 ns (row dead_time_fine_d4)
-COARSE_AT = 120.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel
+COARSE_AT = 140.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel
 COARSE_EVERY = 92.0  # ns between coarse bases: at most 88 ns (row dead_time_coarse_d4)
 TAIL = 92.0         # ns after the last coarse base
 SHIFT = 0.1         # ns either side of the boundary
@@ -44,7 +48,7 @@ def plan(params: dict[str, float]):
     boundary = (params["clk_phase_ns"] - params["capture_ns"]) % tclk   # onset phase
     phases = [("boundary-100ps", boundary - SHIFT), ("boundary+100ps", boundary + SHIFT),
               ("mid-cycle", boundary + tclk / 2)]
-    photons, labels = [], []
+    photons, labels = [COND_AT - params["onset_ns"]], ["fine d4w1 conditioning"]
     for rng, at, every in (("fine", FINE_AT, FINE_EVERY), ("coarse", COARSE_AT, COARSE_EVERY)):
         for k, (name, phase) in enumerate(phases):
             base = at + k * every
@@ -85,12 +89,13 @@ def main(argv=None):
             raise run.ModelError(f"{len(photons)} photons: {len(measured)} events on transistors, "
                                  f"{len(result.events)} in the model")
         errors = []
-        for label, (onset, coarse, dly, wid, d_tr), d_model in zip(labels, measured, result.dead_ns):
+        for k, (label, (onset, coarse, dly, wid, d_tr), d_model) in enumerate(zip(labels, measured, result.dead_ns)):
             want = ("coarse" if coarse else "fine") + f" d{dly}w{wid}"
             if not label.startswith(want):
                 raise run.ModelError(f"event at {onset * 1e9:.3f} ns ran {want}, planned {label}")
             err = d_model - d_tr * 1e9
-            errors.append(abs(err))
+            if k > 0:                       # the conditioning event is printed, not compared
+                errors.append(abs(err))
             print(f"* {label}: onset {onset * 1e9:.3f} ns (phase {onset * 1e9 % params['tclk_ns']:.3f}), "
                   f"transistors {d_tr * 1e9:.3f} ns, model {d_model:.3f} ns, error {err:+.3f} ns")
         report.figure("events", len(errors))

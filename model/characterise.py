@@ -72,16 +72,18 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold"]
 FIELDS = ["corner", "tclk_ns", "clk_phase_ns", "onset_ns", "detect_ns", "capture_ns", "capture_span_ps",
           "capture_clocks", "live_ns", "sense_fall_ns", "recharge_ns", "rearm_ns"]
 HALVINGS = 8            # 2 ns / 2^8 = 7.8 ps
-T_PHOTON = 40e-9        # first photon time of the sweep: after reset (10 ns) and clear of
-                        # any hold-off of a quench loop that came up set at power-up. That
-                        # hold-off ends 26 to 29 ns after t = 0 without device bypass (mr
-                        # from 25.6 ns and 26.0 ns at tt and ss_hot on logic attempt 6): from 30 ns
-                        # the first photon came 1.5 ns after its re-arm, and at ss_hot its
-                        # capture boundary lay about 0.1 ns earlier than that of events 7 ns or
-                        # more after a re-arm (modelagree missed by a whole clock there:
-                        # docs/failures.md). A first sweep from 24 ns split in two: MR's
-                        # gate rose 0.12 ns later when mr came 10 ns after that hold-off
-                        # than 8 ns after it (tt)
+T_COND = 40e-9          # a photon-made event before the sweep's photon, so that the swept
+                        # photon's history is one of the channel's own events, not a power-up
+                        # hold-off (a quench loop that came up set at power-up: its `mr` at
+                        # 25.6 to 28.0 ns after t = 0, and whether it comes depends on the
+                        # whole netlist's operating point). The capture boundary moves with
+                        # the time since the last recharge (measured at ss_hot and ff_hot on
+                        # logic attempt 6: within 0.05 ns from 11 to 120 ns after `mr`, but
+                        # 0.1 ns earlier 1.5 ns after a power-up hold-off at ss_hot and
+                        # 14.6 ns after one at ff_hot; docs/failures.md)
+T_PHOTON = 68e-9        # first photon time of the sweep: 17 ns after the conditioning event's
+                        # `mr` (~51 ns), between the histories of modelagree's fine events
+                        # (11 ns after the last `mr`) and coarse ones (23 to 25 ns)
 RUN_AFTER = 20e-9       # a run ends this long after its photon (fine d4w1 re-arms in 18 ns at most)
 CODES = [Segment(0.0, 0, 4, 1)]   # fine, dly 4, wid 1: the shortest code of modelagree. With
                                   # dly 1 (mr 5 to 7 ns after onset) the anode recharged more
@@ -90,12 +92,12 @@ CODES = [Segment(0.0, 0, 4, 1)]   # fine, dly 4, wid 1: the shortest code of mod
 
 
 def one_event(folder: Path, photon: float, v_live: float, view: str):
-    """(the event of one photon, the run's clock edges)."""
-    w = transistor.run(folder, [photon], CODES, photon + RUN_AFTER, view=view)
+    """(the event of the swept photon, after the conditioning one; the run's clock edges)."""
+    w = transistor.run(folder, [T_COND, photon], CODES, photon + RUN_AFTER, view=view)
     found = transistor.events(w, v_live)
-    if len(found) != 1:
-        raise transistor.TransistorError(f"{folder}: {len(found)} events for one photon")
-    return found[0], transistor.clock_edges(w)
+    if len(found) != 2:
+        raise transistor.TransistorError(f"{folder}: {len(found)} events for the conditioning photon and one swept")
+    return found[1], transistor.clock_edges(w)
 
 
 def characterise(run_dir: Path, corner, view: str = "netlist") -> dict:
