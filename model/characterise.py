@@ -77,13 +77,16 @@ T_COND = 40e-9          # a photon-made event before the sweep's photon, so that
                         # hold-off (a quench loop that came up set at power-up: its `mr` at
                         # 25.6 to 28.0 ns after t = 0, and whether it comes depends on the
                         # whole netlist's operating point). The capture boundary moves with
-                        # the time since the last recharge (measured at ss_hot and ff_hot on
-                        # logic attempt 6: within 0.05 ns from 11 to 120 ns after `mr`, but
-                        # 0.1 ns earlier 1.5 ns after a power-up hold-off at ss_hot and
+                        # the time since the last recharge (see T_PHOTON), and lay 0.1 ns
+                        # earlier after a power-up hold-off (1.5 ns after one at ss_hot,
                         # 14.6 ns after one at ff_hot; docs/failures.md)
-T_PHOTON = 68e-9        # first photon time of the sweep: 17 ns after the conditioning event's
-                        # `mr` (~51 ns), between the histories of modelagree's fine events
-                        # (11 ns after the last `mr`) and coarse ones (23 to 25 ns)
+T_PHOTON = 111e-9       # first photon time of the sweep: 60 ns after the conditioning event's
+                        # `mr` (~51 ns). The boundary's onset phase against the time since
+                        # the last `mr` (11, 25, 60, 120 ns), measured: 0.19 to 0.24 ns at
+                        # ss_hot, 0.30 to 0.34 ns at ff_hot, 0.18 (17 ns) to 0.25 ns (25 and
+                        # 60 ns) at tt, and later after a coarse event at tt (modelagree); 60 ns
+                        # lies inside each range, and at the rate row's 3 Mc/s most photons
+                        # come longer than that after the last recharge (docs/failures.md)
 RUN_AFTER = 20e-9       # a run ends this long after its photon (fine d4w1 re-arms in 18 ns at most)
 CODES = [Segment(0.0, 0, 4, 1)]   # fine, dly 4, wid 1: the shortest code of modelagree. With
                                   # dly 1 (mr 5 to 7 ns after onset) the anode recharged more
