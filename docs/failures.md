@@ -127,3 +127,10 @@ The row flow_setup_slack is met: **+0.078 ns** at ss_n40C_1v60, hold +0.108 ns a
 - **OpenSTA's paths on the committed block** (6_final.odb, its SPEF, ss_n40C_1v60 alone, clocks propagated; latencies: gclk_g 0.405 ns, sclk and gclk 0.868): armed_q +0.078 (busy_c, dfxtp_2 falling 0.719 ns, through the flow's buf_6 0.252 and a nor3_2 rising 0.335; setup 0.152 at gclk_g); pen +0.087 (busy_c, buf_6, nand3b_1 0.408, o22ai_2 0.381); u_cg_step's GATE +0.088 (pen, dfrtp_1 rising 0.912, u_stp 0.227; GATE setup 0.309); rch +0.099 (rch, dfrtp_1 0.872, buf_6 0.287, xnor2 0.234, nand2, nand2); uwn +0.104 (s1, dfxtp_1 0.681, one a311oi_1 0.546); c[1] +0.111 (hitn, dfxtp_1 0.859, k_ld nand2 0.195, the flow's buf_12 into the seven choices 0.312, k_c1 mux2i 0.204). The codes' path bound: +0.34 ns at its worst (hitn's D). TNS 0. 121 cells, 1160 um2 in Yosys's count of the post-CTS netlist.
 - **Not built**: the half-rate upper bits (a second step gate passing every other step edge): a load can come at any step edge, and at dly = 1 two loads come on consecutive edges (E0 and the end of the delay phase), so the upper bits' paths after a load stay one step long unless the SDC is told otherwise, which the design could not guarantee; and the LFSR count loaded with the codes' images, whose image tables would sit on the codes' path bound, which A6 missed with a subtraction alone. Neither was measured.
 - **A failed energy calibration**: a flop added on sclk with no reader (to price one flop) was removed by the flow, so the run measured nothing (logic 9.974 pJ); the variants' own energy runs stand in.
+
+## Model table on attempt 6's logic (issue 16, design review V5)
+- **modelagree missed by a whole clock at ss_hot** on the table first remade for attempt 6 (modelchar at five corners, then `signoff sim signoff/channel.toml modelagree --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0 -j 5`): 2.000 ns at ss_hot (the two "boundary + 100 ps" events, fine and coarse: the transistors caught the onset at phase 0.200 ns on the earlier edge, the model on the later), 0.079 ns at ss_cold, 0.027 ns or less elsewhere. The table's ss_hot capture offset had moved from 0.891 to 0.999 ns and its detect delay from 0.724 to 0.772 ns, with the core unchanged. Read from the characterisation's first run (raw file of run00 at ss_hot, ff_hot and tt): the quench loop came up set at power-up, and its hold-off after reset put `mr` at 25.4 to 28.0 ns, so the sweep's first photon at 30 ns came 1.5 to 4.6 ns after that re-arm. Whether the loop comes up set depends on the whole netlist's operating point, which attempt 6 changed.
+- **First fix, not enough**: the sweep's first photon at 40 ns and modelagree's fine events from 40 ns, coarse from 120 ns (commit 610145f). modelagree then gave 1.990 ns at ff_hot (the coarse "boundary + 100 ps" event), 0.084 ns at ss_cold, 0.030 ns or less elsewhere: ff_hot's boundary, taken 14.6 ns after the power-up hold-off, lay at onset phase 0.241 ns, 0.1 ns before that of the events that follow an event of the channel's own.
+- **The boundary against the time since the last recharge**, measured in a scratch copy (modelchar's sweep after a conditioning photon at 40 ns, fine d4w1, whose `mr` comes at ~51 ns; the sweep photon 11, 25, 60 and 120 ns after that `mr`; ss_hot and ff_hot): onset phase of the boundary 0.190, 0.241, 0.209, 0.189 ns at ss_hot, and 0.335, 0.344, 0.343, 0.303 ns at ff_hot: within 0.05 ns after any of the channel's own events, but 0.1 ns earlier 1.5 ns after a power-up hold-off at ss_hot (0.100) and 14.6 ns after one at ff_hot (0.241). Not looked into further: what in the power-up hold-off (the SPAD latched from t = 0 and the anode held high until it) leaves the trigger or the anode different.
+- **Second fix, not enough**: both decks put a conditioning photon (fine d4w1, at 40 ns) before the events they time, so every timed event follows one of the channel's own events; the characterisation swept from 68 ns (17 ns after the conditioning `mr`) and modelagree compared fine events from 62 ns and coarse ones from 140 ns, not the conditioning one. modelagree then gave 1.972 ns at tt (the coarse "boundary + 100 ps" event at onset phase 0.278 ns caught on the earlier edge), 0.103 ns at ss_cold, 0.030 ns or less elsewhere. tt's boundary after 17 ns was at phase 0.178 ns; measured after 25 and 60 ns it is 0.248 ns (scratch copy, as above), and after a coarse event (23 to 25 ns after its `mr`) later than 0.278 ns.
+- **Fix**: the characterisation's sweep 60 ns after the conditioning `mr` (T_PHOTON = 111 ns in model/characterise.py), a history inside each measured range and nearer the spacing of the rate row's photons at 3 Mc/s (333 ns on average) than 11 to 25 ns; modelagree as in the second fix. The table remade with it (`signoff sim signoff/channel.toml modelchar --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 5`, modelcharcosim at tt, `model.characterise collect`; boundaries at onset phase 0.248, 0.162, 0.209, 0.343 and 0.264 ns at tt, ss_cold, ss_hot, ff_hot and sf_cold), then `signoff sim signoff/channel.toml modelagree --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0 -j 5`: **0.071 ns** at worst (ss_cold; 0.054 at sf_cold, 0.023 or less elsewhere), and modelrate at tt 0.548 %. The model's capture boundary is one figure a corner: the boundary's own spread with history (up to 0.07 ns measured, more after a power-up hold-off) takes most of modelagree's 0.1 ns either side of it, so a later logic or core change may move a corner across it again; the next step would be a boundary that depends on the time since the last recharge, in the table and the model.
