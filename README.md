@@ -10,16 +10,18 @@ hold-off in SystemVerilog on sky130_fd_sc_hd. It quenches an avalanche within
 row line. The bench SPAD is a Verilog-A model after the Mita I-V form.
 
 All three stages of the channel's architecture are built, and the fourth, the
-specification's sign-off, is done but for one row: the whole channel on
-transistors at five corners and over mismatch; the sense, quench and recharge
-core drawn (`layout/core.py`, klayout.db), clean in DRC and LVS, and every
-channel row simulated on its extraction; the hold-off logic through the stock
-OpenROAD flow, whose netlist after clock-tree synthesis every transistor deck
-simulates; the logic's own self-checking bench; a real-number system model
-(`model/`) with its transistor-made corner table; and a datasheet
-(`docs/datasheet.md`). The re-arm has no race: the recharge pulse's first
-clock `mr` resets the sense trigger. One row stays open: the flow misses
-500 MHz at its slow corner by 0.127 ns after five recorded attempts (below).
+specification's sign-off, is done: the whole channel on transistors at five
+corners and over mismatch; the sense, quench and recharge core drawn
+(`layout/core.py`, klayout.db), clean in DRC and LVS, and every channel row
+simulated on its extraction; the hold-off logic through the stock OpenROAD
+flow at 500 MHz, closed at the flow's slow corner in attempt 6 (below),
+whose netlist after clock-tree synthesis every transistor deck simulates;
+the logic's own self-checking bench; a real-number system model (`model/`)
+with its transistor-made corner table; and a datasheet (`docs/datasheet.md`).
+The re-arm has no race: the recharge pulse's first clock `mr` resets the
+sense trigger. The modes beyond the specification (force-off, a second
+threshold for high-resistance SPADs, junctions to 1 pF) and the row driver's
+layout are not built yet.
 
 `signoff` is a tool this project needs (section Sign-off): only a last line
 of SIGNOFF PASS is signed off.
@@ -135,27 +137,26 @@ idle_current, 106.5 uA and 79.0 uA at tt;
 `dead_follows_sense` and `reset_holds_mr` by the logic bench (470 failures;
 2308 reset failures).
 
-**The open row.** The flow misses 500 MHz at its slow corner, the kit's
-ss_n40C_1v60 Liberty, by 0.127 ns (nine endpoints, -0.57 ns in all). Five
-recorded attempts (docs/failures.md): -1.17 ns (the LFSR logic), -0.72 ns
-(the down counter through ORFS's own synthesis), -0.27 ns (the project's
-slow-corner synthesis and an sdlclkp_4 main gate), -0.127 ns (attempt 4,
-committed: a dlclkp_4 main gate whose GATE is one nand3, its loop now +0.25
-ns; flops without asynchronous reset where a synchronous clear serves), and
-attempt 5 in scratch copies, best -0.062 ns (a light copy of rch, a
-registered borrow, the counter as kit cells: two more flops on the step
-clock and still short, so not taken). The floor, from the routed cells: at
-that corner a flop's clock-to-Q is 0.72 to 1.02 ns and its setup 0.11 to
-0.32 ns, so a counter bit with its borrow, toggle and load choice needs 2.14
-ns, and with the borrow registered the control paths from a loaded flop
-through two cells stay 0.01 to 0.17 ns short; the next step needs a third
-added flop on the step clock. The project's own timing of its Yosys netlist
-without wires (`make logic-sta`, `holdoff_sta` in signoff/pending) gives
--0.29 ns at ss_n40C_1v60 and -0.05 ns at ss_100C_1v60. On transistors at the
-specification's slow corners (ss_cold: -20 C, 1.62 V; ss_hot), every event
-of every deck is counted and timed.
+**500 MHz at the flow's slow corner (attempt 6).** The row was open after
+five recorded attempts (-0.127 ns on attempt 4's committed logic; the floor,
+from the routed cells: a flop's clock-to-Q is 0.72 to 1.02 ns and its setup
+0.11 to 0.32 ns at the kit's ss_n40C_1v60 Liberty, so a cycle holds a light
+flop and three cells, or a loaded flop and one or two). Attempt 6 (commit
+154dead; docs/failures.md, "Logic, attempt 6", with OpenSTA's paths) keeps
+the binary down counter and gives each next state at most two cells after a
+loaded flop: the counter's choice of load (delay or width code) has its own
+select, `uwn`, a flop on the main gate's output whose value is set an edge
+before it is used, so it launches 0.45 ns before the step clock's flops;
+load or count is one nand2 of two flops; the counter takes the code less 2,
+so its terminal count is one nor3 from a registered borrow flag `z3n`; the
+hold-off state is a flop and a copy, each read by about six pins; rch's and
+mr's next states are instantiated kit cells. Two flops were added on
+every-cycle clocks (uwn, z3n), of the three the issue allowed, for 0.13 pJ
+an event at tt. The flow's slack is **+0.078 ns** (hold +0.108 ns, routed
+DRC 0, TNS 0), and the project's own timing of its Yosys netlist without
+wires (`make logic-sta`) +0.041 ns at ss_n40C_1v60.
 
-The logic after the flow: 115 kit cells (248 in the second stage). Also
+The logic after the flow: 121 kit cells (248 in the second stage). Also
 printed by the benches (same run): deadfine's d0w1 5.63 to 8.35 ns; the
 train's shortest low gap between row pulses 1.97 ns and largest SPAD charge
 per avalanche 1.16 pC; the reset bench re-arms 17.4 to 18.8 ns after a
@@ -222,13 +223,23 @@ d_cosim.
   kit `dlclkp_4` (issue 11; an `sdlclkp_4` before, whose enable setup was
   0.2 ns longer at the slow corner): its GATE is one nand3 of `s2n` (the
   synchroniser's second stage stored inverted), `armed_q` and the
-  asynchronous `~sense & rst_n` (one nor2b). s1, s2n, busy, the counter and
-  its flags have no asynchronous reset (a synchronous clear, as reset holds
-  the gate open); rch, mr, pen and armed_q keep theirs. Beside the main gate:
-  a gate for the step clock (`u_cg_step`, a dlclkp_4), one for the coarse
-  prescaler, one for the reset synchroniser (it runs only while a release
-  passes), and a kit clock delay buffer (`clkdlybuf4s15_1`) for the flops
-  that see every gated edge. Still only the main gate sees the free clock.
+  asynchronous `~sense & rst_n` (one nor2b). s1, s2n, busy, busy_c, the
+  counter and its flags have no asynchronous reset (a synchronous clear, as
+  reset holds the gate open); rch, mr, pen and armed_q keep theirs. Beside
+  the main gate: a gate for the step clock (`u_cg_step`, a dlclkp_4), one
+  for the coarse prescaler, one for the reset synchroniser (it runs only
+  while a release passes), and a kit clock delay buffer (`clkdlybuf4s15_1`)
+  for the flops that see every gated edge. Still only the main gate sees the
+  free clock. Attempt 6 (issue 16): the counter is loaded with the code less
+  2 and its borrow into bits 3 and 4 is a registered flag (`z3n`); which code
+  it loads is chosen by `uwn`, a flop on the main gate's output (so 16 flops
+  see every gated edge in a fine hold-off, 14 before); the synchroniser is
+  held clear for the whole of `busy` rather than of `rch` (both end at the
+  same edge, so events are timed as before); `armed_q` follows busy, its
+  copy busy_c and pen (no longer rch); the choice of E0's load for `dly` = 0
+  is registered one gated edge before E0, so a `dly` change between 0 and
+  another value in the clock before E0 tears, within the bound, as any
+  change at E0 may.
 - **Sense trigger reset by `mr` (issue 11, design review D2):** the sense
   block has the port `mr`; while `mr` is high its node x is pulled high and
   the input NMOS's footer is off, so `sense` is low before `mr` ends whatever
