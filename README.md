@@ -61,19 +61,19 @@ fails otherwise).
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit d240487 with the shared
-documents beside it and an empty HOME (2026-12-23, 8 cores, 27.4 min wall for
-the whole CI, 144.0 core-minutes, exit 0):
+Run: `bash .ci/run` on a clean clone of commit d283477 with the shared
+documents beside it and an empty HOME (2026-12-23, 8 cores, 34.6 min wall for
+the whole CI, 188.1 core-minutes, exit 0):
 
 - `signoff run signoff/core.toml`: **SIGNOFF PASS** (drc in KLayout's deck
   and Magic's full rules, lvs, pex, and core_quench_time at all five corners
   on the extraction; area recorded).
-- `signoff run signoff/channel.toml`: **SIGNOFF OPEN**: every row met at
+- `signoff run signoff/channel.toml`: **SIGNOFF PASS**: every row met at
   every corner it names, on the core's extraction and the flow's netlist
-  after clock-tree synthesis, but one: **flow_setup_slack**, -0.127 ns at the
-  flow's slow corner (listed in `signoff/pending` after five recorded
-  attempts and the floor analysis, docs/failures.md). All five planted
-  faults are caught. Device bypass is off in every run.
+  after clock-tree synthesis, flow_setup_slack included (+0.078 ns at the
+  flow's slow corner, logic attempt 6). All five planted faults are caught.
+  Device bypass is off in every run. `signoff/pending` holds one own item,
+  the logic's energy a cycle against the architecture's budget (not a row).
 
 Every figure is that run's, the worst over the corners (and mismatch samples,
 event phases) the row names, with the core extracted (capacitance only) in
@@ -94,23 +94,23 @@ full table, with least, typical and greatest, is in `docs/datasheet.md`
 | quench_time_mismatch | <= 3 ns | 1.212 ns | ss_cold, sample 3 of 30 | quench |
 | recharge_time | <= 2 ns | 0.695 ns | ss_hot | recharge |
 | recharge_time_mismatch | <= 2 ns | 0.708 ns | ss_hot, sample 18 of 30 | recharge |
-| dead_time_fine_d4 | 10 to 18 ns | 13.63 to 16.35 ns | 40 events: 8 phases x 5 corners | deadfine |
-| dead_time_fine_d31 | 64 to 72 ns | 67.87 to 70.09 ns | 20 events | deadfine |
-| dead_time_coarse_d4 | 80 to 88 ns | 83.88 to 86.12 ns | 20 events | deadcoarse |
+| dead_time_fine_d4 | 10 to 18 ns | 13.59 to 16.30 ns | 40 events: 8 phases x 5 corners | deadfine |
+| dead_time_fine_d31 | 64 to 72 ns | 67.84 to 70.07 ns | 20 events | deadfine |
+| dead_time_coarse_d4 | 80 to 88 ns | 83.86 to 86.13 ns | 20 events | deadcoarse |
 | dead_time_coarse_d31 | 512 to 520 ns | 515.9 to 517.6 ns | 10 events | deadcoarse |
-| idle_current | <= 20 uA | 3.24 uA | tt | idle |
-| energy_per_count | <= 15 pJ | 11.87 pJ (core 0.80, row driver 1.10, logic 9.97) | tt | energy |
-| stopped_clock_current (stretch) | <= 5 uA | 0.97 uA | ff_hot | stopped |
-| min_fine_dead_time (stretch) | <= 8 ns | 7.60 ns | tt, worst of 8 phases | deadmin |
-| model_dead_time_agreement | <= 1 ns | 0.046 ns (0.011 to 0.046) | ss_hot; 6 events at each corner | modelagree (transistors and model) |
-| model_count_rate | <= 1 % | 0.54 % | tt, 1,000,000 photons, seed fixed before the first run | modelrate |
+| idle_current | <= 20 uA | 3.28 uA | tt | idle |
+| energy_per_count | <= 15 pJ | 12.00 pJ (core 0.82, row driver 1.10, logic 10.08) | tt | energy |
+| stopped_clock_current (stretch) | <= 5 uA | 1.00 uA | ff_hot | stopped |
+| min_fine_dead_time (stretch) | <= 8 ns | 7.58 ns | tt, worst of 8 phases | deadmin |
+| model_dead_time_agreement | <= 1 ns | 0.071 ns (0.007 to 0.071) | ss_cold; 6 events at each corner | modelagree (transistors and model) |
+| model_count_rate | <= 1 % | 0.55 % | tt, 1,000,000 photons, seed fixed before the first run | modelrate |
 | model_count_rate_photons | >= 100,000 | 1,000,000 | tt | modelrate |
 | logic_bench_failures | 0 | 0 | RTL, zero delay | logicbench (tb/holdoff_tb.sv) |
 | logic_bench_checks | >= 100 | 8068 | | logicbench |
 | logic_reset_failures | 0 | 0 | | logicbench |
 | flow_clock_period | <= 2 ns | 2.0 ns | | flow (ORFS, sky130hd) |
-| flow_setup_slack | >= 0 ns | **-0.127 ns, missed** | ss_n40C_1v60 Liberty | flow |
-| flow_hold_slack | >= 0 ns | +0.089 ns | ff_n40C_1v95 Liberty | flow |
+| flow_setup_slack | >= 0 ns | +0.078 ns | ss_n40C_1v60 Liberty | flow |
+| flow_hold_slack | >= 0 ns | +0.108 ns | ff_n40C_1v95 Liberty | flow |
 | flow_drc_violations | 0 | 0 | routed block | flow |
 | core_quench_time (signoff/core.toml) | <= 3 ns | 1.183 ns | ss_cold (0.84 to 1.18 over 5 corners) | corequench (benches/quench.sp on `core` alone) |
 
@@ -132,7 +132,7 @@ core redraw"): both rows catch the old race.
 Planted faults (each a patch applied to a copy by the same run; all five
 caught): `state_on_free_clock` (the step gate on the free clock) and
 `sync_on_free_clock` (the two synchroniser flops on the free clock) by
-idle_current, 106.5 uA and 79.0 uA at tt;
+idle_current, 112.1 uA and 79.0 uA at tt;
 `sync_on_free_clock_structure` by the own test of the clock structure;
 `dead_follows_sense` and `reset_holds_mr` by the logic bench (470 failures;
 2308 reset failures).
@@ -157,12 +157,14 @@ DRC 0, TNS 0), and the project's own timing of its Yosys netlist without
 wires (`make logic-sta`) +0.041 ns at ss_n40C_1v60.
 
 The logic after the flow: 121 kit cells (248 in the second stage). Also
-printed by the benches (same run): deadfine's d0w1 5.63 to 8.35 ns; the
+printed by the benches (same run): deadfine's d0w1 5.59 to 8.30 ns; the
 train's shortest low gap between row pulses 1.97 ns and largest SPAD charge
-per avalanche 1.16 pC; the reset bench re-arms 17.4 to 18.8 ns after a
+per avalanche 1.16 pC; the reset bench re-arms 17.5 to 18.8 ns after a
 release (allowed: the hold-off + 8 ns + the reset synchroniser's 2 clocks).
-The model's corner table (model/params.csv, the steps of `make model-params`
-on commit 7bf96de, the same design as d240487).
+The model's corner table (model/params.csv) is from the steps of `make
+model-params` on logic attempt 6 (its header names the commit; the logic and
+core are d283477's), with the characterisation's photon 60 ns after a
+conditioning event (docs/failures.md, "Model table on attempt 6's logic").
 
 The drawn core (`signoff/core.toml`, same run): **260.88 um^2** (19.51 x
 13.38 um; `core.area_um2`; 234.13 um^2 before the `mr` reset's four
@@ -171,7 +173,7 @@ in all (`core.wiring_fF`), 3.0 fF of it on the anode. The anode's
 capacitance as the avalanche sees it, devices and extracted wiring together
 (bench `coreload`), is **26.1 fF at tt**, 23.5 to 28.4 fF over the five
 corners (`signoff sim signoff/core.toml coreload --corner
-tt,ss_cold,ss_hot,ff_hot,sf_cold` on commit 7342a90, whose layout d240487
+tt,ss_cold,ss_hot,ff_hot,sf_cold` on commit 7342a90, whose layout d283477
 holds unchanged), against the front-end budget of 50 fF in the channel's
 architecture (section "Blocks, ports, budgets").
 `coreload` has no row, so `signoff run` does not run it.
@@ -210,7 +212,8 @@ design it shows; `docs/datasheet.md` names each one's run and commit.
 `docs/train_event.png` is generated by `meas/plot_event.py` from the train
 bench at tt (`make sim`, which writes the same plot to build/sim/event.png),
 run on commit bf61856: the redrawn core extracted, the logic as RTL through
-d_cosim.
+d_cosim. `make sim` run again on logic attempt 6 (commit 8c951ef) wrote the
+same file byte for byte, so the committed plot stands for it.
 
 ## Changes against the channel's architecture
 
@@ -330,40 +333,43 @@ phase); `python3 meas/core_minutes.py` prints this table at the end of CI.
 | phase | wall (min) | core-minutes |
 |---|---|---|
 | setup (pip) | 0.0 | 0.0 |
-| build (make all: OSDI, logic, the flow to clock-tree synthesis, train, GDS) | 0.4 | 0.4 |
-| pytest (271 passed, 1 xfailed) | 0.4 | 0.5 |
-| signoff run signoff/core.toml (drc, lvs, pex, corequench) | 0.1 | 0.3 |
-| signoff run signoff/channel.toml (rows, planted faults) | 26.4 | 142.7 |
-| **all of CI** | **27.4** | **144.0** |
+| build (make all: OSDI, logic, the flow to clock-tree synthesis, train, GDS) | 0.5 | 0.5 |
+| pytest (291 passed) | 0.6 | 0.6 |
+| signoff run signoff/core.toml (drc, lvs, pex, corequench) | 0.1 | 0.4 |
+| signoff run signoff/channel.toml (rows, planted faults) | 33.5 | 186.5 |
+| **all of CI** | **34.6** | **188.1** |
 
 The channel's sign-off phase by bench (each run's log time less its deck's;
 one core a run):
 
 | bench | runs | core-minutes | longest run (min) |
 |---|---|---|---|
-| deadcoarse | 5 | 53.1 | 15.0 |
-| deadfine | 5 | 21.9 | 5.2 |
-| deadmin | 1 | 1.2 | 1.2 |
-| energy | 1 | 1.8 | 1.8 |
-| idle | 1 | 1.4 | 1.4 |
-| quench | 155 | 7.3 | 0.1 |
-| recharge | 157 | 16.0 | 0.1 |
-| reset | 5 | 8.5 | 1.8 |
-| stopped | 1 | 1.2 | 1.2 |
-| train | 5 | 5.6 | 1.1 |
-| planted faults' reruns (idle x2) | 2 | 3.7 | 1.9 |
-| all decks | | 121.7 | |
+| deadcoarse | 5 | 69.6 | 18.0 |
+| deadfine | 5 | 33.0 | 7.5 |
+| deadmin | 1 | 1.5 | 1.5 |
+| energy | 1 | 2.9 | 2.9 |
+| idle | 1 | 2.1 | 2.1 |
+| quench | 155 | 8.5 | 0.1 |
+| recharge | 157 | 18.0 | 0.2 |
+| reset | 5 | 12.9 | 3.0 |
+| stopped | 1 | 1.7 | 1.7 |
+| train | 5 | 6.5 | 1.3 |
+| planted faults' reruns (idle x2) | 2 | 5.2 | 2.7 |
+| all decks | | 161.7 | |
 
-The other 21.0 core-minutes of the channel's phase are the command benches
+The other 24.8 core-minutes of the channel's phase are the command benches
 (the flow from placement to its final reports, modelagree's transistor runs
 and model runs at five corners, modelrate's 1,000,000 photons, the logic
 bench), the planted faults' builds (two flow runs to clock-tree synthesis)
 and signoff's own work; `meas/core_minutes.py` does not split them by bench.
-Against the previous stage's run (93.6 core-minutes, decks 80.6): device
-bypass is off (the dead-time decks 46.5 to 75.0 core-minutes), and the
-recharge deck holds three cores in one run (8.3 to 16.0).
+Against the previous stage's run (144.0 core-minutes, decks 121.7), the
+transistor decks take 1.2 to 1.5 times as long on attempt 6's logic
+(deadfine 21.9 to 33.0, deadcoarse 53.1 to 69.6, reset 8.5 to 12.9): the
+cause was not looked into (the netlist has 121 cells against 115, and two
+more flops switch every gated cycle). **Only 11.9 core-minutes are left
+under the 200 for stages 5 and 6**, which had planned some 30.
 
 On two cores, estimated (not measured): the serial phases as they are
-(0.9 min) plus the channel's 142.7 core-minutes over two cores, about
-72 minutes, inside CI's 120; the longest single run (deadcoarse at one
-corner, 15.0 min) fits beside the rest.
+(1.1 min) plus the channel's 186.5 core-minutes over two cores, about
+95 minutes, inside CI's 120; the longest single run (deadcoarse at one
+corner, 18.0 min) fits beside the rest.

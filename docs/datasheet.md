@@ -53,11 +53,13 @@ limits files) and the project's own rows. No figure of a row is typed
 anywhere else in this datasheet.
 
 <!-- figures: begin -->
-Made by `docs/make_datasheet.py` from the `spec/values.csv` files of the clean-clone CI run (`bash .ci/run`, empty HOME, 8 cores, 2026-12-23): `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` (commit d240487).
+Made by `docs/make_datasheet.py` from the `spec/values.csv` files of the clean-clone CI run (`bash .ci/run`, empty HOME, 8 cores, 2026-12-23; 34.6 min, 188.1 core-minutes, exit 0): `signoff run signoff/channel.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS) (commit d283477).
 Least, typical and greatest are over every corner, event and mismatch sample the row names;
 typical is the value (or range of values) at tt. Rows of a command that no simulation corner
 bears on (the logic bench, the flow) carry the label tt; the flow's slacks are the worst over
 its own slow and fast corners (the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty).
+Every [[spec]] row of both configurations is here: the locked limits files' rows, then each
+configuration's own rows (marked "own row": the project's, not in the locked file).
 
 | row | condition | limit | least | typical (tt) | greatest | nearest its limit at | status | configuration, bench, corners |
 |---|---|---|---|---|---|---|---|---|
@@ -71,24 +73,28 @@ its own slow and fast corners (the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty).
 | quench_time_mismatch | the same, over 30 mismatch samples at every corner | <= 3 ns | 0.8303 | 0.9356 to 0.9798 | 1.212 | ss_cold sample 3 | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
 | recharge_time | recharge pulse start to 90% of the excess bias | <= 2 ns | 0.4212 | 0.4982 | 0.6945 | ss_hot | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | recharge_time_mismatch | the same, over 30 mismatch samples at every corner | <= 2 ns | 0.4166 | 0.4915 to 0.5066 | 0.7082 | ss_hot sample 18 | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
-| dead_time_fine_d4 | onset to re-armed, fine range, delay 4, width 1, at every event phase tried | 10 to 18 ns | 13.63 | 13.86 to 15.59 | 16.35 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| dead_time_fine_d31 | onset to re-armed, fine range, delay 31, width 1 | 64 to 72 ns | 67.87 | 68.09 to 69.59 | 70.09 | ss_hot | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| dead_time_coarse_d4 | onset to re-armed, coarse range, delay 4, width 1 | 80 to 88 ns | 83.88 | 84.09 to 85.59 | 86.12 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_fine_d4 | onset to re-armed, fine range, delay 4, width 1, at every event phase tried | 10 to 18 ns | 13.59 | 13.84 to 15.6 | 16.3 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_fine_d31 | onset to re-armed, fine range, delay 31, width 1 | 64 to 72 ns | 67.84 | 68.09 to 69.6 | 70.07 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_coarse_d4 | onset to re-armed, coarse range, delay 4, width 1 | 80 to 88 ns | 83.86 | 84.11 to 85.61 | 86.13 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | dead_time_coarse_d31 | onset to re-armed, coarse range, delay 31, width 1 | 512 to 520 ns | 515.9 | 516.1 to 517.1 | 517.6 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| idle_current | 1.8 V supply current, armed, bench clock running at 500 MHz, from a transient | <= 20 uA | 3.244 | 3.244 | 3.244 | tt | met | `signoff/channel.toml`, idle: tt |
-| energy_per_count | energy from the 1.8 V supply per counted avalanche above idle, 20 ns hold-off | <= 15 pJ | 11.87 | 11.87 | 11.87 | tt | met | `signoff/channel.toml`, energy: tt |
-| stopped_clock_current | 1.8 V supply current, armed, bench clock stopped (stretch) | <= 5 uA | 0.9744 | - | 0.9744 | ff_hot | met | `signoff/channel.toml`, stopped: ff_hot |
-| min_fine_dead_time | shortest fine-range dead time, onset to re-armed, at the worst event phase (stretch) | <= 8 ns | 7.6 | 7.6 | 7.6 | tt | met | `signoff/channel.toml`, deadmin: tt |
-| model_dead_time_agreement | largest \|model - transistors\| dead time at the same event phase, over the codes and phases run | <= 1 ns | 0.01138 | 0.01674 | 0.04624 | ss_hot | met | `signoff/channel.toml`, modelagree: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| model_count_rate | \|counted rate - n/(1+n tau)\| / (n/(1+n tau)) at 3 Mc/s and 20 ns hold-off | <= 1 % | 0.5448 | 0.5448 | 0.5448 | tt | met | `signoff/channel.toml`, modelrate: tt |
+| idle_current | 1.8 V supply current, armed, bench clock running at 500 MHz, from a transient | <= 20 uA | 3.28 | 3.28 | 3.28 | tt | met | `signoff/channel.toml`, idle: tt |
+| energy_per_count | energy from the 1.8 V supply per counted avalanche above idle, 20 ns hold-off | <= 15 pJ | 12 | 12 | 12 | tt | met | `signoff/channel.toml`, energy: tt |
+| stopped_clock_current | 1.8 V supply current, armed, bench clock stopped (stretch) | <= 5 uA | 1.001 | - | 1.001 | ff_hot | met | `signoff/channel.toml`, stopped: ff_hot |
+| min_fine_dead_time | shortest fine-range dead time, onset to re-armed, at the worst event phase (stretch) | <= 8 ns | 7.583 | 7.583 | 7.583 | tt | met | `signoff/channel.toml`, deadmin: tt |
+| model_dead_time_agreement | largest \|model - transistors\| dead time at the same event phase, over the codes and phases run | <= 1 ns | 0.007425 | 0.02326 | 0.07093 | ss_cold | met | `signoff/channel.toml`, modelagree: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| model_count_rate | \|counted rate - n/(1+n tau)\| / (n/(1+n tau)) at 3 Mc/s and 20 ns hold-off | <= 1 % | 0.5484 | 0.5484 | 0.5484 | tt | met | `signoff/channel.toml`, modelrate: tt |
 | model_count_rate_photons | photons in that run | >= 1e+05 | 1e+06 | 1e+06 | 1e+06 | tt | met | `signoff/channel.toml`, modelrate: tt |
 | logic_bench_failures | logic_bench_failures | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, logicbench: tt |
 | logic_bench_checks | self-checked dead times and counts in that bench | >= 100 | 8068 | 8068 | 8068 | tt | met | `signoff/channel.toml`, logicbench: tt |
 | logic_reset_failures | logic_reset_failures | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, logicbench: tt |
 | flow_clock_period | flow_clock_period | <= 2 ns | 2 | 2 | 2 | tt | met | `signoff/channel.toml`, flow: tt |
-| flow_setup_slack | flow_setup_slack | >= 0 ns | -0.1273 | -0.1273 | -0.1273 | tt | **missed** | `signoff/channel.toml`, flow: tt |
-| flow_hold_slack | flow_hold_slack | >= 0 ns | 0.08948 | 0.08948 | 0.08948 | tt | met | `signoff/channel.toml`, flow: tt |
+| flow_setup_slack | flow_setup_slack | >= 0 ns | 0.07751 | 0.07751 | 0.07751 | tt | met | `signoff/channel.toml`, flow: tt |
+| flow_hold_slack | flow_hold_slack | >= 0 ns | 0.1084 | 0.1084 | 0.1084 | tt | met | `signoff/channel.toml`, flow: tt |
 | flow_drc_violations | flow_drc_violations | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, flow: tt |
+| rearm_margin | re-arm margin: mr falling through VDD/2 less sense falling through VDD/2 (one 2 ns clock of mr) | >= 1 ns | 1.647 | 1.767 | 1.822 | ss_cold | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| rearm_margin_mismatch | the same, over 30 mismatch samples at every corner | >= 1 ns | 1.608 | 1.749 to 1.785 | 1.834 | ss_cold sample 30 | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
+| rearm_cut_mr | mr cut to 1.0 ns: the anode's highest level from MR's gate off (11.3 ns) to 20 ns | <= 0.12 V | 0.05181 | 0.07143 | 0.09032 | sf_cold | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| photon_under_mr | a photon under MR (11 ns, mr 10-12 ns): mr at VDD/2 falling until the anode reaches vex, so it is quenched and held with sense high, a new event | <= 1.8 ns | 0.7936 | - | 1.197 | ss_hot rbrk=2000 | met | `signoff/channel.toml` (own row), recharge: ss_hot, at rbrk = 1000, 2000 |
 | core_quench_time | avalanche onset to the anode at the excess bias, on the extracted core alone with the bench SPAD | <= 3 ns | 0.8399 | 0.9538 | 1.183 | ss_cold | met | `signoff/core.toml`, corequench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 <!-- figures: end -->
 
@@ -153,7 +159,7 @@ dashed for rbrk = 5.65 kohm, which the channel does not detect (below).
 
 `deadtime.png` (`docs/plot_deadtime.py`, from the values of the CI run named
 under Figures): each event's dead time less its hold-off (the latency), at
-every event phase and corner: 3.6 to 6.4 ns, inside the rows' 0 to 8 ns.
+every event phase and corner: 3.6 to 6.3 ns, inside the rows' 0 to 8 ns.
 Only the codes d4w1 and d31w1 in each range were simulated on transistors;
 the latency does not depend on the code (it lies in the synchroniser and the
 re-arm path), and the model's agreement with the transistors (row
