@@ -37,7 +37,7 @@ link_design holdoff
 create_clock -name clk -period 2.0 [get_ports clk]
 set_propagated_clock [all_clocks]
 set_input_transition 0.1 [all_inputs]
-set async_in [get_ports {rst_n sense dly* wid* coarse}]
+set async_in [get_ports {rst_n sense dly* wid* coarse off}]
 set_input_delay 0 -clock clk $async_in
 set_false_path -from $async_in
 

@@ -50,7 +50,7 @@ flow_need = @test -f $(FLOW_HOME)/Makefile || { echo "mk/flow.mk: no ORFS at FLO
   command -v $(OPENROAD) >/dev/null 2>&1 || { echo "mk/flow.mk: '$(OPENROAD)' not found on PATH: it runs the flow" >&2; exit 127; }
 
 # The post-CTS SPICE's port order: the transistor benches' (cells/channel.spice).
-FLOW_PORTS := clk rst_n sense dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse rch mr dead
+FLOW_PORTS := clk rst_n sense dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse off rch mr dead hold
 
 .PHONY: flow flow-report flow-netlist flow-clean
 

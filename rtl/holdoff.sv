@@ -115,9 +115,11 @@ module holdoff (
     input  wire [4:0] dly,     // delay code, quasi-static, asynchronous
     input  wire [4:0] wid,     // width code, quasi-static, asynchronous
     input  wire       coarse,  // step = 8 clocks when 1, 1 clock when 0
+    input  wire       off,     // force-off: asynchronous; while high no new event starts
     output logic      rch,     // recharge pulse: MQ held off
     output logic      mr,      // first clock of rch: recharge switch on
-    output wire       dead     // row output
+    output wire       dead,    // row output
+    output logic      hold     // to the core: MQ held on (SPAD off), the keeper off
 );
 
     // ------------------------------------------------------------------
@@ -137,9 +139,27 @@ module holdoff (
     // dlclkp_4's GATE setup is 0.37 ns (enable falling) against the
     // sdlclkp_4's 0.59 (its SCE OR sits inside the cell), and the nand3 is
     // ~0.2 ns.
-    wire quiet, gate_en;
-    sky130_fd_sc_hd__nor2b_1 u_quiet   (.A (sense), .B_N (rst_n), .Y (quiet));
-    sky130_fd_sc_hd__nand3_2 u_gate_en (.A (s2n), .B (armed_q), .C (quiet), .Y (gate_en));
+    // Force-off (the channel's architecture, section "Force-off input
+    // `off` (stage 5)"): the asynchronous term is sense ^ off, not sense.
+    // Held off, MQ holds the anode at VDD, so sense is high with `off`: the
+    // term is 0 and the gate shut although sense is high. A change of `off`
+    // makes the term 1 until sense follows it: `off` rising, until hold has
+    // raised the anode; `off` falling, until the off-recharge's mr has reset
+    // the trigger. From the off-recharge's first edge to mr's end the gate
+    // is held open by ofln, a flop on gclk_g straight into the nand4 (a
+    // bare mr must not stop the clock with MR on: design review T1). So
+    // `off` reaches the gate only as a change, and every timed input of the
+    // gate (s2n, armed_q, ofln) is a flop on gclk_g with no cell before the
+    // nand4 (design review V1).
+    logic hmn;                   // ~held-off mask (force-off), on gclk_g
+    logic ofln;                  // ~(off-recharge under way), on gclk_g
+    logic o1;                    // `off` sampled once, on rclk
+    logic bz;                    // busy, sampled on rclk (the off logic's own copy)
+    (* keep *) logic hq;         // hold's copy read inside (the port's flop drives the core)
+    wire sx, quiet, gate_en;
+    sky130_fd_sc_hd__xor2_1  u_sx      (.A (sense), .B (off), .X (sx));
+    sky130_fd_sc_hd__nor2b_1 u_quiet   (.A (sx), .B_N (rst_n), .Y (quiet));
+    sky130_fd_sc_hd__nand4_2 u_gate_en (.A (s2n), .B (armed_q), .C (quiet), .D (ofln), .Y (gate_en));
 
     sky130_fd_sc_hd__dlclkp_4 u_cg_main (
         .GATE (gate_en),
@@ -156,10 +176,16 @@ module holdoff (
     // only while rsync2 is low (in reset, and until the release has passed),
     // so that these two flops see no clock in a hold-off.
     // ------------------------------------------------------------------
-    wire rclk;
+    // rclk also carries the force-off synchroniser (o1 and hold, below): it
+    // runs while rsync2 is low or `off` differs from the mask hm (a flop on
+    // gclk_g, one xor2 and this nand2 from u_cg_rst's GATE):
+    // ~rsync2 | (off ^ hm), with ochn = off ^ hmn = ~(off ^ hm).
+    wire rclk, rgate, ochn;
+    sky130_fd_sc_hd__xor2_1  u_och   (.A (off), .B (hmn), .X (ochn));
+    sky130_fd_sc_hd__nand2_1 u_rgate (.A (rsync2), .B (ochn), .Y (rgate));
 
-    sky130_fd_sc_hd__dlclkp_1 u_cg_rst (
-        .GATE (~rsync2),
+    sky130_fd_sc_hd__dlclkp_2 u_cg_rst (
+        .GATE (rgate),
         .CLK  (gclk_g),
         .GCLK (rclk)
     );
@@ -191,7 +217,7 @@ module holdoff (
     // later, since at dly = 0 the recharge starts at E0 and sense may fall
     // before that edge.
     always_ff @(posedge gclk)
-        s1 <= sense & ~busy & rsync2;
+        s1 <= sense & ~busy & ~o1 & ~hq & ofln & rsync2;
 
     always_ff @(posedge gclk_g)
         s2n <= ~(s1 & ~busy & rsync2);
@@ -354,10 +380,18 @@ module holdoff (
     // gate 0.4 ns late at ss_cold and shortened the recharge: docs/failures.md.)
     // mr's next state, stp & ((start & dz) | (busy_c & hit & ~rch)), as kit
     // cells: two cells from the flops, then one a21boi.
+    // Force-off: while hold is set, the mr of an event's rch rise is not
+    // issued (its recharge waits for `off` to fall: hold in k_m2; E0 with
+    // dly = 0 comes before hold, since s1 is masked by o1 an edge before hold
+    // rises); the off-recharge (ofall: hold set, `off` fallen, no hold-off
+    // running, so pen is clear and stp is 1) issues mr for one gated clock,
+    // through k_m3.
+    wire ofall;
     sky130_fd_sc_hd__nand4b_1 k_m1 (.A_N(busy_c), .B(s1), .C(s2n), .D(dz), .Y(m_t1n));
-    sky130_fd_sc_hd__nor2_1   k_m2 (.A(hitn), .B(rch), .Y(m_h));
-    sky130_fd_sc_hd__nand2_1  k_m3 (.A(busy_c), .B(m_h), .Y(m_t2n));
+    sky130_fd_sc_hd__nor3_1   k_m2 (.A(hitn), .B(rch), .C(hq), .Y(m_h));
+    sky130_fd_sc_hd__a21oi_1  k_m3 (.A1(busy_c), .A2(m_h), .B1(ofall), .Y(m_t2n));
     sky130_fd_sc_hd__a21boi_1 k_m4 (.A1(m_t1n), .A2(m_t2n), .B1_N(stp), .Y(mr_d));
+    sky130_fd_sc_hd__nor3b_1  k_m5 (.A(o1), .B(bz), .C_N(hq), .Y(ofall));
 
     always_ff @(posedge gclk or negedge arst_n) begin
         if (!arst_n) mr <= 1'b0;
@@ -378,9 +412,37 @@ module holdoff (
     end
 
     // ------------------------------------------------------------------
+    // Force-off: o1 (`off` sampled) and hold on rclk, which runs only while a
+    // change of `off` passes (or in reset); the mask hmn on gclk_g.
+    //   `off` rises: o1 at the first gated edge (it masks sense at the row and
+    //   s1 from then), hold and hm at the second (MQ on, the keeper off).
+    //   No new event while hm; an event under way runs to its end, its mr
+    //   not issued, and hold stays set (hold & busy_c) until it has ended.
+    //   `off` falls: o1 at the first gated edge; at the second (hold set, o1
+    //   clear, no hold-off) hold clears, mr rises and s2n clears (ofall); at
+    //   the third mr clears, s2n sets and hm clears, since hold is clear.
+    //   The gate is held open by sense ^ off until mr has reset the trigger,
+    //   then by s2n; sense is masked from s1 and the row until hm clears.
+    //   The row stays low throughout.
+    //   Reset: o1 and hold follow `off` on rclk (rclk runs in reset), so
+    //   `off` in reset holds MQ on and a release with `off` high stays held.
+    // ------------------------------------------------------------------
+    always_ff @(posedge rclk) begin
+        o1   <= off;
+        bz   <= busy;
+        hq   <= o1 | (hq & bz);
+        hold <= o1 | (hold & bz);        // the same, for the port alone
+    end
+
+    always_ff @(posedge gclk_g) begin
+        hmn  <= ~(o1 | (~hmn & hq));
+        ofln <= o1 | bz | ~hq;           // ~ofall, from the flops
+    end
+
+    // ------------------------------------------------------------------
     // Row output: an armed channel marks onset at once through sense
     // ------------------------------------------------------------------
-    assign dead = busy | (sense & armed_q) | reset_active;
+    assign dead = busy | (sense & armed_q & ~o1 & ~hq & ofln) | reset_active;
 
 endmodule
 

@@ -40,13 +40,13 @@ module holdoff_tb;
     localparam real EPS = 0.001;   // time match tolerance, ns
 
     logic       clk = 1'b0, clk_run = 1'b1;
-    logic       rst_n = 1'b1, sense = 1'b0, coarse = 1'b0;
+    logic       rst_n = 1'b1, sense = 1'b0, coarse = 1'b0, off = 1'b0;
     logic [4:0] dly = 5'd0, wid = 5'd0;
-    wire        rch, mr, dead;
+    wire        rch, mr, dead, hold;
 
     holdoff dut (
         .clk (clk), .rst_n (rst_n), .sense (sense), .dly (dly), .wid (wid),
-        .coarse (coarse), .rch (rch), .mr (mr), .dead (dead)
+        .coarse (coarse), .off (off), .rch (rch), .mr (mr), .dead (dead), .hold (hold)
     );
 
     // Free clock; clk_run = 0 stops it low (edges stay on the same grid).

@@ -41,11 +41,11 @@ set_input_transition 0.1 [all_inputs]
 
 # The analog receivers' gates: the quench predriver's and the recharge
 # driver's first stage, and the row driver's input, each about 10 fF.
-set_load 0.010 [get_ports {rch mr dead}]
+set_load 0.010 [get_ports {rch mr dead hold}]
 
 # Asynchronous inputs: no hold or removal check (they are synchronised or
 # quasi-static), and a bound of one period on the path from the pin.
-set async_in [get_ports {rst_n sense dly[*] wid[*] coarse}]
+set async_in [get_ports {rst_n sense dly[*] wid[*] coarse off}]
 set_input_delay 0 -clock clk $async_in
 # Asynchronous inputs: a path bound only (one period, clock latency left out).
 set_max_delay $clk_period -ignore_clock_latency -from $async_in
