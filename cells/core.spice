@@ -9,7 +9,8 @@
 *
 * Ports: anode (the SPAD's anode), sense (to the logic), mr (the recharge
 * pulse's first clock, from the logic), ng (MR's gate, out: the re-armed
-* definition reads it), VDD, VSS. Internal: pg (MQ's gate).
+* definition reads it), hold (the logic's force-off, 0 or VDD: high holds MQ
+* on unless mr or ng is high, and switches the keeper off), VDD, VSS. Internal: pg (MQ's gate).
 * `mr` also resets the sense trigger (cells/sense.spice: x held high, sense
 * low, while mr is high), so the re-arm does not race the clock against the
 * trigger's slow recharge of x (the channel's architecture,
@@ -18,8 +19,8 @@
 .include quench.spice
 .include recharge.spice
 
-.subckt core anode sense mr ng VDD VSS
+.subckt core anode sense mr ng hold VDD VSS
 xsense anode sense mr VDD VSS sense
-xquench sense mr ng pg anode VDD VSS quench
-xrecharge mr pg ng anode VDD VSS recharge
+xquench sense mr ng hold pg anode VDD VSS quench
+xrecharge mr pg ng hold anode VDD VSS recharge
 .ends core

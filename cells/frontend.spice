@@ -5,12 +5,13 @@
 * or channel_cosim.spice with the logic through d_cosim).
 *
 * Ports: anode (to the SPAD), sense (to the logic), mr (recharge pulse from the
-* logic), dead (row request from the logic), row (the row line), VDD, VSS.
+* logic), dead (row request from the logic), hold (force-off
+* from the logic: holds MQ on and the keeper off), row (the row line), VDD, VSS.
 * Internal: ng (MR's gate, a port of the core: the re-armed definition reads it).
 .include core.spice
 .include rowdrv.spice
 
-.subckt frontend anode sense mr dead row VDD VSS
-xcore anode sense mr ng VDD VSS core
+.subckt frontend anode sense mr dead hold row VDD VSS
+xcore anode sense mr ng hold VDD VSS core
 xrowdrv dead row VDD VSS rowdrv
 .ends frontend

@@ -2,8 +2,12 @@
 *
 * What it does: MQ, a PMOS from VDD to the anode (gate pg, low = on), pulls the
 * anode to VDD once `sense` is high, taking the SPAD below breakdown.
-*   pg = NAND(sense, NOR(mr, ng)):  MQ is on only while sense is high AND mr is
-*   low AND ng (the recharge switch's gate) is low.
+*   pg = NOT((sense OR hold) AND NOR(mr, ng)):  MQ is on only while sense or
+*   hold is high AND mr is low AND ng (the recharge switch's gate) is low.
+* `hold` (the logic's registered force-off, 0 or VDD) holds MQ on, and so the
+* SPAD off, as a sense that stays high would; mr and ng still turn MQ off, so
+* the interlock is unchanged: MR turns on only once pg is high (the channel's
+* architecture, section "Force-off input `off` (stage 5)").
 * Interlock: MQ turns off as soon as the recharge pulse's first clock `mr`
 * rises (mr -> NOR -> NAND pull-up: two stages, the recharge driver waits for
 * pg high), and turns on again only once ng is back low. (Change against
@@ -17,6 +21,7 @@
 * <= 2 uA.
 *
 * Ports: sense (in), mr (in, first clock of rch), ng (in, MR's gate),
+*        hold (in, force-off: high holds MQ on unless mr or ng is high),
 *        pg (out, MQ's gate), anode (MQ's drain), VDD, VSS.
 * Budget (every corner): sense -> pg <= 0.5 ns; MQ takes the anode from 1.0 V
 *   to 1.2 V in <= 0.3 ns against the keeper; MQ's drain <= 20 fF on the
@@ -25,7 +30,7 @@
 *
 * Junction areas: W x 0.29 um extension; nf=2: drain = shared middle strip.
 
-.subckt quench sense mr ng pg anode VDD VSS
+.subckt quench sense mr ng hold pg anode VDD VSS
 * sense buffer, stage 1: smallest useful inverter, 1.8 fF on sense (tt)
 Xmpa sb sense VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmna sb sense VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -40,15 +45,25 @@ Xmpe1 e1 mr VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4
 Xmpe2 en ng e1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmne1 en mr VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmne2 en ng VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pg = NAND(s2, en), driving MQ's gate directly (pg's load 8 fF with MQ off,
-* 14 fF with MQ on, at tt, with the NAND's own drains).
-* series n 3 um each: sense -> pg (MQ on) 0.09 ns at tt, 0.13 ns at ss_hot
-* (budget 0.5); pg's fall, 90-10 %, 28 ps at tt, 41 ps at ss_hot
-Xmnn1 pg s2 nn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-Xmnn2 nn en VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-* parallel p 2 um each: pg rises (MQ off) fast on mr (interlock: 0.10 ns at
-* tt, 0.14 ns at ss) and on sense low (0.12 ns at tt, 0.18 ns at ss_cold)
-Xmpn1 pg s2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pg = NOT((s2 OR hold) AND en), an OAI21 driving MQ's gate directly (pg's
+* load 8 fF with MQ off, 14 fF with MQ on, at tt, with the gate's own drains).
+* series n 3 um each (s2, en): sense -> pg (MQ on) 0.09 ns at tt, 0.13 ns at
+* ss_hot before hold (budget 0.5); pg's fall, 90-10 %, 28 ps at tt, 41 ps at
+* ss_hot. nf=2 with pg on the outer strips (the layout's order)
+Xmnn1 pg s2 nn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.87 as=0.435 pd=7.16 ps=3.58
+Xmnn2 nn en VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.87 as=0.435 pd=7.16 ps=3.58
+* hold's n, beside s2's: one finger of the gate's 1.5 um strip; hold's
+* pg fall is timed only against the channel's 3 clocks + 3 ns, and one
+* finger keeps pg's added drain (shared with s2's) small
+Xmnh pg hold nn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* p side: en's 2 um in parallel, hold's 2 um in series with s2's 2 um. en's
+* pull-up alone raises pg on mr (the interlock: 0.10 ns at tt, 0.14 ns at ss
+* before hold); s2's goes through hold's (on while hold is low), which sits
+* at the VDD end so that its source node ph stays at VDD and adds nothing to
+* pg's fall. The series pair slows pg's rise on sense low (not timed: MQ
+* turns off on mr, before MR). 2 um: the strip's height in the layout
+Xmph ph hold VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmpn1 pg s2 ph VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmpn2 pg en VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MQ: 4 um (two fingers sharing the anode drain, 1.0 fF at tt) moves 250 fF
 * from 1.0 to 1.2 V in 0.19 ns at ss_hot, 0.21 ns at ss_cold (budget 0.3);

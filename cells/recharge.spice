@@ -8,8 +8,13 @@
 * The keeper MK, a weak always-on NMOS (gate at VDD), holds the armed anode at
 * 0 V against MQ's off-leakage. It is a stack of six long devices (one device
 * of this strength would need L ~ 60 um); only the top one sits on the anode.
+* While `hold` is high (force-off: MQ holds the anode at VDD) the keeper is
+* switched off by a series nfet MKH at the stack's VSS end, its gate holdn from
+* a small inverter of hold; nothing new is on the anode (the channel's
+* architecture, section "Force-off input `off` (stage 5)").
 *
 * Ports: mr (in), pg (in, MQ's gate from quench), ng (out, MR's gate),
+*        hold (in, force-off: high switches the keeper off),
 *        anode (MR's and MK's drain), VDD, VSS.
 * Budget (every corner): mr -> ng at VDD/2 <= 0.6 ns including the interlock;
 *   MR takes 250 fF from VDD (1.98 V at ff) to 0.12 V in <= 0.6 ns;
@@ -19,7 +24,7 @@
 *
 * Junction areas: W x 0.29 um extension; nf=2: drain = shared middle strip.
 
-.subckt recharge mr pg ng anode VDD VSS
+.subckt recharge mr pg ng hold anode VDD VSS
 * nm = NAND(mr, pg), driving the ng inverter's 4.5 um of gate. Series n
 * 1.5 um each: nm's fall raises ng, the timed edge (mr -> ng 0.26 ns at ss,
 * 0.15 ns of it the wait for pg; budget 0.6)
@@ -47,5 +52,13 @@ Xmk2 k1 VDD k2 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 
 Xmk3 k2 VDD k3 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmk4 k3 VDD k4 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmk5 k4 VDD k5 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmk6 k5 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmk6 k5 VDD k6 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keeper switch MKH: minimum width, in series with 60 um of keeper it changes
+* the keeper's current by well under 1 %; L=0.5 cuts its off-leakage (the
+* keeper's current while held off)
+Xmkh k6 holdn VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holdn = NOT hold: minimum devices; holdn drives MKH's gate and its wire
+* only, and its timing is not critical (the keeper's current is 0.1-2 uA)
+Xmhp holdn hold VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmhn holdn hold VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends recharge
