@@ -39,7 +39,8 @@ vwid1 wid1 0 0
 vwid2 wid2 0 0
 vwid3 wid3 0 0
 vwid4 wid4 0 0
-xcore anode sense mr ng vcore 0 core
+* hold (core's force-off port) tied low: not held off here
+xcore anode sense mr ng 0 vcore 0 core
 xrowdrv dead row vrowdrv 0 rowdrv
 xlogic clk rst_n sense dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse rch mr dead vlogic 0 holdoff
 crow row 0 {crow}

@@ -29,8 +29,8 @@ Cst stop 0 5f
 Rst stop 0 1e12
 Vmr mr 0 PWL(0 0 10n 0 10.05n {vdd} 12n {vdd} 12.05n 0)
 Xs anode sense mr VDD VSS sense
-Xq sense mr ng pg anode VDD VSS quench
-Xr mr pg ng anode VDD VSS recharge
+Xq sense mr ng VSS pg anode VDD VSS quench
+Xr mr pg ng VSS anode VDD VSS recharge
 * logic input on sense (a kit gate, ~2 fF)
 Csl sense 0 2f
 .ic v(anode)=0 v(stop)=0

@@ -39,15 +39,15 @@ V90 p90 0 {0.9*vdd}
 Vs1 s1 0 PWL(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0)
 Vm1 m1 0 PWL(0 0 6n 0 6.05n {vdd} 8n {vdd} 8.05n 0)
 Vn1 n1 0 PWL(0 0 6.4n 0 6.45n {vdd} 8.4n {vdd} 8.45n 0)
-Xq1 s1 m1 n1 pg1 a1 VDD VSS quench
+Xq1 s1 m1 n1 VSS pg1 a1 VDD VSS quench
 Ca1 a1 0 250f
 Cs1 s1 0 2f
 
 * 2: MQ time. sense high (pg low), anode held at 1.0 V until 5 ns
 Vs2 s2 0 {vdd}
 Vz z 0 0
-Xq2 s2 z z pg2 a2 VDD VSS quench
-Xr2 z pg2 ng2 a2 VDD VSS recharge
+Xq2 s2 z z VSS pg2 a2 VDD VSS quench
+Xr2 z pg2 ng2 VSS a2 VDD VSS recharge
 Ca2 a2 0 250f
 Vhold hold 0 1.0
 Vctl ctl 0 PWL(0 1 5n 1 5.001n 0)
@@ -56,19 +56,19 @@ Sh a2 hold ctl 0 swhold
 
 * 3: capacitance and leakage of MQ (MQ off: sense low)
 Va3 a3 0 DC 0 AC 1
-Xq3 z z z pg3 a3 VDD VSS quench
+Xq3 z z z VSS pg3 a3 VDD VSS quench
 
 * 4: the sense pin's load (sense at 0 V; at VDD in the second ac)
 Vs4 s4 0 DC 0 AC 1
-Xq4 s4 z z pg4 VDD VDD VSS quench
+Xq4 s4 z z VSS pg4 VDD VDD VSS quench
 
 * 5: pg's load: MQ off (sense low, pg at VDD, anode at 0 V) and MQ on
 *    (sense high, pg at 0 V, anode at VDD)
 Vpg5 pg5 0 DC {vdd} AC 1
-Xq5 z z z pg5 z VDD VSS quench
+Xq5 z z z VSS pg5 z VDD VSS quench
 Vs6 s6 0 {vdd}
 Vpg6 pg6 0 DC 0 AC 1
-Xq6 s6 z z pg6 VDD VDD VSS quench
+Xq6 s6 z z VSS pg6 VDD VDD VSS quench
 
 .control
 tran 1p 20n

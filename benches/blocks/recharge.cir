@@ -40,28 +40,28 @@ V90 p90 0 {0.9*vdd}
 
 * 1: mr pulse 5-7 ns; sense high throughout (MQ holds the anode at VDD before mr)
 Vm1 m1 0 PWL(0 0 5n 0 5.05n {vdd} 7n {vdd} 7.05n 0)
-Xq1 one m1 ng1 pg1 a1 VDD VSS quench
-Xr1 m1 pg1 ng1 a1 VDD VSS recharge
+Xq1 one m1 ng1 VSS pg1 a1 VDD VSS quench
+Xr1 m1 pg1 ng1 VSS a1 VDD VSS recharge
 Ca1 a1 0 250f
 
 * 2: interlock: pg held low (MQ on), mr pulse: ng must not rise
-Xr2 m1 z ng2 a2 VDD VSS recharge
+Xr2 m1 z ng2 VSS a2 VDD VSS recharge
 Ca2 a2 0 250f
 Vh2 a2h 0 {vdd}
 Rh2 a2h a2 100k
 
 * 3: keeper current and capacitance, MQ leakage
 Va3 a3 0 DC 0 AC 1
-Xr3 z one ng3 a3 VDD VSS recharge
+Xr3 z one ng3 VSS a3 VDD VSS recharge
 Va4 a4 0 DC 0
-Xq4 z z z pg4 a4 VDD VSS quench
+Xq4 z z z VSS pg4 a4 VDD VSS quench
 
 * 4: ng's load: MR off (mr low, ng at 0 V, anode at VDD) and MR on (mr and
 *    pg high, ng at VDD, anode at 0 V)
 Vng5 ng5 0 DC 0 AC 1
-Xr5 z one ng5 VDD VDD VSS recharge
+Xr5 z one ng5 VSS VDD VDD VSS recharge
 Vng6 ng6 0 DC {vdd} AC 1
-Xr6 one one ng6 z VDD VSS recharge
+Xr6 one one ng6 VSS z VDD VSS recharge
 
 .control
 tran 1p 12n
