@@ -68,7 +68,8 @@ W1 = 0.23           # met1 track: mcon and 0.03 each side
 LEVEL = [0.355 + 0.4 * k for k in range(5)]        # channel levels L1..L5
 Y_PB = LEVEL[-1] + 0.355                            # 2.31
 Y_NWELL = 1.0                                       # n-well's lower edge
-X_LEFT, X_RIGHT = 0.65, 19.40                       # rails' ends
+SHIFT = 0.35                                        # column 6 moved right for the OAI21's wider strips
+X_LEFT, X_RIGHT = 0.65, 20.95                       # rails' ends
 Y_VSS = (-2.92, -2.63)                              # main p-tap rail
 Y_VDD = (4.95, 5.24)                                # n-tap rail
 Y_NG, Y_PG = -2.29, 4.64                            # MR's and MQ's gate routes
@@ -423,39 +424,53 @@ def draw() -> Core:
     up(norn["c"][1], L5)
     c.mcon(norn["c"][1][0], L5)
 
-    nandn = c.strip("N", 14.06, 1.5, [("c", "VSS"), ("g", "en", 0.15), ("c", "nn"), ("g", "s2", 0.15), ("c", "pg"),
-                                      ("g", "s2", 0.15), ("c", "nn", 0.42), ("g", "en", 0.15), ("c", "VSS")])
-    nandp = c.strip("P", 14.94, 2.0, [("c", "pg"), ("g", "s2", 0.15), ("c", "VDD", 0.42), ("g", "en", 0.15), ("c", "pg")])
-    to_vss(nandn["c"][0])
+    # pg = NOT((s2 OR hold) AND en), an OAI21. N: s2's two fingers, hold's one, en's two
+    # (pg, nn and VSS contacts: pg | s2 | nn | s2 | pg | hold | nn | en | VSS | en | nn); P above
+    # it: pg | s2 | ph | hold | VDD | en | pg, its three gates on lines with the N's second s2, hold
+    # and first en fingers (0.29 um contacts give both rows the same 0.44 um pitch).
+    nandn = c.strip("N", 14.06, 1.5, [("c", "pg"), ("g", "s2", 0.15), ("c", "nn"), ("g", "s2", 0.15), ("c", "pg"),
+                                      ("g", "hold", 0.15), ("c", "nn"), ("g", "en", 0.15), ("c", "VSS"),
+                                      ("g", "en", 0.15), ("c", "nn")])
+    nandp = c.strip("P", 14.50, 2.0, [("c", "pg"), ("g", "s2", 0.15), ("u", SD), ("g", "hold", 0.15),
+                                      ("c", "VDD"), ("g", "en", 0.15), ("c", "pg")])
     to_vss(nandn["c"][4])
     to_vdd(nandp["c"][1])
     for t in (nandp["c"][0], nandp["c"][2]):                             # pg up to MQ's gate route
         c.li(t[0], t[2] - 0.01, Y_PG + 0.085)
         c.mcon(t[0], Y_PG)
-    through(nandp["c"][0], nandn["c"][2])                               # pg
-    line(nandp["g"][0], nandn["g"][2])                                  # s2
-    line(nandp["g"][1], nandn["g"][3])                                  # en
-    c.poly(nandn["g"][1][0], 0.12, nandn["g"][2][1], 0.29)              # s2's other finger
-    gate_up(nandn["g"][0], L5)                                          # en's other finger
-    x_en_pad2 = centre(nandn["g"][0]) - PAD_OFF
-    c.pad(x_en_pad2, L5)
-    c.mcon(x_en_pad2, L5)
-    x_s2_pad = nandp["g"][0][1] + 0.06
-    c.pad(x_s2_pad, L2)
+    line(nandp["g"][0], nandn["g"][1])                                  # s2
+    line(nandp["g"][1], nandn["g"][2])                                  # hold
+    line(nandp["g"][2], nandn["g"][3])                                  # en
+    c.poly(nandn["g"][0][0], 0.12, nandn["g"][1][1], 0.29)              # s2's other finger, above
+    c.poly(nandn["g"][3][0], -1.5 - 0.29, nandn["g"][4][1], -1.5 - 0.12)  # en's other finger, below
+    x_s2_pad = centre(nandp["g"][0]) - PAD_OFF
+    c.pad(x_s2_pad, L2, flat=True)
     c.mcon(x_s2_pad, L2)
-    x_en_pad = centre(nandp["g"][1])
+    x_hold_pad = centre(nandp["g"][1])
+    c.pad(x_hold_pad, L2)
+    c.mcon(x_hold_pad, L2)
+    x_en_pad = centre(nandp["g"][2])
     c.pad(x_en_pad, L5)
     c.mcon(x_en_pad, L5)
-    for t in (nandn["c"][1], nandn["c"][3]):                            # nn: a met1 jumper over the strip
+    # nn: a met1 jumper over the strip; pg's two N contacts on met1 lower in the strip, the
+    # left one up to pg's route at L4, as is P's left pg contact
+    for t in (nandn["c"][1], nandn["c"][3], nandn["c"][5]):
         c.mcon(t[0], -0.2)
-    c.m1_h(-0.2, nandn["c"][1][0], nandn["c"][3][0])
+    c.m1_h(-0.2, nandn["c"][1][0], nandn["c"][5][0])
+    for t in (nandn["c"][0], nandn["c"][2]):
+        c.mcon(t[0], -1.3)
+    c.m1_h(-1.3, nandn["c"][0][0], nandn["c"][2][0])
+    up(nandn["c"][0], L4)
+    c.mcon(nandn["c"][0][0], L4)
+    down(nandp["c"][0], L4)
+    c.mcon(nandp["c"][0][0], L4)
     c.m1_h(L2, mpb["c"][1][0], x_s2_pad)
     c.m1_h(L5, norn["c"][1][0], x_en_pad)
     c.m1_h(Y_PG, x_anode, nandp["c"][2][0])
 
     # ---- column 6: nm = NAND(mr, pg), ng driver, MR's gate route -------------
-    rp = c.strip("P", 16.51, 1.0, [("c", "nm"), ("g", "mr", 0.15), ("c", "VDD", 0.42), ("g", "pg", 0.15), ("c", "nm")])
-    rn = c.strip("N", 16.51, 1.5, [("c", "nm"), ("g", "mr", 0.15), ("u", 0.42), ("g", "pg", 0.15), ("c", "VSS")])
+    rp = c.strip("P", 16.51 + SHIFT, 1.0, [("c", "nm"), ("g", "mr", 0.15), ("c", "VDD", 0.42), ("g", "pg", 0.15), ("c", "nm")])
+    rn = c.strip("N", 16.51 + SHIFT, 1.5, [("c", "nm"), ("g", "mr", 0.15), ("u", 0.42), ("g", "pg", 0.15), ("c", "VSS")])
     to_vdd(rp["c"][1])
     to_vss(rn["c"][1])
     for k in range(2):
@@ -471,11 +486,10 @@ def draw() -> Core:
     x_pg_pad = centre(rp["g"][1]) + PAD_OFF
     c.pad(x_pg_pad, L4)
     c.mcon(x_pg_pad, L4)
-    c.mcon(nandp["c"][0][0], L4)
-    c.m1_h(L4, nandp["c"][0][0], x_pg_pad)
+    c.m1_h(L4, nandn["c"][0][0], x_pg_pad)
 
-    mpd = c.strip("P", 18.08, 1.5, [("c", "VDD"), ("g", "nm", 0.15), ("c", "ng"), ("g", "nm", 0.15), ("c", "VDD")])
-    mnd = c.strip("N", 18.08, 1.5, [("c", "VSS"), ("g", "nm", 0.15), ("c", "ng")])
+    mpd = c.strip("P", 18.08 + SHIFT, 1.5, [("c", "VDD"), ("g", "nm", 0.15), ("c", "ng"), ("g", "nm", 0.15), ("c", "VDD")])
+    mnd = c.strip("N", 18.08 + SHIFT, 1.5, [("c", "VSS"), ("g", "nm", 0.15), ("c", "ng")])
     to_vdd(mpd["c"][0])
     to_vdd(mpd["c"][2])
     to_vss(mnd["c"][0])
@@ -494,11 +508,32 @@ def draw() -> Core:
     c.m1_h(L1, x_ng_pad, x_ng)
     c.m1_h(Y_NG, x_anode, x_ng)
 
+    # ---- column 7: the hold inverter (holdn = not hold, for the keeper switch MKH) ----
+    mhp = c.strip("P", 19.90, 0.42, [("c", "VDD"), ("g", "hold", 0.15), ("c", "holdn")])
+    mhn = c.strip("N", 19.90, 0.42, [("c", "VSS"), ("g", "hold", 0.15), ("c", "holdn")])
+    to_vdd(mhp["c"][0])
+    to_vss(mhn["c"][0])
+    line(mhp["g"][0], mhn["g"][0])
+    through(mhp["c"][1], mhn["c"][1])                                   # holdn
+    x_hold_pad2 = centre(mhp["g"][0]) - 0.21                            # its poly abuts the gate; li clear of holdn's
+    c.pad(x_hold_pad2, L2)
+    c.mcon(x_hold_pad2, L2)
+    c.m1_h(L2, x_hold_pad, x_hold_pad2)                                 # hold: the OAI21 and the inverter
+    x_holdn = mhp["c"][1][0]
+    c.mcon(x_holdn, L4)
+    c.via(x_holdn, L4)                                                  # holdn down on met2 (below)
+
     # ---- the keeper MK1..MK6: six strips under one poly sheet at VDD ----------
     pitch, top1 = 0.69, Y_VSS[0] - 0.48
     xk0, length = 0.20, 10.0
     strips = [c.strip("N", xk0, 0.42, [("c", "k"), ("g", "VDD", length), ("c", "k")], y_edge=top1 - 0.42 - pitch * k)
-              for k in range(6)]
+              for k in range(5)]
+    # MK6's strip carries the keeper switch MKH (gate holdn, L=0.5) at its VSS end, on the left:
+    # VSS | holdn | k6 (shared, uncontacted) | MK6's gate | k5
+    l_kh = 0.5
+    strips.append(c.strip("N", xk0 - l_kh - SD, 0.42, [("c", "VSS"), ("g", "holdn", l_kh), ("u", SD),
+                                                           ("g", "VDD", length), ("c", "k")],
+                          y_edge=top1 - 0.42 - pitch * 5))
     # The strips draw their own gates; one sheet covers them and the gaps between.
     c.poly(xk0 + SD, strips[-1]["y"][0] - ENDCAP, xk0 + SD + length, top1 + ENDCAP)
     right, left = [s["c"][1] for s in strips], [s["c"][0] for s in strips]
@@ -510,9 +545,19 @@ def draw() -> Core:
     y_mk1 = (left[0][1] + left[0][2]) / 2
     c.mcon(left[0][0], y_mk1)
     c.m1_v(left[0][0], y_mk1, L3)
-    # MK6's source on a p-tap strip below, joined to the rail on the right
-    y_tap = (strips[-1]["y"][0] - 0.27 - 0.29, strips[-1]["y"][0] - 0.27)
-    c.tap(xk0, y_tap[0], 11.80, y_tap[1])
+    # MKH's gate: a pad below the strip, holdn on met2 from the inverter (column 7)
+    y_s5 = strips[-1]["y"][0]
+    x_kh = xk0 - l_kh / 2
+    y_khpad = y_s5 - 0.355
+    c.poly(x_kh - l_kh / 2, y_khpad, x_kh + l_kh / 2, y_s5 - ENDCAP)
+    c.pad(x_kh, y_khpad)
+    c.mcon(x_kh, y_khpad)
+    c.via(x_kh, y_khpad)
+    c.box(MET2, x_kh - 0.16, y_khpad - 0.16, x_holdn + 0.16, y_khpad + 0.16)
+    c.m2_v(x_holdn, y_khpad, L4)
+    # MKH's source on a p-tap strip below, joined to the rail on the right
+    y_tap = (y_khpad - 0.33 - 0.29, y_khpad - 0.33)   # 0.235 um from the pad's licon (licon.9 + psdm.5a)
+    c.tap(xk0 - l_kh - SD, y_tap[0], 11.80, y_tap[1])
     c.li(left[5][0], sum(y_tap) / 2, left[5][2])
     x_tie = 11.60
     c.mcon(x_tie, sum(y_tap) / 2)
@@ -532,6 +577,7 @@ def draw() -> Core:
     c.label("sense", 8.40, L4)
     c.label("mr", 14.60, L3)
     c.label("ng", 6.00, Y_NG)
+    c.label("hold", 19.00, L2)
     c.label("VDD", 3.00, yc_vdd)
     c.label("VSS", 3.00, yc_vss)
 
@@ -557,7 +603,7 @@ def finish(c: Core) -> None:
     n_implant = grow(grow(n_implant, 0.19), -0.19) - grow(pdiff + ptap, 0.125)
     # one npc band over the channel's gate contacts (0.15 um from the diffusion, whose contacts
     # lie 0.06 further in), and npc over each contact outside it
-    band = db.Region(db.Box(um(2.70), um(0.15), um(18.80), um(Y_PB - 0.15)))
+    band = db.Region(db.Box(um(2.70), um(0.15), um(20.40), um(Y_PB - 0.15)))
     npc = (c.npc + band).merged()
     for layer, region in ((NWELL, nwell_box), (PSDM, p_implant), (NSDM, n_implant), (NPC, npc)):
         c.cell.shapes(c.layout.layer(*layer)).insert(region.merged())

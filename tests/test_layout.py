@@ -17,7 +17,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "core.py"
-PORTS = {"anode", "sense", "mr", "ng", "VDD", "VSS"}
+PORTS = {"anode", "sense", "mr", "ng", "hold", "VDD", "VSS"}
 
 # Prints the GDS's top cells and, for each text on a metal or li layer (67 to 72),
 # its string, layer, datatype and whether it lies on that metal's drawn shapes.
