@@ -13,13 +13,14 @@ vertical, so the Schmitt trigger's stacks share one orientation):
 
     VDD  n-tap rail, met1 ........................................................
          pg on met1 (MQ's gate, from the NAND in the quench predriver)
-    P    MQ | guard | mp1 mp2 | guard | mp3 mpr mph mpo | mpi | mpa mpb | NOR NAND | NAND mpd
+    P    MQ | guard | mp1 mp2 | guard | mp3 mpr mph mpo | mpi | mpa mpb | NOR OAI | NAND mpd | inv
          channel: five met1 levels L1..L5 (gate pads on poly, li drops)
-    N    MR | guard | mn1     | guard | mnf         mno | mni | mna mnb | NOR NAND | NAND mnd
+    N    MR | guard | mn1     | guard | mnf         mno | mni | mna mnb | NOR OAI | NAND mnd | inv
          mrb on met1 (the sense footer mnf's gate, from the mr inverter mpi/mni)
          ng on met1 (MR's gate, from the recharge driver)
     VSS  p-tap rail, met1 ........................................................
-         keeper MK1..MK6: six W=0.42 L=10 strips under one poly sheet at VDD
+         keeper MK1..MK6: six W=0.42 L=10 strips under one poly sheet at VDD,
+         the switch MKH (gate holdn) at the left end of MK6's strip
     VSS  p-tap rail
 
 The re-arm reset (mr high: x pulled high, mn1 cut from VSS) adds mpr on x, the
@@ -30,6 +31,14 @@ with another gate net stands between mp3 and mpo). mrb reaches mpr's gate on
 met1 at L5 and mnf's gate pad below the N row on met1 at Y_MRB; mr comes in at
 L3 from the NOR and NAND to the inverter's gate. None of them touches the
 anode's wiring, which is unchanged.
+
+The force-off port `hold` (issue 12) comes in on met1 at L2 (labelled right of
+column 6): it gates one P and one N finger of the OAI21 that drives pg (pg =
+not((s2 or hold) and en)), whose strips replace the NAND's in column 5, and
+the inverter in column 7 (the cell's right end); holdn runs on met2 down the
+right edge and along the bottom to the keeper switch MKH, which shares MK6's
+strip (its uncontacted k6 between the two gates) at the stack's VSS end.
+Nothing of it is on the anode.
 
 The anode is MQ's and MR's shared drain strip (both two fingers, drain in the
 middle), a met1 bar between them, one met1 level across to the sense input's
