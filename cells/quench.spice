@@ -46,22 +46,26 @@ Xmpe2 en ng e1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 Xmne1 en mr VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmne2 en ng VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pg = NOT((s2 OR hold) AND en), an OAI21 driving MQ's gate directly (pg's
-* load 8 fF with MQ off, 14 fF with MQ on, at tt, with the gate's own drains).
-* series n 3 um each (s2, en): sense -> pg (MQ on) 0.09 ns at tt, 0.13 ns at
-* ss_hot before hold (budget 0.5); pg's fall, 90-10 %, 28 ps at tt, 41 ps at
-* ss_hot. nf=2 with pg on the outer strips (the layout's order)
+* load 10.9 fF with MQ off, 16.4 fF with MQ on, at tt, with the gate's own
+* drains; 8.1 and 14.1 fF as a NAND before hold).
+* series n 3 um each (s2, en): sense -> pg (MQ on) 0.094 ns at tt, 0.131 ns
+* at ss_cold (budget 0.5; 0.092 and 0.128 ns before hold); pg's fall, 90-10 %,
+* 32 ps at tt, 38 ps at ss_cold. nf=2 with pg on the outer strips (the
+* layout's order)
 Xmnn1 pg s2 nn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.87 as=0.435 pd=7.16 ps=3.58
 Xmnn2 nn en VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.87 as=0.435 pd=7.16 ps=3.58
-* hold's n, beside s2's: one finger of the gate's 1.5 um strip; hold's
-* pg fall is timed only against the channel's 3 clocks + 3 ns, and one
-* finger keeps pg's added drain (shared with s2's) small
+* hold's n, beside s2's: one finger of the gate's 1.5 um strip; hold -> pg
+* 0.039 ns at tt, 0.046 ns at ss_cold (blockhold), timed only against the
+* channel's 3 clocks + 3 ns; one finger keeps pg's added drain small
 Xmnh pg hold nn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * p side: en's 2 um in parallel, hold's 2 um in series with s2's 2 um. en's
-* pull-up alone raises pg on mr (the interlock: 0.10 ns at tt, 0.14 ns at ss
-* before hold); s2's goes through hold's (on while hold is low), which sits
-* at the VDD end so that its source node ph stays at VDD and adds nothing to
-* pg's fall. The series pair slows pg's rise on sense low (not timed: MQ
-* turns off on mr, before MR). 2 um: the strip's height in the layout
+* pull-up alone raises pg on mr (the interlock: 0.111 ns at tt, 0.155 ns at
+* ss_cold; 0.103 and 0.142 ns before hold; 0.115 ns at tt with hold high);
+* s2's goes through hold's (on while hold is low), which sits at the VDD end
+* so that its source node ph stays at VDD and adds nothing to pg's fall. The
+* series pair slows pg's rise on sense low (not timed: MQ turns off on mr,
+* before MR): 0.165 ns at tt, 0.250 ns at ss_cold (0.123, 0.176 ns before).
+* 2 um: the strip's height in the layout
 Xmph ph hold VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmpn1 pg s2 ph VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmpn2 pg en VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

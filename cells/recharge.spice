@@ -53,9 +53,10 @@ Xmk3 k2 VDD k3 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 
 Xmk4 k3 VDD k4 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmk5 k4 VDD k5 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmk6 k5 VDD k6 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* keeper switch MKH: minimum width, in series with 60 um of keeper it changes
-* the keeper's current by well under 1 %; L=0.5 cuts its off-leakage (the
-* keeper's current while held off)
+* keeper switch MKH: minimum width; in series with 60 um of keeper it takes
+* 0.9 % off the keeper's current (hold low, anode at VDD and at 0.1 V, at tt,
+* ff_hot, ss_cold); L=0.5 cuts its off-leakage: the keeper's current held off,
+* anode at VDD, 20 pA at tt, 236 pA at ff_hot, 16 pA at ss_cold (blockhold)
 Xmkh k6 holdn VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * holdn = NOT hold: minimum devices; holdn drives MKH's gate and its wire
 * only, and its timing is not critical (the keeper's current is 0.1-2 uA)
