@@ -2,7 +2,7 @@
 
 Plain ngspice decks, one block each, listed as benches of
 `signoff/channel.toml` (blocksense, blockquench, blockrecharge, blockrowdrv,
-blockloop). A deck has no `.lib`, `.temp` or supply parameter of its own:
+blockloop, blockhold). A deck has no `.lib`, `.temp` or supply parameter of its own:
 signoff supplies the models, the temperature, the mismatch seed and the
 corner's parameters (`{vdd}`, `{vcath}`, `{crow}`). Each deck prints its
 figures as `name = value` lines (and the `t_*` times they come from).
@@ -33,6 +33,7 @@ budgets of the channel's architecture, section "Blocks, ports, budgets" (below).
 | blockrecharge (recharge.cir) | cells/recharge.spice (+ quench for pg) | mr_to_ng_ns (incl. interlock), mr_to_pg_ns (its interlock part), ng_rise_ps, mr_time_ns (ng at VDD/2 -> 250 fF anode at 0.12 V), mr_to_a012_ns, ng_fall_ns, ng_max_pglow (ng while pg is held low); c_rech_ff, c_rech_1g_ff (MR's drain and the keeper at 10 MHz, 1 GHz); c_ng_off_ff, c_ng_on_ff (ng's load: MR's gate and the driver's drains); ik_vdd_ua, ik_01_ua (keeper, anode at VDD, 0.1 V); leak_mq_na; keeper_ratio (ik_01 / leak_mq) | mr -> ng <= 0.6 ns; MR 250 fF VDD -> 0.12 V <= 0.6 ns; keeper >= 10x MQ's leakage at ff_hot; keeper <= 2 uA |
 | blockrowdrv (rowdrv.cir) | cells/rowdrv.spice | rise_ns, fall_ns (10-90 % into crow, 300 fF), tpd_r_ns, tpd_f_ns; energy_pj (one rise and one fall from VDD, with the row's CV^2), cv2_pj; cin_dead0_ff, cin_dead1_ff; leak_na | 10-90 % <= 0.5 ns; <= 1.3 pJ an event at tt, <= 1.5 pJ at ff_hot |
 | blockloop (loop.cir) | sense (with `mr`) + quench + recharge, 200 fF SPAD stand-in, bench avalanche | quench_time_ns (onset -> anode 1.2 V), recharge_time_ns (mr at VDD/2 -> anode 0.12 V), sense_fall_margin_ns (sense falls before ng; with the re-arm reset sense falls early in `mr`), va_max, va_after_max, held (1: after mr the anode stays below 0.12 V, sense low, MQ and MR off) | quench <= 1.8 ns, recharge <= 1.2 ns (the time budgets) |
+| blockhold (hold.cir) | the port `hold` of cells/quench.spice and cells/recharge.spice (+ sense for the static current) | hold_to_pg_ns, hold_to_anode_ns (hold at VDD/2 -> 250 fF anode from 0 V to VDD - 0.1 V, sense low); mr_to_pg_hold_ns, mr_to_ng_hold_ns, ng_hold_ok_hold (the interlock with hold high); ik_hold_pa (keeper, hold high, anode at VDD), ik_vdd_ua, ik_01_ua (hold low); i_held_na (sense, quench and recharge held off: hold high, mr low, anode at VDD via MQ), i_armed_na (the same armed) | hold -> anode at VDD - 0.1 V well under 1 ns (issue 12; the channel's off -> quenched: 3 clocks + 3 ns); interlock as blockquench; held-off static current well under 0.1 uA |
 
 The stand-in SPAD in these decks is bench sources and capacitors (cj 150 fF
 to the cathode, ca 50 fF); the Verilog-A SPAD is used by the channel benches.
