@@ -134,3 +134,8 @@ The row flow_setup_slack is met: **+0.078 ns** at ss_n40C_1v60, hold +0.108 ns a
 - **The boundary against the time since the last recharge**, measured in a scratch copy (modelchar's sweep after a conditioning photon at 40 ns, fine d4w1, whose `mr` comes at ~51 ns; the sweep photon 11, 25, 60 and 120 ns after that `mr`; ss_hot and ff_hot): onset phase of the boundary 0.190, 0.241, 0.209, 0.189 ns at ss_hot, and 0.335, 0.344, 0.343, 0.303 ns at ff_hot: within 0.05 ns after any of the channel's own events, but 0.1 ns earlier 1.5 ns after a power-up hold-off at ss_hot (0.100) and 14.6 ns after one at ff_hot (0.241). Not looked into further: what in the power-up hold-off (the SPAD latched from t = 0 and the anode held high until it) leaves the trigger or the anode different.
 - **Second fix, not enough**: both decks put a conditioning photon (fine d4w1, at 40 ns) before the events they time, so every timed event follows one of the channel's own events; the characterisation swept from 68 ns (17 ns after the conditioning `mr`) and modelagree compared fine events from 62 ns and coarse ones from 140 ns, not the conditioning one. modelagree then gave 1.972 ns at tt (the coarse "boundary + 100 ps" event at onset phase 0.278 ns caught on the earlier edge), 0.103 ns at ss_cold, 0.030 ns or less elsewhere. tt's boundary after 17 ns was at phase 0.178 ns; measured after 25 and 60 ns it is 0.248 ns (scratch copy, as above), and after a coarse event (23 to 25 ns after its `mr`) later than 0.278 ns.
 - **Fix**: the characterisation's sweep 60 ns after the conditioning `mr` (T_PHOTON = 111 ns in model/characterise.py), a history inside each measured range and nearer the spacing of the rate row's photons at 3 Mc/s (333 ns on average) than 11 to 25 ns; modelagree as in the second fix. The table remade with it (`signoff sim signoff/channel.toml modelchar --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 5`, modelcharcosim at tt, `model.characterise collect`; boundaries at onset phase 0.248, 0.162, 0.209, 0.343 and 0.264 ns at tt, ss_cold, ss_hot, ff_hot and sf_cold), then `signoff sim signoff/channel.toml modelagree --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0 -j 5`: **0.071 ns** at worst (ss_cold; 0.054 at sf_cold, 0.023 or less elsewhere), and modelrate at tt 0.548 %. The model's capture boundary is one figure a corner: the boundary's own spread with history (up to 0.07 ns measured, more after a power-up hold-off) takes most of modelagree's 0.1 ns either side of it, so a later logic or core change may move a corner across it again; the next step would be a boundary that depends on the time since the last recharge, in the table and the model.
+
+## Core port hold (issue 12, part 2)
+- **hold -> anode at VDD - 0.1 V is not "well under 1 ns"** (the issue's block expectation): blockhold gives 1.26 ns at tt, 1.01 ns at ff_hot, 1.80 ns at ss_cold (`signoff sim signoff/channel.toml blockhold --corner tt,ff_hot,ss_cold --samples 0 -j 1`; 250 fF from 0 V, sense low). hold -> pg is only 0.04 to 0.05 ns: the time is MQ's, whose 4 um (L=0.18) were sized to take the anode from 1.0 to 1.2 V in 0.3 ns against the keeper and to leak little at ff_hot, and whose pull slows to a linear-region tail over the last few tenths of a volt. Not fixed here: the channel's figure (off at VDD/2 -> anode at VDD - 0.1 V within 3 clocks + 3 ns) leaves room for it; a wider MQ would shorten it at the cost of the anode's load, pg's load and MQ's off-leakage against the keeper.
+- **Held-off static current is not "well under 0.1 uA" in total at ff_hot**: sense, quench and recharge held off (hold high, mr low, anode at VDD through MQ) draw 334 nA at ff_hot (1.6 nA at tt, 0.05 nA at ss_cold), but the same blocks armed draw 403 nA at ff_hot (1.7 nA at tt): the core's leakage at ff_hot is the gates' and the sense trigger's, and holding off takes 69 nA off it, none added. The figure judged against the channel's budget (armed idle + 0.5 uA) is the difference.
+- **Layout**: the first drawing failed LVS twice: the inverter's hold pad was offset 0.265 um from its gate, so its poly did not touch it (now 0.21: the pad's poly abuts the line), and MK6's strip was extended leftwards from the wrong origin, which shortened MK6's gate to the keeper's first contact (the strip now starts l_kh + 0.29 um left of the others, so MK6's gate is where it was). Then Magic's licon.9 + psdm.5a: the keeper switch's gate contact 0.195 um from the p-tap strip below it (0.235 needed): the tap strip moved 0.05 um down.
