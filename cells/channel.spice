@@ -3,11 +3,13 @@
 * flow's netlist after clock-tree synthesis (`make flow-netlist`, from
 * rtl/holdoff.sv, into build/holdoff_cts/holdoff.spice).
 * Ports as in the channel's architecture (section "Blocks, ports,
-* budgets"), with the code buses written bit by bit.
+* budgets"), with the code buses written bit by bit; `off` is the force-off
+* input (the architecture's section "Force-off input `off` (stage 5)"): the
+* logic's output hold drives the core's port hold.
 .include frontend.spice
 .include ../build/holdoff_cts/holdoff.spice
 
-.subckt channel anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse VDD VSS
-xfe anode sense mr dead row VDD VSS frontend
-xlogic clk rst_n sense dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse rch mr dead VDD VSS holdoff
+.subckt channel anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse off VDD VSS
+xfe anode sense mr dead hold row VDD VSS frontend
+xlogic clk rst_n sense dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse off rch mr dead hold VDD VSS holdoff
 .ends channel

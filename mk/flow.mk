@@ -10,7 +10,7 @@
 #                      hold_slack_ns, drc_violations
 #   make flow-netlist  the netlist after clock-tree synthesis as the SPICE
 #                      subcircuit `holdoff` (ports as build/holdoff/holdoff.spice:
-#                      clk rst_n sense dly0..4 wid0..4 coarse rch mr dead VDD VSS)
+#                      clk rst_n sense dly0..4 wid0..4 coarse off rch mr dead hold VDD VSS)
 #                      in $(FLOW_NETLIST)/holdoff.spice; runs the flow to CTS
 #                      only when the whole flow is not up to date (a planted
 #                      fault's build calls this)
