@@ -140,26 +140,28 @@ module holdoff (
     // sdlclkp_4's 0.59 (its SCE OR sits inside the cell), and the nand3 is
     // ~0.2 ns.
     // Force-off (the channel's architecture, section "Force-off input
-    // `off` (stage 5)"): the asynchronous term is sense ^ off, not sense.
-    // Held off, MQ holds the anode at VDD, so sense is high with `off`: the
-    // term is 0 and the gate shut although sense is high. A change of `off`
-    // makes the term 1 until sense follows it: `off` rising, until hold has
-    // raised the anode; `off` falling, until the off-recharge's mr has reset
-    // the trigger. From the off-recharge's first edge to mr's end the gate
-    // is held open by ofln, a flop on gclk_g straight into the nand4 (a
-    // bare mr must not stop the clock with MR on: design review T1). So
-    // `off` reaches the gate only as a change, and every timed input of the
-    // gate (s2n, armed_q, ofln) is a flop on gclk_g with no cell before the
-    // nand4 (design review V1).
-    logic hmn;                   // ~held-off mask (force-off), on gclk_g
-    logic ofln;                  // ~(off-recharge under way), on gclk_g
+    // `off` (stage 5)"): hm, the held-off mask (a flop on gclk_g), chooses
+    // the asynchronous term: not held, sense | off (an avalanche or `off`
+    // rising opens the gate, also both at once); held, ~off (only `off`
+    // falling opens it, and keeps it open until hm clears, after the
+    // off-recharge's mr). So held off, the gate is shut although sense is
+    // high, and `off` reaches the gate only as a change. The choice is two
+    // nand2s into the gate's nand4, one on each output of hm's flop (a kit
+    // dfxbp on gclk_g: Q and Q_N), so that hm is a timed input one nand2
+    // from the nand4, as s2n and armed_q are none (design review V1; a
+    // mux2i's select took 0.48 ns at ss_n40C_1v60 and missed by 0.34 ns).
+    wire hm, hmn;                // held-off mask and its complement, on gclk_g
     logic o1;                    // `off` sampled once, on rclk
-    logic bz;                    // busy, sampled on rclk (the off logic's own copy)
+    logic bz;                    // ~armed_q, sampled on rclk: a hold-off under way or just ended
     (* keep *) logic hq;         // hold's copy read inside (the port's flop drives the core)
-    wire sx, quiet, gate_en;
-    sky130_fd_sc_hd__xor2_1  u_sx      (.A (sense), .B (off), .X (sx));
-    sky130_fd_sc_hd__nor2b_1 u_quiet   (.A (sx), .B_N (rst_n), .Y (quiet));
-    sky130_fd_sc_hd__nand4_2 u_gate_en (.A (s2n), .B (armed_q), .C (quiet), .D (ofln), .Y (gate_en));
+    logic hmc;                   // hm's copy on oclk, read by s1, the row and hm's next state
+    wire  hm_d;                  // hm's (and hmc's) next state
+    wire sor, offr, q_nh, q_h, gate_en;
+    sky130_fd_sc_hd__or3b_1  u_sor     (.A (sense), .B (off), .C_N (rst_n), .X (sor));
+    sky130_fd_sc_hd__nand2_1 u_offr    (.A (off), .B (rst_n), .Y (offr));
+    sky130_fd_sc_hd__nand2_1 u_q_nh    (.A (hmn), .B (sor), .Y (q_nh));
+    sky130_fd_sc_hd__nand2_1 u_q_h     (.A (hm), .B (offr), .Y (q_h));
+    sky130_fd_sc_hd__nand4_2 u_gate_en (.A (s2n), .B (armed_q), .C (q_nh), .D (q_h), .Y (gate_en));
 
     sky130_fd_sc_hd__dlclkp_4 u_cg_main (
         .GATE (gate_en),
@@ -176,16 +178,10 @@ module holdoff (
     // only while rsync2 is low (in reset, and until the release has passed),
     // so that these two flops see no clock in a hold-off.
     // ------------------------------------------------------------------
-    // rclk also carries the force-off synchroniser (o1 and hold, below): it
-    // runs while rsync2 is low or `off` differs from the mask hm (a flop on
-    // gclk_g, one xor2 and this nand2 from u_cg_rst's GATE):
-    // ~rsync2 | (off ^ hm), with ochn = off ^ hmn = ~(off ^ hm).
-    wire rclk, rgate, ochn;
-    sky130_fd_sc_hd__xor2_1  u_och   (.A (off), .B (hmn), .X (ochn));
-    sky130_fd_sc_hd__nand2_1 u_rgate (.A (rsync2), .B (ochn), .Y (rgate));
+    wire rclk;
 
-    sky130_fd_sc_hd__dlclkp_2 u_cg_rst (
-        .GATE (rgate),
+    sky130_fd_sc_hd__dlclkp_1 u_cg_rst (
+        .GATE (~rsync2),
         .CLK  (gclk_g),
         .GCLK (rclk)
     );
@@ -217,13 +213,14 @@ module holdoff (
     // later, since at dly = 0 the recharge starts at E0 and sense may fall
     // before that edge.
     always_ff @(posedge gclk)
-        s1 <= sense & ~busy & ~o1 & ~hq & ofln & rsync2;
+        s1 <= sense & ~busy & ~hmc & rsync2;
 
     always_ff @(posedge gclk_g)
         s2n <= ~(s1 & ~busy & rsync2);
 
     // The cycle before E0: s2 is about to capture 1 and no hold-off runs.
-    wire start = s1 & s2n & ~busy_c;
+    wire start;
+    sky130_fd_sc_hd__and3b_1 k_st (.A_N(busy_c), .B(s1), .C(s2n), .X(start));
 
     // ------------------------------------------------------------------
     // Coarse prescaler: 3 bits and the look-ahead p7 (pre is about to wrap,
@@ -294,8 +291,10 @@ module holdoff (
     // late: 0 before E0 (E0's load is dly, unless dly = 0), 1 from E0 until
     // the edge after the hold-off's end, which comes before the next E0. The
     // load's choice thus has a select launched ~0.45 ns before sclk's flops.
+    wire uwn_d;
+    sky130_fd_sc_hd__nor3_1 k_uw (.A(busy), .B(s1), .C(dz), .Y(uwn_d));
     always_ff @(posedge gclk_g)
-        uwn <= ~(busy | s1 | dz);
+        uwn <= uwn_d;
 
     // The load, inverted (l2n = ~(code - 2)), and its two flags: uwn chooses.
     wire [4:0] l2n;
@@ -350,9 +349,17 @@ module holdoff (
     // in reset: pen is clear), busy_c following it, rch and pen cleared
     // asynchronously.
     // ------------------------------------------------------------------
+    // busy's next state, rsync2 & (start | (busy & ~done)), and busy_c's,
+    // the same without rsync2, as kit cells: two cells from the flops
+    // (done_n = ~(hit & rch) = hitn | ~rch).
+    wire done_n, busy_d, busy_c_d;
+    sky130_fd_sc_hd__nand2b_1 k_dn (.A_N(hitn), .B(rch), .Y(done_n));
+    sky130_fd_sc_hd__a32o_1   k_bd (.A1(rsync2), .A2(busy), .A3(done_n), .B1(rsync2), .B2(start), .X(busy_d));
+    sky130_fd_sc_hd__a21o_1   k_bc (.A1(busy), .A2(done_n), .B1(start), .X(busy_c_d));
+
     always_ff @(posedge sclk) begin
-        busy   <= rsync2 & (start | (busy & ~done));
-        busy_c <= start | (busy & ~done);
+        busy   <= busy_d;
+        busy_c <= busy_c_d;
     end
 
     // rch's next state as kit cells, two cells from the flops and a nand2
@@ -427,22 +434,39 @@ module holdoff (
     //   Reset: o1 and hold follow `off` on rclk (rclk runs in reset), so
     //   `off` in reset holds MQ on and a release with `off` high stays held.
     // ------------------------------------------------------------------
-    always_ff @(posedge rclk) begin
+    // oclk: the force-off flops' own gated clock (the architecture's "its
+    // synchroniser runs on its own gated clock"): it runs while `off` differs
+    // from the mask hm, or in reset: ~rsync2 | (off ^ hm), with ochn =
+    // ~(off ^ hm) one xnor2 from hm's flop on gclk_g.
+    wire oclk, ogate, ochn;
+    sky130_fd_sc_hd__xor2_1  u_och   (.A (off), .B (hmn), .X (ochn));
+    sky130_fd_sc_hd__nand2_1 u_ogate (.A (rsync2), .B (ochn), .Y (ogate));
+    sky130_fd_sc_hd__dlclkp_1 u_cg_off (
+        .GATE (ogate),
+        .CLK  (gclk_g),
+        .GCLK (oclk)
+    );
+
+    always_ff @(posedge oclk) begin
         o1   <= off;
-        bz   <= busy;
-        hq   <= o1 | (hq & bz);
-        hold <= o1 | (hold & bz);        // the same, for the port alone
+        bz   <= ~armed_q;
+        hmc  <= hm_d;
+        hq   <= o1 | (hq & bz & rsync2);
+        hold <= o1 | (hold & bz & rsync2);   // the same, for the port alone
     end
 
-    always_ff @(posedge gclk_g) begin
-        hmn  <= ~(o1 | (~hmn & hq));
-        ofln <= o1 | bz | ~hq;           // ~ofall, from the flops
-    end
+    // hm's next state from oclk's flops (hmc is hm: both take o1 | (hm & hq)
+    // at every edge where either could change, since oclk runs while `off`
+    // differs from hm); hm's Q and Q_N each drive one cell of the gate's
+    // enable, and Q_N also u_och.
+    assign hm_d = o1 | (hmc & hq);
+    sky130_fd_sc_hd__dfxtp_1 u_hm  (.CLK (gclk_g), .D (hmc), .Q (hm));
+    sky130_fd_sc_hd__dfxtp_1 u_hmn (.CLK (gclk_g), .D (~hmc), .Q (hmn));
 
     // ------------------------------------------------------------------
     // Row output: an armed channel marks onset at once through sense
     // ------------------------------------------------------------------
-    assign dead = busy | (sense & armed_q & ~o1 & ~hq & ofln) | reset_active;
+    assign dead = busy | s1 | (sense & armed_q & ~hmc) | reset_active;
 
 endmodule
 

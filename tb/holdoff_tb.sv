@@ -44,8 +44,21 @@ module holdoff_tb;
     logic [4:0] dly = 5'd0, wid = 5'd0;
     wire        rch, mr, dead, hold;
 
+    // The anode, for the force-off part (the channel's architecture, section
+    // "Force-off input `off` (stage 5)"): `up` is the anode above V_TH+, so
+    // that sense is high. A photon (task photon) raises it at once if the
+    // SPAD is armed; hold raises it 1 ns later (MQ pulls the anode to VDD);
+    // mr clears it 0.3 ns after it rises (the recharge resets the trigger),
+    // unless hold is still high then (MR on; the anode rises again after mr).
+    // Elsewhere the bench drives `sense` itself and `up` stays low.
+    logic up = 1'b0;
+    wire  sense_in = sense | up;
+    always @(posedge hold) begin #1.0; if (hold === 1'b1 && mr !== 1'b1) up = 1'b1; end
+    always @(posedge mr)   begin #0.3; up = 1'b0; end
+    always @(negedge mr)   begin #1.0; if (hold === 1'b1) up = 1'b1; end
+
     holdoff dut (
-        .clk (clk), .rst_n (rst_n), .sense (sense), .dly (dly), .wid (wid),
+        .clk (clk), .rst_n (rst_n), .sense (sense_in), .dly (dly), .wid (wid),
         .coarse (coarse), .off (off), .rch (rch), .mr (mr), .dead (dead), .hold (hold)
     );
 
@@ -93,21 +106,26 @@ module holdoff_tb;
     // Edge recorders and gated-clock counters
     // ------------------------------------------------------------------
     real    rch_r = -1.0, rch_f = -1.0, mr_r = -1.0, mr_f = -1.0, dead_r = -1.0, dead_f = -1.0;
-    integer n_rch = 0, n_gclk = 0, n_sclk = 0, n_pclk = 0, n_rclk = 0;
+    integer n_rch = 0, n_gclk = 0, n_sclk = 0, n_pclk = 0, n_rclk = 0, n_dead = 0, n_mr = 0, n_oclk = 0;
+    real    hold_r = -1.0, hold_f = -1.0;
 
     always @(posedge rch)  begin rch_r = $realtime; n_rch++; end
     always @(negedge rch)  rch_f  = $realtime;
     always @(posedge mr)   mr_r   = $realtime;
     always @(negedge mr)   mr_f   = $realtime;
-    always @(posedge dead) dead_r = $realtime;
+    always @(posedge dead) begin dead_r = $realtime; n_dead++; end
+    always @(posedge hold) hold_r = $realtime;
+    always @(negedge hold) hold_f = $realtime;
+    always @(posedge mr)   n_mr++;
     always @(negedge dead) dead_f = $realtime;
     always @(posedge dut.gclk_g) n_gclk++;
     always @(posedge dut.sclk)   n_sclk++;
     always @(posedge dut.pclk)   n_pclk++;
     always @(posedge dut.rclk)   n_rclk++;
+    always @(posedge dut.oclk)   n_oclk++;
 
     function automatic integer gated_edges();
-        return n_gclk + n_sclk + n_pclk + n_rclk;
+        return n_gclk + n_sclk + n_pclk + n_rclk + n_oclk;
     endfunction
 
     // In reset, rch and mr stay low and dead high (checked every 0.25 ns and
@@ -124,7 +142,8 @@ module holdoff_tb;
             if (!rst_n && $realtime >= rst_fall + EPS - EPS / 10)
                 rcheck(!rch && !mr && dead, $sformatf("in reset: rch %b, mr %b, dead %b (all must be 0, 0, 1)", rch, mr, dead));
         end else #0.001;
-        if (mr === 1'b1 && rch !== 1'b1) check(0, "mr high while rch is low");
+        if (mr === 1'b1 && rch !== 1'b1 && !near(mr_r, hold_f))
+            check(0, "mr high while rch is low, outside an off-recharge (mr rising where hold falls)");
     end
     always @(negedge rst_n) begin
         #0.001;
@@ -288,6 +307,122 @@ module holdoff_tb;
     // Deposits a value in a flop's variable (between clock edges; the flop
     // keeps it until its next edge or reset).
     `define DEPOSIT(sig, val) begin sig = val; end
+
+
+    // ------------------------------------------------------------------
+    // Force-off (the channel's architecture, section "Force-off input `off`
+    // (stage 5)"). G1 is the first rising edge after `off` changes (the gate
+    // opens on sense ^ off), G2 = G1 + T: hold follows `off` at G2; at an
+    // `off` fall with no hold-off running, mr rises at G2 for one clock (the
+    // off-recharge) and the channel is armed again after it; the row stays
+    // low while held and through the off-recharge. An event under way runs
+    // its hold-off and row pulse to the end; its mr is withheld if hold is
+    // set when its rch rises, and that recharge comes three gated edges after
+    // the event, once `off` has fallen.
+    // ------------------------------------------------------------------
+    // A photon: the anode rises at once if the SPAD is armed (not up, MR off).
+    task automatic photon();
+        if (!up && mr !== 1'b1 && hold !== 1'b1) up = 1'b1;
+    endtask
+
+    // Raises `off` at `phase` after a rising edge; checks hold at G2.
+    task automatic off_rise(input real phase, input string tag, output real g2);
+        real t;
+        @(posedge clk); #(phase);
+        t = $realtime;
+        off = 1'b1;
+        g2 = next_edge(t) + T;
+        #(g2 - $realtime + 0.01);
+        check(hold === 1'b1 && near(hold_r, g2),
+              $sformatf("%s: off rose at %0.3f, hold %b (rose at %0.3f), expected at G2 %0.3f", tag, t, hold, hold_r, g2));
+    endtask
+
+    // Lowers `off` at `phase` after a rising edge; with `idle` (no hold-off
+    // running), checks the off-recharge (mr at G2 for one clock, hold falling
+    // there) and the row; then the channel must arm and the next event be exact.
+    task automatic off_fall(input real phase, input bit idle, input string tag);
+        real    t, g2;
+        integer nd;
+        bit     ok;
+        @(posedge clk); #(phase);
+        t = $realtime;
+        nd = n_dead;
+        off = 1'b0;
+        g2 = next_edge(t) + T;
+        if (idle) begin
+            #(g2 - $realtime + T + 0.01);
+            check(near(mr_r, g2) && near(mr_f, g2 + T),
+                  $sformatf("%s: off fell at %0.3f, mr %0.3f to %0.3f, expected G2 %0.3f for one clock", tag, t, mr_r, mr_f, g2));
+            check(near(hold_f, g2), $sformatf("%s: hold fell at %0.3f, expected G2 %0.3f", tag, hold_f, g2));
+        end
+        wait_armed(80 * T, ok);
+        check(ok, {tag, ": not armed after off fell"});
+        check(n_dead == nd && dead === 1'b0, $sformatf("%s: the row rose %0d times from off's fall to armed", tag, n_dead - nd));
+        event_armed(4, 1, 1'b0, 0.55, {tag, ", next event"});
+    endtask
+
+    // Held and idle: photons are lost, no row, no mr, no gated clock.
+    task automatic held_quiet(input int clocks, input string tag);
+        integer g, nd, nm;
+        #(3 * T);
+        g = gated_edges(); nd = n_dead; nm = n_mr;
+        for (int j = 0; j < clocks; j++) begin
+            #(T);
+            if (j % 5 == 2) photon();
+        end
+        check(gated_edges() == g, $sformatf("%s: %0d gated edges while held and idle", tag, gated_edges() - g));
+        check(n_dead == nd && dead === 1'b0, {tag, ": the row rose while held"});
+        check(n_mr == nm, {tag, ": mr rose while held"});
+        check(up === 1'b1 && sense_in === 1'b1, {tag, ": the anode is not held up while held"});
+    endtask
+
+    // `off` rises `at` ns after an event's onset (fine d4w1, photon at 0.45
+    // after an edge) and falls `len` ns later. The row pulse must end as
+    // without `off`; the event's mr is withheld iff hold is set at its rch
+    // rise; the recharge comes at G2 of the fall, or three gated edges after
+    // the event when `off` fell during it; then armed, and the next event exact.
+    task automatic off_in_event(input real at, input real len, input string tag);
+        real    ts, e0, rise, fall, t_on, g2, t_f, g2f, exp_mr;
+        integer nm, nd;
+        bit     withheld, ok;
+        dly = 4; wid = 1; coarse = 1'b0;
+        @(posedge clk); #0.45;
+        ts = $realtime;
+        nd = n_dead;
+        photon();
+        e0 = next_edge(ts) + T;
+        rise = e0 + 4 * T;
+        fall = rise + T;
+        #(at);
+        t_on = $realtime;
+        off = 1'b1;
+        g2 = next_edge(t_on) + T;
+        withheld = (g2 < rise - EPS) && (g2 < fall - EPS);
+        nm = n_mr;
+        #(len);
+        t_f = $realtime;
+        off = 1'b0;
+        g2f = next_edge(t_f) + T;
+        if (t_f < fall) begin
+            // fell during the event
+            #(maxr(fall + 3 * T, g2f) - $realtime + T + 0.01);
+        end else #(g2f - $realtime + 2 * T);
+        check(near(dead_f, fall) || t_on > fall,
+              $sformatf("%s: the row fell at %0.3f, not at the event's end %0.3f", tag, dead_f, fall));
+        check(n_dead == nd + 1, $sformatf("%s: %0d row pulses, not one", tag, n_dead - nd));
+        if (withheld) begin
+            // during the event: three gated edges after its end (bz, the
+            // off logic's sample of ~armed_q, follows busy two edges late)
+            exp_mr = (t_f < fall) ? maxr(fall + 3 * T, g2f) : g2f;
+            check(near(mr_r, exp_mr),
+                  $sformatf("%s: off at %0.3f (G2 %0.3f, rch rise %0.3f), fell at %0.3f: mr at %0.3f, expected %0.3f",
+                            tag, t_on, g2, rise, t_f, mr_r, exp_mr));
+            check(n_mr == nm + 1, $sformatf("%s: mr rose %0d times after off, not once", tag, n_mr - nm));
+        end
+        wait_armed(80 * T, ok);
+        check(ok, {tag, ": not armed after off fell"});
+        event_armed(4, 1, 1'b0, 0.55, {tag, ", next event"});
+    endtask
 
     // ------------------------------------------------------------------
     // Stimulus
@@ -583,6 +718,101 @@ module holdoff_tb;
             event_armed(4, 1, 1'b0, 0.6, $sformatf("deposited state %0d, next fine event", i));
             event_armed(1, 1, 1'b1, 0.6, $sformatf("deposited state %0d, next coarse event", i));
         end
+
+
+        // ---------------- force-off ----------------
+        // Held and idle at 8 phases of each edge of `off`.
+        for (i = 0; i < 8; i++) begin
+            off_rise(0.1 + 0.25 * i, $sformatf("off idle, rise phase %0.2f", 0.1 + 0.25 * i), tc);
+            held_quiet(20, $sformatf("off idle, phase %0.2f", 0.1 + 0.25 * i));
+            off_fall(1.85 - 0.25 * i, 1'b1, $sformatf("off idle, fall phase %0.2f", 1.85 - 0.25 * i));
+        end
+        // `off` at every phase of an event (fine d4w1, onset 0.45 ns after an
+        // edge, E0 2T later at the second edge, rch 4T after E0): at onset,
+        // before and at E0, in the hold-off, just before and at the rch rise,
+        // under mr, at and after the event's end; each held 30 ns (past the
+        // event) or 3 ns (falling inside it).
+        for (i = 0; i < 14; i++) begin
+            ph = 0.1 + 0.9 * i;
+            off_in_event(ph, 30.0, $sformatf("off %0.2f ns into an event, 30 ns", ph));
+            if (ph + 6.0 < 11.0) off_in_event(ph, 6.0, $sformatf("off %0.2f ns into an event, 6 ns", ph));
+        end
+        // Reset wins: `off` high through reset holds MQ on (hold), and a
+        // release with `off` high leaves the channel held; then the fall.
+        @(posedge clk); #0.3;
+        off = 1'b1;
+        #(0.2) rst_n = 1'b0;
+        #(4 * T);
+        rcheck(hold === 1'b1, "off high in reset: hold low");
+        @(posedge clk); #0.7 rst_n = 1'b1;
+        #(6 * T);
+        rcheck(hold === 1'b1 && dead === 1'b0, "released with off high: not held (hold low) or the row high");
+        held_quiet(20, "off through reset");
+        off_fall(0.9, 1'b1, "off through reset, fall");
+        // `off` falling in reset: the release arms the channel (the anode,
+        // held up through reset, is taken as an event at the release, as a
+        // sense that is high at any release: R4).
+        @(posedge clk); #0.3 off = 1'b1;
+        #(6 * T);
+        rst_n = 1'b0;
+        #(3 * T) off = 1'b0;
+        #(3 * T);
+        @(posedge clk); #0.5 rst_n = 1'b1;
+        wait_armed(100 * T, ok);
+        rcheck(ok, "off fell in reset: not armed after the release");
+        event_armed(4, 1, 1'b0, 1.3, "off fell in reset, next event");
+
+        // Short `off` pulses (0.3 to 3.8 ns) at several phases: the channel
+        // may take or ignore them, but must not lock up: armed again, and the
+        // next event exact.
+        for (i = 0; i < 16; i++) begin
+            @(posedge clk); #(0.05 + 0.12 * i);
+            off = 1'b1;
+            #(0.3 + 0.23 * i);
+            off = 1'b0;
+            wait_armed(80 * T, ok);
+            check(ok, $sformatf("short off pulse %0d: not armed", i));
+            event_armed(4, 1, 1'b0, 0.95, $sformatf("short off pulse %0d, next event", i));
+        end
+
+        // Random: `off` toggled at random in random states (codes, ranges,
+        // photons at random), fixed seed. No row rise while `off` has been
+        // high for two edges (a count while held), none from `off`'s fall to
+        // its G2 + 2T unless a photon came then, and the channel must arm
+        // with `off` low and count the next event exactly (no lock-up).
+        for (i = 0; i < 400; i++) begin
+            dly = $urandom(seed) % 8; seed = seed + 1;
+            wid = $urandom(seed) % 4; seed = seed + 1;
+            coarse = ($urandom(seed) % 8) == 0; seed = seed + 1;
+            #(0.05 + ($urandom(seed) % 4000) / 1000.0); seed = seed + 1;
+            if (($urandom(seed) % 3) == 0) photon(); seed = seed + 1;
+            #(($urandom(seed) % 20000) / 1000.0); seed = seed + 1;
+            off = ~off;
+            tc = $realtime;
+            k = n_dead;
+            if (off) begin
+                // held: wait, with photons, and no row rise after G2
+                #(next_edge(tc) + T - $realtime + 0.01);
+                k = n_dead;
+                for (int j = 0; j < 10; j++) begin
+                    #(($urandom(seed) % 5000) / 1000.0 + 0.1); seed = seed + 1;
+                    photon();
+                end
+                // an event under way when off rose may still end (its row
+                // rose before); no new rise while held
+                check(n_dead == k, $sformatf("random off %0d: the row rose %0d times while held", i, n_dead - k));
+            end else begin
+                // no photon until G2 + 2T: the held anode must not count
+                #(next_edge(tc) + 3 * T - $realtime + 0.01);
+                if (dut.busy !== 1'b1)
+                    check(n_dead == k, $sformatf("random off %0d: the row rose after off fell, with no photon", i));
+            end
+        end
+        off = 1'b0;
+        dly = 4; wid = 1; coarse = 1'b0;
+        wait_armed(600 * T, ok);
+        check(ok, "random off: not armed at the end (lock-up)");
+        event_armed(4, 1, 1'b0, 0.35, "random off, next event");
 
         // Idle again.
         g0 = gated_edges();
