@@ -24,9 +24,34 @@
 //                               (S2: clock tree, clock-to-Q, dead gate, row
 //                               driver and MR's gate after the edge)
 //   dead time     t_rearmed - t_start,  t_start = max(t_onset, the previous
-//                               event's t_rearmed) (an avalanche that began
-//                               in the previous dead time starts its event
-//                               when that one re-arms, as meas/train.py)
+//                               event's or off-recharge's t_rearmed) (an
+//                               avalanche that began in the previous dead
+//                               time starts its event when that one re-arms,
+//                               as meas/train.py)
+//
+// Force-off (the channel's architecture, section "Force-off input `off`
+// (stage 5)"): `off` drives the logic's input; its output hold drives the
+// SPAD. H_up is the time at which held = hold & ~mr rises (hold high and
+// no mr: MQ holds the anode at VDD).
+//   held          from H_up until the next rise of mr: the SPAD is below
+//                               breakdown (not live: a photon is lost, no
+//                               avalanche), as after an avalanche
+//   sense         rises at    H_up + hold_sense_ns  (the anode rising past
+//                               V_TH+ under MQ), unless mr has risen since;
+//                               hold_sense_ns is NOT characterised (HOLD_SENSE_NS
+//                               by default, or +hold_sense_ns): while held the
+//                               logic masks sense, so it only decides when the
+//                               clock gate shuts, and no compared figure
+//                               depends on it (tests/test_model.py runs
+//                               model/agree.py's plan at two values)
+//   off-recharge  `off` fallen: the logic raises mr with hold's fall, and
+//                               no rch (E_mr as for an event): live from
+//                               E_mr + live_ns, sense falls at
+//                               E_mr + sense_fall_ns, re-armed at
+//                               t_rearmed = E_mr + recharge_ns
+//                 onsets not taken by an event by then were masked by the
+//                               logic (avalanches between `off`'s rise and
+//                               hold): they are dropped, as `masked`
 //
 // Each event of the logic (a fall of rch) takes the oldest onset not yet
 // taken. The row (`dead`) is counted at its rising edges after the first
@@ -35,16 +60,23 @@
 // Stimulus (+stim=FILE): one item a line, in time order, times in ns:
 //   r T LEVEL              rst_n
 //   c T COARSE DLY WID     codes
+//   o T LEVEL              off (LEVEL 0 or 1)
 //   p T                    photon
 //   e T                    end of the run
 // Outputs: figures on stdout as `name = value`; with +events=FILE one line
-// per event: onset start E_mr E_rch rearmed (ns).
+// per event: onset start E_mr E_rch rearmed (ns; E_mr nan when the event's
+// mr was withheld because hold was set); with +offs=FILE one line
+// per off-recharge: `off`'s fall, E_mr, rearmed (ns).
 //
 // The bench clock may stop while the logic is quiet (nothing but the clock
-// gate's latch sees it: design review R1): after QUIET_EDGES rising edges
-// with sense, dead, rch and mr low and reset released, it stops low and
-// starts again, on its own grid, when sense rises or reset asserts. With
-// +free_clock=1 it runs throughout (tests/test_model.py compares the two).
+// gate's latch sees it: design review R1). The logic's gate opens on
+// sense ^ off (held off, sense is high with `off`) and on a change of `off`
+// passing (hold unlike `off`); so an edge is quiet with sense == off,
+// hold == off, dead, rch and mr low and reset released. After QUIET_EDGES
+// quiet edges, with sense == off, the clock stops low and starts again, on
+// its own grid, when sense or `off` changes or reset asserts. With
+// +free_clock=1 it runs throughout (tests/test_model.py compares the two,
+// also on a gated train).
 
 `timescale 1ns / 1fs
 `default_nettype none
@@ -55,7 +87,13 @@ module channel_model;
     // Corner table and run options
     // ------------------------------------------------------------------
     real tclk, clk_phase, onset_ns, capture_ns, live_ns, sense_fall_ns, recharge_ns, rearm_ns;
-    string stim_file, events_file;
+    real hold_sense_ns;
+    string stim_file, events_file, offs_file;
+    // hold rising to sense rising: not characterised (no table figure, no
+    // transistor run measures it); a guess of the anode's rise under MQ
+    // past V_TH+ (cf. the block bench blockhold's hold -> anode time).
+    localparam real HOLD_SENSE_NS = 1.0;
+    real NAN;                  // an event's E_mr when its mr was withheld
     int free_clock = 0;
     localparam int QUIET_EDGES = 8;
     localparam real MIN_WIDTH = 1.0;   // row pulses and gaps under 1 ns would not count (meas/channel.py)
@@ -84,6 +122,9 @@ module channel_model;
             $fatal(1);
         end
         if (!$value$plusargs("events=%s", events_file)) events_file = "";
+        if (!$value$plusargs("offs=%s", offs_file)) offs_file = "";
+        if (!$value$plusargs("hold_sense_ns=%f", hold_sense_ns)) hold_sense_ns = HOLD_SENSE_NS;
+        NAN = $bitstoreal(64'h7ff8000000000000);
         if (!$value$plusargs("free_clock=%d", free_clock)) free_clock = 0;
         configured = 1'b1;
     end
@@ -91,13 +132,14 @@ module channel_model;
     // ------------------------------------------------------------------
     // The hold-off logic, unchanged
     // ------------------------------------------------------------------
-    logic       clk = 1'b0, rst_n = 1'b0, sense = 1'b0, coarse = 1'b0;
+    logic       clk = 1'b0, rst_n = 1'b0, sense = 1'b0, coarse = 1'b0, off = 1'b0;
     logic [4:0] dly = 5'd0, wid = 5'd0;
-    wire        rch, mr, dead;
+    wire        rch, mr, dead, hold;
 
     holdoff u_logic (
         .clk (clk), .rst_n (rst_n), .sense (sense), .dly (dly), .wid (wid),
-        .coarse (coarse), .rch (rch), .mr (mr), .dead (dead)
+        .coarse (coarse), .off (off), .rch (rch), .mr (mr), .dead (dead),
+        .hold (hold)
     );
 
     // ------------------------------------------------------------------
@@ -119,12 +161,12 @@ module channel_model;
             t = next_edge($realtime);
             #(t - $realtime) clk = 1'b1;
             #0;  // let the edge's flops settle before looking
-            if (sense | dead | rch | mr | ~rst_n) quiet = 0;
+            if ((sense ^ off) | (hold ^ off) | dead | rch | mr | ~rst_n) quiet = 0;
             else quiet = quiet + 1;
             #(tclk / 2.0) clk = 1'b0;
-            if (!free_clock && quiet >= QUIET_EDGES && !sense && rst_n) begin
+            if (!free_clock && quiet >= QUIET_EDGES && sense == off && rst_n) begin
                 stopped = 1'b1;
-                @(posedge sense or negedge rst_n);
+                @(sense or off or negedge rst_n);
                 stopped = 1'b0;
                 quiet = 0;
             end
@@ -134,19 +176,24 @@ module channel_model;
     // ------------------------------------------------------------------
     // SPAD and front end
     // ------------------------------------------------------------------
-    bit  fired = 1'b0;         // the SPAD fired; the anode is held high until mr
+    bit  fired = 1'b0;         // the SPAD fired, or is held: the anode is high until mr
     bit  under_mr = 1'b0;      // it fired while mr was high
     real t_live = 0.0;         // the SPAD is live from here on
     real e_mr = 0.0, t_recharged = 0.0;
     real onsets[$];            // onsets not yet taken by the logic
 
-    int  photons = 0, avalanches = 0;
+    int  photons = 0, avalanches = 0, held_lost = 0;
+
+    // held: hold high and mr low (a 1 ps inertial delay filters the zero-
+    // time overlap when hold and mr change at one clock edge).
+    wire #(0.001) held = hold & ~mr;
 
     task automatic photon;
         real now;
         now = $realtime;
         photons = photons + 1;
-        if (!fired && now >= t_live) begin
+        if ((fired || held || now < t_live) && hold) held_lost = held_lost + 1;
+        if (!fired && !held && now >= t_live) begin
             fired = 1'b1;
             avalanches = avalanches + 1;
             onsets.push_back(now + onset_ns);
@@ -167,6 +214,39 @@ module channel_model;
         if (!fired) sense = 1'b0;
     end
 
+    // Held: below breakdown until the next mr; sense rises hold_sense_ns
+    // after H_up unless mr has come in the meantime.
+    always @(posedge held) begin : hold_on
+        real e_mr_then;
+        fired = 1'b1;
+        e_mr_then = e_mr;
+        #(hold_sense_ns);
+        if (e_mr == e_mr_then) sense = 1'b1;
+    end
+
+    // The off-recharge: an mr with no rch. Half a clock after mr's edge
+    // (the zero-delay logic has settled) rch tells it from an event's mr;
+    // the onsets queued before that edge were masked (no event takes them).
+    int  off_recharges = 0, masked = 0, fd_offs = 0;
+    real t_off_fall = 0.0, sum_off_rearm = 0.0, last_rearmed = -1.0e9;
+
+    always @(posedge mr) begin : off_recharge
+        real e;
+        int  queued;
+        e = $realtime;
+        queued = onsets.size();    // onsets before this mr (a photon after it may be live)
+        #(tclk / 2.0);
+        if (!rch) begin
+            off_recharges = off_recharges + 1;
+            masked = masked + queued;
+            repeat (queued) void'(onsets.pop_front());
+            if (e + recharge_ns > last_rearmed) last_rearmed = e + recharge_ns;
+            sum_off_rearm = sum_off_rearm + (e + recharge_ns - t_off_fall);
+            if (fd_offs)
+                $fdisplay(fd_offs, "%.6f %.6f %.6f", t_off_fall, e, e + recharge_ns);
+        end
+    end
+
     always @(negedge mr) begin
         if (under_mr) begin
             under_mr = 1'b0;
@@ -178,11 +258,16 @@ module channel_model;
     // Events: dead times, and the row's count
     // ------------------------------------------------------------------
     int  events = 0, orphans = 0, fd_events = 0;
-    real last_rearmed = -1.0e9, sum_dead = 0.0, min_dead = 1.0e9, max_dead = 0.0;
+    real sum_dead = 0.0, min_dead = 1.0e9, max_dead = 0.0;
 
     bit  rch_high = 1'b0;      // rch has risen since the last event (X to 0 at start is none)
 
-    always @(posedge rch) rch_high = 1'b1;
+    real t_rch_rise = 0.0;     // its mr rises at the same edge, unless withheld (held)
+
+    always @(posedge rch) begin
+        rch_high = 1'b1;
+        t_rch_rise = $realtime;
+    end
 
     always @(negedge rch) if (rch_high) begin : event_end
         real onset, start, rearmed, d;
@@ -200,7 +285,8 @@ module channel_model;
             if (d < min_dead) min_dead = d;
             if (d > max_dead) max_dead = d;
             if (fd_events)
-                $fdisplay(fd_events, "%.6f %.6f %.6f %.6f %.6f", onset, start, e_mr, $realtime, rearmed);
+                $fdisplay(fd_events, "%.6f %.6f %.6f %.6f %.6f", onset, start,
+                          (e_mr >= t_rch_rise) ? e_mr : NAN, $realtime, rearmed);
         end
         last_rearmed = rearmed;
     end
@@ -247,6 +333,13 @@ module channel_model;
                 $fatal(1);
             end
         end
+        if (offs_file != "") begin
+            fd_offs = $fopen(offs_file, "w");
+            if (fd_offs == 0) begin
+                $display("model/channel.sv: cannot write %s", offs_file);
+                $fatal(1);
+            end
+        end
         forever begin
             n = $fscanf(fd, " %c %f", kind, t);
             if (n != 2) begin
@@ -270,6 +363,14 @@ module channel_model;
                     dly = d[4:0];
                     wid = w[4:0];
                 end
+                "o": begin
+                    if ($fscanf(fd, "%d", level) != 1 || (level != 0 && level != 1)) begin
+                        $display("model/channel.sv: bad off line at %f ns (o T LEVEL, LEVEL 0 or 1)", t);
+                        $fatal(1);
+                    end
+                    if (off && !level[0]) t_off_fall = t;
+                    off = level[0];
+                end
                 "e": break;
                 default: begin
                     $display("model/channel.sv: unknown stimulus line '%c'", kind);
@@ -279,6 +380,7 @@ module channel_model;
         end
         $fclose(fd);
         if (fd_events) $fclose(fd_events);
+        if (fd_offs) $fclose(fd_offs);
         $display("photons = %0d", photons);
         $display("avalanches = %0d", avalanches);
         $display("events = %0d", events);
@@ -286,6 +388,11 @@ module channel_model;
         $display("pending = %0d", onsets.size());
         $display("orphan_events = %0d", orphans);
         $display("row_glitches = %0d", row_glitches);
+        $display("held_lost = %0d", held_lost);
+        $display("masked = %0d", masked);
+        $display("off_recharges = %0d", off_recharges);
+        if (off_recharges > 0)
+            $display("mean_off_rearm_ns = %.6f", sum_off_rearm / off_recharges);
         $display("end_ns = %.6f", $realtime);
         $display("sum_dead_ns = %.6f", sum_dead);
         if (events > 0) begin

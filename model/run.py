@@ -2,6 +2,7 @@
 
     params = load_params("model/params.csv")        # {corner: {figure: value}}
     stim = Stimulus().reset(0, 0).reset(10, 1).codes(0, coarse=0, dly=9, wid=1)
+    stim.off(t_ns, 1).off(t2_ns, 0)                  # force-off window (o lines)
     stim.photons(times_ns); stim.end(t_ns)
     result = run_model(stim, params["tt"], folder)  # Result: figures and events
 
@@ -75,8 +76,8 @@ class Stimulus:
         self.items: list[tuple[float, int, str]] = []
 
     def _add(self, t: float, text: str):
-        # the order within one instant: reset, codes, photons, end
-        rank = {"r": 0, "c": 1, "p": 2, "e": 3}[text[0]]
+        # the order within one instant: reset, codes, off, photons, end
+        rank = {"r": 0, "c": 1, "o": 2, "p": 3, "e": 4}[text[0]]
         self.items.append((float(t), rank, text))
         return self
 
@@ -88,6 +89,12 @@ class Stimulus:
             if not 0 <= code <= 31:
                 raise ModelError(f"{name} = {code}: a code is 0 to 31")
         return self._add(t, f"c {t:.6f} {int(bool(coarse))} {dly} {wid}")
+
+    def off(self, t: float, level: int):
+        """The force-off input `off` at LEVEL (0 or 1) from time t."""
+        if level not in (0, 1, False, True):
+            raise ModelError(f"off = {level!r}: the level is 0 or 1")
+        return self._add(t, f"o {t:.6f} {int(level)}")
 
     def photons(self, times_ns):
         for t in times_ns:
@@ -110,6 +117,7 @@ class Stimulus:
 class Result:
     figures: dict[str, float]
     events: np.ndarray = field(default_factory=lambda: np.zeros((0, 5)))   # onset start E_mr E_rch rearmed (ns)
+    offs: np.ndarray = field(default_factory=lambda: np.zeros((0, 3)))     # off-recharges: off's fall, E_mr, rearmed (ns)
 
     def __getitem__(self, name):
         return self.figures[name]
@@ -145,9 +153,12 @@ def parse_figures(text: str) -> dict[str, float]:
 
 
 def run_model(stim: Stimulus, corner: dict[str, float], folder: Path, events: bool = False,
-              free_clock: bool = False, vvp: Path | None = None) -> Result:
+              free_clock: bool = False, vvp: Path | None = None, offs: bool = False,
+              hold_sense_ns: float | None = None) -> Result:
     """Writes the stimulus into `folder`, runs the model at the corner and
-    returns its figures (and each event's times, if `events`)."""
+    returns its figures (and each event's times, if `events`; each
+    off-recharge's, if `offs`). hold_sense_ns replaces the model's
+    uncharacterised hold -> sense delay (model/channel.sv, HOLD_SENSE_NS)."""
     if shutil.which("vvp") is None:
         raise ModelError("vvp (Icarus Verilog) is not on PATH")
     vvp = build() if vvp is None else vvp
@@ -160,6 +171,10 @@ def run_model(stim: Stimulus, corner: dict[str, float], folder: Path, events: bo
         args.append(f"+events={folder / 'events.txt'}")
     if free_clock:
         args.append("+free_clock=1")
+    if offs:
+        args.append(f"+offs={folder / 'offs.txt'}")
+    if hold_sense_ns is not None:
+        args.append(f"+hold_sense_ns={hold_sense_ns:.6f}")
     proc = subprocess.run(args, capture_output=True, text=True)
     (folder / "model.log").write_text(proc.stdout + proc.stderr)
     figures = parse_figures(proc.stdout)
@@ -174,6 +189,12 @@ def run_model(stim: Stimulus, corner: dict[str, float], folder: Path, events: bo
         result.events = data.reshape(-1, 5)
         if len(result.events) != figures["events"]:
             raise ModelError(f"{folder}: {len(result.events)} event lines for {figures['events']:g} events")
+    if offs:
+        data = np.loadtxt(folder / "offs.txt", ndmin=2) if figures["off_recharges"] else np.zeros((0, 3))
+        result.offs = data.reshape(-1, 3)
+        if len(result.offs) != figures["off_recharges"]:
+            raise ModelError(f"{folder}: {len(result.offs)} off-recharge lines for "
+                             f"{figures['off_recharges']:g} off-recharges")
     return result
 
 
