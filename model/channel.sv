@@ -364,7 +364,7 @@ module channel_model;
                     wid = w[4:0];
                 end
                 "o": begin
-                    if ($fscanf(fd, "%d", level) != 1 || (level != 0 && level != 1)) begin
+                    if ($fscanf(fd, "%d", level) != 1 || (level !== 0 && level !== 1)) begin
                         $display("model/channel.sv: bad off line at %f ns (o T LEVEL, LEVEL 0 or 1)", t);
                         $fatal(1);
                     end

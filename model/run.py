@@ -185,7 +185,7 @@ def run_model(stim: Stimulus, corner: dict[str, float], folder: Path, events: bo
             raise ModelError(f"the model's run in {folder} has {name} = {figures[name]:g}")
     result = Result(figures)
     if events:
-        data = np.loadtxt(folder / "events.txt", ndmin=2)
+        data = np.loadtxt(folder / "events.txt", ndmin=2) if figures["events"] else np.zeros((0, 5))
         result.events = data.reshape(-1, 5)
         if len(result.events) != figures["events"]:
             raise ModelError(f"{folder}: {len(result.events)} event lines for {figures['events']:g} events")
