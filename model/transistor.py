@@ -87,9 +87,11 @@ def pwl(name: str, node: str, points) -> str:
     return f"{name} {node} 0 pwl(\n" + "\n".join(f"+ {t:.6e} {v}" for t, v in points) + " )"
 
 
-def stimulus(photons, segments, t_end: float) -> str:
+def stimulus(photons, segments, t_end: float, off=()) -> str:
     """Reset, photon pulses (rising through 0.5 V at each given time), code
-    pins per segment, and the run's end."""
+    pins per segment, the force-off input `off` ((time in s, level 0 or 1)
+    changes, in time order, each over CODE_EDGE from its time; low from 0),
+    and the run's end."""
     photons = sorted(photons)
     if not segments or segments[0].start != 0:
         raise TransistorError("the first code segment must start at 0")
@@ -115,14 +117,23 @@ def stimulus(photons, segments, t_end: float) -> str:
     for b in range(5):
         lines.append(pwl(f"vdly{b}", f"dly{b}", bit(lambda s, b=b: s.dly >> b & 1)))
         lines.append(pwl(f"vwid{b}", f"wid{b}", bit(lambda s, b=b: s.wid >> b & 1)))
+    pts, level = [(0.0, "0")], 0
+    for t, new in off:
+        if new not in (0, 1) or t <= pts[-1][0]:
+            raise TransistorError(f"off: ({t}, {new}) is not a later change to 0 or 1")
+        if new != level:
+            pts += [(t, "{vdd}" if level else "0"), (t + CODE_EDGE, "{vdd}" if new else "0")]
+            level = new
+    lines.append(pwl("voff", "off", pts))
     lines.append(f".param t_end={t_end:.6e}")
     return "\n".join(lines) + "\n"
 
 
 def run(folder: Path, photons, segments, t_end: float, name: str = "event",
-        view: str = "netlist") -> channel.Waves:
+        view: str = "netlist", off=()) -> channel.Waves:
     """Runs benches/model/event.sp in `folder` (a subfolder of the run
-    folder) and returns its waves at the environment's corner."""
+    folder) and returns its waves at the environment's corner; `off` as
+    stimulus() takes it."""
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     if not OSDI.is_file():
@@ -132,7 +143,7 @@ def run(folder: Path, photons, segments, t_end: float, name: str = "event",
         f"osdi '{OSDI}'\nset num_threads=1\nset ngbehavior=hsa\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     (folder / "channel_top.spice").write_text(channel_top(header, netlist, view))
-    (folder / "stimulus.spice").write_text(stimulus(photons, segments, t_end))
+    (folder / "stimulus.spice").write_text(stimulus(photons, segments, t_end, off))
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.read_text())
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
