@@ -12,17 +12,33 @@ as in the characterisation), then fine dly 4 wid 1 and coarse dly 4 wid 1,
 each at three onset phases against the clock: the capture boundary less 100 ps, the
 boundary plus 100 ps, and mid-cycle (half a clock from the boundary). The
 boundary is the corner table's: onsets at clk_phase - capture_ns (mod tclk)
-(design review R8). Transistor dead times are meas/dead.py's (onset to
-re-armed); the model's are its own (model/channel.sv). Prints one comment
-line per event and the figures
+(design review R8). Between the fine and the coarse events, one gated case
+(the force-off input, the channel's architecture, section "Force-off input
+`off` (stage 5)"): `off` high for OFF_HELD (SPAD held off, anode at VDD),
+then low, and a fine d4w1 photon at mid-cycle GATED_AT - OFF_AT - OFF_HELD
+(~10 ns) after `off`'s fall, so that its event follows the off-recharge (mr
+from the gated clock's second edge after the fall) rather than an event;
+the same `o` lines drive the model. `off` changes OFF_PHASE after a clock
+edge, 1.5 ns before the next. The gated case adds 34 ns to the transistor
+run (COARSE_AT moved from 140 to 174 ns). Transistor dead times are
+meas/dead.py's (onset to re-armed); the model's are its own
+(model/channel.sv). Prints one comment line per event, one for the
+off-recharge (its mr edge on transistors and in the model: printed, not
+compared), and the figures
 
-    events         events compared (6)
+    events         events compared (7)
     max_error_ns   the largest |model - transistors| dead time
+
+No compared figure depends on the model's uncharacterised hold -> sense
+delay (model/channel.sv, hold_sense_ns): the compared event follows the
+off-recharge, which resets sense, and while held the logic masks sense
+(tests/test_model.py runs this plan at two values of the delay).
 """
 
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -36,14 +52,35 @@ COND_AT = 40.0      # ns: a conditioning photon (fine d4w1, not compared), so th
                     # (model/characterise.py, T_COND), not a power-up hold-off
 FINE_AT = 62.0      # ns: first fine photon's clock-period base, 11 ns after the conditioning event's mr
 FINE_EVERY = 22.0   # ns between fine bases: a d4w1 dead time is at most 18 ns (row dead_time_fine_d4)
-COARSE_AT = 140.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel
+OFF_AT = 126.0      # ns: `off` rises OFF_PHASE after the clock edge after OFF_AT, once the last fine
+                    # event (base 106 ns, at most 18 ns) has re-armed
+OFF_PHASE = 0.5     # ns after a clock edge: `off` meets the gate's setup at the next edge at every corner
+OFF_HELD = 12.0     # ns: `off` high; the anode reaches VDD - 0.1 V within 3 clocks + 3 ns of `off`
+                    # (the architecture's figure), so sense is high before `off` falls
+GATED_AT = 150.0    # ns: the gated photon's clock-period base, ~10 ns after `off` falls: the
+                    # off-recharge's mr at the second gated edge (~3.5 ns), re-armed ~2 ns later
+COARSE_AT = 174.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel (140 before the
+                    # gated case: the gated event, at most 18 ns, has re-armed by 172 ns)
 COARSE_EVERY = 92.0  # ns between coarse bases: at most 88 ns (row dead_time_coarse_d4)
 TAIL = 92.0         # ns after the last coarse base
 SHIFT = 0.1         # ns either side of the boundary
 
 
+def off_changes(params: dict[str, float]):
+    """The gated case's `off` changes: [(time in ns, level)]."""
+    tclk, phase = params["tclk_ns"], params["clk_phase_ns"]
+    rise = edge_at_or_after(OFF_AT, phase, tclk) + OFF_PHASE
+    return [(rise, 1), (rise + OFF_HELD, 0)]
+
+
+def edge_at_or_after(t: float, phase: float, tclk: float) -> float:
+    """The first clock edge (phase + k tclk) at or after t."""
+    return phase + math.ceil((t - phase) / tclk) * tclk
+
+
 def plan(params: dict[str, float]):
-    """(photon times in ns, code segments, end in ns, labels)."""
+    """(photon times in ns, code segments, end in ns, labels, `off` changes);
+    the gated case's photon is last in the fine list (label "fine d4w1 gated")."""
     tclk = params["tclk_ns"]
     boundary = (params["clk_phase_ns"] - params["capture_ns"]) % tclk   # onset phase
     phases = [("boundary-100ps", boundary - SHIFT), ("boundary+100ps", boundary + SHIFT),
@@ -55,15 +92,26 @@ def plan(params: dict[str, float]):
             onset = base + phase % tclk
             photons.append(onset - params["onset_ns"])
             labels.append(f"{rng} d4w1 {name}")
+        if rng == "fine":
+            photons.append(GATED_AT + (boundary + tclk / 2) % tclk - params["onset_ns"])
+            labels.append("fine d4w1 gated: mid-cycle after the off-recharge")
     segments = [Segment(0.0, 0, 4, 1), Segment((COARSE_AT - 2.0) * 1e-9, 1, 4, 1)]
-    return photons, segments, COARSE_AT + 2 * COARSE_EVERY + TAIL, labels
+    return photons, segments, COARSE_AT + 2 * COARSE_EVERY + TAIL, labels, off_changes(params)
 
 
-def model_stimulus(photons, segments, end) -> run.Stimulus:
+def model_stimulus(photons, segments, end, off=()) -> run.Stimulus:
     stim = run.Stimulus().reset(0.0, 0).reset(transistor.T_RESET * 1e9, 1)
     for s in segments:
         stim.codes(s.start * 1e9, s.coarse, s.dly, s.wid)
+    for t, level in off:
+        stim.off(t, level)
     return stim.photons(photons).end(end)
+
+
+def transistor_off_mr(w, off_fall_s: float) -> float:
+    """The clock edge that raised mr after `off`'s fall on transistors (s)."""
+    mr = waves.first_crossing(w.t, w["v(xch.mr)"], w.corner.vdd / 2, "rise", after=off_fall_s)
+    return transistor.edge_before(transistor.clock_edges(w), mr)
 
 
 def main(argv=None):
@@ -80,11 +128,21 @@ def main(argv=None):
         params = table[corner]
         if abs(params["tclk_ns"] * 1e-9 - float(os.environ["SIGNOFF_TCLK"])) > 1e-15:
             raise run.ModelError(f"{args.params}: tclk {params['tclk_ns']} ns is not the corner's")
-        photons, segments, end, labels = plan(params)
+        photons, segments, end, labels, off = plan(params)
         folder = transistor.environment_path("SIGNOFF_DIR")
-        w = transistor.run(folder / "transistors", [t * 1e-9 for t in photons], segments, end * 1e-9)
+        w = transistor.run(folder / "transistors", [t * 1e-9 for t in photons], segments, end * 1e-9,
+                           off=[(t * 1e-9, level) for t, level in off])
         measured = dead.dead_times(w)
-        result = run.run_model(model_stimulus(photons, segments, end), params, folder / "model", events=True)
+        result = run.run_model(model_stimulus(photons, segments, end, off), params, folder / "model",
+                               events=True, offs=True)
+        if result["off_recharges"] != 1 or result["held_lost"] != 0 or result["masked"] != 0:
+            raise run.ModelError(f"the model's gated case: {result['off_recharges']:g} off-recharges, "
+                                 f"{result['held_lost']:g} held photons, {result['masked']:g} masked onsets "
+                                 "(1, 0, 0 planned)")
+        off_fall = off[1][0]
+        mr_tr = transistor_off_mr(w, off_fall * 1e-9) * 1e9
+        print(f"* off-recharge: off {off[0][0]:.3f} to {off_fall:.3f} ns, mr edge on transistors "
+              f"{mr_tr:.3f} ns, model {result.offs[0, 1]:.3f} ns (printed, not compared)")
         if len(measured) != len(photons) or len(result.events) != len(photons):
             raise run.ModelError(f"{len(photons)} photons: {len(measured)} events on transistors, "
                                  f"{len(result.events)} in the model")
