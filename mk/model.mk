@@ -6,7 +6,10 @@
 #   make countrate     seeded Poisson trains from 0.1 to 50 Mc/s in the fine
 #                      (dly 9, wid 1: 20 ns) and coarse (dly 4, wid 1) ranges at
 #                      tt: build/countrate/countrate.csv (counted against
-#                      incident rate) and docs/countrate.png
+#                      incident rate); the gated case (fine d9w1, 300 ns
+#                      counting windows between 300 ns held with off high):
+#                      build/countrate/countrate_gated.csv (counts per window
+#                      against incident rate); both in docs/countrate.png
 #   make model-params  the corner table model/params.csv, from transistor runs:
 #                      signoff sim of the command bench modelchar at the five
 #                      corners (two at a time) and of modelcharcosim at tt
