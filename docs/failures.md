@@ -139,3 +139,12 @@ The row flow_setup_slack is met: **+0.078 ns** at ss_n40C_1v60, hold +0.108 ns a
 - **hold -> anode at VDD - 0.1 V is not "well under 1 ns"** (the issue's block expectation): blockhold gives 1.26 ns at tt, 1.01 ns at ff_hot, 1.80 ns at ss_cold (`signoff sim signoff/channel.toml blockhold --corner tt,ff_hot,ss_cold --samples 0 -j 1`; 250 fF from 0 V, sense low). hold -> pg is only 0.04 to 0.05 ns: the time is MQ's, whose 4 um (L=0.18) were sized to take the anode from 1.0 to 1.2 V in 0.3 ns against the keeper and to leak little at ff_hot, and whose pull slows to a linear-region tail over the last few tenths of a volt. Not fixed here: the channel's figure (off at VDD/2 -> anode at VDD - 0.1 V within 3 clocks + 3 ns) leaves room for it; a wider MQ would shorten it at the cost of the anode's load, pg's load and MQ's off-leakage against the keeper.
 - **Held-off static current is not "well under 0.1 uA" in total at ff_hot**: sense, quench and recharge held off (hold high, mr low, anode at VDD through MQ) draw 334 nA at ff_hot (1.6 nA at tt, 0.05 nA at ss_cold), but the same blocks armed draw 403 nA at ff_hot (1.7 nA at tt): the core's leakage at ff_hot is the gates' and the sense trigger's, and holding off takes 69 nA off it, none added. The figure judged against the channel's budget (armed idle + 0.5 uA) is the difference.
 - **Layout**: the first drawing failed LVS twice: the inverter's hold pad was offset 0.265 um from its gate, so its poly did not touch it (now 0.21: the pad's poly abuts the line), and MK6's strip was extended leftwards from the wrong origin, which shortened MK6's gate to the keeper's first contact (the strip now starts l_kh + 0.29 um left of the others, so MK6's gate is where it was). Then Magic's licon.9 + psdm.5a: the keeper switch's gate contact 0.195 um from the p-tap strip below it (0.235 needed): the tap strip moved 0.05 um down.
+
+## Model of the force-off input (issue 12, part 4)
+- **The model ran with `off` floating** once the logic had the port (9e2dca1): model/channel.sv's instance named neither `off` nor `hold`, Icarus left `off` at z, the gate's term sense ^ off was x and no event ran (tests/test_model.py: test_single_event_dead_time counted 0). Fix: the instance drives `off` (from `o` lines, 0 by default) and reads `hold`.
+- **An `o` line with level x was taken**: Icarus's `%d` reads x and z, and `level != 0 && level != 1` is x, not true. Fix: `!==`; tests/test_model.py feeds `o 5.0 x`.
+- **Found by the model in the logic of 9129fbb, not fixed here** (the hand table of tests/cases/model_params.csv, clock edges at odd ns; the runs by hand through model/run.py). The main gate sees `off` only as sense ^ off, which is 0 whenever sense and `off` are both high, whether or not the logic has acted on either; the channel's architecture (section "Force-off input `off` (stage 5)") asks for `off` unlike its synchronised copy.
+  - An avalanche whose sense is high when `off` rises, before its E0 (photon at 57.0 or 59.3 ns, `off` rising at 60.3; or `off` at 60.0, photon at 60.3): the gate shuts, o1 and hold are never set, the row stays high (sense & armed_q & ~o1) through the whole held stretch, and the event's hold-off runs only once `off` falls (dead time ~55 ns, no off-recharge).
+  - An avalanche between G1 (o1 set) and G2: hold is never set, the row is masked, and when `off` falls the event is counted with its onset inside the held stretch.
+  - An `off` pulse that falls between G1 and G2 (`off` 60.0 to 62.5 ns): o1 stays set, hold does not rise and the gate shuts: the SPAD is live with the row masked until the next avalanche (photon at 90.2 ns) restarts the clock; that avalanche is masked and lost, and an off-recharge follows (mr at 95 ns).
+  - In `make countrate`'s gated case (tt, 300 ns windows between 300 ns held): the held stretches in which hold never rose are 23 of 50,000 at 0.1 Mc/s and 165 of 2,000 at 50 Mc/s, and 0 to 12 events a point were counted with their onset in a held stretch (build/countrate/countrate_gated.csv, columns unheld and outside).
