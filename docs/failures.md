@@ -144,7 +144,7 @@ The row flow_setup_slack is met: **+0.078 ns** at ss_n40C_1v60, hold +0.108 ns a
 - **The model ran with `off` floating** once the logic had the port (9e2dca1): model/channel.sv's instance named neither `off` nor `hold`, Icarus left `off` at z, the gate's term sense ^ off was x and no event ran (tests/test_model.py: test_single_event_dead_time counted 0). Fix: the instance drives `off` (from `o` lines, 0 by default) and reads `hold`.
 - **An `o` line with level x was taken**: Icarus's `%d` reads x and z, and `level != 0 && level != 1` is x, not true. Fix: `!==`; tests/test_model.py feeds `o 5.0 x`.
 - **Found by the model in the logic of 9129fbb, not fixed here** (the hand table of tests/cases/model_params.csv, clock edges at odd ns; the runs by hand through model/run.py). The main gate sees `off` only as sense ^ off, which is 0 whenever sense and `off` are both high, whether or not the logic has acted on either; the channel's architecture (section "Force-off input `off` (stage 5)") asks for `off` unlike its synchronised copy.
-  - An avalanche whose sense is high when `off` rises, before its E0 (photon at 57.0 or 59.3 ns, `off` rising at 60.3; or `off` at 60.0, photon at 60.3): the gate shuts, o1 and hold are never set, the row stays high (sense & armed_q & ~o1) through the whole held stretch, and the event's hold-off runs only once `off` falls (dead time ~55 ns, no off-recharge).
-  - An avalanche between G1 (o1 set) and G2: hold is never set, the row is masked, and when `off` falls the event is counted with its onset inside the held stretch.
+  - An avalanche whose sense is high when `off` rises, before its E0 (photon at 57.0 or 59.3 ns, `off` rising at 60.3), or whose sense rises after `off` but before G1 (`off` at 60.0, photon at 60.3: counted, its onset inside the held stretch): the gate shuts, o1 and hold are never set, the row stays high (sense & armed_q & ~o1) through the whole held stretch, and the event's hold-off runs only once `off` falls (dead time ~55 ns, no off-recharge).
+  - An avalanche between G1 (o1 set) and G2 (`off` at 60.0, photon at 61.2): hold rises only once `off` has fallen; the avalanche is masked and lost, and the off-recharge's mr comes one clock later than usual (105 ns for a fall at 100).
   - An `off` pulse that falls between G1 and G2 (`off` 60.0 to 62.5 ns): o1 stays set, hold does not rise and the gate shuts: the SPAD is live with the row masked until the next avalanche (photon at 90.2 ns) restarts the clock; that avalanche is masked and lost, and an off-recharge follows (mr at 95 ns).
   - In `make countrate`'s gated case (tt, 300 ns windows between 300 ns held): the held stretches in which hold never rose are 23 of 50,000 at 0.1 Mc/s and 165 of 2,000 at 50 Mc/s, and 0 to 12 events a point were counted with their onset in a held stretch (build/countrate/countrate_gated.csv, columns unheld and outside).
