@@ -108,10 +108,25 @@ def model_stimulus(photons, segments, end, off=()) -> run.Stimulus:
     return stim.photons(photons).end(end)
 
 
-def transistor_off_mr(w, off_fall_s: float) -> float:
-    """The clock edge that raised mr after `off`'s fall on transistors (s)."""
-    mr = waves.first_crossing(w.t, w["v(xch.mr)"], w.corner.vdd / 2, "rise", after=off_fall_s)
-    return transistor.edge_before(transistor.clock_edges(w), mr)
+def transistor_gated(w, off_rise_s: float, off_fall_s: float):
+    """The gated case on transistors: (hold -> sense delay, the clock edge that
+    raised the off-recharge's mr), in s. Fails unless hold rose and sense was
+    high before `off` fell, and the row stayed low from `off`'s rise to the
+    off-recharge's mr."""
+    half = w.corner.vdd / 2
+    try:
+        hold = waves.first_crossing(w.t, w["v(xch.hold)"], half, "rise", after=off_rise_s)
+        sense = waves.first_crossing(w.t, w["v(xch.sense)"], half, "rise", after=hold)
+        mr = waves.first_crossing(w.t, w["v(xch.mr)"], half, "rise", after=off_fall_s)
+    except waves.MeasureError as e:
+        raise transistor.TransistorError(f"the gated case: {e}") from None
+    if not hold < sense < off_fall_s:
+        raise transistor.TransistorError(f"the gated case: hold at {hold * 1e9:.3f} ns, sense at "
+                                         f"{sense * 1e9:.3f} ns, not both before off's fall")
+    sel = (w.t >= off_rise_s) & (w.t <= mr)
+    if w["v(row)"][sel].max() > half:
+        raise transistor.TransistorError("the gated case: the row rose while off was high")
+    return sense - hold, transistor.edge_before(transistor.clock_edges(w), mr)
 
 
 def main(argv=None):
@@ -140,9 +155,11 @@ def main(argv=None):
                                  f"{result['held_lost']:g} held photons, {result['masked']:g} masked onsets "
                                  "(1, 0, 0 planned)")
         off_fall = off[1][0]
-        mr_tr = transistor_off_mr(w, off_fall * 1e-9) * 1e9
+        hold_sense, mr_tr = transistor_gated(w, off[0][0] * 1e-9, off_fall * 1e-9)
         print(f"* off-recharge: off {off[0][0]:.3f} to {off_fall:.3f} ns, mr edge on transistors "
-              f"{mr_tr:.3f} ns, model {result.offs[0, 1]:.3f} ns (printed, not compared)")
+              f"{mr_tr * 1e9:.3f} ns, model {result.offs[0, 1]:.3f} ns; hold -> sense on transistors "
+              f"{hold_sense * 1e9:.3f} ns, the model's uncharacterised delay "
+              f"{result['hold_sense_ns']:.3f} ns (printed, not compared)")
         if len(measured) != len(photons) or len(result.events) != len(photons):
             raise run.ModelError(f"{len(photons)} photons: {len(measured)} events on transistors, "
                                  f"{len(result.events)} in the model")

@@ -391,6 +391,7 @@ module channel_model;
         $display("held_lost = %0d", held_lost);
         $display("masked = %0d", masked);
         $display("off_recharges = %0d", off_recharges);
+        $display("hold_sense_ns = %.6f", hold_sense_ns);
         if (off_recharges > 0)
             $display("mean_off_rearm_ns = %.6f", sum_off_rearm / off_recharges);
         $display("end_ns = %.6f", $realtime);
