@@ -291,7 +291,9 @@ with the klayout module). A missing tool stops `make` with its name; only
 the sky130A kit is accepted (`make PDK=nokit` is refused). Also:
 
     make countrate     # the model's counted against incident rate, 0.1 to 50 Mc/s,
-                       # both ranges: build/countrate/countrate.csv, docs/countrate.png
+                       # both ranges: build/countrate/countrate.csv, docs/countrate.png;
+                       # and counts per 300 ns window with off (gated case):
+                       # build/countrate/countrate_gated.csv, the plot's second panel
     make model-params  # the model's corner table from transistor runs (model/params.csv)
     make flow-report   # the whole flow and its figures (period, slack, DRC)
     make logic-tb      # the logic's self-checking bench (tb/holdoff_tb.sv)
