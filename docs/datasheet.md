@@ -192,10 +192,10 @@ re-arm (295.5 to 295.8 ns) and tau the model's mean dead time inside a window
 (24.8 ns), and the same with the term of a window that starts armed,
 x^2/(2 (1 + x)^2) with x = n tau. The model counts within 2.1 % of the latter
 up to 10 Mc/s (the counting statistics of ~2,000 counts: ~2 %) and 1.4 to
-3.4 % above it from 20 to 50 Mc/s: the late count
-of the paragraph above, and the held stretches in which the logic never
-held (docs/failures.md, "Model of the force-off input"), 0.05 % of them at
-0.1 Mc/s and 8 % at 50 Mc/s. Run on the corner table of d130237 with the
+3.4 % above it from 20 to 50 Mc/s. Two effects in the model lie behind
+that, not separated: the late count of the paragraph above, and the held
+stretches in which the logic never held (docs/failures.md, "Model of the
+force-off input"), 0.05 % of them at 0.1 Mc/s and 8 % at 50 Mc/s. Run on the corner table of d130237 with the
 logic of 9129fbb: the table is remade on the final logic and core.
 
 ![The drawn core](core_layout.png)
