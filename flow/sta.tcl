@@ -11,7 +11,7 @@
 #     clock gates (u_cg_main, then u_cg_step, u_cg_pre and u_cg_rst) and the
 #     clock buffer u_gclk_buf, so the skew of the second-level gated clocks is
 #     counted; no wires (pre-layout).
-#   - rst_n, sense, dly*, wid*, coarse are asynchronous: sense is synchronised
+#   - rst_n, sense, off, dly*, wid*, coarse are asynchronous: sense is synchronised
 #     (the gate's latch, then s1, s2), rst_n's release by rsync1, rsync2, and
 #     the codes are quasi-static, sampled once per event at E0. They get an
 #     input delay of 0 and are false paths.

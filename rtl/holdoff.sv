@@ -16,19 +16,25 @@
 //   - u_gclk_buf (gclk): s1 and mr, which see every gated edge; a kit clock
 //     delay buffer whose delay is near u_cg_step's, so gclk and sclk arrive
 //     together;
-//   - s2n, armed_q and uwn, straight on gclk_g: s2n and armed_q feed
-//     u_cg_main's enable, which they so reach ~0.4 ns sooner; uwn chooses the
-//     counter's next load, and so reaches the counter ~0.45 ns sooner;
+//   - s2n, armed_q, hm, hmn and uwn, straight on gclk_g: s2n, armed_q and
+//     the force-off mask hm/hmn feed u_cg_main's enable, which they so reach
+//     ~0.4 ns sooner; uwn chooses the counter's next load, and so reaches
+//     the counter ~0.45 ns sooner;
 //   - u_cg_pre (pclk): the coarse prescaler, only in a coarse hold-off;
 //   - u_cg_rst (rclk): the reset synchroniser, only until a reset's release
-//     has passed it.
-// Armed and idle, gclk_g stands still and only u_cg_main's latch toggles. In
-// a fine hold-off 16 flops see every gated edge (11 on sclk, 2 on gclk, 3 on
-// gclk_g); the prescaler's 4 and the reset synchroniser's 2 see none.
+//     has passed it;
+//   - u_cg_off (oclk): the force-off flops, only while a change of `off`
+//     passes, and in reset.
+// Armed and idle, or held off and idle, gclk_g stands still and only
+// u_cg_main's latch toggles. In a fine hold-off 18 flops see every gated
+// edge (11 on sclk, 2 on gclk, 5 on gclk_g) and one more clock gate's clock
+// pin (u_cg_off); the prescaler's 4, the reset synchroniser's 2 and the
+// force-off's 5 on oclk see none.
 // The enable holds u_cg_main open from sense to E0 (sense, then s2), from E0
 // to the edge after it (s2: at dly = 0 the recharge starts at E0 and sense
 // may fall before the next edge) and until a gated clock after the hold-off
-// (~armed_q).
+// (~armed_q); and, for the force-off, from a change of `off` until the
+// mask hm has followed it (see "Force-off" below).
 // Timing at ss_n40C_1v60 (attempts 4 and 6, docs/failures.md): each flop's
 // next state is at most two cells from a loaded flop, or three from a light
 // one, so that clock-to-Q (0.72 to 1.0 ns), the cells and the setup (0.11 to
@@ -140,22 +146,24 @@ module holdoff (
     // sdlclkp_4's 0.59 (its SCE OR sits inside the cell), and the nand3 is
     // ~0.2 ns.
     // Force-off (the channel's architecture, section "Force-off input
-    // `off` (stage 5)"): hm, the held-off mask (a flop on gclk_g), chooses
-    // the asynchronous term: not held, sense | off (an avalanche or `off`
-    // rising opens the gate, also both at once); held, ~off (only `off`
-    // falling opens it, and keeps it open until hm clears, after the
-    // off-recharge's mr). So held off, the gate is shut although sense is
-    // high, and `off` reaches the gate only as a change. The choice is two
-    // nand2s into the gate's nand4, one on each output of hm's flop (a kit
-    // dfxbp on gclk_g: Q and Q_N), so that hm is a timed input one nand2
-    // from the nand4, as s2n and armed_q are none (design review V1; a
-    // mux2i's select took 0.48 ns at ss_n40C_1v60 and missed by 0.34 ns).
+    // `off` (stage 5)"): hm, the held-off mask, chooses the asynchronous
+    // term: not held, sense | off (an avalanche or `off` rising opens the
+    // gate, also both at once); held, ~off (only `off` falling opens it, and
+    // it stays open until hm clears, after the off-recharge's mr). So held
+    // off the gate is shut although sense is high, and `off` reaches the
+    // gate only as a change, never as a level. The choice is two nand2s into
+    // the gate's nand4, each from its own flop on gclk_g (hm and hmn, one
+    // cell each), so that the mask is a timed input one nand2 from the nand4
+    // (design review V1). Tried first: sense ^ off as the whole term (shut
+    // with an avalanche and `off` rising together: the row stuck high while
+    // held); hm through a mux2i's select (0.48 ns at ss_n40C_1v60: -0.34 ns);
+    // a dfxbp's Q and Q_N (-0.02 to -0.11 ns): docs/failures.md.
     wire hm, hmn;                // held-off mask and its complement, on gclk_g
-    logic o1;                    // `off` sampled once, on rclk
-    logic bz;                    // ~armed_q, sampled on rclk: a hold-off under way or just ended
-    (* keep *) logic hq;         // hold's copy read inside (the port's flop drives the core)
-    logic hmc;                   // hm's copy on oclk, read by s1, the row and hm's next state
-    wire  hm_d;                  // hm's (and hmc's) next state
+    logic o1;                    // `off` sampled once, on oclk
+    logic bz;                    // ~armed_q sampled on oclk: a hold-off under way or just ended
+    (* keep *) logic hqn;        // ~hold: hold's copy read inside, inverted (the port's flop drives the core)
+    logic hmc;                   // the mask on oclk: s1's and the row's; hm follows it one gated edge later
+    wire  hm_d;                  // hmc's next state
     wire sor, offr, q_nh, q_h, gate_en;
     sky130_fd_sc_hd__or3b_1  u_sor     (.A (sense), .B (off), .C_N (rst_n), .X (sor));
     sky130_fd_sc_hd__nand2_1 u_offr    (.A (off), .B (rst_n), .Y (offr));
@@ -219,8 +227,7 @@ module holdoff (
         s2n <= ~(s1 & ~busy & rsync2);
 
     // The cycle before E0: s2 is about to capture 1 and no hold-off runs.
-    wire start;
-    sky130_fd_sc_hd__and3b_1 k_st (.A_N(busy_c), .B(s1), .C(s2n), .X(start));
+    wire start = s1 & s2n & ~busy_c;
 
     // ------------------------------------------------------------------
     // Coarse prescaler: 3 bits and the look-ahead p7 (pre is about to wrap,
@@ -349,17 +356,9 @@ module holdoff (
     // in reset: pen is clear), busy_c following it, rch and pen cleared
     // asynchronously.
     // ------------------------------------------------------------------
-    // busy's next state, rsync2 & (start | (busy & ~done)), and busy_c's,
-    // the same without rsync2, as kit cells: two cells from the flops
-    // (done_n = ~(hit & rch) = hitn | ~rch).
-    wire done_n, busy_d, busy_c_d;
-    sky130_fd_sc_hd__nand2b_1 k_dn (.A_N(hitn), .B(rch), .Y(done_n));
-    sky130_fd_sc_hd__a32o_1   k_bd (.A1(rsync2), .A2(busy), .A3(done_n), .B1(rsync2), .B2(start), .X(busy_d));
-    sky130_fd_sc_hd__a21o_1   k_bc (.A1(busy), .A2(done_n), .B1(start), .X(busy_c_d));
-
     always_ff @(posedge sclk) begin
-        busy   <= busy_d;
-        busy_c <= busy_c_d;
+        busy   <= rsync2 & (start | (busy & ~done));
+        busy_c <= start | (busy & ~done);
     end
 
     // rch's next state as kit cells, two cells from the flops and a nand2
@@ -387,18 +386,22 @@ module holdoff (
     // gate 0.4 ns late at ss_cold and shortened the recharge: docs/failures.md.)
     // mr's next state, stp & ((start & dz) | (busy_c & hit & ~rch)), as kit
     // cells: two cells from the flops, then one a21boi.
-    // Force-off: while hold is set, the mr of an event's rch rise is not
-    // issued (its recharge waits for `off` to fall: hold in k_m2; E0 with
-    // dly = 0 comes before hold, since s1 is masked by o1 an edge before hold
-    // rises); the off-recharge (ofall: hold set, `off` fallen, no hold-off
-    // running, so pen is clear and stp is 1) issues mr for one gated clock,
-    // through k_m3.
+    // Force-off: while hold is set, an event's mr is not issued, neither at
+    // its rch rise (hqn in k_m3) nor at E0 with dly = 0 (hqn in k_m7, whose
+    // E0 term is k_m1's with dz & hqn; rch keeps k_m1's, so the event's
+    // timing is unchanged): its recharge waits for `off` to fall. The
+    // off-recharge (ofall: hold set, `off` fallen and no hold-off for two
+    // gated edges, so pen is clear and stp is 1) issues mr for one gated
+    // clock, through k_m3.
     wire ofall;
     sky130_fd_sc_hd__nand4b_1 k_m1 (.A_N(busy_c), .B(s1), .C(s2n), .D(dz), .Y(m_t1n));
-    sky130_fd_sc_hd__nor3_1   k_m2 (.A(hitn), .B(rch), .C(hq), .Y(m_h));
-    sky130_fd_sc_hd__a21oi_1  k_m3 (.A1(busy_c), .A2(m_h), .B1(ofall), .Y(m_t2n));
-    sky130_fd_sc_hd__a21boi_1 k_m4 (.A1(m_t1n), .A2(m_t2n), .B1_N(stp), .Y(mr_d));
-    sky130_fd_sc_hd__nor3b_1  k_m5 (.A(o1), .B(bz), .C_N(hq), .Y(ofall));
+    sky130_fd_sc_hd__nor2_1   k_m2 (.A(hitn), .B(rch), .Y(m_h));
+    sky130_fd_sc_hd__a31oi_1  k_m3 (.A1(busy_c), .A2(m_h), .A3(hqn), .B1(ofall), .Y(m_t2n));
+    wire m_t1hn, dzh;
+    sky130_fd_sc_hd__and2_1   k_m6 (.A(dz), .B(hqn), .X(dzh));
+    sky130_fd_sc_hd__nand4b_1 k_m7 (.A_N(busy_c), .B(s1), .C(s2n), .D(dzh), .Y(m_t1hn));
+    sky130_fd_sc_hd__a21boi_1 k_m4 (.A1(m_t1hn), .A2(m_t2n), .B1_N(stp), .Y(mr_d));
+    sky130_fd_sc_hd__nor3_1   k_m5 (.A(o1), .B(bz), .C(hqn), .Y(ofall));
 
     always_ff @(posedge gclk or negedge arst_n) begin
         if (!arst_n) mr <= 1'b0;
@@ -419,25 +422,30 @@ module holdoff (
     end
 
     // ------------------------------------------------------------------
-    // Force-off: o1 (`off` sampled) and hold on rclk, which runs only while a
-    // change of `off` passes (or in reset); the mask hmn on gclk_g.
-    //   `off` rises: o1 at the first gated edge (it masks sense at the row and
-    //   s1 from then), hold and hm at the second (MQ on, the keeper off).
-    //   No new event while hm; an event under way runs to its end, its mr
-    //   not issued, and hold stays set (hold & busy_c) until it has ended.
-    //   `off` falls: o1 at the first gated edge; at the second (hold set, o1
-    //   clear, no hold-off) hold clears, mr rises and s2n clears (ofall); at
-    //   the third mr clears, s2n sets and hm clears, since hold is clear.
-    //   The gate is held open by sense ^ off until mr has reset the trigger,
-    //   then by s2n; sense is masked from s1 and the row until hm clears.
-    //   The row stays low throughout.
-    //   Reset: o1 and hold follow `off` on rclk (rclk runs in reset), so
+    // Force-off: o1, bz, hmc, hold and its copy hqn on oclk, which runs only
+    // while `off` differs from the mask hm (or in reset); hm and hmn on
+    // gclk_g. G1, G2, G3, G4 are the gated edges after `off` changes (the
+    // gate opens on it at once):
+    //   `off` rises: o1 at G1; hold (MQ on, the keeper off) and hmc (sense
+    //   masked from s1 and the row) at G2; hm at G3, which shuts the gate
+    //   (held, idle: no gated clock runs). An avalanche sensed before G2 is
+    //   counted; its event runs its hold-off and row pulse to the end, with
+    //   its mr withheld once hold is set, and hold stays set while a
+    //   hold-off runs (bz) and then while `off` is high.
+    //   `off` falls: o1 at G1; at G2 (hold set, o1 clear, no hold-off for
+    //   two edges: ofall) hold clears and mr rises, the off-recharge; at G3
+    //   mr clears and so does hmc; at G4 hm, and the gate shuts. The row
+    //   stays low throughout, and sense (held high, then reset by mr) is
+    //   masked until hmc clears. If `off` fell during a hold-off whose mr
+    //   was withheld, the off-recharge comes three gated edges after it.
+    //   An `off` pulse that ends before G2 is ignored (o1 is left set, and
+    //   harmless: it masks nothing).
+    //   Reset: o1, hold and hmc follow `off` on oclk (oclk runs in reset), so
     //   `off` in reset holds MQ on and a release with `off` high stays held.
     // ------------------------------------------------------------------
     // oclk: the force-off flops' own gated clock (the architecture's "its
-    // synchroniser runs on its own gated clock"): it runs while `off` differs
-    // from the mask hm, or in reset: ~rsync2 | (off ^ hm), with ochn =
-    // ~(off ^ hm) one xnor2 from hm's flop on gclk_g.
+    // synchroniser runs on its own gated clock"): ~rsync2 | (off ^ hm), with
+    // ochn = ~(off ^ hm) = off ^ hmn one xor2 from hmn's flop on gclk_g.
     wire oclk, ogate, ochn;
     sky130_fd_sc_hd__xor2_1  u_och   (.A (off), .B (hmn), .X (ochn));
     sky130_fd_sc_hd__nand2_1 u_ogate (.A (rsync2), .B (ochn), .Y (ogate));
@@ -451,15 +459,14 @@ module holdoff (
         o1   <= off;
         bz   <= ~armed_q;
         hmc  <= hm_d;
-        hq   <= o1 | (hq & bz & rsync2);
+        hqn  <= ~(o1 | (~hqn & bz & rsync2));
         hold <= o1 | (hold & bz & rsync2);   // the same, for the port alone
     end
 
-    // hm's next state from oclk's flops (hmc is hm: both take o1 | (hm & hq)
-    // at every edge where either could change, since oclk runs while `off`
-    // differs from hm); hm's Q and Q_N each drive one cell of the gate's
-    // enable, and Q_N also u_och.
-    assign hm_d = o1 | (hmc & hq);
+    // hmc <= o1 | (hmc & hold); hm and hmn take hmc one gated edge later
+    // (a flop each, straight from hmc: a next state computed from oclk's
+    // flops missed gclk_g's setup by 0.13 ns, the skew between the two).
+    assign hm_d = o1 | (hmc & ~hqn);
     sky130_fd_sc_hd__dfxtp_1 u_hm  (.CLK (gclk_g), .D (hmc), .Q (hm));
     sky130_fd_sc_hd__dfxtp_1 u_hmn (.CLK (gclk_g), .D (~hmc), .Q (hmn));
 

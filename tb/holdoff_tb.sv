@@ -117,6 +117,13 @@ module holdoff_tb;
     always @(posedge hold) hold_r = $realtime;
     always @(negedge hold) hold_f = $realtime;
     always @(posedge mr)   n_mr++;
+    // No recharge while held: mr rises only where hold was low before the
+    // edge (or falls at it: the off-recharge).
+    always @(posedge mr) begin
+        #0.01;
+        check(!(hold === 1'b1 && hold_r < mr_r - EPS),
+              $sformatf("mr rose at %0.3f while held (hold high since %0.3f)", mr_r, hold_r));
+    end
     always @(negedge dead) dead_f = $realtime;
     always @(posedge dut.gclk_g) n_gclk++;
     always @(posedge dut.sclk)   n_sclk++;
@@ -737,6 +744,22 @@ module holdoff_tb;
             off_in_event(ph, 30.0, $sformatf("off %0.2f ns into an event, 30 ns", ph));
             if (ph + 6.0 < 11.0) off_in_event(ph, 6.0, $sformatf("off %0.2f ns into an event, 6 ns", ph));
         end
+        // A photon between G1 and G2 of `off`, at dly 0 and 4: taken (its
+        // E0 comes after hold has risen), its row pulse runs to its end, its
+        // recharge waits for `off` to fall (the mr check above).
+        for (i = 0; i < 4; i++) begin
+            dly = (i % 2) ? 4 : 0; wid = 1; coarse = 1'b0;
+            @(posedge clk); #(0.3 + 0.4 * i);
+            k = n_dead;
+            off = 1'b1;
+            #(next_edge($realtime) - $realtime + 0.2 + 0.4 * i);   // G1 + 0.2 to 1.4 ns
+            photon();
+            #(40 * T);
+            check(n_dead == k + 1 && dead === 1'b0,
+                  $sformatf("photon between G1 and G2, dly %0d: %0d row pulses, not one, or the row high", dly, n_dead - k));
+            off_fall(0.7, 1'b1, $sformatf("photon between G1 and G2, dly %0d, fall", dly));
+        end
+
         // Reset wins: `off` high through reset holds MQ on (hold), and a
         // release with `off` high leaves the channel held; then the fall.
         @(posedge clk); #0.3;

@@ -6,18 +6,22 @@
 # - clk: the free 500 MHz bench clock. Only u_cg_main sees it; the gated
 #   clocks (gclk_g, gclk through the RTL's clock delay buffer, rclk, pclk,
 #   sclk) follow from it through the kit's clock gates.
-# - rst_n, sense, dly, wid, coarse are asynchronous (the channel's
-#   architecture, section "Operation" and its code rules): sense is synchronised by u_cg_main's latch and
-#   the flops s1, s2 (s2 stored inverted, s2n); sense and rst_n reach
-#   u_cg_main's GATE through the RTL's nor2b and nand3 (u_quiet, u_gate_en),
-#   beside the timed s2n and armed_q; rst_n's release by rsync1, rsync2; the codes are
+# - rst_n, sense, off, dly, wid, coarse are asynchronous (the channel's
+#   architecture, section "Operation" and its code rules, and section
+#   "Force-off input `off` (stage 5)"): sense is synchronised by u_cg_main's
+#   latch and the flops s1, s2 (s2 stored inverted, s2n); sense, off and
+#   rst_n reach u_cg_main's GATE through the RTL's or3b and nand2s (u_sor,
+#   u_offr, u_q_nh, u_q_h) into the nand4 u_gate_en, beside the timed s2n,
+#   armed_q, hm and hmn; off is sampled by o1 on its own gated clock;
+#   rst_n's release by rsync1, rsync2; the codes are
 #   quasi-static, loaded at E0 (dly, coarse; the choice of dly = 0 one gated
 #   edge before, in uwn) and when rch rises (wid). They
 #   get no hold check, and keep a bound of one clock period on their own
 #   path delay (to a latch or flop), so that the flow cannot leave them
 #   unbounded.
-# - rch, mr and dead drive analog blocks (the quench predriver, the recharge
-#   driver, the row driver), not a clocked receiver: no output delay; each
+# - rch, mr, dead and hold drive analog blocks (the quench predriver, the
+#   recharge driver, the row driver; hold the quench predriver and the
+#   keeper's switch), not a clocked receiver: no output delay; each
 #   carries the load of the gate it drives.
 
 current_design holdoff
