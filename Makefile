@@ -3,7 +3,7 @@
 #   make          build what the benches need: the SPAD's OSDI, the logic's
 #                 Yosys netlist and d_cosim object, its netlist after clock-
 #                 tree synthesis in the OpenROAD flow (mk/flow.mk), the photon
-#                 train, the drawn core's GDS
+#                 train, the offtrain bench's `off` windows, the drawn core's GDS
 #   make countrate  the model's counted against incident rate (mk/model.mk)
 #   make spadsweep  the datasheet's SPAD sweep (mk/datasheet.mk)
 #   make sim      set-up, then the channel on the photon train at tt (signoff
@@ -33,8 +33,8 @@ endif
 
 TOOLS := ngspice openvaf iverilog vvp yosys openroad signoff
 
-.PHONY: all setup tools sim test pytest signoff clean train
-all: spad logic flow-netlist train layout
+.PHONY: all setup tools sim test pytest signoff clean train offtrain
+all: spad logic flow-netlist train offtrain layout
 
 include mk/*.mk
 
@@ -48,6 +48,11 @@ setup: tools
 train: build/train/photons.spice
 build/train/photons.spice: benches/photon_train.py
 	$(PYTHON) benches/photon_train.py --out build/train
+
+# The `off` windows and photons of the offtrain bench (its generator's build product).
+offtrain: build/offtrain/off.spice
+build/offtrain/off.spice: benches/off_train.py
+	$(PYTHON) benches/off_train.py --out build/offtrain
 
 sim: setup all
 	signoff sim signoff/channel.toml train --corner tt
