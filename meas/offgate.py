@@ -68,6 +68,16 @@ Figures (the timing figures are printed without --train only):
   cut_rows            of those, the ones that fall before their claimed
                       onset + the hold-off (meas/channel.py's, from the codes
                       at the onset): a row pulse cut by `off`
+  long_rows           counts whose row pulse lasts longer than the hold-off
+                      (of the codes at its claimed onset, or at its rise if it
+                      claims nothing) + 8 ns (meas/channel.py's MARGIN, the
+                      dead-time rows' allowance): a row held high through a
+                      window ("the row stays low while `off` is high and no
+                      event is under way")
+  unheld_windows      windows longer than 3 tclk + 3 ns (the quench budget)
+                      at whose r + 3 tclk + 3 ns the logic's hold is below
+                      VDD/2 (hold rises at the second gated edge after `off`;
+                      held off by the quench loop alone, the keeper stays on)
   held_avalanches     avalanches that start in a held stretch (0 expected;
                       they are below breakdown)
   windows, longest_window_ns, shortest_window_ns, photons, avalanches,
@@ -237,6 +247,14 @@ def measure(w: channel.Waves) -> dict:
               if kinds[j] == "armed" and not (j in claimed and starts[claimed[j]] - o <= latency)]
     outside = [starts[k] for k, j in enumerate(claims)
                if j is None or kinds[j] == "held" or in_held(starts[k])]
+    long_rows = []
+    for k, j in enumerate(claims):
+        when = aval[j][0] if j is not None else starts[k]
+        if ends[k] - starts[k] > w.holdoff(when) + channel.MARGIN:
+            long_rows.append(starts[k])
+    budget = 3 * c.tclk + 3e-9
+    unheld = [r for r, f in wins if r is not None and f - r > budget
+              and waves.value_at(w.t, w["v(xch.hold)"], r + budget) < half]
     under, cut = 0, 0
     for k, j in enumerate(claims):
         if j is None or not any(r is not None and starts[k] < r < ends[k] for r, _ in wins):
@@ -279,7 +297,8 @@ def measure(w: channel.Waves) -> dict:
                             c.tclk, c.tclk / 16),
         rise_phases=distinct(phases([r for r, qi in timed_rises if np.isfinite(qi)], clk_rises, c.tclk),
                              c.tclk, c.tclk / 16),
-        missed=missed, outside=outside,
+        missed=missed, outside=outside, long=long_rows, unheld=unheld,
+        long_rows=len(long_rows), unheld_windows=len(unheld),
         counted_missed=len(missed), counted_outside=len(outside), lockups=lockups,
         held_recharges=held_mr, events_under_off=under, cut_rows=cut,
         held_avalanches=sum(1 for k in kinds if k == "held"),
@@ -312,13 +331,18 @@ def main(argv=None):
         print(f"* missed: the armed avalanche at {o * 1e9:.3f} ns{gap}")
     for t in m["outside"]:
         print(f"* outside: a count rising at {t * 1e9:.3f} ns")
+    for t in m["long"]:
+        print(f"* long row: the count rising at {t * 1e9:.3f} ns")
+    for r in m["unheld"]:
+        print(f"* unheld: hold low 3 clocks + 3 ns after `off` rose at {r * 1e9:.3f} ns")
     if not args.train:
         report.figure("off_to_quenched_ns", ns_or_fail(m["off_to_quenched"]))
         report.figure("on_to_armed_ns", ns_or_fail(m["on_to_armed"]))
         report.figure("off_phases", m["off_phases"])
         report.figure("rise_phases", m["rise_phases"])
     for name in ("counted_missed", "counted_outside", "lockups", "held_recharges",
-                 "events_under_off", "cut_rows", "held_avalanches", "photons", "avalanches", "counted"):
+                 "events_under_off", "cut_rows", "long_rows", "unheld_windows", "held_avalanches",
+                 "photons", "avalanches", "counted"):
         report.figure(name, m[name])
     lengths = [f - r for r, f in m["wins"] if r is not None]
     report.figure("windows", len(lengths))

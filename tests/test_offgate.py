@@ -38,7 +38,7 @@ def run_dir(tmp_path_factory):
 
 COUNTS = {
     "counted_missed": 0, "counted_outside": 0, "lockups": 0, "held_recharges": 0,
-    "events_under_off": 1, "cut_rows": 0, "held_avalanches": 0,
+    "events_under_off": 1, "cut_rows": 0, "long_rows": 0, "unheld_windows": 0, "held_avalanches": 0,
     "photons": 4, "avalanches": 2, "counted": 2,
     "windows": 3, "longest_window_ns": 15.5, "shortest_window_ns": 9.0,
 }
@@ -58,6 +58,8 @@ def test_train_mode_prints_no_timing(run_dir):
     ("offgate_missed.raw", {"counted_missed": 1, "lockups": 1, "counted": 1}),
     ("offgate_held_mr.raw", {"held_recharges": 1}),
     ("offgate_cut_row.raw", {"cut_rows": 1}),
+    ("offgate_long_row.raw", {"long_rows": 1}),
+    ("offgate_unheld.raw", {"unheld_windows": 1}),
 ])
 def test_one_failure_each(run_dir, raw, changed):
     assert_figures(passed(run(run_dir, "offgate", raw)), COUNTS | TIMING | changed)

@@ -46,6 +46,11 @@ Variants (each one change):
               lockups 1 (the final photon not counted)
   held_mr     an mr pulse 82.0-84.0 in W3, hold high since 79.0: held_recharges 1
   cut_row     W3's row falls at 76.0, before 66.11 + 10: cut_rows 1
+  long_row    the final photon's row pulse 101.0-119.5, longer than the
+              hold-off + 8 ns (18 ns): long_rows 1
+  unheld      hold stays low through W2 (its rise at 49.5 and its fall at
+              60.0 left out): unheld_windows 1 (W1, 9.0 ns long, is not
+              longer than 3 tclk + 3 ns and is not judged)
   stuck       nothing after W2's fall: no mr, the anode at 1.8 V to the end, no
               avalanche of the later photons and no row pulse: W2 and W3 never
               re-arm (on_to_armed fails at 1000), lockups 3 (two falls and the
@@ -107,7 +112,8 @@ def clock(c: Case):
         k += 1
 
 
-def good(held_count=False, missed=False, held_mr=False, cut_row=False, stuck=False) -> Case:
+def good(held_count=False, missed=False, held_mr=False, cut_row=False, stuck=False,
+         long_row=False, unheld=False) -> Case:
     init = code_levels(0, 4, 1) | {"v(off)": VDD, "v(anode)": VDD, "v(row)": VDD, HOLD: VDD}
     c = Case(OFFGATE, end_ns=END, grid_ns=1.0, initial=init)
     clock(c)
@@ -124,7 +130,8 @@ def good(held_count=False, missed=False, held_mr=False, cut_row=False, stuck=Fal
     recharge(c, 38.0, 40.3)
     # W2
     edge(c, "v(off)", 45.75, VDD)
-    edge(c, HOLD, 49.5, VDD)
+    if not unheld:
+        edge(c, HOLD, 49.5, VDD)
     anode_up(c, 50.3)
     if held_count:
         pulse(c, "v(row)", 53.0, 55.0, 0.1)
@@ -136,7 +143,7 @@ def good(held_count=False, missed=False, held_mr=False, cut_row=False, stuck=Fal
         edge(c, "v(off)", 75.25, VDD)
         edge(c, "v(off)", 90.75, 0.0)
         return c
-    recharge(c, 60.0, 62.3, hold=True)
+    recharge(c, 60.0, 62.3, hold=not unheld)
     # W3
     photon(c, 66.0)
     avalanche(c, 66.1)
@@ -155,7 +162,7 @@ def good(held_count=False, missed=False, held_mr=False, cut_row=False, stuck=Fal
     avalanche(c, 100.1)
     anode_up(c, 100.1)
     if not missed:
-        pulse(c, "v(row)", 101.0, 112.0, 0.1)
+        pulse(c, "v(row)", 101.0, 119.5 if long_row else 112.0, 0.1)
     recharge(c, 110.0, 112.3, hold=False)
     return c
 
@@ -168,6 +175,8 @@ def cases() -> dict:
         "offgate_held_mr.raw": good(held_mr=True).sample(),
         "offgate_cut_row.raw": good(cut_row=True).sample(),
         "offgate_stuck.raw": good(stuck=True).sample(),
+        "offgate_long_row.raw": good(long_row=True).sample(),
+        "offgate_unheld.raw": good(unheld=True).sample(),
     }
     made["offgate_no_hold.raw"] = without(made["offgate_good.raw"], HOLD)
     return made
