@@ -35,7 +35,10 @@ Definitions (the channel's architecture, section "Force-off input `off`
   stretch; else (in an event's dead time, under an off-recharge, or between
   r_i and q_i) it may be counted or not.
 - counts: the row's pulses of meas/channel.py (Waves.rows: at least 1 ns
-  wide, parted by low gaps of at least 1 ns) that rise after t0. Each count
+  wide, parted by low gaps of at least 1 ns) that rise after the release if
+  `off` was high at it (reset wins: no power-up hold-off runs), else after
+  t0 (as meas/train.py: before it the row shows reset, and a power-up
+  hold-off if the quench loop came up set; none of them counts). Each count
   claims the latest unclaimed avalanche whose onset lies after the previous
   count's rise and before its own rise (none: it claims nothing).
 
@@ -229,11 +232,12 @@ def measure(w: channel.Waves) -> dict:
 
     # counts and the avalanches they claim
     starts, ends = w.rows(channel.MIN_WIDTH)
-    keep = starts > release
+    judged_from = release if wins and wins[0][0] is None else t0
+    keep = starts > judged_from
     starts, ends = starts[keep], ends[keep]
     claimed = {}          # avalanche index -> count index
     claims = []           # count index -> avalanche index or None
-    prev = release
+    prev = judged_from
     for k, rise in enumerate(starts):
         free = [j for j, (o, _) in enumerate(aval) if prev < o < rise and j not in claimed]
         j = free[-1] if free else None

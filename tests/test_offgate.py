@@ -60,6 +60,7 @@ def test_train_mode_prints_no_timing(run_dir):
     ("offgate_cut_row.raw", {"cut_rows": 1}),
     ("offgate_long_row.raw", {"long_rows": 1}),
     ("offgate_unheld.raw", {"unheld_windows": 1}),
+    ("offgate_powerup_row.raw", {"counted_outside": 1, "counted": 3}),
 ])
 def test_one_failure_each(run_dir, raw, changed):
     assert_figures(passed(run(run_dir, "offgate", raw)), COUNTS | TIMING | changed)

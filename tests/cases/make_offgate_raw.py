@@ -48,6 +48,9 @@ Variants (each one change):
   cut_row     W3's row falls at 76.0, before 66.11 + 10: cut_rows 1
   long_row    the final photon's row pulse 101.0-119.5, longer than the
               hold-off + 8 ns (18 ns): long_rows 1
+  powerup_row a row pulse 12.0-14.0, after the release (with `off` high)
+              and before t0: counted_outside 1 (released with `off` low,
+              counts before t0 would not be judged: meas/offgate.py)
   unheld      hold stays low through W2 (its rise at 49.5 and its fall at
               60.0 left out): unheld_windows 1 (W1, 9.0 ns long, is not
               longer than 3 tclk + 3 ns and is not judged)
@@ -113,13 +116,15 @@ def clock(c: Case):
 
 
 def good(held_count=False, missed=False, held_mr=False, cut_row=False, stuck=False,
-         long_row=False, unheld=False) -> Case:
+         long_row=False, unheld=False, powerup_row=False) -> Case:
     init = code_levels(0, 4, 1) | {"v(off)": VDD, "v(anode)": VDD, "v(row)": VDD, HOLD: VDD}
     c = Case(OFFGATE, end_ns=END, grid_ns=1.0, initial=init)
     clock(c)
     # R
     edge(c, "v(rst_n)", 6.0, VDD)
     edge(c, "v(row)", 10.0, 0.0, 0.1)
+    if powerup_row:
+        pulse(c, "v(row)", 12.0, 14.0, 0.1)
     edge(c, "v(off)", 16.0, 0.0)
     recharge(c, 20.0, 22.3)
     # W1
@@ -177,6 +182,7 @@ def cases() -> dict:
         "offgate_stuck.raw": good(stuck=True).sample(),
         "offgate_long_row.raw": good(long_row=True).sample(),
         "offgate_unheld.raw": good(unheld=True).sample(),
+        "offgate_powerup_row.raw": good(powerup_row=True).sample(),
     }
     made["offgate_no_hold.raw"] = without(made["offgate_good.raw"], HOLD)
     return made
