@@ -373,3 +373,19 @@ On two cores, estimated (not measured): the serial phases as they are
 (1.1 min) plus the channel's 186.5 core-minutes over two cores, about
 95 minutes, inside CI's 120; the longest single run (deadcoarse at one
 corner, 18.0 min) fits beside the rest.
+
+**Stage 5's force-off benches** (not yet in a CI run): each run's user +
+system time under `/usr/bin/time`, `signoff sim ... --samples 0 -j 1`, one or
+two runs at a time on this machine:
+
+| bench | runs | core-minutes | longest run (min) |
+|---|---|---|---|
+| offgate (186 ns, flow's netlist) | 5 | 11.8 (tt 3.2, ss_cold 2.1, ss_hot 1.7, ff_hot 2.3, sf_cold 2.4) | 3.2 |
+| offtrain (4.75 us, d_cosim) | 5 | 5.8 (1.0 to 1.4 each) | 1.4 |
+| heldoff (195 ns, flow's netlist) | 2 | 3.3 (tt 1.7, ff_hot 1.6) | 1.7 |
+| all three | 12 | 20.9 | |
+
+That is 9.0 core-minutes over the 11.9 left. The offgate deck cannot be much
+shorter with its content (eight falls, each window at least the 9 ns quench
+limit and each gap the 8.5 ns re-arm limit, plus the event and the final
+photon: ~146 ns at least); docs/failures.md has the first deck's 4.6.

@@ -25,6 +25,7 @@ on silicon. Each figure names the run that made it.
 | dly[4:0] | in | delay code: `rch` (the recharge pulse) starts dly steps after the event is synchronised. Asynchronous, quasi-static. |
 | wid[4:0] | in | width code: the recharge pulse lasts max(wid,1) steps. Asynchronous, quasi-static. |
 | coarse | in | range: 0 = fine (step 2 ns, one clock), 1 = coarse (step 16 ns, eight clocks). Asynchronous, quasi-static. |
+| off | in | force-off, asynchronous: while high the SPAD is held below breakdown (the anode at VDD) and no new event starts (section "Force-off input `off`"). |
 | VDD, VSS | supply | 1.62 to 1.98 V; one ground, which also taps the substrate. |
 
 The SPAD's cathode is a bench supply at vbd(T) + vex; it must come up after
@@ -145,6 +146,51 @@ of the excess bias; MR's gate below VDD/2; the row below VDD/2):
   held); after release (two gated clocks) a held avalanche starts a normal
   hold-off, otherwise the channel is armed.
 
+## Force-off input `off`
+
+`off` high holds the SPAD off: two gated clocks after `off` rises the logic's
+`hold` turns MQ on, the anode goes to VDD (the SPAD 0.3 V or more below
+breakdown at 1.62 V) and the keeper is switched off; an event under way runs
+its hold-off and row pulse to their end, and its recharge waits for `off` to
+fall. When `off` falls, the recharge runs as an event's with dly = 0 and
+wid = 1, with the row low, and the channel is armed again. Reset wins: `off`
+during reset holds the SPAD off, and a release with `off` high leaves it held.
+
+Measured with `signoff sim signoff/channel.toml BENCH --corner C --samples 0
+-j 1`, one corner at a time, on this branch's commits (the logic of commit
+9129fbb; the core extracted; the offgate runs on the flow's netlist after
+clock-tree synthesis, offtrain with the logic as RTL through d_cosim). The
+figures are defined in `meas/offgate.py`'s docstring.
+
+| figure | bar | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| `off` at VDD/2 rising to the anode at VDD - 0.1 V, worst of 7 rises (ns) | <= 9 | 5.78 | 6.67 | 6.41 | 5.36 | 5.70 |
+| `off` at VDD/2 falling to re-armed, worst of 8 falls (ns) | <= 8.5 | 6.85 | 7.58 | 7.45 | 6.58 | 6.73 |
+| distinct clock phases of those falls | >= 8 | 8 | 8 | 8 | 8 | 8 |
+| offgate: missed, outside counts, lock-ups, recharges while held, cut or long rows, unheld windows | 0 | 0 | 0 | 0 | 0 | 0 |
+| offtrain: counts missed (armed avalanches not counted) | 0 | **1** | **1** | **1** | **1** | **1** |
+| offtrain: row pulses longer than the hold-off + 8 ns | 0 | **23** | **22** | **23** | **23** | **23** |
+| offtrain: windows with `hold` still low 3 clocks + 3 ns after `off` rose (of 45) | 0 | **26** | **26** | **26** | **26** | **26** |
+| offtrain: counts outside, lock-ups, recharges while held, cut rows | 0 | 0 | 0 | 0 | 0 | 0 |
+| supply current held off less armed idle, clock running (uA) | <= 0.5 | -0.19 | | | -0.36 | |
+
+The held-off current is 3.47 uA at tt (armed idle 3.66 uA, each a mean over
+60 ns of one transient) and 5.46 uA at ff_hot (armed 5.82 uA); the bench
+`heldoff` runs at tt and ff_hot only.
+
+**Open: a photon at an `off` rise.** A photon whose `sense` rises within
+about a clock of `off` rising, before its event's E0, stops the logic's main
+clock gate for the whole window: `hold` never rises (the anode is held at VDD
+by the quench loop itself, with the keeper on) and either the row stays high
+until `off` falls (that event is then counted once, its dead time stretched
+by the window) or, if the mask o1 came first, the avalanche is not counted
+(one, 18 ps before `off` at VDD/2). No lock-up: the channel re-arms when
+`off` falls. offtrain finds it at every corner, in 26 of its 45 windows
+(docs/failures.md, "Force-off benches"; signoff/pending). offgate's `off`
+rise in an event comes 5 ns after the photon, after E0, and is not affected.
+
+![offgate at tt: off, hold, the anode, ng and the row](offgate.png)
+
 ## Curves
 
 ![One cycle at tt: arm, photon, quench, recharge, second photon](quench_recharge.png)
@@ -243,6 +289,10 @@ Said plainly, what was not run for this datasheet:
   d4w1 and d31w1 (coarse), at the phases the decks sweep (8, 4, 4 and 2 a
   code). Other codes were run only on the RTL (the logic bench, zero delay)
   and in the model.
+- **Force-off**: offgate, offtrain and heldoff were not run over mismatch;
+  heldoff only at tt and ff_hot; a photon at an `off` rise only in offtrain
+  (the logic as RTL through d_cosim), not on the flow's netlist; `off` in
+  reset only as offgate's release with `off` high. No CI run holds them yet.
 - **Supply and temperature** only at the five corners; no sweep between them.
 - **Mismatch** only for quench and recharge (30 samples at each corner). The
   dead-time, train, reset, idle and energy decks were not run over mismatch;
