@@ -7,24 +7,29 @@
 * the design review, row T5: held off, the main gate must close (sense high
 * with armed_q = 0 would keep it open, ~170 uA) and the keeper is switched
 * off, so the budget is the armed idle current + 0.5 uA.
-* Reset is released at 10 ns; codes as idle.sp (fine, dly 9, wid 1). Both
-* figures are mean VDD currents from a transient (an operating point can
-* leave latches undecided), each over 60 ns (30 clock periods):
-*   idle_ua   armed, 45-105 ns (after the power-up hold-off: the anode comes
-*             up at VDD, so the released channel runs one hold-off first)
-*   held_ua   `off` high from 106 ns (50 ps edge), 135-195 ns: 29 ns for
-*             `off` to pass the synchroniser (two gated edges), MQ to lift
-*             the anode and the gate to close
+* Codes as idle.sp (fine, dly 9, wid 1). `off` is high from the start and
+* reset is released at 6 ns with it (reset wins: held, so no power-up
+* hold-off runs); `off` falls at 10 ns and the off-recharge arms the channel
+* (~17 ns). Both figures are mean VDD currents from a transient (an operating
+* point can leave latches undecided), each over 60 ns (30 clock periods):
+*   idle_ua   armed, 100-160 ns. The armed current settles for some 90 ns
+*             after a recharge: a 300 ns run at tt with `off` rising at 200 ns
+*             gave 3.88 uA over 50-70 ns, 3.33 over 90-110 and 3.29 over
+*             170-190 (the first deck of this bench, averaging 45-105 ns,
+*             read 0.37 uA high and so held - idle 0.19 uA low)
+*   held_ua   `off` high from 161 ns (50 ps edge), 215-275 ns: the same run
+*             gave 3.68 uA over 210-230 ns after the rise, 3.51 over 230-250
+*             and 3.45 over 270-290, so this stretch reads a little high
 * held_minus_idle_ua is held_ua - idle_ua, or 1000 (a fail) unless the run
-* was in the states it claims: the anode below 0.1 vex at 104 ns and above
-* VDD - 0.1 V at 194 ns, the row below VDD/2 at both.
+* was in the states it claims: the anode below 0.1 vex at 159 ns and above
+* VDD - 0.1 V at 274 ns, the row below VDD/2 at both.
 .include ../cells/channel.spice
 .include common/spad.inc
 .include common/clock.inc
 
 vdd VDD 0 {vdd}
-vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
-voff off 0 pwl(0 0 106n 0 106.05n {vdd})
+vrst rst_n 0 pwl(0 0 6n 0 6.05n {vdd})
+voff off 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 161n 0 161.05n {vdd})
 vph ph 0 0
 vcoarse coarse 0 0
 vdly0 dly0 0 {vdd}
@@ -45,15 +50,15 @@ vltop ltop 0 {vdd-0.1}
 vlhalf lhalf 0 {vdd/2}
 
 .save v(anode) v(row) v(off) i(vdd) v(larm) v(ltop) v(lhalf)
-.tran 0.5n 195n
+.tran 0.5n 275n
 .control
 run
-meas tran iidle avg i(vdd) from=45n to=105n
-meas tran iheld avg i(vdd) from=135n to=195n
-meas tran an_idle find v(anode) at=104n
-meas tran an_held find v(anode) at=194n
-meas tran row_idle find v(row) at=104n
-meas tran row_held find v(row) at=194n
+meas tran iidle avg i(vdd) from=100n to=160n
+meas tran iheld avg i(vdd) from=215n to=275n
+meas tran an_idle find v(anode) at=159n
+meas tran an_held find v(anode) at=274n
+meas tran row_idle find v(row) at=159n
+meas tran row_held find v(row) at=274n
 meas tran l_arm find v(larm) at=1n
 meas tran l_top find v(ltop) at=1n
 meas tran l_half find v(lhalf) at=1n
