@@ -9,8 +9,8 @@
 * off, so the budget is the armed idle current + 0.5 uA.
 * Codes as idle.sp (fine, dly 9, wid 1). `off` is high from the start and
 * reset is released at 6 ns with it (reset wins: held, so no power-up
-* hold-off runs); `off` falls at 10 ns and the off-recharge arms the channel
-* (~17 ns). Both figures are mean VDD currents from a transient (an operating
+* hold-off runs); `off` falls at 10 ns and the off-recharge arms the
+* channel. Both figures are mean VDD currents from a transient (an operating
 * point can leave latches undecided), each over 60 ns (30 clock periods):
 *   idle_ua   armed, 100-160 ns. The armed current settles for some 90 ns
 *             after a recharge: a 300 ns run at tt with `off` rising at 200 ns

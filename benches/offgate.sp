@@ -35,8 +35,9 @@
 * The eight falls (R, A, C) come at eight phases against the clock, 0 to
 * 1.75 ns by 0.25 ns; the seven rises (A, C) at seven.
 * meas/offgate.py prints off_to_quenched_ns, on_to_armed_ns, off_phases,
-* counted_missed, counted_outside, lockups, held_recharges, cut_rows and
-* events_under_off (its docstring defines them).
+* counted_missed, counted_outside, lockups, held_recharges, cut_rows,
+* events_under_off, long_rows and unheld_windows (its docstring defines
+* them).
 .include ../cells/channel.spice
 .include common/spad.inc
 .include common/clock.inc

@@ -8,12 +8,13 @@
 * The windows, photons and codes are written by benches/off_train.py (its
 * docstring has the scenes) into build/offtrain/off.spice (make offtrain):
 * fine dly 2 wid 1 with `off` rising at 0.5 ns steps from 1 ns before a
-* photon to 13 ns after it, then fine dly 6 wid 1 with `off` rising early in
-* an event and falling in its hold-off, at its held-back recharge or after
-* it; photons inside each window and after each fall.
+* photon to 13 ns after it, then fine dly 6 wid 1 with `off` rising about or
+* after an event's E0 and falling in its hold-off, at its held-back recharge
+* or after it; photons inside each window and after each fall.
 * meas/offgate.py --train prints counted_missed, counted_outside, lockups,
 * held_recharges, events_under_off, cut_rows, held_avalanches and the
-* longest and shortest windows run (its docstring defines them).
+* longest and shortest windows run, long_rows and unheld_windows (its
+* docstring defines them).
 .include ../cells/channel_cosim.spice
 .include ../build/offtrain/off.spice
 .include common/spad.inc
