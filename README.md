@@ -381,11 +381,11 @@ two runs at a time on this machine:
 | bench | runs | core-minutes | longest run (min) |
 |---|---|---|---|
 | offgate (186 ns, flow's netlist) | 5 | 11.8 (tt 3.2, ss_cold 2.1, ss_hot 1.7, ff_hot 2.3, sf_cold 2.4) | 3.2 |
-| offtrain (4.75 us, d_cosim) | 5 | 5.8 (1.0 to 1.4 each) | 1.4 |
-| heldoff (195 ns, flow's netlist) | 2 | 3.3 (tt 1.7, ff_hot 1.6) | 1.7 |
-| all three | 12 | 20.9 | |
+| offtrain (4.82 us, d_cosim) | 5 | 6.4 (1.1 to 1.4 each) | 1.4 |
+| heldoff (275 ns, flow's netlist) | 2 | 4.2 (tt 2.3, ff_hot 1.9) | 2.3 |
+| all three | 12 | 22.3 | |
 
-That is 9.0 core-minutes over the 11.9 left. The offgate deck cannot be much
+That is 10.4 core-minutes over the 11.9 left. The offgate deck cannot be much
 shorter with its content (eight falls, each window at least the 9 ns quench
 limit and each gap the 8.5 ns re-arm limit, plus the event and the final
 photon: ~146 ns at least); docs/failures.md has the first deck's 4.6.

@@ -169,14 +169,15 @@ figures are defined in `meas/offgate.py`'s docstring.
 | distinct clock phases of those falls | >= 8 | 8 | 8 | 8 | 8 | 8 |
 | offgate: missed, outside counts, lock-ups, recharges while held, cut or long rows, unheld windows | 0 | 0 | 0 | 0 | 0 | 0 |
 | offtrain: counts missed (armed avalanches not counted) | 0 | **1** | **1** | **1** | **1** | **1** |
-| offtrain: row pulses longer than the hold-off + 8 ns | 0 | **23** | **22** | **23** | **23** | **23** |
-| offtrain: windows with `hold` still low 3 clocks + 3 ns after `off` rose (of 45) | 0 | **26** | **26** | **26** | **26** | **26** |
+| offtrain: row pulses longer than the hold-off + 8 ns | 0 | **7** | **6** | **7** | **7** | **7** |
+| offtrain: windows with `hold` still low 3 clocks + 3 ns after `off` rose (of 45) | 0 | **10** | **10** | **10** | **10** | **10** |
 | offtrain: counts outside, lock-ups, recharges while held, cut rows | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply current held off less armed idle, clock running (uA) | <= 0.5 | -0.19 | | | -0.36 | |
+| supply current held off less armed idle, clock running (uA) | <= 0.5 | 0.15 | | | 0.02 | |
 
-The held-off current is 3.47 uA at tt (armed idle 3.66 uA, each a mean over
-60 ns of one transient) and 5.46 uA at ff_hot (armed 5.82 uA); the bench
-`heldoff` runs at tt and ff_hot only.
+The held-off current is 3.44 uA at tt (armed idle 3.29 uA, each a mean over
+60 ns of one transient, the armed one from 100 ns, 90 ns after `off` fell) and
+5.40 uA at ff_hot (armed 5.38 uA); the bench `heldoff` runs at tt and ff_hot
+only.
 
 **Open: a photon at an `off` rise.** A photon whose `sense` rises within
 about a clock of `off` rising, before its event's E0, stops the logic's main
@@ -185,7 +186,7 @@ by the quench loop itself, with the keeper on) and either the row stays high
 until `off` falls (that event is then counted once, its dead time stretched
 by the window) or, if the mask o1 came first, the avalanche is not counted
 (one, 18 ps before `off` at VDD/2). No lock-up: the channel re-arms when
-`off` falls. offtrain finds it at every corner, in 26 of its 45 windows
+`off` falls. offtrain finds it at every corner, in 10 of its 45 windows
 (docs/failures.md, "Force-off benches"; signoff/pending). offgate's `off`
 rise in an event comes 5 ns after the photon, after E0, and is not affected.
 
