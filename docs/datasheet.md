@@ -185,8 +185,10 @@ clock gate for the whole window: `hold` never rises (the anode is held at VDD
 by the quench loop itself, with the keeper on) and either the row stays high
 until `off` falls (that event is then counted once, its dead time stretched
 by the window) or, if the mask o1 came first, the avalanche is not counted
-(one, 18 ps before `off` at VDD/2). No lock-up: the channel re-arms when
-`off` falls. offtrain finds it at every corner, in 10 of its 45 windows
+(one, 18 ps before `off` at VDD/2). On the flow's netlist at tt (a scratch
+run, photon 1 ns before `off`) the avalanche was counted twice, by a 1.07 ns
+row pulse and again by the frozen event after `off` fell, and that fall
+re-armed in 17.85 ns. No lock-up: the channel re-arms when `off` falls. offtrain finds it at every corner, in 10 of its 45 windows
 (docs/failures.md, "Force-off benches"; signoff/pending). offgate's `off`
 rise in an event comes 5 ns after the photon, after E0, and is not affected.
 
