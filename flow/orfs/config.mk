@@ -40,9 +40,13 @@ export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # their loads and the flow sizes the drivers. The free clock never gets one.
 export DONT_BUFFER_PORTS = 1
 
-# A small block (100 to 300 cells): a loose core.
+# A small block (100 to 300 cells): a loose core. The placement density was
+# 0.55 until the force-off logic (issue 12); on that logic 0.55 gave +0.004 ns
+# of setup slack at ss_n40C_1v60, 0.60 -0.004, 0.65 +0.057, 0.70 +0.064,
+# 0.75 +0.031, 0.80 +0.023 (the same RTL but for comments; docs/failures.md,
+# "Logic, force-off"): closer cells, shorter wires on the sclk-to-sclk paths.
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.55
+export PLACE_DENSITY    = 0.70
 
 # Sizing may change a cell's footprint (the platform sets 1 after this file
 # is read, hence `override`):
