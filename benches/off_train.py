@@ -10,11 +10,14 @@ from its rise to its fall) with photons placed against it:
             rch and under mr, at re-arm and after. The first window lasts
             300 ns, the second 10 ns, the others 10 to 100 ns (log-uniform).
     fall    fine dly 6, wid 1 (a 14 ns hold-off): a photon at p, `off`
-            rises at p + d1 (4.5, 5.5, 6.5 or 7.5 ns: about or after its E0,
-            at most ~4.5 ns after the onset, and so that hold, at most ~4.5
-            ns after `off`, is set before rch rises 12 ns after E0) and falls
-            10, 12.5, 15 or 17.5 ns later, so the fall meets the event's
-            hold-off, the held-back rch, and the event's end.
+            rises at p + d1 (0.5 to 7.5 ns by 1 ns: in the synchroniser,
+            about or after its E0, so that hold, at most ~4.5 ns after
+            `off`, is set before rch rises 12 ns after E0) and falls 10,
+            12.5, 15 or 17.5 ns later, so the fall meets the event's
+            hold-off, the held-back rch, and the event's end. (The rises at
+            0.5 to 3.5 ns were left out on the logic before the held-off
+            mask chose the gate's term, which stopped the gate there:
+            docs/failures.md, "Force-off benches".)
 
 Every scene, after its rise: photons inside the window (a Poisson train, one
 per 25 ns on average, none within 0.5 ns of an `off` edge); one photon 0 to
@@ -57,7 +60,7 @@ def scenes(rng):
     lengths[0], lengths[1] = 300e-9, 10e-9
     plan = [("phase", d, 0.0, L) for d, L in zip(offsets, lengths)]
     plan.append(("quiet",))
-    for d1 in (4.5e-9, 5.5e-9, 6.5e-9, 7.5e-9):
+    for d1 in (0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9, 4.5e-9, 5.5e-9, 6.5e-9, 7.5e-9):
         for extra in (10e-9, 12.5e-9, 15e-9, 17.5e-9):
             plan.append(("fall", d1, extra, None))
     for step in plan:

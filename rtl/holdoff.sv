@@ -138,13 +138,15 @@ module holdoff (
     wire  reset_active = ~rst_n | ~rsync2;
     wire  gclk_g, gclk;
 
-    // The main gate's enable, s2 | ~armed_q | sense | ~rst_n, as one kit
-    // nand3 into a dlclkp_4's GATE: the timed inputs are two flops on gclk_g
-    // (s2n, armed_q) straight into the nand3; the asynchronous ones (sense,
-    // rst_n) come through one nor2b (false paths). At ss_n40C_1v60 the
-    // dlclkp_4's GATE setup is 0.37 ns (enable falling) against the
-    // sdlclkp_4's 0.59 (its SCE OR sits inside the cell), and the nand3 is
-    // ~0.2 ns.
+    // The main gate's enable, s2 | ~armed_q | (~hm & (sense | off)) |
+    // (hm & ~off), as one kit nand4 into a dlclkp_4's GATE: the timed inputs
+    // are four flops on gclk_g (s2n, armed_q, hm, hmn), the first two
+    // straight into the nand4, the mask's two through one cell each; the
+    // asynchronous ones (sense, off) come through those two cells (false
+    // paths). At ss_n40C_1v60 the dlclkp_4's GATE setup is 0.37 ns (enable
+    // falling) against the sdlclkp_4's 0.59 (its SCE OR sits inside the
+    // cell). (Before the force-off: s2 | ~armed_q | sense | ~rst_n, a nand3
+    // with sense and rst_n through one nor2b.)
     // Force-off (the channel's architecture, section "Force-off input
     // `off` (stage 5)"): hm, the held-off mask, chooses the asynchronous
     // term: not held, sense | off (an avalanche or `off` rising opens the
@@ -164,11 +166,14 @@ module holdoff (
     (* keep *) logic hqn;        // ~hold: hold's copy read inside, inverted (the port's flop drives the core)
     logic hmc;                   // the mask on oclk: s1's and the row's; hm follows it one gated edge later
     wire  hm_d;                  // hmc's next state
-    wire sor, offr, q_nh, q_h, gate_en;
-    sky130_fd_sc_hd__or3b_1  u_sor     (.A (sense), .B (off), .C_N (rst_n), .X (sor));
-    sky130_fd_sc_hd__nand2_1 u_offr    (.A (off), .B (rst_n), .Y (offr));
-    sky130_fd_sc_hd__nand2_1 u_q_nh    (.A (hmn), .B (sor), .Y (q_nh));
-    sky130_fd_sc_hd__nand2_1 u_q_h     (.A (hm), .B (offr), .Y (q_h));
+    // The avalanche's way in is one o21ai before the nand4, as it was one
+    // nor2b before the nand3 (an or3b there took 0.98 ns at ss_n40C_1v60 and
+    // lengthened the shortest dead time at tt from 7.6 to 8.04 ns). Reset
+    // opens the gate through armed_q, which rst_n clears at once (through
+    // rsync2 and arst_n), so rst_n needs no term of its own here.
+    wire q_nh, q_h, gate_en;
+    sky130_fd_sc_hd__o21ai_1  u_q_nh   (.A1 (sense), .A2 (off), .B1 (hmn), .Y (q_nh));
+    sky130_fd_sc_hd__nand2b_1 u_q_h    (.A_N (off), .B (hm), .Y (q_h));
     sky130_fd_sc_hd__nand4_2 u_gate_en (.A (s2n), .B (armed_q), .C (q_nh), .D (q_h), .Y (gate_en));
 
     sky130_fd_sc_hd__dlclkp_4 u_cg_main (

@@ -41,12 +41,13 @@ export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export DONT_BUFFER_PORTS = 1
 
 # A small block (100 to 300 cells): a loose core. The placement density was
-# 0.55 until the force-off logic (issue 12); on that logic 0.55 gave +0.004 ns
-# of setup slack at ss_n40C_1v60, 0.60 -0.004, 0.65 +0.057, 0.70 +0.064,
-# 0.75 +0.031, 0.80 +0.023 (the same RTL but for comments; docs/failures.md,
-# "Logic, force-off"): closer cells, shorter wires on the sclk-to-sclk paths.
+# 0.55 until the force-off logic (issue 12); on its final RTL 0.65 gave
+# +0.063 ns of setup slack at ss_n40C_1v60, 0.70 +0.045, 0.75 +0.046 (and on
+# the cut before it 0.55 +0.004, 0.60 -0.004, 0.65 +0.057, 0.70 +0.064, 0.75
+# +0.031, 0.80 +0.023: docs/failures.md, "Logic, force-off"): closer cells,
+# shorter wires on the sclk-to-sclk paths.
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.70
+export PLACE_DENSITY    = 0.65
 
 # Sizing may change a cell's footprint (the platform sets 1 after this file
 # is read, hence `override`):

@@ -9,10 +9,11 @@
 # - rst_n, sense, off, dly, wid, coarse are asynchronous (the channel's
 #   architecture, section "Operation" and its code rules, and section
 #   "Force-off input `off` (stage 5)"): sense is synchronised by u_cg_main's
-#   latch and the flops s1, s2 (s2 stored inverted, s2n); sense, off and
-#   rst_n reach u_cg_main's GATE through the RTL's or3b and nand2s (u_sor,
-#   u_offr, u_q_nh, u_q_h) into the nand4 u_gate_en, beside the timed s2n,
-#   armed_q, hm and hmn; off is sampled by o1 on its own gated clock;
+#   latch and the flops s1, s2 (s2 stored inverted, s2n); sense and off
+#   reach u_cg_main's GATE through the RTL's o21ai and nand2b (u_q_nh,
+#   u_q_h) into the nand4 u_gate_en, beside the timed s2n, armed_q, hm and
+#   hmn (rst_n opens it through armed_q's asynchronous clear); off is
+#   sampled by o1 on its own gated clock;
 #   rst_n's release by rsync1, rsync2; the codes are
 #   quasi-static, loaded at E0 (dly, coarse; the choice of dly = 0 one gated
 #   edge before, in uwn) and when rch rises (wid). They
