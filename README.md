@@ -243,6 +243,33 @@ same file byte for byte, so the committed plot stands for it.
   is registered one gated edge before E0, so a `dly` change between 0 and
   another value in the clock before E0 tears, within the bound, as any
   change at E0 may.
+- **Force-off `off` (issue 12; the architecture's section "Force-off input
+  `off` (stage 5)"):**
+  - *The off-recharge is a bare `mr` of one gated clock*, not the dly = 0
+    path of `busy`, `rch` and `mr`. The two failures that design review T1
+    found in a bare `mr` cannot happen here. The gate cannot stop with MR on:
+    the held-off mask `hm` holds it open on `~off` until the gated edge after
+    `mr` has fallen. A still-high `sense` is not taken as an event: the mask
+    `hmc` keeps it out of the synchroniser and the row until then. The row
+    stays low with no mask on `busy`.
+  - *The gate's asynchronous term is chosen by the mask*: `sense | off` when
+    not held, `~off` when held. So `off` reaches the gate only as a change.
+    The architecture's "`off` unlike its synchronised copy" is here `off`
+    against the mask. An avalanche and `off` rising together still open the
+    gate: a first cut with `sense ^ off` stopped there (docs/failures.md,
+    "Logic, force-off").
+  - *`rst_n` is no longer in the gate's term*: reset opens the gate through
+    `armed_q`, which `rst_n` clears at once through `rsync2`.
+  - *Counting at an `off` rise*: an avalanche sensed before the second gated
+    edge after `off` rises is counted as an event under way. An `off` pulse
+    that ends before that edge is ignored.
+  - *Flops and clock cells on every-cycle clocks*: `hm` and `hmn` on
+    `gclk_g`, and the clock pin of the force-off's own gate `u_cg_off`. With
+    attempt 6's `uwn` and `z3n` that makes five of the design review T4's
+    six. The five force-off flops on `oclk` see no clock in a hold-off.
+  - *The flow's placement density is 0.65* (0.55 before): on this logic
+    0.55 gave +0.004 ns of setup slack at the slow corner, 0.65 gives
+    +0.063 ns. Attempt 6 had +0.078 ns, so the margin is less than before.
 - **Sense trigger reset by `mr` (issue 11, design review D2):** the sense
   block has the port `mr`; while `mr` is high its node x is pulled high and
   the input NMOS's footer is off, so `sense` is low before `mr` ends whatever
