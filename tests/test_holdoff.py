@@ -199,3 +199,43 @@ def test_static_timing_slack_non_negative():
         assert s >= 0, f"{corner}: setup slack {s} ns\n{out}"
         assert h >= 0, f"{corner}: hold slack {h} ns\n{out}"
     assert result.returncode == 0, out
+
+
+OUTPUT_PINS = {"Q", "Q_N", "X", "Y", "GCLK", "HI", "LO"}
+SEQUENTIAL = ("sky130_fd_sc_hd__df", "sky130_fd_sc_hd__dl", "sky130_fd_sc_hd__sdf")
+
+
+def gate_fan_in_flops(netlist):
+    """The flops in the combinational fan-in of u_cg_main's GATE: (cell, CLK net)."""
+    orders = kit_pin_orders()
+    cells, driver = {}, {}
+    for w in (l.split() for l in read_spice_lines(netlist) if not l.startswith(".")):
+        pins = dict(zip(orders[w[-1]], w[1:-1]))
+        cells[w[0]] = (w[-1], pins)
+        for pin, net in pins.items():
+            if pin in OUTPUT_PINS:
+                driver[net] = w[0]
+    main = [name for name, (kind, pins) in cells.items() if kind.startswith("sky130_fd_sc_hd__dlclkp") and pins["CLK"] == "clk"]
+    assert len(main) == 1, main
+    flops, seen, todo = [], set(), [cells[main[0]][1]["GATE"]]
+    while todo:
+        net = todo.pop()
+        if net in seen or net not in driver:
+            continue                                   # a port (asynchronous input) or done
+        seen.add(net)
+        kind, pins = cells[driver[net]]
+        if kind.startswith(SEQUENTIAL):
+            flops.append((driver[net], pins.get("CLK")))
+        else:
+            todo += [n for p, n in pins.items() if p not in OUTPUT_PINS and p not in ("VGND", "VNB", "VPB", "VPWR")]
+    return flops
+
+
+def test_every_flop_feeding_the_main_gate_is_on_gclk_g(netlist):
+    """Design review V1 (the force-off stage): every timed input of the main
+    clock gate's GATE is launched from gclk_g (s2n, armed_q and the held-off
+    mask hm, hmn), none from a gated clock below it. On the Yosys netlist,
+    whose clock nets carry the RTL's names (the flow's tree renames them)."""
+    flops = gate_fan_in_flops(netlist)
+    assert len(flops) >= 4, flops
+    assert all(clk == "gclk_g" for _, clk in flops), flops
