@@ -19,8 +19,8 @@ then low, and a fine d4w1 photon at mid-cycle GATED_AT - OFF_AT - OFF_HELD
 (~10 ns) after `off`'s fall, so that its event follows the off-recharge (mr
 from the gated clock's second edge after the fall) rather than an event;
 the same `o` lines drive the model. `off` changes OFF_PHASE after a clock
-edge, 1.5 ns before the next. The gated case adds 34 ns to the transistor
-run (COARSE_AT moved from 140 to 174 ns). Transistor dead times are
+edge, 1.5 ns before the next. The gated case adds 46 ns to the transistor
+run (COARSE_AT moved from 140 to 186 ns). Transistor dead times are
 meas/dead.py's (onset to re-armed); the model's are its own
 (model/channel.sv). Prints one comment line per event, one for the
 off-recharge (its mr edge on transistors and in the model: printed, not
@@ -59,8 +59,12 @@ OFF_HELD = 12.0     # ns: `off` high; the anode reaches VDD - 0.1 V within 3 clo
                     # (the architecture's figure), so sense is high before `off` falls
 GATED_AT = 150.0    # ns: the gated photon's clock-period base, ~10 ns after `off` falls: the
                     # off-recharge's mr at the second gated edge (~3.5 ns), re-armed ~2 ns later
-COARSE_AT = 174.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel (140 before the
-                    # gated case: the gated event, at most 18 ns, has re-armed by 172 ns)
+COARSE_AT = 186.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel (140 before the
+                    # gated case): the gated event (base 150 ns, at most 18 ns) has re-armed by 168 ns,
+                    # and the first coarse photon comes 18 ns later, as it came after the last fine
+                    # event before the gated case. At 174 ns (7.5 ns after the gated event's re-arm)
+                    # its capture boundary had moved by more than SHIFT at ss_hot: a whole clock
+                    # (docs/failures.md, "Model table on the force-off logic")
 COARSE_EVERY = 92.0  # ns between coarse bases: at most 88 ns (row dead_time_coarse_d4)
 TAIL = 92.0         # ns after the last coarse base
 SHIFT = 0.1         # ns either side of the boundary

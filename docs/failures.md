@@ -168,3 +168,6 @@ Each cut run through `make logic-bench` and `make flow-report` (ss_n40C_1v60 set
 - **The hold-off state's next states as kit cells** (and3b, a32o, a21o): -0.04 to -0.11 ns (a32o_1 0.49 ns); the RTL's expressions are kept, as in attempt 6. uwn's next state as one nor3 and hold's copy stored inverted (hqn, for k_m3's a31oi and ofall's nor3) were kept: -0.006 ns with them at placement density 0.55.
 - **The flow's placement density**: on the final RTL 0.55 gave +0.004 ns, 0.60 -0.004, 0.65 +0.057, 0.70 +0.064, 0.75 +0.031, 0.80 +0.023, and 0.70 with SETUP_SLACK_MARGIN 0.1 +0.009. Kept: 0.70, **+0.064 ns** (attempt 6 had +0.078 ns at 0.55 on the logic without `off`: less margin than before, written down here and in the README).
 - **Transistor decks slower**: the force-off logic adds 28 kit cells to the flow's netlist after clock-tree synthesis (149 against 121), two flops on gclk_g and one clock gate's pin that see every gated edge. deadfine at tt took 538 core-s on an intermediate netlist of this logic against 404 on attempt 6's (x1.33, both measured here on a loaded machine with `signoff sim ... deadfine --corner tt --samples 0 -j 1`).
+
+## Model table on the force-off logic (issue 12, design review V5)
+- **modelagree missed by a whole clock at ss_hot** (1.998 ns, the coarse d4w1 event 100 ps before the capture boundary, on the table remade on this logic; the other four corners 0.008 to 0.057 ns): the gated case had moved the coarse events from 140 to 174 ns, so the first came 7.5 ns after the gated event's re-arm, against 18 ns after the last fine event before; the capture boundary's dependence on the time since the last recharge (section "Model table on attempt 6's logic") moved it by more than the 0.1 ns either side that modelagree takes. Fix: COARSE_AT 186 ns, 18 ns after the gated event's latest re-arm, as before the gated case (12 ns more transistor run at each corner).
