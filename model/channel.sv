@@ -69,12 +69,16 @@
 // per off-recharge: `off`'s fall, E_mr, rearmed (ns).
 //
 // The bench clock may stop while the logic is quiet (nothing but the clock
-// gate's latch sees it: design review R1). The logic's gate opens on
-// sense ^ off (held off, sense is high with `off`) and on a change of `off`
-// passing (hold unlike `off`); so an edge is quiet with sense == off,
-// hold == off, dead, rch and mr low and reset released. After QUIET_EDGES
-// quiet edges, with sense == off, the clock stops low and starts again, on
-// its own grid, when sense or `off` changes or reset asserts. With
+// gate's latch sees it: design review R1). An edge is quiet with sense ==
+// off, hold == off, dead, rch and mr low and reset released. After
+// QUIET_EDGES quiet edges, with the logic's own main-gate enable low
+// (rtl/holdoff.sv's gate_en: then its gate passes no edge, so stopping the
+// clock changes nothing), the clock stops low and starts again, on its own
+// grid, when that enable rises or reset asserts. (Stopping on sense == off,
+// the first cut, stopped the clock when an avalanche and `off` rising came
+// within half a clock before the stop: the gate's term, sense | off while
+// not held, was open, so the model lost an off-recharge; found by make
+// countrate's gated case, 3 of 2000 held stretches at 50 Mc/s.) With
 // +free_clock=1 it runs throughout (tests/test_model.py compares the two,
 // also on a gated train).
 
@@ -164,9 +168,9 @@ module channel_model;
             if ((sense ^ off) | (hold ^ off) | dead | rch | mr | ~rst_n) quiet = 0;
             else quiet = quiet + 1;
             #(tclk / 2.0) clk = 1'b0;
-            if (!free_clock && quiet >= QUIET_EDGES && sense == off && rst_n) begin
+            if (!free_clock && quiet >= QUIET_EDGES && !u_logic.gate_en && rst_n) begin
                 stopped = 1'b1;
-                @(sense or off or negedge rst_n);
+                @(posedge u_logic.gate_en or negedge rst_n);
                 stopped = 1'b0;
                 quiet = 0;
             end

@@ -171,3 +171,4 @@ Each cut run through `make logic-bench` and `make flow-report` (ss_n40C_1v60 set
 
 ## Model table on the force-off logic (issue 12, design review V5)
 - **modelagree missed by a whole clock at ss_hot** (1.998 ns, the coarse d4w1 event 100 ps before the capture boundary, on the table remade on this logic; the other four corners 0.008 to 0.057 ns): the gated case had moved the coarse events from 140 to 174 ns, so the first came 7.5 ns after the gated event's re-arm, against 18 ns after the last fine event before; the capture boundary's dependence on the time since the last recharge (section "Model table on attempt 6's logic") moved it by more than the 0.1 ns either side that modelagree takes. Fix: COARSE_AT 186 ns, 18 ns after the gated event's latest re-arm, as before the gated case (12 ns more transistor run at each corner).
+- **The model stopped its clock with the logic's gate open** (make countrate's gated case at 30 and 50 Mc/s: 3 of 2000 held stretches without an off-recharge): it stopped the bench clock on sense == off after eight quiet edges, a rule made for the first cut's gate term sense ^ off. An avalanche and `off` rising within the half clock before the stop (photon onset 0.76 ns before `off`) met it with sense and `off` both high, while the logic's term was sense | off, open; the event then ran only when `off` fell, 300 ns later. Fix: the model stops the clock only while the logic's own gate enable (rtl/holdoff.sv's gate_en) is low, and restarts it when that rises, which changes nothing the logic sees. Found by reading the model's events for the missing off-recharges and reproduced with one photon at 299.236 ns and `off` at 300 ns.
