@@ -19,9 +19,14 @@ whose netlist after clock-tree synthesis every transistor deck simulates;
 the logic's own self-checking bench; a real-number system model (`model/`)
 with its transistor-made corner table; and a datasheet (`docs/datasheet.md`).
 The re-arm has no race: the recharge pulse's first clock `mr` resets the
-sense trigger. The modes beyond the specification (force-off, a second
-threshold for high-resistance SPADs, junctions to 1 pF) and the row driver's
-layout are not built yet.
+sense trigger. The first mode beyond the specification is built (stage 5):
+a force-off input `off` that holds the SPAD below breakdown for as long as
+it is high (a masked hot pixel, the counting windows of a pulsed NV
+readout, a hold-off of any length), with its logic, a core port `hold`
+(drawn), its benches (`offgate`, `offtrain`, `heldoff`), the model's `o`
+lines and a gated count-rate curve (section "Force-off" of the datasheet).
+The second threshold for high-resistance SPADs, junctions to 1 pF and the
+row driver's layout are not built yet.
 
 `signoff` is a tool this project needs (section Sign-off): only a last line
 of SIGNOFF PASS is signed off.
@@ -34,22 +39,24 @@ of SIGNOFF PASS is signed off.
       [SPAD]  models/spad.va: Mita I-V, latch on an internal node, photon pin ph
         | anode (200 fF SPAD + 26 fF of core, extracted)
  +------+---------------------------------------------------------------+
- | [core] cells/core.spice, drawn by layout/core.py (261 um^2)           |
+ | [core] cells/core.spice, drawn by layout/core.py (301 um^2)           |
  |      +------------------+----------------------+-------------------+  |
  |      |                  |                      |                   |  |
  | [sense] Schmitt    [quench] MQ: PMOS      [recharge] MR: NMOS    keeper MK
  | cells/sense.spice  VDD->anode, predriver  anode->VSS, driver,    (in recharge,
- | reset by mr        off while mr or ng     on only once pg high   weak, always on)
+ | reset by mr        on with sense or hold; on only once pg high   weak; off
+ |                    off while mr or ng                            while hold)
  |      |  ^ mr            ^ pg  ^ mr            ^ ng  ^ mr            |  |
  +------|------------------|-----|---------------|-----|---------------+
         | sense                  |                     |
         +--> [holdoff] rtl/holdoff.sv (sky130_fd_sc_hd, OpenROAD flow) -- mr, rch
-                 ^ clk 500 MHz (only the dlclkp_4 main gate), rst_n, dly[4:0], wid[4:0], coarse
+                 ^ clk 500 MHz (only the dlclkp_4 main gate), rst_n, dly[4:0], wid[4:0], coarse, off
+                 +-- hold --> [core]: MQ held on (SPAD off), keeper off
                  +-- dead --> [rowdrv] cells/rowdrv.spice --> row (crow = 300 fF)
 ```
 
-`cells/core.spice` holds the three core blocks (ports anode sense mr ng VDD
-VSS); `cells/frontend.spice` wires the core and the row driver;
+`cells/core.spice` holds the three core blocks (ports anode sense mr ng hold
+VDD VSS); `cells/frontend.spice` wires the core and the row driver;
 `cells/channel.spice` adds the logic as the OpenROAD flow's netlist after
 clock-tree synthesis (kit cells on transistors: `make flow-netlist`), and
 `cells/channel_cosim.spice` adds it as RTL through ngspice's d_cosim (the
@@ -61,19 +68,22 @@ fails otherwise).
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit d283477 with the shared
-documents beside it and an empty HOME (2026-12-23, 8 cores, 34.6 min wall for
-the whole CI, 188.1 core-minutes, exit 0):
+Run: `bash .ci/run` on a clean clone of commit 9848282 with the shared
+documents beside it and an empty HOME (2026-12-24, 8 cores, 45.7 min wall for
+the whole CI, **267.9 core-minutes, over CI's 200** (section "CI time,
+measured"), exit 0):
 
 - `signoff run signoff/core.toml`: **SIGNOFF PASS** (drc in KLayout's deck
   and Magic's full rules, lvs, pex, and core_quench_time at all five corners
   on the extraction; area recorded).
 - `signoff run signoff/channel.toml`: **SIGNOFF PASS**: every row met at
   every corner it names, on the core's extraction and the flow's netlist
-  after clock-tree synthesis, flow_setup_slack included (+0.078 ns at the
-  flow's slow corner, logic attempt 6). All five planted faults are caught.
-  Device bypass is off in every run. `signoff/pending` holds one own item,
-  the logic's energy a cycle against the architecture's budget (not a row).
+  after clock-tree synthesis, flow_setup_slack included (+0.063 ns at the
+  flow's slow corner on the force-off logic; attempt 6 had +0.078 ns), and
+  the force-off's own rows at every corner they name. All six planted
+  faults are caught. Device bypass is off in every run. `signoff/pending`
+  holds one own item, the logic's energy a cycle against the architecture's
+  budget (not a row).
 
 Every figure is that run's, the worst over the corners (and mismatch samples,
 event phases) the row names, with the core extracted (capacitance only) in
@@ -90,29 +100,29 @@ full table, with least, typical and greatest, is in `docs/datasheet.md`
 | photons_under_mr | >= 3 | 17 (17 to 18) | ss_cold | train |
 | photons_after_rearm | >= 3 | 5 (5 to 7) | tt, ff_hot | train |
 | rearm_after_reset | 1 | 1 | all 5 corners | reset |
-| quench_time | <= 3 ns | 1.183 ns | ss_cold | quench |
-| quench_time_mismatch | <= 3 ns | 1.212 ns | ss_cold, sample 3 of 30 | quench |
-| recharge_time | <= 2 ns | 0.695 ns | ss_hot | recharge |
-| recharge_time_mismatch | <= 2 ns | 0.708 ns | ss_hot, sample 18 of 30 | recharge |
-| dead_time_fine_d4 | 10 to 18 ns | 13.59 to 16.30 ns | 40 events: 8 phases x 5 corners | deadfine |
-| dead_time_fine_d31 | 64 to 72 ns | 67.84 to 70.07 ns | 20 events | deadfine |
-| dead_time_coarse_d4 | 80 to 88 ns | 83.86 to 86.13 ns | 20 events | deadcoarse |
+| quench_time | <= 3 ns | 1.202 ns | ss_cold | quench |
+| quench_time_mismatch | <= 3 ns | 1.239 ns | ss_cold, sample 10 of 30 | quench |
+| recharge_time | <= 2 ns | 0.706 ns | ss_hot | recharge |
+| recharge_time_mismatch | <= 2 ns | 0.721 ns | ss_hot, sample 7 of 30 | recharge |
+| dead_time_fine_d4 | 10 to 18 ns | 13.60 to 16.39 ns | 40 events: 8 phases x 5 corners | deadfine |
+| dead_time_fine_d31 | 64 to 72 ns | 67.85 to 70.08 ns | 20 events | deadfine |
+| dead_time_coarse_d4 | 80 to 88 ns | 83.85 to 86.14 ns | 20 events | deadcoarse |
 | dead_time_coarse_d31 | 512 to 520 ns | 515.9 to 517.6 ns | 10 events | deadcoarse |
 | idle_current | <= 20 uA | 3.28 uA | tt | idle |
-| energy_per_count | <= 15 pJ | 12.00 pJ (core 0.82, row driver 1.10, logic 10.08) | tt | energy |
-| stopped_clock_current (stretch) | <= 5 uA | 1.00 uA | ff_hot | stopped |
-| min_fine_dead_time (stretch) | <= 8 ns | 7.58 ns | tt, worst of 8 phases | deadmin |
-| model_dead_time_agreement | <= 1 ns | 0.071 ns (0.007 to 0.071) | ss_cold; 6 events at each corner | modelagree (transistors and model) |
-| model_count_rate | <= 1 % | 0.55 % | tt, 1,000,000 photons, seed fixed before the first run | modelrate |
+| energy_per_count | <= 15 pJ | 13.11 pJ (core 0.83, row driver 1.10, logic 11.19; 12.00 before the force-off) | tt | energy |
+| stopped_clock_current (stretch) | <= 5 uA | 1.01 uA | ff_hot | stopped |
+| min_fine_dead_time (stretch) | <= 8 ns | 7.79 ns (7.58 before the force-off) | tt, worst of 8 phases | deadmin |
+| model_dead_time_agreement | <= 1 ns | 0.057 ns (0.007 to 0.057) | ss_cold; 7 events at each corner, one after an off-recharge | modelagree (transistors and model) |
+| model_count_rate | <= 1 % | 0.54 % | tt, 1,000,000 photons, seed fixed before the first run | modelrate |
 | model_count_rate_photons | >= 100,000 | 1,000,000 | tt | modelrate |
 | logic_bench_failures | 0 | 0 | RTL, zero delay | logicbench (tb/holdoff_tb.sv) |
-| logic_bench_checks | >= 100 | 8068 | | logicbench |
+| logic_bench_checks | >= 100 | 10352 | | logicbench |
 | logic_reset_failures | 0 | 0 | | logicbench |
 | flow_clock_period | <= 2 ns | 2.0 ns | | flow (ORFS, sky130hd) |
-| flow_setup_slack | >= 0 ns | +0.078 ns | ss_n40C_1v60 Liberty | flow |
-| flow_hold_slack | >= 0 ns | +0.108 ns | ff_n40C_1v95 Liberty | flow |
+| flow_setup_slack | >= 0 ns | +0.063 ns (+0.078 before the force-off) | ss_n40C_1v60 Liberty | flow |
+| flow_hold_slack | >= 0 ns | +0.122 ns | ff_n40C_1v95 Liberty | flow |
 | flow_drc_violations | 0 | 0 | routed block | flow |
-| core_quench_time (signoff/core.toml) | <= 3 ns | 1.183 ns | ss_cold (0.84 to 1.18 over 5 corners) | corequench (benches/quench.sp on `core` alone) |
+| core_quench_time (signoff/core.toml) | <= 3 ns | 1.202 ns | ss_cold (0.84 to 1.20 over 5 corners) | corequench (benches/quench.sp on `core` alone) |
 
 The re-arm without a race (own rows of `signoff/channel.toml`, not in the
 locked limits; bench `recharge`, the extracted core alone, `mr` from a
@@ -120,22 +130,39 @@ source; same run):
 
 | own row | bar | figure | where |
 |---|---|---|---|
-| rearm_margin (`mr` falling less `sense` falling, 2 ns `mr`) | >= 1.0 ns | 1.647 ns (1.647 to 1.822) | ss_cold |
-| rearm_margin_mismatch | >= 1.0 ns | 1.608 ns | ss_cold, sample 30 of 30 |
-| rearm_cut_mr (`mr` cut to 1.0 ns: the anode's highest level after) | <= 0.12 V | 0.090 V | sf_cold |
-| photon_under_mr (a photon while MR is on: `mr` falling to the anode at vex) | <= 1.8 ns | 1.197 ns (rbrk 2 kohm; 0.794 ns at 1 kohm) | ss_hot |
+| rearm_margin (`mr` falling less `sense` falling, 2 ns `mr`) | >= 1.0 ns | 1.648 ns (1.648 to 1.822) | ss_cold |
+| rearm_margin_mismatch | >= 1.0 ns | 1.626 ns | ss_cold, sample 18 of 30 |
+| rearm_cut_mr (`mr` cut to 1.0 ns: the anode's highest level after) | <= 0.12 V | 0.091 V | sf_cold |
+| photon_under_mr (a photon while MR is on: `mr` falling to the anode at vex) | <= 1.8 ns | 1.204 ns (rbrk 2 kohm; 0.799 ns at 1 kohm) | ss_hot |
+
+The force-off input `off` (own rows of `signoff/channel.toml`; same run;
+`meas/offgate.py` defines each figure; the datasheet's section "Force-off
+input `off`" has them per corner):
+
+| own row | bar | figure | where | bench |
+|---|---|---|---|---|
+| off_to_quenched (`off` rising to the anode at VDD - 0.1 V) | <= 9 ns (3 clocks + 3 ns) | 6.67 ns (5.37 to 6.67) | ss_cold | offgate (flow's netlist, extracted core) |
+| on_to_armed (`off` falling to re-armed) | <= 8.5 ns (3 clocks + 2.5 ns) | 7.60 ns (6.60 to 7.60) | ss_cold | offgate |
+| off_phases | >= 8 | 8 | all 5 corners | offgate |
+| off_counted_missed, off_counted_outside, off_lockups, off_held_recharges, off_cut_rows, off_long_rows, off_unheld_windows | 0 | 0 | all 5 corners | offgate |
+| off_event_row (an `off` rise inside an event ran) | >= 1 | 1 | all 5 corners | offgate |
+| offtrain_counted_missed, _counted_outside, _lockups, _held_recharges, _cut_rows, _long_rows, _unheld_windows | 0 | 0 | all 5 corners, 61 windows, 245 photons | offtrain (logic as RTL, d_cosim) |
+| offtrain_longest_window, offtrain_shortest_window | >= 299.9 ns, <= 10.1 ns | 300 ns, 10 ns | all 5 corners | offtrain |
+| held_off_current (held off less armed idle, clock running) | <= 0.5 uA | 0.085 uA (3.38 against 3.29 uA) | tt; 0.017 uA at ff_hot | heldoff |
 
 On 848593f's core the same deck gave a margin of 0.343 ns at ss_cold and left
 the anode at 0.73 V after a 1.0 ns `mr` (docs/failures.md, "Re-arm reset and
 core redraw"): both rows catch the old race.
 
-Planted faults (each a patch applied to a copy by the same run; all five
+Planted faults (each a patch applied to a copy by the same run; all six
 caught): `state_on_free_clock` (the step gate on the free clock) and
 `sync_on_free_clock` (the two synchroniser flops on the free clock) by
-idle_current, 112.1 uA and 79.0 uA at tt;
+idle_current, 112.2 uA and 86.2 uA at tt;
 `sync_on_free_clock_structure` by the own test of the clock structure;
-`dead_follows_sense` and `reset_holds_mr` by the logic bench (470 failures;
-2308 reset failures).
+`dead_follows_sense`, `reset_holds_mr` and the force-off's
+`sense_while_held` (`sense` let into the synchroniser while held off) by
+the logic bench (741 failures and 1440 reset failures; 3812 and 2406; 209
+failures).
 
 **500 MHz at the flow's slow corner (attempt 6).** The row was open after
 five recorded attempts (-0.127 ns on attempt 4's committed logic; the floor,
@@ -156,32 +183,34 @@ an event at tt. The flow's slack is **+0.078 ns** (hold +0.108 ns, routed
 DRC 0, TNS 0), and the project's own timing of its Yosys netlist without
 wires (`make logic-sta`) +0.041 ns at ss_n40C_1v60.
 
-The logic after the flow: 121 kit cells (248 in the second stage). Also
-printed by the benches (same run): deadfine's d0w1 5.59 to 8.30 ns; the
-train's shortest low gap between row pulses 1.97 ns and largest SPAD charge
-per avalanche 1.16 pC; the reset bench re-arms 17.5 to 18.8 ns after a
-release (allowed: the hold-off + 8 ns + the reset synchroniser's 2 clocks).
-The model's corner table (model/params.csv) is from the steps of `make
-model-params` on logic attempt 6 (its header names the commit; the logic and
-core are d283477's), with the characterisation's photon 60 ns after a
-conditioning event (docs/failures.md, "Model table on attempt 6's logic").
+The logic after the flow: 149 kit cells with the force-off (121 on attempt
+6, 248 in the second stage). Also printed by the benches (same run):
+deadfine's d0w1 5.71 to 8.69 ns; the reset bench re-arms 16.7 to 18.8 ns
+after a release (allowed: the hold-off + 8 ns + the reset synchroniser's 2
+clocks). The model's corner table (model/params.csv) is from the steps of
+`make model-params` on the force-off logic and the core with `hold` (its
+header names commit 1d67e6f, whose logic and core 9848282 holds unchanged),
+with the characterisation's photon 60 ns after a conditioning event
+(docs/failures.md, "Model table on attempt 6's logic" and "Model table on
+the force-off logic").
 
-The drawn core (`signoff/core.toml`, same run): **260.88 um^2** (19.51 x
-13.38 um; `core.area_um2`; 234.13 um^2 before the `mr` reset's four
-devices), 37 devices and 6 ports matched by LVS, 43.9 fF of extracted wiring
-in all (`core.wiring_fF`), 3.0 fF of it on the anode. The anode's
-capacitance as the avalanche sees it, devices and extracted wiring together
-(bench `coreload`), is **26.1 fF at tt**, 23.5 to 28.4 fF over the five
-corners (`signoff sim signoff/core.toml coreload --corner
-tt,ss_cold,ss_hot,ff_hot,sf_cold` on commit 7342a90, whose layout d283477
-holds unchanged), against the front-end budget of 50 fF in the channel's
-architecture (section "Blocks, ports, budgets").
+The drawn core (`signoff/core.toml`, same run): **301.24 um^2** (21.84 x
+13.79 um; `core.area_um2`; 260.88 um^2 before the force-off's port `hold`:
+one nfet and one pfet in the quench predriver, an inverter and the keeper's
+switch), 42 devices and 7 ports matched by LVS, 49.7 fF of extracted wiring
+in all (`core.wiring_fF`). The anode's capacitance as the avalanche sees it,
+devices and extracted wiring together (bench `coreload`), is **26.04 fF at
+tt** (`signoff sim signoff/core.toml coreload --corner tt`, run by the
+helper that drew `hold`; 26.04 fF before it; the other corners were not
+rerun, 23.5 to 28.4 fF on commit 7342a90), against the front-end budget of
+50 fF in the channel's architecture (section "Blocks, ports, budgets").
 `coreload` has no row, so `signoff run` does not run it.
 
 ![The drawn core](docs/core_layout.png)
 
 `docs/core_layout.png` is generated by `layout/plot.py` (`make layout-png`,
-on commit 7342a90) from the GDS that `layout/core.py` writes: one row of PMOS in the n-well over
+on commit 199ff8d, with the force-off's devices: the OAI's strips, an inverter in a
+seventh column at the right, the keeper's switch at MK6's end) from the GDS that `layout/core.py` writes: one row of PMOS in the n-well over
 one row of NMOS, every gate vertical (the Schmitt trigger's stacks in one
 orientation); MQ (top left) and MR (below it) are two fingers each sharing
 the anode as their middle drain; the sense input's devices have tap columns
@@ -354,67 +383,68 @@ docs/      datasheet.md, review.md (review table), failures.md (design failures)
 
 ## CI time, measured
 
-Measured in the same clean-clone run (8 cores). Each phase's core time is
-the kernel's user plus system time of all its processes
+Measured in the same clean-clone run of 9848282 (8 cores). Each phase's core
+time is the kernel's user plus system time of all its processes
 (`meas/ci_phase.py`, which `.ci/run` and `make test` wrap around each
 phase); `python3 meas/core_minutes.py` prints this table at the end of CI.
+During the run's first ten minutes this machine also ran a pytest and the
+model's five-corner agreement of the same commit (one to five cores), which
+may have lengthened CI's own core times a little.
 
 | phase | wall (min) | core-minutes |
 |---|---|---|
 | setup (pip) | 0.0 | 0.0 |
-| build (make all: OSDI, logic, the flow to clock-tree synthesis, train, GDS) | 0.5 | 0.5 |
-| pytest (291 passed) | 0.6 | 0.6 |
-| signoff run signoff/core.toml (drc, lvs, pex, corequench) | 0.1 | 0.4 |
-| signoff run signoff/channel.toml (rows, planted faults) | 33.5 | 186.5 |
-| **all of CI** | **34.6** | **188.1** |
+| build (make all: OSDI, logic, the flow to clock-tree synthesis, train, offtrain, GDS) | 0.7 | 0.7 |
+| pytest (322 passed) | 0.8 | 0.8 |
+| signoff run signoff/core.toml (drc, lvs, pex, corequench) | 0.1 | 0.5 |
+| signoff run signoff/channel.toml (rows, planted faults) | 44.2 | 266.0 |
+| **all of CI** | **45.7** | **267.9** |
+
+**CI is over its budget of 200 core-minutes by 67.9** (34 %). On 8 cores
+its 45.7 min fit the 60 min; on two cores it would take some 134 minutes
+(estimated, not measured: the serial phases and 266 core-minutes over two
+cores), over CI's 120. This is not fixed here (the closing note of issue 12
+names the choices).
 
 The channel's sign-off phase by bench (each run's log time less its deck's;
 one core a run):
 
-| bench | runs | core-minutes | longest run (min) |
-|---|---|---|---|
-| deadcoarse | 5 | 69.6 | 18.0 |
-| deadfine | 5 | 33.0 | 7.5 |
-| deadmin | 1 | 1.5 | 1.5 |
-| energy | 1 | 2.9 | 2.9 |
-| idle | 1 | 2.1 | 2.1 |
-| quench | 155 | 8.5 | 0.1 |
-| recharge | 157 | 18.0 | 0.2 |
-| reset | 5 | 12.9 | 3.0 |
-| stopped | 1 | 1.7 | 1.7 |
-| train | 5 | 6.5 | 1.3 |
-| planted faults' reruns (idle x2) | 2 | 5.2 | 2.7 |
-| all decks | | 161.7 | |
+| bench | runs | core-minutes | longest run (min) | before the force-off (188.1 run) |
+|---|---|---|---|---|
+| deadcoarse | 5 | 95.3 | 27.0 | 69.6 |
+| deadfine | 5 | 39.9 | 10.0 | 33.0 |
+| deadmin | 1 | 1.9 | 1.9 | 1.5 |
+| energy | 1 | 3.8 | 3.8 | 2.9 |
+| heldoff (new, 275 ns, tt and ff_hot) | 2 | 4.5 | 2.4 | |
+| idle | 1 | 2.8 | 2.8 | 2.1 |
+| offgate (new, 186 ns, five corners) | 5 | 13.9 | 3.4 | |
+| offtrain (new, 5.98 us through d_cosim) | 5 | 6.3 | 1.3 | |
+| quench | 155 | 8.6 | 0.1 | 8.5 |
+| recharge | 157 | 18.5 | 0.1 | 18.0 |
+| reset | 5 | 17.5 | 3.9 | 12.9 |
+| stopped | 1 | 2.4 | 2.4 | 1.7 |
+| train | 5 | 6.8 | 1.4 | 6.5 |
+| planted faults' reruns (idle x2) | 2 | 5.7 | 3.0 | 5.2 |
+| all decks | | 227.8 | | 161.7 |
 
-The other 24.8 core-minutes of the channel's phase are the command benches
-(the flow from placement to its final reports, modelagree's transistor runs
-and model runs at five corners, modelrate's 1,000,000 photons, the logic
-bench), the planted faults' builds (two flow runs to clock-tree synthesis)
-and signoff's own work; `meas/core_minutes.py` does not split them by bench.
-Against the previous stage's run (144.0 core-minutes, decks 121.7), the
-transistor decks take 1.2 to 1.5 times as long on attempt 6's logic
-(deadfine 21.9 to 33.0, deadcoarse 53.1 to 69.6, reset 8.5 to 12.9): the
-cause was not looked into (the netlist has 121 cells against 115, and two
-more flops switch every gated cycle). **Only 11.9 core-minutes are left
-under the 200 for stages 5 and 6**, which had planned some 30.
+The other 38.2 core-minutes of the channel's phase are the command benches
+(the flow from placement to its final reports, modelagree's transistor runs,
+now with the gated case's 46 ns more at each corner, and model runs at five
+corners, modelrate's 1,000,000 photons, the logic bench), the planted
+faults' builds (two flow runs to clock-tree synthesis, and the logic
+bench's three patched copies) and signoff's own work; `meas/core_minutes.py`
+does not split them by bench.
 
-On two cores, estimated (not measured): the serial phases as they are
-(1.1 min) plus the channel's 186.5 core-minutes over two cores, about
-95 minutes, inside CI's 120; the longest single run (deadcoarse at one
-corner, 18.0 min) fits beside the rest.
+Where the 79.8 core-minutes came from: the three new benches take 24.7. The
+rest comes from the transistor decks that hold the logic's netlist. They run
+1.25 to 1.37 times as long as before (deadcoarse 69.6 to 95.3, deadfine 33.0
+to 39.9, reset 12.9 to 17.5). The force-off logic adds 28 kit cells to the
+flow's netlist after clock-tree synthesis, 149 against 121. It also adds two
+flops and a clock gate's pin that switch every gated cycle. With device
+bypass off, ngspice evaluates every device at every step. The decks without
+the logic (quench, recharge, train) did not change.
 
-**Stage 5's force-off benches** (not yet in a CI run): each run's user +
-system time under `/usr/bin/time`, `signoff sim ... --samples 0 -j 1`, one or
-two runs at a time on this machine:
-
-| bench | runs | core-minutes | longest run (min) |
-|---|---|---|---|
-| offgate (186 ns, flow's netlist) | 5 | 11.8 (tt 3.2, ss_cold 2.1, ss_hot 1.7, ff_hot 2.3, sf_cold 2.4) | 3.2 |
-| offtrain (4.82 us, d_cosim) | 5 | 6.4 (1.1 to 1.4 each) | 1.4 |
-| heldoff (275 ns, flow's netlist) | 2 | 4.2 (tt 2.3, ff_hot 1.9) | 2.3 |
-| all three | 12 | 22.3 | |
-
-That is 10.4 core-minutes over the 11.9 left. The offgate deck cannot be much
-shorter with its content (eight falls, each window at least the 9 ns quench
-limit and each gap the 8.5 ns re-arm limit, plus the event and the final
-photon: ~146 ns at least); docs/failures.md has the first deck's 4.6.
+The offgate deck cannot be much shorter with its content (eight falls, each
+window at least the 9 ns quench limit and each gap the 8.5 ns re-arm limit,
+plus the event and the final photon: ~146 ns at least); docs/failures.md has
+the first deck's 4.6 core-minutes at tt.

@@ -6,7 +6,7 @@ magnetometer. It senses an avalanche on the SPAD's anode, quenches it
 actively within 3 ns, holds the SPAD off for a programmed dead time counted
 on a 500 MHz clock (fine range: 2 ns steps; coarse range: 16 ns steps),
 recharges it, and marks each counted event with one pulse on a shared row
-line. The sense, quench and recharge core is drawn (261 um^2); the hold-off
+line. The sense, quench and recharge core is drawn (301 um^2); the hold-off
 logic is SystemVerilog on sky130_fd_sc_hd cells, placed and routed by the
 stock OpenROAD flow.
 
@@ -54,7 +54,7 @@ limits files) and the project's own rows. No figure of a row is typed
 anywhere else in this datasheet.
 
 <!-- figures: begin -->
-Made by `docs/make_datasheet.py` from the `spec/values.csv` files of the clean-clone CI run (`bash .ci/run`, empty HOME, 8 cores, 2026-12-23; 34.6 min, 188.1 core-minutes, exit 0): `signoff run signoff/channel.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS) (commit d283477).
+Made by `docs/make_datasheet.py` from the `spec/values.csv` files of bash .ci/run on a clean clone of commit 9848282 with the shared documents beside it and an empty HOME (2026-12-24, 8 cores, 45.7 min, 267.9 core-minutes, exit 0; both configurations SIGNOFF PASS) (commit 9848282).
 Least, typical and greatest are over every corner, event and mismatch sample the row names;
 typical is the value (or range of values) at tt. Rows of a command that no simulation corner
 bears on (the logic bench, the flow) carry the label tt; the flow's slacks are the worst over
@@ -70,33 +70,54 @@ configuration's own rows (marked "own row": the project's, not in the locked fil
 | photons_under_mr | photons of the train that arrive while the recharge switch is on, so late avalanches are tested | >= 3 | 17 | 18 | 18 | ss_cold | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | photons_after_rearm | photons of the train that arrive within 1 ns after re-arm | >= 3 | 5 | 5 | 7 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | rearm_after_reset | 1 when, after power-up and reset, the channel is armed and counts the next photon | >= 1 | 1 | 1 | 1 | tt | met | `signoff/channel.toml`, reset: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| quench_time | avalanche onset to the anode reaching the excess bias | <= 3 ns | 0.8399 | 0.9538 | 1.183 | ss_cold | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| quench_time_mismatch | the same, over 30 mismatch samples at every corner | <= 3 ns | 0.8303 | 0.9356 to 0.9798 | 1.212 | ss_cold sample 3 | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
-| recharge_time | recharge pulse start to 90% of the excess bias | <= 2 ns | 0.4212 | 0.4982 | 0.6945 | ss_hot | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| recharge_time_mismatch | the same, over 30 mismatch samples at every corner | <= 2 ns | 0.4166 | 0.4915 to 0.5066 | 0.7082 | ss_hot sample 18 | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
-| dead_time_fine_d4 | onset to re-armed, fine range, delay 4, width 1, at every event phase tried | 10 to 18 ns | 13.59 | 13.84 to 15.6 | 16.3 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| dead_time_fine_d31 | onset to re-armed, fine range, delay 31, width 1 | 64 to 72 ns | 67.84 | 68.09 to 69.6 | 70.07 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| dead_time_coarse_d4 | onset to re-armed, coarse range, delay 4, width 1 | 80 to 88 ns | 83.86 | 84.11 to 85.61 | 86.13 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| quench_time | avalanche onset to the anode reaching the excess bias | <= 3 ns | 0.842 | 0.9717 | 1.202 | ss_cold | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| quench_time_mismatch | the same, over 30 mismatch samples at every corner | <= 3 ns | 0.8263 | 0.955 to 1.002 | 1.239 | ss_cold sample 10 | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
+| recharge_time | recharge pulse start to 90% of the excess bias | <= 2 ns | 0.4299 | 0.5069 | 0.7062 | ss_hot | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| recharge_time_mismatch | the same, over 30 mismatch samples at every corner | <= 2 ns | 0.4256 | 0.5005 to 0.5156 | 0.7211 | ss_hot sample 7 | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
+| dead_time_fine_d4 | onset to re-armed, fine range, delay 4, width 1, at every event phase tried | 10 to 18 ns | 13.6 | 13.85 to 15.54 | 16.39 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_fine_d31 | onset to re-armed, fine range, delay 31, width 1 | 64 to 72 ns | 67.85 | 68.1 to 69.55 | 70.08 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_coarse_d4 | onset to re-armed, coarse range, delay 4, width 1 | 80 to 88 ns | 83.85 | 84.1 to 85.6 | 86.14 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | dead_time_coarse_d31 | onset to re-armed, coarse range, delay 31, width 1 | 512 to 520 ns | 515.9 | 516.1 to 517.1 | 517.6 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| idle_current | 1.8 V supply current, armed, bench clock running at 500 MHz, from a transient | <= 20 uA | 3.28 | 3.28 | 3.28 | tt | met | `signoff/channel.toml`, idle: tt |
-| energy_per_count | energy from the 1.8 V supply per counted avalanche above idle, 20 ns hold-off | <= 15 pJ | 12 | 12 | 12 | tt | met | `signoff/channel.toml`, energy: tt |
-| stopped_clock_current | 1.8 V supply current, armed, bench clock stopped (stretch) | <= 5 uA | 1.001 | - | 1.001 | ff_hot | met | `signoff/channel.toml`, stopped: ff_hot |
-| min_fine_dead_time | shortest fine-range dead time, onset to re-armed, at the worst event phase (stretch) | <= 8 ns | 7.583 | 7.583 | 7.583 | tt | met | `signoff/channel.toml`, deadmin: tt |
-| model_dead_time_agreement | largest \|model - transistors\| dead time at the same event phase, over the codes and phases run | <= 1 ns | 0.007425 | 0.02326 | 0.07093 | ss_cold | met | `signoff/channel.toml`, modelagree: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| model_count_rate | \|counted rate - n/(1+n tau)\| / (n/(1+n tau)) at 3 Mc/s and 20 ns hold-off | <= 1 % | 0.5484 | 0.5484 | 0.5484 | tt | met | `signoff/channel.toml`, modelrate: tt |
+| idle_current | 1.8 V supply current, armed, bench clock running at 500 MHz, from a transient | <= 20 uA | 3.278 | 3.278 | 3.278 | tt | met | `signoff/channel.toml`, idle: tt |
+| energy_per_count | energy from the 1.8 V supply per counted avalanche above idle, 20 ns hold-off | <= 15 pJ | 13.11 | 13.11 | 13.11 | tt | met | `signoff/channel.toml`, energy: tt |
+| stopped_clock_current | 1.8 V supply current, armed, bench clock stopped (stretch) | <= 5 uA | 1.007 | - | 1.007 | ff_hot | met | `signoff/channel.toml`, stopped: ff_hot |
+| min_fine_dead_time | shortest fine-range dead time, onset to re-armed, at the worst event phase (stretch) | <= 8 ns | 7.794 | 7.794 | 7.794 | tt | met | `signoff/channel.toml`, deadmin: tt |
+| model_dead_time_agreement | largest \|model - transistors\| dead time at the same event phase, over the codes and phases run | <= 1 ns | 0.007321 | 0.03532 | 0.05663 | ss_cold | met | `signoff/channel.toml`, modelagree: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| model_count_rate | \|counted rate - n/(1+n tau)\| / (n/(1+n tau)) at 3 Mc/s and 20 ns hold-off | <= 1 % | 0.5352 | 0.5352 | 0.5352 | tt | met | `signoff/channel.toml`, modelrate: tt |
 | model_count_rate_photons | photons in that run | >= 1e+05 | 1e+06 | 1e+06 | 1e+06 | tt | met | `signoff/channel.toml`, modelrate: tt |
 | logic_bench_failures | logic_bench_failures | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, logicbench: tt |
-| logic_bench_checks | self-checked dead times and counts in that bench | >= 100 | 8068 | 8068 | 8068 | tt | met | `signoff/channel.toml`, logicbench: tt |
+| logic_bench_checks | self-checked dead times and counts in that bench | >= 100 | 1.035e+04 | 1.035e+04 | 1.035e+04 | tt | met | `signoff/channel.toml`, logicbench: tt |
 | logic_reset_failures | logic_reset_failures | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, logicbench: tt |
 | flow_clock_period | flow_clock_period | <= 2 ns | 2 | 2 | 2 | tt | met | `signoff/channel.toml`, flow: tt |
-| flow_setup_slack | flow_setup_slack | >= 0 ns | 0.07751 | 0.07751 | 0.07751 | tt | met | `signoff/channel.toml`, flow: tt |
-| flow_hold_slack | flow_hold_slack | >= 0 ns | 0.1084 | 0.1084 | 0.1084 | tt | met | `signoff/channel.toml`, flow: tt |
+| flow_setup_slack | flow_setup_slack | >= 0 ns | 0.06304 | 0.06304 | 0.06304 | tt | met | `signoff/channel.toml`, flow: tt |
+| flow_hold_slack | flow_hold_slack | >= 0 ns | 0.1215 | 0.1215 | 0.1215 | tt | met | `signoff/channel.toml`, flow: tt |
 | flow_drc_violations | flow_drc_violations | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, flow: tt |
-| rearm_margin | re-arm margin: mr falling through VDD/2 less sense falling through VDD/2 (one 2 ns clock of mr) | >= 1 ns | 1.647 | 1.767 | 1.822 | ss_cold | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| rearm_margin_mismatch | the same, over 30 mismatch samples at every corner | >= 1 ns | 1.608 | 1.749 to 1.785 | 1.834 | ss_cold sample 30 | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
-| rearm_cut_mr | mr cut to 1.0 ns: the anode's highest level from MR's gate off (11.3 ns) to 20 ns | <= 0.12 V | 0.05181 | 0.07143 | 0.09032 | sf_cold | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| photon_under_mr | a photon under MR (11 ns, mr 10-12 ns): mr at VDD/2 falling until the anode reaches vex, so it is quenched and held with sense high, a new event | <= 1.8 ns | 0.7936 | - | 1.197 | ss_hot rbrk=2000 | met | `signoff/channel.toml` (own row), recharge: ss_hot, at rbrk = 1000, 2000 |
-| core_quench_time | avalanche onset to the anode at the excess bias, on the extracted core alone with the bench SPAD | <= 3 ns | 0.8399 | 0.9538 | 1.183 | ss_cold | met | `signoff/core.toml`, corequench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| rearm_margin | re-arm margin: mr falling through VDD/2 less sense falling through VDD/2 (one 2 ns clock of mr) | >= 1 ns | 1.648 | 1.767 | 1.822 | ss_cold | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| rearm_margin_mismatch | the same, over 30 mismatch samples at every corner | >= 1 ns | 1.626 | 1.757 to 1.777 | 1.829 | ss_cold sample 18 | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
+| rearm_cut_mr | mr cut to 1.0 ns: the anode's highest level from MR's gate off (11.3 ns) to 20 ns | <= 0.12 V | 0.02146 | 0.0361 | 0.09115 | sf_cold | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| photon_under_mr | a photon under MR (11 ns, mr 10-12 ns): mr at VDD/2 falling until the anode reaches vex, so it is quenched and held with sense high, a new event | <= 1.8 ns | 0.7989 | - | 1.204 | ss_hot rbrk=2000 | met | `signoff/channel.toml` (own row), recharge: ss_hot, at rbrk = 1000, 2000 |
+| off_to_quenched | `off` at VDD/2 rising to the anode at VDD - 0.1 V, worst of seven rises at six clock phases | <= 9 ns | 5.371 | 5.754 | 6.672 | ss_cold | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| on_to_armed | `off` at VDD/2 falling to re-armed (anode, ng and row low), worst of eight falls | <= 8.5 ns | 6.598 | 6.851 | 7.601 | ss_cold | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| off_phases | distinct clock phases (at least tclk/16 apart) of the `off` falls whose re-arm was measured | >= 8 | 8 | 8 | 8 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| off_counted_missed | avalanches that start armed (`off` low) and are not counted within 3 clocks + 2 ns | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| off_counted_outside | counts with no avalanche of their own, of a held avalanche, or rising while held | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| off_lockups | `off` falls not re-armed before the next rise, and the final photon not counted or not re-armed | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| off_held_recharges | mr issued with `off` high and hold set at an earlier edge: an event's recharge that did not wait | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| off_event_row | counts whose row pulse spans an `off` rise: the deck's `off` rise in an event's hold-off ran | >= 1 | 1 | 1 | 1 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| off_cut_rows | of those, row pulses that end before their onset + the hold-off | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| off_long_rows | row pulses longer than their hold-off + 8 ns: a row held high through a window | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| off_unheld_windows | windows with the logic's hold still low 3 clocks + 3 ns after `off` rose | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| offtrain_counted_missed | as off_counted_missed, over a seeded train of `off` windows of 10 to 300 ns with `off` toggled at every phase of an event, the logic through d_cosim | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| offtrain_counted_outside | as off_counted_outside, over the same train | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| offtrain_lockups | as off_lockups, over the same train | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| offtrain_held_recharges | as off_held_recharges, over the same train | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| offtrain_cut_rows | as off_cut_rows, over the same train | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| offtrain_long_rows | as off_long_rows, over the same train | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| offtrain_unheld_windows | as off_unheld_windows, over the same train | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| offtrain_longest_window | the longest `off` window the train ran | >= 299.9 ns | 300 | 300 | 300 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| offtrain_shortest_window | the shortest `off` window the train ran | <= 10.1 ns | 10 | 10 | 10 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| held_off_current | 1.8 V supply current held off (`off` high, clock running) less armed idle, each a mean over 60 ns of a transient | <= 0.5 uA | 0.01651 | 0.08465 | 0.08465 | tt | met | `signoff/channel.toml` (own row), heldoff: tt, ff_hot |
+| core_quench_time | avalanche onset to the anode at the excess bias, on the extracted core alone with the bench SPAD | <= 3 ns | 0.842 | 0.9717 | 1.202 | ss_cold | met | `signoff/core.toml`, corequench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 <!-- figures: end -->
 
 **The re-arm without a race.** `mr` resets the sense trigger, so `sense` is
@@ -194,7 +215,20 @@ each, and `off` rising at every phase of an event), and `heldoff` (the
 current held off less armed idle, clock running, from one transient, at tt
 and ff_hot).
 
-PER_CORNER_TABLE
+Per corner, from the same CI run (build/signoff/channel/spec/values.csv and
+the offgate and heldoff logs):
+
+| figure | bar | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| `off` at VDD/2 rising to the anode at VDD - 0.1 V, worst of 7 rises (ns) | <= 9 | 5.75 | 6.67 | 6.42 | 5.37 | 5.70 |
+| `off` at VDD/2 falling to re-armed, worst of 8 falls at 8 clock phases (ns) | <= 8.5 | 6.85 | 7.60 | 7.45 | 6.60 | 6.73 |
+| offgate and offtrain: counts missed or outside the windows, lock-ups, recharges while held, cut or long rows, windows not held | 0 | 0 | 0 | 0 | 0 | 0 |
+| supply current held off less armed idle, clock running (uA) | <= 0.5 | 0.085 | | | 0.017 | |
+
+Held off, the supply current is 3.38 uA at tt (armed idle 3.29 uA in the same
+transient) and 5.40 uA at ff_hot (armed 5.38 uA): the keeper is off and the
+gate shut. The energy row with the force-off logic is 13.11 pJ an event at tt
+(core 0.83, row driver 1.10, logic 11.19 pJ; 12.00 pJ before it).
 
 ![offgate at tt: off, hold, the anode, ng and the row](offgate.png)
 
@@ -243,13 +277,14 @@ throughout, fine d9w1, 2,000 to 50,000 windows a point (about 2,000 counts
 or more), against n T/(1 + n tau), T the window less the off-recharge's
 re-arm (295.5 to 295.8 ns) and tau the model's mean dead time inside a window
 (24.8 ns), and the same with the term of a window that starts armed,
-x^2/(2 (1 + x)^2) with x = n tau. The model counts within 2.1 % of the latter
-up to 10 Mc/s (the counting statistics of ~2,000 counts: ~2 %) and 1.4 to
-3.4 % above it from 20 to 50 Mc/s. Two effects in the model lie behind
-that, not separated: the late count of the paragraph above, and the held
-stretches in which the logic never held (docs/failures.md, "Model of the
-force-off input"), 0.05 % of them at 0.1 Mc/s and 8 % at 50 Mc/s. Run on the corner table of d130237 with the
-logic of 9129fbb: the table is remade on the final logic and core.
+x^2/(2 (1 + x)^2) with x = n tau. The model counts within 2.3 % of the latter
+up to 10 Mc/s (the counting statistics of ~2,000 counts: ~2 %) and 2.5 to
+4.5 % above it from 20 to 50 Mc/s: an avalanche whose onset lies just after
+`off` rises, before the logic's second gated edge, is counted as an event
+under way (the column `outside`: 9 at 0.1 Mc/s, 116 at 50 Mc/s), and the
+formula does not hold that term. Every held stretch held (column `unheld`:
+0 at every rate). Run on the corner table of the force-off logic (commit
+9169fbb) with the model of 50b8d2d (`make countrate`).
 
 ![The drawn core](core_layout.png)
 
@@ -312,9 +347,12 @@ Said plainly, what was not run for this datasheet:
   code). Other codes were run only on the RTL (the logic bench, zero delay)
   and in the model.
 - **Force-off**: offgate, offtrain and heldoff were not run over mismatch;
-  heldoff only at tt and ff_hot; a photon at an `off` rise only in offtrain
-  (the logic as RTL through d_cosim), not on the flow's netlist; `off` in
-  reset only as offgate's release with `off` high. No CI run holds them yet.
+  heldoff only at tt and ff_hot; `off` rising at every phase of an event
+  and windows of 10 to 300 ns only in offtrain (the logic as RTL through
+  d_cosim), the flow's netlist only in offgate (eight falls, one rise in an
+  event); `off` in reset on transistors only as offgate's release with
+  `off` high (the other reset cases in the logic bench, zero delay). The
+  gated count-rate curve is the model's, not a transistor run.
 - **Supply and temperature** only at the five corners; no sweep between them.
 - **Mismatch** only for quench and recharge (30 samples at each corner). The
   dead-time, train, reset, idle and energy decks were not run over mismatch;

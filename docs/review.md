@@ -35,20 +35,20 @@ this stage and are not in yet.
 | D2 | re-arm race: `mr` ends only 0.22 to 0.33 ns after `sense` falls at ss_cold | `mr` resets the sense trigger (cells/sense.spice: mpr pulls x high, the footer mnf turns mn1 off, while `mr` is high; nothing added on the anode), core redrawn (signoff/core.toml); recharge bench (benches/recharge.sp) prints `margin_ns` at every corner and sample and gains two cases; own rows `rearm_margin` and `rearm_margin_mismatch` (>= 1.0 ns), `rearm_cut_mr` (`mr` cut to 1.0 ns: the anode stays below 0.12 V), `photon_under_mr` (ss_hot, rbrk 1 and 2 kohm); the same deck on 848593f's core misses the first two (0.343 ns at ss_cold; the anode left at 0.73 V) | met at every corner and sample (README's run): margin 1.608 ns at the worst of 150 samples, the cut `mr` leaves the anode at 0.090 V at most, a photon under MR quenched 1.197 ns after `mr` (rbrk 2 kohm); quench_time_mismatch 1.212 ns (1.175 ns before: within the 0.1 ns the issue allowed); core SIGNOFF PASS |
 | D3 | device bypass judged on deadfine at tt only | deadfine with and without it at ss_cold and sf_cold, every crossing compared (`meas/compare_crossings.py`, tests/test_compare_crossings.py): up to 190 ps (ss_cold) and 205 ps (sf_cold) against the 10 ps rule, so bypass is off in both configurations (their comments give the figures and commands; docs/failures.md, "Solver: device bypass (issue 11)") | done: bypass off; every row of the README's run is without it |
 | D4 | `docs/train_event.png` the first cut's | every committed PNG remade on the design it shows, each naming its run and commit (README and datasheet): train_event.png (`make sim`), core_layout.png, quench_recharge.png and spadsweep.png (`make spadsweep`), countrate.png (`make countrate`), deadtime.png (the CI run's values) | done: each remade in this stage on the design it shows; README and datasheet name each one's run and commit |
-| T1 | `off` falling with a bare `mr` stops the clock with MR on, or takes a high `sense` as an event | the off-recharge is a bare `mr` of one gated clock, with both failures closed otherwise (README, "Changes against the channel's architecture"): the held-off mask `hm` holds the gate open on `~off` until the edge after `mr` falls, and `hmc` masks `sense` from the synchroniser and the row until then; rows `on_to_armed` and `off_phases` (bench offgate: `off` falling at 8 phases, the flow's netlist, every corner), `off_counted_outside`, `off_lockups`; the logic bench's force-off part (`off` falling at 8 phases, after events, in reset, short pulses, 400 random toggles) | met: see the README's table (CI run) |
+| T1 | `off` falling with a bare `mr` stops the clock with MR on, or takes a high `sense` as an event | the off-recharge is a bare `mr` of one gated clock, with both failures closed otherwise (README, "Changes against the channel's architecture"): the held-off mask `hm` holds the gate open on `~off` until the edge after `mr` falls, and `hmc` masks `sense` from the synchroniser and the row until then; rows `on_to_armed` and `off_phases` (bench offgate: `off` falling at 8 phases, the flow's netlist, every corner), `off_counted_outside`, `off_lockups`; the logic bench's force-off part (`off` falling at 8 phases, after events, in reset, short pulses, 400 random toggles) | met in the CI run of 9848282: on_to_armed 7.60 ns at worst (ss_cold) against 8.5, 8 phases, no count outside, no lock-up at five corners; the logic bench 0 failures in 10352 checks |
 | T2 | "MR held until `sense` falls" or "MQ off until `sense` falls" fail with a photon under MR | `mr` resets the trigger (D2); recharge case with a photon under MR at ss_hot, rbrk 1 and 2 kohm (row `photon_under_mr`: quenched after `mr`, `sense` high, a new event); the train's `photons_under_mr` with the logic | met at ss_hot with rbrk 1 and 2 kohm (0.794 and 1.197 ns); the train's photons_under_mr 17 to 18 at every corner, all counted; with `hr` high: not built yet (stage 6) |
 | T3 | `hr` at V_TH+ <= 0.52 V puts the input NMOS in weak inversion | re-arm rests on the `mr` reset (built here, D2); the `hr` mode itself is stage 6 | not built yet (stage 6) |
-| T4 | a one-hot or shift counter overruns energy_per_count | binary down counter kept; no flop or clock cell added on every-cycle clocks in this stage (14 in a fine hold-off, as before; six may be added over stages 4 to 6); row `energy_per_count` on the flow's netlist with its split | met at tt: energy_per_count 11.87 pJ (core 0.80, row driver 1.10, logic 9.97; the logic over its 0.6 pJ a cycle budget: logic_energy in signoff/pending); none added |
-| T5 | held off with `sense` high holds the main gate open (~170 uA) | the held-off mask chooses the gate's asynchronous term (`~off` when held, so `sense` high does not open it); the keeper off while `hold` (cells/recharge.spice, a series nfet at its VSS end); row `held_off_current` (bench heldoff: held off less armed idle, clock running, from one transient, at tt and ff_hot, bar 0.5 uA); the logic bench's check that no gated clock runs while held and idle | met: see the README's table (CI run) |
+| T4 | a one-hot or shift counter overruns energy_per_count | binary down counter kept; no flop or clock cell added on every-cycle clocks in this stage (14 in a fine hold-off, as before; six may be added over stages 4 to 6); row `energy_per_count` on the flow's netlist with its split | met at tt in the CI run of 9848282: energy_per_count 13.11 pJ (core 0.83, row driver 1.10, logic 11.19; the logic over its 0.6 pJ a cycle budget: logic_energy in signoff/pending); added on every-cycle clocks over stages 4 and 5: uwn, z3n (attempt 6), hm, hmn and u_cg_off's clock pin (force-off): five of six |
+| T5 | held off with `sense` high holds the main gate open (~170 uA) | the held-off mask chooses the gate's asynchronous term (`~off` when held, so `sense` high does not open it); the keeper off while `hold` (cells/recharge.spice, a series nfet at its VSS end); row `held_off_current` (bench heldoff: held off less armed idle, clock running, from one transient, at tt and ff_hot, bar 0.5 uA); the logic bench's check that no gated clock runs while held and idle | met in the CI run of 9848282: held_off_current 0.085 uA at tt, 0.017 uA at ff_hot (bar 0.5) |
 | U1 | flow_setup_slack still -0.127 ns at ss_n40C_1v60 after five attempts; attempt 6 must gain at least +0.05 ns and cost at most +1.0 pJ an event | row `flow_setup_slack` (bench flow); OpenSTA's paths for the committed variant on the routed block in docs/failures.md, "Logic, attempt 6"; row `energy_per_count` with its split (`core_pj`, `rowdrv_pj`, `logic_pj`) on the flow's netlist | met in the README's run: flow_setup_slack +0.078 ns (hold +0.108, DRC 0; attempt 6, commit 154dead, docs/failures.md with OpenSTA's paths: TNS 0, worst armed_q +0.078); energy_per_count 12.00 pJ at tt (core 0.82, row driver 1.10, logic 10.08), +0.13 pJ against 11.87 |
 | U2 | benches/deadfine.sp's header called its logic "the Yosys netlist"; the deck runs the flow's netlist after clock-tree synthesis | every deck header under benches/ and benches/blocks/ read against what the deck includes; the channel decks (deadfine, deadcoarse, deadmin, idle, reset, stopped, energy) now name the flow's netlist after clock-tree synthesis (build/holdoff_cts/holdoff.spice, `make flow-netlist`) and the core `core` on its extraction; energy says that signoff replaces the Yosys netlist it includes; comments only. `tests/test_decks.py::test_each_header_says_what_the_deck_simulates` (one case a sign-off deck: what its includes reach against what its header says) and `test_the_header_check_finds_a_stale_header` (deadfine's old header, caught). benches/model/event.sp gets its logic through a file written at run time, which the test does not follow | done on wip-review: the tests passed there (`python3 -m pytest -q tests/test_decks.py`); met once they pass in the lead's CI run |
 | U3 | the datasheet's table of the re-arm rows was typed from a run | docs/make_datasheet.py writes every [[spec]] row of signoff/channel.toml and signoff/core.toml, read with the files they include, the project's own rows marked "own row", from the run's values (rows without a value named as not measured); the typed table and the prose's typed row figures removed from docs/datasheet.md; `tests/test_datasheet.py::test_own_rows_of_the_configuration` (rearm_margin, an own row, with its values) and `test_own_row_of_a_made_up_configuration` (include order, bar, corners, swept parameter), with the error tests | done on wip-review: the tests passed there; the datasheet's table is still the one made from d240487's run, without the own rows, until it is made again from the values of the lead's run |
-| U4 | CI grew from 87.3 to 167 core-minutes; stages 5 and 6 at that rate pass 200 | the README's measured table ("CI time, measured"), each new bench's cost in it; a clean-clone CI at each review, on 8 cores and on two | measured: 188.1 core-minutes and 34.6 min on 8 cores (README's table), within 200, but the transistor decks ran 1.2 to 1.5 times longer on attempt 6's logic, so 11.9 core-minutes are left for stages 5 and 6 (not the ~30 planned); not run on two cores (estimated 95 min) |
-| V1 | force-off: `off`'s change term would open the main gate from a flop on its own gated clock, 2.0-2.3 ns against 1.63 ns at ss_n40C_1v60 | every timed input of u_cg_main's GATE is a flop on gclk_g: s2n and armed_q straight into the nand4, the mask's hm and hmn through one cell each (hmc, on the force-off's own clock, reaches them one gated edge later with no cell); tests/test_holdoff.py::test_every_flop_feeding_the_main_gate_is_on_gclk_g (the Yosys netlist; it fails on a copy with hm on oclk); row `flow_setup_slack` and OpenSTA's paths (docs/failures.md, "Logic, force-off") | met: +0.063 ns at ss_n40C_1v60 (the flow bench; the main gate's GATE +0.08 ns in OpenSTA on the routed block) |
+| U4 | CI grew from 87.3 to 167 core-minutes; stages 5 and 6 at that rate pass 200 | the README's measured table ("CI time, measured"), each new bench's cost in it; a clean-clone CI at each review, on 8 cores and on two | **not met after stage 5**: 267.9 core-minutes and 45.7 min on 8 cores in the CI run of 9848282 (README's table, each bench with its cost beside the 188.1 run of d283477); two cores not measured (estimated ~134 min, over 120) |
+| V1 | force-off: `off`'s change term would open the main gate from a flop on its own gated clock, 2.0-2.3 ns against 1.63 ns at ss_n40C_1v60 | every timed input of u_cg_main's GATE is a flop on gclk_g: s2n and armed_q straight into the nand4, the mask's hm and hmn through one cell each (hmc, on the force-off's own clock, reaches them one gated edge later with no cell); tests/test_holdoff.py::test_every_flop_feeding_the_main_gate_is_on_gclk_g (the Yosys netlist; it fails on a copy with hm on oclk); row `flow_setup_slack` and OpenSTA's paths (docs/failures.md, "Logic, force-off") | met in the CI run of 9848282: flow_setup_slack +0.063 ns; the netlist test passes |
 | V2 | attempt 6's named route costs 1.5-2.1 pJ an event, over its +1.0 pJ allowance | the allowance in pJ (at most +1.0 pJ at tt on the flow's netlist); row `energy_per_count` with its split for each accepted variant (docs/failures.md, "Logic, attempt 6") | met: attempt 6 added two flops on every-cycle clocks (uwn, z3n) and kept busy_c as the step logic's copy; energy_per_count 12.00 pJ at tt with its split in the README's run (+0.13 pJ, allowance +1.0) |
 | V3 | cj = 1 pF with `hr` low at ss_cold: the SPAD's own rise to V_TH+ takes ~2.6 ns before sense, predriver and MQ | the quench budget gains the SPAD's rise term; the SPAD sweep over cj in both modes at every corner (`make spadsweep`), the largest cj served with `hr` low | not built yet (stage 6) |
-| V4 | stages 5 and 6 at today's rates cost ~233 core-minutes, over 200 | planted faults of stages 5 and 6 aimed at the logic bench; the offgate deck sized to ~10 core-minutes; each bench's cost in the README's measured table; a clean-clone CI at each review, on 8 cores and on two | not built yet (stages 5 and 6) |
-| V5 | model/params.csv made by hand from one netlist; a drift of the detect or re-arm delay puts events on the other side of the capture edge | model/params.csv remade on the committed logic (`make model-params`, naming its commit); row `model_dead_time_agreement` (bench modelagree) at every corner in CI | met: model/params.csv remade on attempt 6's logic, its header naming the commit (model/characterise.py collect --commit, given by make model-params); it exposed the case itself (a whole clock at ss_hot, then ff_hot, then tt, from the capture boundary's dependence on the time since the last recharge: docs/failures.md), fixed by characterising after a conditioning event; modelagree 0.071 ns at worst in the README's run |
+| V4 | stages 5 and 6 at today's rates cost ~233 core-minutes, over 200 | planted faults of stages 5 and 6 aimed at the logic bench; the offgate deck sized to ~10 core-minutes; each bench's cost in the README's measured table; a clean-clone CI at each review, on 8 cores and on two | the planted fault of stage 5 (`sense_while_held`) is aimed at the logic bench (seconds); offgate costs 13.9 core-minutes in CI (over the ~10 planned), offtrain 6.3, heldoff 4.5. **Not met: CI took 267.9 core-minutes** on 8 cores (README, "CI time, measured"): the decks that hold the logic's netlist run 1.25 to 1.37 times as long on the force-off logic (149 kit cells against 121). Not measured on two cores (estimated ~134 min, over 120) |
+| V5 | model/params.csv made by hand from one netlist; a drift of the detect or re-arm delay puts events on the other side of the capture edge | model/params.csv remade on the committed logic (`make model-params`, naming its commit); row `model_dead_time_agreement` (bench modelagree) at every corner in CI | met: model/params.csv remade on the force-off logic and core (its header names commit 1d67e6f); it showed the case again (ss_hot a whole clock off, the coarse event 7.5 ns after the gated event's re-arm: docs/failures.md, "Model table on the force-off logic"), fixed by spacing; modelagree 0.057 ns at worst in the CI run of 9848282 |
 
 C1 changes the quench port list of the channel's architecture (section
 "Blocks, ports, budgets": `sense rch ng pg anode VDD VSS` becomes `sense mr ng
