@@ -154,6 +154,7 @@ The row flow_setup_slack is met: **+0.078 ns** at ss_n40C_1v60, hold +0.108 ns a
 - **offgate cost more than its budget.** At 246 ns the first deck took 4.6 core-minutes at tt (about 1.1 core-s per simulated ns, against the 0.5 assumed); the 186 ns deck takes 3.2 at tt and 2.1 at ss_cold (signoff sim -j 1 on this machine). Not fixed: eight falls at eight phases need windows of at least 9.25 ns (the quench limit and a margin) and gaps of 9.0 ns (the re-arm limit and a margin), ~146 ns with the event case and the final photon. The cost is stated in the README's table.
 - **heldoff's first deck compared an unsettled idle current.** It averaged the armed current over 45-105 ns (armed at ~28 ns after a power-up hold-off) and the held one over 135-195 ns: held - idle -0.19 uA at tt, -0.36 uA at ff_hot. A 300 ns run at tt with `off` rising at 200 ns showed the armed current settling for some 90 ns after a recharge (3.88 uA over 50-70 ns, 3.33 over 90-110, 3.29 over 170-190) and the held one for some 60 ns after `off` (3.68, 3.51, 3.45 uA over 210-230, 230-250, 270-290): the idle figure read ~0.37 uA high. Fix: reset released with `off` high (no power-up hold-off), `off` falling at 10 ns (the off-recharge arms the channel), idle over 100-160 ns, `off` rising at 161 ns, held over 215-275 ns (275 ns a run).
 - **offtrain: a photon sensed near an `off` rise stops the main gate** (logic through d_cosim; the same scenes at all five corners). When `sense` rises on its own (a photon) within about a clock of `off` rising and before the event's E0, the gate's asynchronous term sense ^ off falls back to 0 while s2n, armed_q and ofln are 1, so the nand4's enable falls and gclk_g stops before the edges that set o1 (G1) or hold (G2), or E0, have come. Then, for the whole window: hold stays low (the anode is held at VDD by the quench loop through `sense`, with the keeper still on, which the held-off budget of design review T5 assumed off), and either o1 is still 0, so the row (sense & armed_q & ~o1 ...) stays high and the event stays frozen in the synchroniser until `off` falls (then it runs its hold-off and is counted once: the 300 ns window with a photon 1 ns after `off` rose gave a 308 ns row pulse at tt), or o1 was set at G1 first and the avalanche is not counted. Seen as: offtrain_unheld_windows 10 of 45 windows at every corner (every scene with `off` rising from 1 ns before to 3 ns after a photon, and one window with an inside photon 1.5 ns after the rise); offtrain_long_rows 7 (6 at ss_cold); offtrain_counted_missed 1 at every corner (an avalanche 18 ps before `off` at VDD/2: its `sense` rose after G1, so the architecture's rule, "counted avalanches whose onset lies in [armed, `off` rise] = all of them", is missed by the logic's own, "a photon sensed before G1 is still counted"). On the flow's netlist (a scratch copy of the offgate deck at tt, not committed: reset released with `off` high, `off` falling at 16 ns, a photon at 30.0 ns, `off` rising at 31.0 ns and falling at 60.0 ns) the same case counts twice: the row pulses 31.09-32.16 ns (1.07 ns, a count) before o1 masks it, hold stays low through the window, and when `off` falls the frozen event runs (row 62.03-72.12 ns, a second count of the one avalanche; hold 63.69-75.64 ns; mr 75.73-77.68 ns), so that fall re-arms 17.85 ns after `off` (limit 8.5). No lock-up: the gate reopens on the fall (sense ^ off = 1). The first generator raised `off` in its sixteen falling-edge scenes 0.5 to 2.9 ns after their photon, and every one of them froze so (26 windows unheld, 22 to 23 long rows): those scenes now raise it 4.5 to 7.5 ns after, so that they test a held event's hold-off and recharge, which pass. offgate's `off` rise in an event comes 5 ns after its photon, after E0, and is not affected. Not fixed here (rtl/ is not this branch's): reported to the lead; the rows stay at max 0 and are listed in signoff/pending.
+- **Closed on the final logic**: the photon-at-`off`-rise stop above was the logic of 9129fbb (gate term sense ^ off). On the logic where the held-off mask chooses the term (section "Logic, force-off"), offtrain, with the rises 0.5 to 3.5 ns after a photon restored, and offgate give 0 missed, outside, long rows and unheld windows at all five corners (the CI run of 9848282).
 
 ## Logic, force-off (issue 12, part 1)
 Each cut run through `make logic-bench` and `make flow-report` (ss_n40C_1v60 setup slack) in this work folder or a scratch copy, and read with OpenSTA on the routed block (the recipe of "Logic, attempt 6").
