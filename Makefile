@@ -51,7 +51,7 @@ build/train/photons.spice: benches/photon_train.py
 
 # The `off` windows and photons of the offtrain bench (its generator's build product).
 offtrain: build/offtrain/off.spice
-build/offtrain/off.spice: benches/off_train.py
+build/offtrain/off.spice: benches/off_train.py benches/photon_train.py
 	$(PYTHON) benches/off_train.py --out build/offtrain
 
 sim: setup all

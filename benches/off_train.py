@@ -40,11 +40,13 @@ import pathlib
 
 import numpy as np
 
+# The photon pulses (shape and edges) and the PWL source lines are the train
+# bench's own, so that both decks feed the SPAD the same light.
+from photon_train import PULSE, pwl_photons, spice_pwl
+
 SEED = 20270112
 START = 60e-9        # the first scene's photon (reset is released at 20 ns in the deck)
 EDGE = 50e-12        # `off` and code edges
-PULSE = 100e-12      # photon pulse, as benches/photon_train.py
-PH_EDGE = 10e-12
 INSIDE_RATE = 1 / 25e-9
 GAP = 30e-9          # from a scene's last photon to the next scene's photon
 QUIET = 120e-9       # the gap between the segments (codes change in its middle)
@@ -85,13 +87,6 @@ def scenes(rng):
     return out, t
 
 
-def pwl_photons(times):
-    points = ["0 0"]
-    for t in times:
-        points += [f"{t:.6e} 0", f"{t + PH_EDGE:.6e} 1", f"{t + PULSE:.6e} 1", f"{t + PULSE + PH_EDGE:.6e} 0"]
-    return points
-
-
 def pwl_off(made):
     points = ["0 0"]
     for _seg, _p, rise, fall, _ph in made:
@@ -109,10 +104,6 @@ def pwl_code(made, value_of):
         at = last_phase + QUIET / 2
         points += [f"{at:.6e} {lo(first)}", f"{at + EDGE:.6e} {lo(second)}"]
     return points
-
-
-def spice_pwl(name, node, points):
-    return f"{name} {node} 0 pwl(\n" + "\n".join(f"+ {p}" for p in points) + " )"
 
 
 def main():

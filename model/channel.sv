@@ -320,6 +320,17 @@ module channel_model;
     // ------------------------------------------------------------------
     // Stimulus
     // ------------------------------------------------------------------
+    // An output file opened for writing; the run stops if it cannot be.
+    function automatic int open_to_write(input string path);
+        int fd;
+        fd = $fopen(path, "w");
+        if (fd == 0) begin
+            $display("model/channel.sv: cannot write %s", path);
+            $fatal(1);
+        end
+        return fd;
+    endfunction
+
     initial begin : stimulus
         int fd, n, level, c, d, w;
         logic [7:0] kind;          // the line's letter
@@ -330,20 +341,8 @@ module channel_model;
             $display("model/channel.sv: cannot open %s", stim_file);
             $fatal(1);
         end
-        if (events_file != "") begin
-            fd_events = $fopen(events_file, "w");
-            if (fd_events == 0) begin
-                $display("model/channel.sv: cannot write %s", events_file);
-                $fatal(1);
-            end
-        end
-        if (offs_file != "") begin
-            fd_offs = $fopen(offs_file, "w");
-            if (fd_offs == 0) begin
-                $display("model/channel.sv: cannot write %s", offs_file);
-                $fatal(1);
-            end
-        end
+        if (events_file != "") fd_events = open_to_write(events_file);
+        if (offs_file != "") fd_offs = open_to_write(offs_file);
         forever begin
             n = $fscanf(fd, " %c %f", kind, t);
             if (n != 2) begin

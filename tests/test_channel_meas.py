@@ -38,14 +38,15 @@ CORNER_ENV = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VEX": "1.2",
 CORNER = channel.Corner(vdd=1.8, vex=1.2, ilatch=1e-4, tclk=2e-9)
 
 
-def _load_generator():
-    spec = importlib.util.spec_from_file_location("make_channel_raw", CASES / "make_channel_raw.py")
+def load_generator(name="make_channel_raw"):
+    """A case generator of tests/cases (a script, not a package) as a module."""
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
 
 
-GEN = _load_generator()
+GEN = load_generator()
 
 
 @pytest.fixture(scope="session")

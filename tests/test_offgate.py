@@ -9,24 +9,11 @@ each make it exit non-zero, printing no figure.
 
 from __future__ import annotations
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-from tests.test_channel_meas import assert_figures, failed, passed, run
+from tests.test_channel_meas import assert_figures, failed, load_generator, passed, run
 
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def _load_generator():
-    spec = importlib.util.spec_from_file_location("make_offgate_raw", CASES / "make_offgate_raw.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-GEN = _load_generator()
+GEN = load_generator("make_offgate_raw")
 
 
 @pytest.fixture(scope="module")

@@ -554,11 +554,16 @@ PHOTON_LISTS = {
 def write(folder: Path) -> list[Path]:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    paths = []
     made = cases()
     files = {name: raw_bytes(v) for name, v in made.items()}
     files.update({name: raw_bytes(made[src], truncate=True) for name, src in TRUNCATED.items()})
     files.update({name: photons_csv(times) for name, times in PHOTON_LISTS.items()})
+    return save(folder, files)
+
+
+def save(folder: Path, files: dict) -> list[Path]:
+    """Writes {name: bytes} into folder (made already); returns the paths."""
+    paths = []
     for name, data in files.items():
         path = folder / name
         path.write_bytes(data)

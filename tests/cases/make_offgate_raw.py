@@ -70,7 +70,7 @@ if str(HERE) not in sys.path:
     sys.path.insert(0, str(HERE))
 
 from make_channel_raw import (CODE_PINS, NG, VDD, Case, avalanche, code_levels,  # noqa: E402
-                              photon, raw_bytes, without)
+                              photon, raw_bytes, save, without)
 
 HOLD, MR = "v(xch.hold)", "v(xch.mr)"
 OFFGATE = ["v(anode)", "i(vspad)", NG, HOLD, MR, "v(row)", "v(off)", "v(clk)", "v(ph)", "v(rst_n)"] + CODE_PINS
@@ -194,12 +194,7 @@ def write(folder: Path) -> list[Path]:
     made = cases()
     files = {name: raw_bytes(v) for name, v in made.items()}
     files["offgate_truncated.raw"] = raw_bytes(made["offgate_good.raw"], truncate=True)
-    paths = []
-    for name, data in files.items():
-        path = folder / name
-        path.write_bytes(data)
-        paths.append(path)
-    return paths
+    return save(folder, files)
 
 
 if __name__ == "__main__":
