@@ -69,6 +69,8 @@ signoff: setup all
 	@cat signoff/pending
 	$(PHASE) signoff-core -- signoff run signoff/core.toml
 	$(PHASE) signoff-channel -- signoff run signoff/channel.toml
+	@echo "== SPADs served (meas/spadrange.py, from that run's values) =="
+	$(PYTHON) -m meas.spadrange build/signoff/channel/spec/values.csv
 
 test: pytest signoff
 

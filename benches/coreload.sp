@@ -15,7 +15,7 @@ vdd VDD 0 {vdd}
 vmr mr 0 0
 va anode 0 pwl(0 0 2n 0 2.5n {vex} 4n {vex})
 * hold (core's force-off port) tied low: not held off here
-xcore anode sense mr ng 0 VDD 0 core
+xcore anode sense mr ng 0 0 VDD 0 core
 
 .tran 0.5p 4n
 .meas tran q_anode integ i(va) from=2n to=2.5n

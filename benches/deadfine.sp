@@ -44,7 +44,7 @@ vwid4 wid4 0 0
 vpha ph pb pulse(0 1 50n 10p 10p 100p 30.25n 8)
 vphb pb pc pulse(0 1 310n 10p 10p 100p 78.5n 4)
 vphc pc 0 pulse(0 1 635n 10p 10p 100p 16.25n 8)
-xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse 0 VDD 0 channel
+xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse 0 0 VDD 0 channel
 crow row 0 {crow}
 
 .save v(anode) i(vspad) v(xch.xfe.ng) v(row) v(ph) v(xch.sense) v(xch.mr) v(xch.rch) v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(wid0) v(wid1) v(wid2) v(wid3) v(wid4) v(coarse)

@@ -12,6 +12,11 @@
 .include common/clock.inc
 
 vdd VDD 0 {vdd}
+* the sense threshold mode `hr` (static): hrv = 0 here, the specification's
+* rows; signoff's `at = { hrv = [1] }` (after this line in the run) sets it
+* high for the high-resistance rows of signoff/channel.toml
+.param hrv=0
+vhr hr 0 {hrv*vdd}
 vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 vcoarse coarse 0 0
 vdly0 dly0 0 0
@@ -25,7 +30,7 @@ vwid2 wid2 0 0
 vwid3 wid3 0 0
 vwid4 wid4 0 0
 vph ph 0 pulse(0 1 30n 10p 10p 100p 16.25n 8)
-xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse 0 VDD 0 channel
+xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse 0 hr VDD 0 channel
 crow row 0 {crow}
 
 .save v(anode) i(vspad) v(xch.xfe.ng) v(row) v(ph) v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(wid0) v(wid1) v(wid2) v(wid3) v(wid4) v(coarse)

@@ -40,7 +40,7 @@ vwid2 wid2 0 0
 vwid3 wid3 0 0
 vwid4 wid4 0 0
 * hold: the logic's force-off output to the core; off is tied low (not held off)
-xcore anode sense mr ng hold vcore 0 core
+xcore anode sense mr ng hold 0 vcore 0 core
 xrowdrv dead row vrowdrv 0 rowdrv
 xlogic clk rst_n sense dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse 0 rch mr dead hold vlogic 0 holdoff
 crow row 0 {crow}

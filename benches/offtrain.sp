@@ -22,7 +22,7 @@
 
 vdd VDD 0 {vdd}
 vrst rst_n 0 pwl(0 0 20n 0 20.05n {vdd})
-xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse off VDD 0 channel_cosim
+xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse off 0 VDD 0 channel_cosim
 crow row 0 {crow}
 
 .save v(anode) i(vspad) v(xch.xfe.ng) v(xch.hold) v(xch.mr) v(row) v(off) v(clk) v(ph) v(rst_n) v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(wid0) v(wid1) v(wid2) v(wid3) v(wid4) v(coarse)

@@ -17,7 +17,7 @@ vdd VDD 0 {vdd}
 vmr mr 0 pwl(0 0 0.2n 0 0.25n {vdd} 2.2n {vdd} 2.25n 0)
 vph ph 0 pwl(0 0 4n 0 4.01n 1 4.1n 1 4.11n 0)
 * hold (core's force-off port) tied low: not held off here
-xcore anode sense mr ng 0 VDD 0 core
+xcore anode sense mr ng 0 0 VDD 0 core
 
 .tran 1p 13n
 .meas tran armed_v find v(anode) at=3.99n

@@ -34,10 +34,15 @@
 .include common/spad.inc
 
 vdd VDD 0 {vdd}
+* the sense threshold mode `hr` (static): hrv = 0 here, the specification's
+* rows; signoff's `at = { hrv = [1] }` (after this line in the run) sets it
+* high for the high-resistance rows of signoff/channel.toml
+.param hrv=0
+vhr hr 0 {hrv*vdd}
 vmr mr 0 pwl(0 0 0.2n 0 0.25n {vdd} 1.2n {vdd} 1.25n 0 10n 0 10.05n {vdd} 12n {vdd} 12.05n 0)
 vph ph 0 pwl(0 0 3n 0 3.01n 1 3.1n 1 3.11n 0)
 * hold (core's force-off port) tied low in all three: not held off here
-xcore anode sense mr ng 0 VDD 0 core
+xcore anode sense mr ng 0 hr VDD 0 core
 
 * 2: mr cut to 1.0 ns, its own SPAD (the model spad_bench of common/spad.inc)
 vmrc mrc 0 pwl(0 0 0.2n 0 0.25n {vdd} 1.2n {vdd} 1.25n 0 10n 0 10.05n {vdd} 11n {vdd} 11.05n 0)
@@ -45,14 +50,14 @@ vphc phc 0 pwl(0 0 3n 0 3.01n 1 3.1n 1 3.11n 0)
 vspadc cath csc 0
 nspadc csc anodec phc spad_bench
 ccjc cath anodec {cj}
-xcut anodec sensec mrc ngc 0 VDD 0 core
+xcut anodec sensec mrc ngc 0 hr VDD 0 core
 
 * 3: a photon under MR at 11 ns, its own SPAD
 vphu phu 0 pwl(0 0 3n 0 3.01n 1 3.1n 1 3.11n 0 11n 0 11.01n 1 11.1n 1 11.11n 0)
 vspadu cath csu 0
 nspadu csu anodeu phu spad_bench
 ccju cath anodeu {cj}
-xund anodeu senseu mr ngu 0 VDD 0 core
+xund anodeu senseu mr ngu 0 hr VDD 0 core
 
 .save v(mr) v(anode) v(sense) v(mrc) v(anodec) v(sensec) v(anodeu) v(senseu)
 .tran 2p 20n

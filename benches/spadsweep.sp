@@ -13,10 +13,15 @@
 .include common/spad.inc
 
 vdd VDD 0 {vdd}
+* the sense threshold mode `hr` (static): hrv = 0 here, the specification's
+* rows; signoff's `at = { hrv = [1] }` (after this line in the run) sets it
+* high for the high-resistance rows of signoff/channel.toml
+.param hrv=0
+vhr hr 0 {hrv*vdd}
 vmr mr 0 pwl(0 0 0.2n 0 0.25n {vdd} 2.2n {vdd} 2.25n 0 16n 0 16.05n {vdd} 18n {vdd} 18.05n 0)
 vph ph 0 pwl(0 0 4n 0 4.01n 1 4.1n 1 4.11n 0 24n 0 24.01n 1 24.1n 1 24.11n 0)
 * hold (core's force-off port) tied low: not held off here
-xcore anode sense mr ng 0 VDD 0 core
+xcore anode sense mr ng 0 hr VDD 0 core
 
 .save v(anode) v(sense) v(mr) v(ng) i(vspad)
 .tran 2p 34n

@@ -26,7 +26,7 @@ vwid1 wid1 0 0
 vwid2 wid2 0 0
 vwid3 wid3 0 0
 vwid4 wid4 0 0
-xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse 0 VDD 0 channel
+xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse 0 0 VDD 0 channel
 crow row 0 {crow}
 
 .tran 0.5n 400n

@@ -14,8 +14,13 @@
 .include common/clock.inc
 
 vdd VDD 0 {vdd}
+* the sense threshold mode `hr` (static): hrv = 0 here, the specification's
+* rows; signoff's `at = { hrv = [1] }` (after this line in the run) sets it
+* high for the high-resistance rows of signoff/channel.toml
+.param hrv=0
+vhr hr 0 {hrv*vdd}
 vrst rst_n 0 pwl(0 0 20n 0 20.05n {vdd})
-xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse 0 VDD 0 channel_cosim
+xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse 0 hr VDD 0 channel_cosim
 crow row 0 {crow}
 
 .save v(anode) i(vspad) v(xch.xfe.ng) v(xch.mr) v(xch.rch) v(row) v(ph) v(rst_n) v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(wid0) v(wid1) v(wid2) v(wid3) v(wid4) v(coarse)

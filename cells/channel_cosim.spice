@@ -4,7 +4,7 @@
 .include frontend.spice
 .include holdoff_cosim.spice
 
-.subckt channel_cosim anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse off VDD VSS
-xfe anode sense mr dead hold row VDD VSS frontend
+.subckt channel_cosim anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse off hr VDD VSS
+xfe anode sense mr dead hold hr row VDD VSS frontend
 xlogic clk rst_n sense dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse off rch mr dead hold VDD VSS holdoff_cosim
 .ends channel_cosim

@@ -6,12 +6,14 @@
 *
 * Ports: anode (to the SPAD), sense (to the logic), mr (recharge pulse from the
 * logic), dead (row request from the logic), hold (force-off
-* from the logic: holds MQ on and the keeper off), row (the row line), VDD, VSS.
+* from the logic: holds MQ on and the keeper off), hr (static: the sense
+* trigger's second threshold, V_TH+ <= 0.52 V, for high-resistance SPADs),
+* row (the row line), VDD, VSS.
 * Internal: ng (MR's gate, a port of the core: the re-armed definition reads it).
 .include core.spice
 .include rowdrv.spice
 
-.subckt frontend anode sense mr dead hold row VDD VSS
-xcore anode sense mr ng hold VDD VSS core
+.subckt frontend anode sense mr dead hold hr row VDD VSS
+xcore anode sense mr ng hold hr VDD VSS core
 xrowdrv dead row VDD VSS rowdrv
 .ends frontend

@@ -22,7 +22,7 @@
 .include benches/common/clock.inc
 
 vdd VDD 0 {vdd}
-xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse off VDD 0 channel
+xch anode row clk rst_n dly0 dly1 dly2 dly3 dly4 wid0 wid1 wid2 wid3 wid4 coarse off 0 VDD 0 channel
 crow row 0 {crow}
 
 .save v(anode) i(vspad) v(xch.xfe.ng) v(row) v(ph) v(clk) v(rst_n) v(xch.sense) v(xch.mr) v(xch.rch)
