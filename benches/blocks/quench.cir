@@ -19,6 +19,10 @@
 *  c_pg_on_ff       NAND's own drains), small signal from a source at the
 *                   level the NAND gives: MQ off (pg at VDD, anode at 0 V)
 *                   and MQ on (pg at 0 V, anode at VDD)
+*  q_pg_fc          gate charge of one event: the charge the block draws from
+*                   its supply while pg rises on mr (5.95-7.5 ns of part 1,
+*                   the anode at VDD): MQ's gate and the predriver's drains
+*                   and internal nodes; e_pg_pj = q_pg_fc x VDD
 * A plain sign-off deck: signoff supplies the models, temperature, seed and
 * the corner's params ({vdd}).
 *   signoff sim signoff/channel.toml blockquench --corner tt [--samples 30]
@@ -39,7 +43,8 @@ V90 p90 0 {0.9*vdd}
 Vs1 s1 0 PWL(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0)
 Vm1 m1 0 PWL(0 0 6n 0 6.05n {vdd} 8n {vdd} 8.05n 0)
 Vn1 n1 0 PWL(0 0 6.4n 0 6.45n {vdd} 8.4n {vdd} 8.45n 0)
-Xq1 s1 m1 n1 VSS pg1 a1 VDD VSS quench
+Vdq1 vdq1 0 {vdd}
+Xq1 s1 m1 n1 VSS pg1 a1 vdq1 VSS quench
 Ca1 a1 0 250f
 Cs1 s1 0 2f
 
@@ -91,6 +96,11 @@ print sense_off_pg_ns
 print mr_to_pg_ns
 print ng_to_pg_ns
 print ng_hold_ok
+meas tran q_pg integ i(Vdq1) from=5.95n to=7.5n
+let q_pg_fc = -q_pg*1e15
+let e_pg_pj = q_pg_fc*vsup*1e-3
+print q_pg_fc
+print e_pg_pj
 meas tran t_pgf90 when v(pg1)=v(p90) fall=1
 meas tran t_pgf10 when v(pg1)=v(p10) fall=1
 let pg_fall_ps = (t_pgf10 - t_pgf90)*1e12

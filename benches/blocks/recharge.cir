@@ -23,6 +23,13 @@
 *  c_ng_on_ff     driver's own drains), small signal from a source at the
 *                 level the driver gives: MR off (ng at 0 V, anode at VDD)
 *                 and MR on (ng at VDD, anode at 0 V)
+*  q_ng_fc        gate charge of one event: the charge the block draws from
+*                 its own supply over the mr pulse of part 1 (4.9-11.9 ns):
+*                 MR's gate (with its Miller charge as the anode falls), the
+*                 driver's nodes nm and ng; e_ng_pj = q_ng_fc x VDD
+*  leak_mr_na     MR's off-leakage at the anode at VDD (ng low; hold high, so
+*                 the keeper is switched off and adds its ~20-620 pA held-off
+*                 leakage, blockhold's ik_hold_pa)
 * A plain sign-off deck: signoff supplies the models, temperature, seed and
 * the corner's params ({vdd}).
 *   signoff sim signoff/channel.toml blockrecharge --corner tt [--samples 30]
@@ -41,7 +48,8 @@ V90 p90 0 {0.9*vdd}
 * 1: mr pulse 5-7 ns; sense high throughout (MQ holds the anode at VDD before mr)
 Vm1 m1 0 PWL(0 0 5n 0 5.05n {vdd} 7n {vdd} 7.05n 0)
 Xq1 one m1 ng1 VSS pg1 a1 VDD VSS quench
-Xr1 m1 pg1 ng1 VSS a1 VDD VSS recharge
+Vdr1 vdr1 0 {vdd}
+Xr1 m1 pg1 ng1 VSS a1 vdr1 VSS recharge
 Ca1 a1 0 250f
 
 * 2: interlock: pg held low (MQ on), mr pulse: ng must not rise
@@ -62,6 +70,10 @@ Vng5 ng5 0 DC 0 AC 1
 Xr5 z one ng5 VSS VDD VDD VSS recharge
 Vng6 ng6 0 DC {vdd} AC 1
 Xr6 one one ng6 VSS z VDD VSS recharge
+
+* 5: MR's off-leakage: anode at VDD, mr low (ng low), hold high (keeper off)
+Va7 a7 0 DC {vdd}
+Xr7 z one ng7 one a7 VDD VSS recharge
 
 .control
 tran 1p 12n
@@ -87,6 +99,11 @@ print mr_time_ns
 print mr_to_a012_ns
 print ng_fall_ns
 print ng_max_pglow
+meas tran q_ng integ i(Vdr1) from=4.9n to=11.9n
+let q_ng_fc = -q_ng*1e15
+let e_ng_pj = q_ng_fc*vsup*1e-3
+print q_ng_fc
+print e_ng_pj
 ac lin 1 10e6 10e6
 let c_rech_ff = abs(imag(i(Va3)))/(2*pi*10e6)*1e15
 print c_rech_ff
@@ -101,6 +118,8 @@ alter Va3 dc=$&vsup
 op
 let ik_vdd_ua = abs(i(Va3))*1e6
 print ik_vdd_ua
+let leak_mr_na = abs(i(Va7))*1e9
+print leak_mr_na
 alter Va3 dc=0.1
 op
 let ik_01_ua = abs(i(Va3))*1e6

@@ -173,3 +173,10 @@ Each cut run through `make logic-bench` and `make flow-report` (ss_n40C_1v60 set
 ## Model table on the force-off logic (issue 12, design review V5)
 - **modelagree missed by a whole clock at ss_hot** (1.998 ns, the coarse d4w1 event 100 ps before the capture boundary, on the table remade on this logic; the other four corners 0.008 to 0.057 ns): the gated case had moved the coarse events from 140 to 174 ns, so the first came 7.5 ns after the gated event's re-arm, against 18 ns after the last fine event before; the capture boundary's dependence on the time since the last recharge (section "Model table on attempt 6's logic") moved it by more than the 0.1 ns either side that modelagree takes. Fix: COARSE_AT 186 ns, 18 ns after the gated event's latest re-arm, as before the gated case (12 ns more transistor run at each corner).
 - **The model stopped its clock with the logic's gate open** (make countrate's gated case at 30 and 50 Mc/s: 3 of 2000 held stretches without an off-recharge): it stopped the bench clock on sense == off after eight quiet edges, a rule made for the first cut's gate term sense ^ off. An avalanche and `off` rising within the half clock before the stop (photon onset 0.76 ns before `off`) met it with sense and `off` both high, while the logic's term was sense | off, open; the event then ran only when `off` fell, 300 ns later. Fix: the model stops the clock only while the logic's own gate enable (rtl/holdoff.sv's gate_en) is low, and restarts it when that rises, which changes nothing the logic sees. Found by reading the model's events for the missing off-recharges and reproduced with one photon at 299.236 ns and `off` at 300 ns.
+
+## Quench and recharge switches for 1 pF junctions (stage 6)
+The channel's architecture, section "SPADs of the Delft thesis's kind, and the row driver drawn (stage 6)"; figures from `signoff sim -j 2 signoff/channel.toml blockloop|blockquench|blockrecharge|blockhold --corner tt,ss_cold,ss_hot,ff_hot,sf_cold` (`--at cj=1e-12`), 2026-12-24.
+- **The 250 fF switches at cj 1 pF**: with the `hr` stand-in (today's sense tripping at 0.52 V) quench took 3.41 ns at ss_cold and 3.15 ns at ss_hot (limit 3), recharge 1.87 ns at ss_hot (limit 2, one 2 ns clock of `mr`). Fix: MQ 4 -> 16 um, MR 4 -> 12 um, their drivers scaled with their gates (cells/quench.spice, cells/recharge.spice): 2.42 and 0.89 ns at the worst corners.
+- **MQ at L=0.18 and 16 um leaked 11 nA at ff_hot**: keeper ratio 14.7 (13.1 at the worst of 30 samples; bar 10). Fix: L=0.2, 0.59 nA (ratio 273) for 0.04-0.08 ns more quench at 1 pF; the keeper is unchanged.
+- **The widened pull-ups leaked at L=0.15**: blockhold's armed blocks drew 717 nA at ff_hot (403 nA with the 250 fF sizes), mostly the 4 um sense-buffer p (s2 low while armed) and the 8 um ng driver p (ng low); held off, the 6 um p of en on pg (pg low) drew 365 nA (334 before). Fix: those three at L=0.2: 163 nA armed, 96 nA held, for +0.06 ns on mr -> ng at ss_cold (0.335 ns, budget 0.6).
+- **The loop deck's own V_TH+ measure was wrong**: a DC sweep up of a second, reference sense (to set the `hr` stand-in's offset in the deck) read 0.58 V at ss_hot (blocksense's 1 us ramps: 0.732 V), and 0.457 V at tt when `mr` started high; under signoff's ngspice compatibility mode the sweep restarted points with gmin stepping and the trigger took its high branch inside the hysteresis band. A `.if` on the mode parameter broke the kit's model parameters. Fix: the offset from a table of blocksense's V_TH+ per corner (told by vdd and the temperature in a B-source), one source for both modes.
