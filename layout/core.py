@@ -77,12 +77,31 @@ W1 = 0.23           # met1 track: mcon and 0.03 each side
 LEVEL = [0.355 + 0.4 * k for k in range(5)]        # channel levels L1..L5
 Y_PB = LEVEL[-1] + 0.355                            # 2.31
 Y_NWELL = 1.0                                       # n-well's lower edge
-SHIFT = 0.35                                        # column 6 moved right for the OAI21's wider strips
-X_LEFT, X_RIGHT = 0.65, 20.95                       # rails' ends
+X_LEFT = 0.65                                       # rails' left end (the right end follows the last column)
 Y_VSS = (-2.92, -2.63)                              # main p-tap rail
 Y_VDD = (4.95, 5.24)                                # n-tap rail
 Y_NG, Y_PG = -2.29, 4.64                            # MR's and MQ's gate routes
 Y_MRB = -1.87                                       # mrb to the sense footer's gate, below the N row
+Y_VH, Y_VP = 3.83, 4.23                             # vh and vp, met1 in the P row over the short strips
+GAP = 0.27                                          # diffusion to diffusion (difftap.3)
+
+# --- sizes drawn: W of one finger (the strip's height), L, fingers (nf) ----------------
+# Each is the schematic's device (cells/*.spice); a W, L or even finger count here is the
+# whole edit for MQ, MR and the strips drawn in a loop (MQ, MR, the OAI21's n side, mpd).
+MQ_W, MQ_L, MQ_NF = 2.0, 0.20, 8        # quench Xmq W=16 nf=8 (anode on the inner strips)
+MR_W, MR_L, MR_NF = 2.0, 0.15, 6        # recharge Xmr W=12 nf=6 (its anode strips under MQ's)
+MPB_W, MPB_L = 2.0, 0.20                # quench Xmpb W=4 nf=2 (two fingers)
+MNB_W = 2.0                             # quench Xmnb W=2 (one finger)
+NORP_W, NORN_W = 2.0, 1.0               # quench Xmpe1, Xmpe2 W=4 (two fingers each); Xmne1, Xmne2 W=2 (two each)
+OAIN_W, OAIN_NF = 2.0, 4                # quench Xmnn1, Xmnn2 W=8 nf=4 each
+MNH_W = 1.5                             # quench Xmnh W=1.5
+OAIP_W, MPN2_L, MPN2_NF = 2.0, 0.20, 3  # quench Xmph, Xmpn1 W=2; Xmpn2 W=6 L=0.2 (three 2 um fingers)
+NANDN_W, NANDP_W = 1.5, 1.0             # recharge Xmn1, Xmn2 W=3 (two each); Xmp1, Xmp2 W=2 (two each)
+MPD_W, MPD_L, MPD_NF = 2.0, 0.20, 4     # recharge Xmpd W=8 nf=4
+MND_W = 1.5                             # recharge Xmnd W=3 (two fingers)
+MHX_W = 1.5                             # sense Xmhs, Xmhh W=3 (two fingers each)
+GB_L, MU_W, MU2_W = 4.0, 0.42, 0.84     # sense Xmpb, Xmu1 (W=0.42), Xmu2 (W=0.84, one strip), L=4
+NB_L, NB_W, NSW_L = 1.0, 0.42, 0.15     # sense Xmnb, Xmnb2 (L=1), Xmnsw (L=0.15), W=0.42
 
 
 def um(value: float) -> int:
@@ -112,6 +131,7 @@ class Core:
         return db.Region(self.cell.shapes(self.layout.layer(*layer)))
 
     def label(self, text, x, y):
+        x, y = round(x * 200) / 200, round(y * 200) / 200      # on the grid
         self.cell.shapes(self.layout.layer(*MET1_LABEL)).insert(db.Text(text, um(x), um(y)))
 
     # wires
@@ -255,8 +275,11 @@ def draw() -> Core:
         c.li(p_term[0], n_term[2] - 0.01, p_term[1] + 0.01)
 
     def line(gate_p, gate_n):
-        """A shared P/N gate: one poly line across the channel."""
-        c.poly(gate_p[0], -0.05, gate_p[1], Y_PB + 0.05)
+        """A shared P/N gate: one poly line across the channel (each part its own gate's width)."""
+        c.poly(gate_n[0], -0.05, gate_n[1], 1.2)
+        c.poly(gate_p[0], 1.1, gate_p[1], Y_PB + 0.05)
+        if gate_p[0] != gate_n[0] or gate_p[1] != gate_n[1]:
+            c.poly(min(gate_p[0], gate_n[0]), 1.1, max(gate_p[1], gate_n[1]), 1.2)
 
     def gate_down(gate, y):
         """A P gate's poly down to a pad level y (its pad's poly reaches 0.165 lower)."""
@@ -265,49 +288,91 @@ def draw() -> Core:
     def gate_up(gate, y):
         c.poly(gate[0], -0.05, gate[1], y + 0.165)
 
-    # ---- rails ----------------------------------------------------------------
-    c.tap(0.90, Y_VSS[0], X_RIGHT, Y_VSS[1])
-    c.box(MET1, X_LEFT, Y_VSS[0], X_RIGHT, Y_VSS[1])
-    c.rail_mcons(yc_vss, 1.0, X_RIGHT - 0.2)
-    c.tap(0.75, Y_VDD[0], X_RIGHT, Y_VDD[1])
-    c.box(MET1, X_LEFT, Y_VDD[0], X_RIGHT, Y_VDD[1])
-    c.rail_mcons(yc_vdd, 0.85, X_RIGHT - 0.2)
+    def bar_below_p(g0, g1):
+        """Join P gates under the P row (0.12 um from the diffusion)."""
+        c.poly(g0[0], Y_PB - 0.29, g1[1], Y_PB - 0.12)
 
-    # ---- column 1: MQ over MR, the anode between them ------------------------
-    mq = c.strip("P", 0.90, 2.0, [("c", "VDD"), ("g", "pg", 0.18), ("c", "anode"), ("g", "pg", 0.18), ("c", "VDD")])
-    mr = c.strip("N", 0.93, 2.0, [("c", "VSS"), ("g", "ng", 0.15), ("c", "anode"), ("g", "ng", 0.15), ("c", "VSS")])
-    x_anode = mq["c"][1][0]
-    for t in (mq["c"][0], mq["c"][2]):
-        to_vdd(t)
-    for t in (mr["c"][0], mr["c"][2]):
-        to_vss(t)
-    # MQ's fingers joined above the diffusion, pg's pad over the drain; MR's below, ng's pad
-    top = Y_PB + 2.0
-    c.poly(mq["g"][0][0], top + 0.12, mq["g"][1][1], Y_PG + 0.165)
+    def bar_above_p(strip, g0, g1):
+        top = strip["y"][1]
+        c.poly(g0[0], top + 0.12, g1[1], top + 0.29)
+
+    def bar_above_n(g0, g1):
+        c.poly(g0[0], 0.12, g1[1], 0.29)
+
+    def bar_below_n(strip, g0, g1):
+        bottom = strip["y"][0]
+        c.poly(g0[0], bottom - 0.29, g1[1], bottom - 0.12)
+
+    def outer_below_n(strip, g0, g1):
+        """Join two N gates under the strip, past the ends of the gates between them."""
+        bottom = strip["y"][0] - ENDCAP - 0.21
+        c.poly(g0[0], bottom - 0.17, g1[1], bottom)
+        for g in (g0, g1):
+            c.poly(g[0], bottom - 0.17, g[1], strip["y"][0])
+
+    def end(strip):
+        return strip["x"][1]
+
+    # ---- column 1: MQ over MR, the anode strips shared by finger pairs ---------------
+    x_mq = 0.90
+    mq_regions = [("c", "VDD")]
+    for k in range(MQ_NF):
+        mq_regions += [("g", "pg", MQ_L), ("c", "anode" if k % 2 == 0 else "VDD")]
+    mq = c.strip("P", x_mq, MQ_W, mq_regions)
+    # MR's anode strips stand under MQ's first ones: its inner VSS strips are widened to MQ's pitch
+    w_vss = 2 * (SD + MQ_L) - 2 * MR_L - SD
+    mr_regions = [("c", "VSS")]
+    for k in range(MR_NF):
+        last = k == MR_NF - 1
+        net = "anode" if k % 2 == 0 else "VSS"
+        mr_regions += [("g", "ng", MR_L), ("c", net, SD if net == "anode" or last else w_vss)]
+    mr = c.strip("N", x_mq + MQ_L - MR_L, MR_W, mr_regions)
+    for t in mq["c"]:
+        if t[3] == "VDD":
+            to_vdd(t)
+    for t in mr["c"]:
+        if t[3] == "VSS":
+            to_vss(t)
+    # MQ's fingers joined above the diffusion, pg's pad over the first drain; MR's below, ng's pad
+    a_mq = [t for t in mq["c"] if t[3] == "anode"]
+    a_mr = [t for t in mr["c"] if t[3] == "anode"]
+    x_anode = a_mq[0][0]
+    top = Y_PB + MQ_W
+    c.poly(mq["g"][0][0], top + 0.12, mq["g"][-1][1], Y_PG + 0.165)
     c.pad(x_anode, Y_PG, flat=True)
     c.mcon(x_anode, Y_PG)
-    c.poly(mr["g"][0][0], Y_NG - 0.165, mr["g"][1][1], -2.0 - 0.12)
+    c.poly(mr["g"][0][0], Y_NG - 0.165, mr["g"][-1][1], -MR_W - 0.12)
     c.pad(x_anode, Y_NG, flat=True)
     c.mcon(x_anode, Y_NG)
-    # the anode: a met1 bar joining the two drains, one level across, a drop to the keeper
-    for t in (mq["c"][1], mr["c"][1]):
+    # the anode: each drain strip strapped in met1 (li across the channel where MR's lies under
+    # MQ's), all joined at L3 by the bar that goes on to the sense input
+    for k, t in enumerate(a_mq):
         for y in (t[1] + 0.165, (t[1] + t[2]) / 2, t[2] - 0.165):
             c.mcon(t[0], y)
-    c.m1_v(x_anode, mr["c"][1][1] + 0.165, mq["c"][1][2] - 0.165)
-    c.li(x_anode, mr["c"][1][2] - 0.01, mq["c"][1][1] + 0.01)
+        if k < len(a_mr):
+            b = a_mr[k]
+            assert abs(b[0] - t[0]) < 1e-6, "MR's anode strips must stand under MQ's"
+            for y in (b[1] + 0.165, (b[1] + b[2]) / 2, b[2] - 0.165):
+                c.mcon(b[0], y)
+            through(t, b)
+            c.m1_v(t[0], b[1] + 0.165, t[2] - 0.165)
+        else:
+            down(t, L3)
+            c.mcon(t[0], L3)
+            c.m1_v(t[0], L3, t[2] - 0.165)
 
     # ---- column 2: the sense input mp1, mp2 over mn1, between tap columns -----
-    c.tap(2.40, Y_PB, 2.69, Y_VDD[0] + 0.01)
-    c.tap(4.81, Y_PB, 5.10, Y_VDD[0] + 0.01)
-    c.tap(3.25, Y_VSS[1] - 0.01, 3.54, 0.0)
-    c.tap(5.25, Y_VSS[1] - 0.01, 5.54, 0.0)
-    for x in (2.545, 4.955):
+    o = end(mq) - 2.13                                   # columns 2 and 3 as drawn before, moved right
+    c.tap(2.40 + o, Y_PB, 2.69 + o, Y_VDD[0] + 0.01)
+    c.tap(4.81 + o, Y_PB, 5.10 + o, Y_VDD[0] + 0.01)
+    c.tap(3.25 + o, Y_VSS[1] - 0.01, 3.54 + o, 0.0)
+    c.tap(5.25 + o, Y_VSS[1] - 0.01, 5.54 + o, 0.0)
+    for x in (2.545 + o, 4.955 + o):
         c.li(x, Y_PB, Y_VDD[0] + 0.1)
-    for x in (3.395, 5.395):
+    for x in (3.395 + o, 5.395 + o):
         c.li(x, Y_VSS[1] - 0.1, 0.0)
-    mp12 = c.strip("P", 2.96, 0.84, [("c", "VDD"), ("g", "anode", 0.56), ("c", "px"), ("g", "anode", 0.15), ("c", "x")])
-    mn1 = c.strip("N", 3.81, 1.5, [("c", "xs"), ("g", "anode", 0.15), ("c", "x"), ("g", "anode", 0.15), ("c", "xs")])
-    to_vdd(mp12["c"][0])
+    mp12 = c.strip("P", 2.96 + o, 0.84, [("c", "vp"), ("g", "anode", 0.56), ("c", "px"), ("g", "anode", 0.15), ("c", "x")])
+    mn1 = c.strip("N", 3.81 + o, 1.5, [("c", "xs"), ("g", "anode", 0.15), ("c", "x"), ("g", "anode", 0.15), ("c", "xs")])
     line(mp12["g"][1], mn1["g"][0])                                     # mp2 and mn1's first finger
     c.poly(mp12["g"][0][0], Y_PB - 0.29, mp12["g"][1][1], Y_PB - 0.12)  # mp1 to that line
     c.poly(mn1["g"][0][0], 0.12, mn1["g"][1][1], 0.29)                  # mn1's second finger
@@ -320,19 +385,21 @@ def draw() -> Core:
     down(mp12["c"][1], L4)                                              # px
     c.mcon(mp12["c"][1][0], L4)
     c.mcon(mp12["c"][2][0], L2)
+    x_vp = mp12["c"][0][0]                                              # vp: mp1's source, up to its track
+    c.li(x_vp, mp12["c"][0][2] - 0.01, Y_VP + 0.085)
+    c.mcon(x_vp, Y_VP)
 
-    # ---- column 3: mp3, mph, then mpo over mno ---------------------------
+    # ---- column 3: mp3, mpr, mph, then mpo over mno ---------------------------
     # x is the Schmitt trigger's slow node on re-arming (it rises through mp1 and mp2 against
     # mp3): its three gates and mph's drain meet on one short poly bar at L2.
-    mp3 = c.strip("P", 5.37, 1.8, [("c", "px"), ("g", "x", 0.15), ("c", "VSS")])
-    mpr = c.strip("P", 6.37, 0.84, [("c", "x"), ("g", "mrb", 0.15), ("c", "VDD")])
-    mph = c.strip("P", 7.37, 0.42, [("c", "x"), ("g", "sense", 0.40), ("c", "VDD")])
-    mpo = c.strip("P", 8.62, 1.5, [("c", "VDD"), ("g", "x", 0.15), ("c", "sense")])
-    mno = c.strip("N", 8.62, 0.5, [("c", "VSS"), ("g", "x", 0.15), ("c", "sense")])
+    mp3 = c.strip("P", 5.37 + o, 1.8, [("c", "px"), ("g", "x", 0.15), ("c", "VSS")])
+    mpr = c.strip("P", 6.37 + o, 0.84, [("c", "x"), ("g", "mrb", 0.15), ("c", "VDD")])
+    mph = c.strip("P", 7.37 + o, 0.42, [("c", "x"), ("g", "sense", 0.40), ("c", "vh")])
+    mpo = c.strip("P", 8.62 + o, 1.5, [("c", "VDD"), ("g", "x", 0.15), ("c", "sense")])
+    mno = c.strip("N", 8.62 + o, 0.5, [("c", "VSS"), ("g", "x", 0.15), ("c", "sense")])
     # mnf, mn1's footer, beside the tap column right of mn1: xs in its middle, VSS outside
-    mnf = c.strip("N", 5.81, 1.5, [("c", "VSS"), ("g", "mrb", 0.15), ("c", "xs"), ("g", "mrb", 0.15), ("c", "VSS")])
+    mnf = c.strip("N", 5.81 + o, 1.5, [("c", "VSS"), ("g", "mrb", 0.15), ("c", "xs"), ("g", "mrb", 0.15), ("c", "VSS")])
     to_vdd(mpo["c"][0])
-    to_vdd(mph["c"][1])
     to_vdd(mpr["c"][1])
     to_vss(mno["c"][0])
     to_vss(mnf["c"][0])
@@ -370,17 +437,82 @@ def draw() -> Core:
     down(mph["c"][0], L2)
     c.pad(x_xpad, L2)
     c.mcon(x_xpad, L2)
-    c.m1_h(L2, mp12["c"][2][0], x_xpad)
     through(mpo["c"][1], mno["c"][1])                                   # sense
     gate_down(mph["g"][0], L4)
     x_mph_pad = centre(mph["g"][0])
     c.pad(x_mph_pad, L4)
     c.mcon(x_mph_pad, L4)
     c.mcon(mpo["c"][1][0], L4)
+    x_vh = mph["c"][1][0]                                               # vh: mph's source, up to its track
+    c.li(x_vh, mph["c"][1][2] - 0.01, Y_VH + 0.085)
+    c.mcon(x_vh, Y_VH)
+
+    # ---- column 3a: the second threshold (hr high), right of mpo/mno ----------------
+    # mhs (vp) and mhh (vh): one strip of four hr fingers, joined under the P row, hr's pad at L3
+    xh = end(mpo) + GAP
+    mhx = c.strip("P", xh, MHX_W, [("c", "VDD"), ("g", "hr", 0.15), ("c", "vp"), ("g", "hr", 0.15), ("c", "VDD"),
+                                    ("g", "hr", 0.15), ("c", "vh"), ("g", "hr", 0.15), ("c", "VDD")])
+    for k in (0, 2, 4):
+        to_vdd(mhx["c"][k])
+    bar_below_p(mhx["g"][0], mhx["g"][3])
+    x_hr_pad = centre(mhx["g"][1]) + PAD_OFF
+    c.poly(mhx["g"][1][0], L3 - 0.165, mhx["g"][1][1], Y_PB - 0.12)
+    c.pad(x_hr_pad, L3)
+    c.mcon(x_hr_pad, L3)
+    x_vp2 = mhx["c"][1][0]
+    c.li(x_vp2, mhx["c"][1][2] - 0.01, Y_VP + 0.085)
+    c.mcon(x_vp2, Y_VP)
+    c.m1_h(Y_VP, x_vp, x_vp2)
+    x_vh2 = mhx["c"][3][0]
+    c.li(x_vh2, mhx["c"][3][2] - 0.01, Y_VH + 0.085)
+    c.mcon(x_vh2, Y_VH)
+    # the bias's PMOS (gate gb, L=4): three strips under one poly sheet, VDD on the left;
+    # bottom mu1 (x), middle the diode mpb (gb, its contact set 0.34 um further out), top mu2 (vh)
+    xg = end(mhx) + GAP
+    mu1 = c.strip("P", xg, MU_W, [("c", "VDD"), ("g", "gb", GB_L), ("c", "x")], y_edge=Y_PB)
+    mpbs = c.strip("P", xg, MU_W, [("c", "VDD"), ("g", "gb", GB_L), ("u", 0.34), ("c", "gb")],
+                   y_edge=Y_PB + MU_W + GAP)
+    mu2 = c.strip("P", xg, MU2_W, [("c", "VDD"), ("g", "gb", GB_L), ("c", "vh")],
+                  y_edge=Y_PB + 2 * (MU_W + GAP))
+    c.poly(xg + SD, Y_PB - ENDCAP, xg + SD + GB_L, mu2["y"][1] + ENDCAP)
+    c.li(mu1["c"][0][0], mu1["c"][0][1], Y_VDD[0] + 0.1)               # the three VDD contacts
+    x_x3 = mu1["c"][1][0]
+    down(mu1["c"][1], L2)
+    c.mcon(x_x3, L2)
+    c.m1_h(L2, mp12["c"][2][0], x_x3)                                   # x: col 2, mph's drain, mu1
+    c.li(mu2["c"][1][0], Y_VH - 0.085, mu2["c"][1][2])
+    c.mcon(mu2["c"][1][0], Y_VH)
+    c.m1_h(Y_VH, x_vh, mu2["c"][1][0])                                  # vh: mph, mhh, mu2
+    # the bias's NMOS, one strip under the sheet: VSS | hr (mnsw) | nb | nb2 (L=1) | nb2 | gb (L=1) | gb
+    x_gb = mpbs["c"][1][0]
+    w_nb = SD + NSW_L + SD + NB_L + SD + NB_L + SD
+    nbs = c.strip("N", x_gb + SD / 2 - w_nb, NB_W, [("c", "VSS"), ("g", "hr", NSW_L), ("u", SD), ("g", "nb2", NB_L),
+                                                     ("c", "nb2"), ("g", "gb", NB_L), ("c", "gb")])
+    to_vss(nbs["c"][0])
+    through(mpbs["c"][1], nbs["c"][2])                                  # gb
+    g_nb = nbs["g"][2]
+    c.poly(g_nb[0], -0.05, xg + SD + GB_L, Y_PB - ENDCAP + 0.01)        # mnb's gate up into the sheet
+    x_gbpad = (g_nb[0] + xg + SD + GB_L) / 2
+    c.pad(x_gbpad, L1, flat=True)
+    c.li_h(L1, x_gbpad, x_gb)
+    g_nb2 = nbs["g"][1]                                                 # mnb2: diode on nb2
+    gate_up(g_nb2, L1)
+    x_nb2pad = centre(g_nb2)
+    c.pad(x_nb2pad, L1, flat=True)
+    up(nbs["c"][1], L1)
+    c.li_h(L1, x_nb2pad, nbs["c"][1][0])
+    g_sw = nbs["g"][0]                                                  # mnsw: hr at L3
+    gate_up(g_sw, L3)
+    x_hr_pad2 = centre(g_sw)
+    c.pad(x_hr_pad2, L3)
+    c.mcon(x_hr_pad2, L3)
+    c.m1_h(L3, x_hr_pad, x_hr_pad2)
+    x_hr_label = (x_hr_pad + x_hr_pad2) / 2
 
     # ---- column 3b: the mr inverter mpi/mni (mrb = not mr), drain on the left ----
-    mpi = c.strip("P", 9.62, 1.0, [("c", "mrb"), ("g", "mr", 0.15), ("c", "VDD")])
-    mni = c.strip("N", 9.62, 1.0, [("c", "mrb"), ("g", "mr", 0.15), ("c", "VSS")])
+    xi = max(end(mu1), end(mpbs), end(nbs)) + GAP
+    mpi = c.strip("P", xi, 1.0, [("c", "mrb"), ("g", "mr", 0.15), ("c", "VDD")])
+    mni = c.strip("N", xi, 1.0, [("c", "mrb"), ("g", "mr", 0.15), ("c", "VSS")])
     to_vdd(mpi["c"][1])
     to_vss(mni["c"][1])
     line(mpi["g"][0], mni["g"][0])
@@ -395,131 +527,208 @@ def draw() -> Core:
     c.pad(x_mr_pad0, L3)
     c.mcon(x_mr_pad0, L3)
 
-    # ---- column 4: the sense buffer, mpa/mna then mpb/mnb -------------------
-    mpa = c.strip("P", 10.62, 1.0, [("c", "VDD"), ("g", "sense", 0.15), ("c", "sb")])
-    mna = c.strip("N", 10.62, 0.5, [("c", "VSS"), ("g", "sense", 0.15), ("c", "sb")])
-    mpb = c.strip("P", 11.62, 2.0, [("c", "VDD"), ("g", "sb", 0.15), ("c", "s2")])
-    mnb = c.strip("N", 11.62, 1.0, [("c", "VSS"), ("g", "sb", 0.15), ("c", "s2")])
-    for p, n in ((mpa, mna), (mpb, mnb)):
-        to_vdd(p["c"][0])
-        to_vss(n["c"][0])
-        line(p["g"][0], n["g"][0])
-        through(p["c"][1], n["c"][1])
+    # ---- column 4: the sense buffer, mpa/mna then mpb/mnb (two fingers of p) -------
+    x4 = xi + 1.0
+    mpa = c.strip("P", x4, 1.0, [("c", "VDD"), ("g", "sense", 0.15), ("c", "sb")])
+    mna = c.strip("N", x4, 0.5, [("c", "VSS"), ("g", "sense", 0.15), ("c", "sb")])
+    mpb = c.strip("P", x4 + 1.0, MPB_W, [("c", "VDD"), ("g", "sb", MPB_L), ("c", "s2"), ("g", "sb", MPB_L), ("c", "VDD")])
+    # mnb's gate centred under mpb's first; its drain strip wider so that its contact stands under mpb's
+    x_mnb = centre(mpb["g"][0]) - 0.075 - SD
+    mnb = c.strip("N", x_mnb, MNB_W, [("c", "VSS"), ("g", "sb", 0.15), ("c", "s2", 2 * (mpb["c"][1][0] - x_mnb - SD - 0.15))])
+    to_vdd(mpa["c"][0])
+    to_vss(mna["c"][0])
+    line(mpa["g"][0], mna["g"][0])
+    through(mpa["c"][1], mna["c"][1])
+    to_vdd(mpb["c"][0])
+    to_vdd(mpb["c"][2])
+    to_vss(mnb["c"][0])
+    line(mpb["g"][0], mnb["g"][0])
+    bar_below_p(mpb["g"][0], mpb["g"][1])
+    through(mpb["c"][1], mnb["c"][1])                                   # s2
     x_sense_pad = centre(mpa["g"][0]) - PAD_OFF
     c.pad(x_sense_pad, L4)
     c.mcon(x_sense_pad, L4)
     c.m1_h(L4, x_mph_pad, x_sense_pad)
-    x_sb_pad = centre(mpb["g"][0]) - PAD_OFF
+    x_sb_pad = centre(mpb["g"][0]) - PAD_OFF - 0.025
     c.pad(x_sb_pad, L3)
     c.li_h(L3, mpa["c"][1][0], x_sb_pad)
-    c.mcon(mpb["c"][1][0], L2)                                          # s2
+    x_s2 = mpb["c"][1][0]
+    c.mcon(x_s2, L2)
 
-    # ---- column 5: en = NOR(mr, ng), pg = NAND(s2, en) ---------------------
-    norp = c.strip("P", 12.62, 2.0, [("c", "VDD"), ("g", "mr", 0.15), ("u", SD), ("g", "ng", 0.15), ("c", "en")])
-    norn = c.strip("N", 12.62, 1.0, [("c", "VSS"), ("g", "mr", 0.15), ("c", "en"), ("g", "ng", 0.15), ("c", "VSS")])
-    to_vdd(norp["c"][0])
-    to_vss(norn["c"][0])
-    to_vss(norn["c"][2])
-    for k in range(2):
+    # ---- column 5: en = NOR(mr, ng) -------------------------------------------------
+    # P: VDD | mr | e1 | ng | en | ng | e1 | mr | VDD (two fingers each); N: the same gates,
+    # VSS | mr | en | ng | VSS | ng | en | mr | VSS. ng's pair joined above P, mr's below N.
+    x5 = end(mpb) + GAP
+    norp = c.strip("P", x5, NORP_W, [("c", "VDD"), ("g", "mr", 0.15), ("c", "e1"), ("g", "ng", 0.15), ("c", "en"),
+                                      ("g", "ng", 0.15), ("c", "e1"), ("g", "mr", 0.15), ("c", "VDD")])
+    norn = c.strip("N", x5, NORN_W, [("c", "VSS"), ("g", "mr", 0.15), ("c", "en"), ("g", "ng", 0.15), ("c", "VSS"),
+                                      ("g", "ng", 0.15), ("c", "en"), ("g", "mr", 0.15), ("c", "VSS")])
+    for k in (0, 4):
+        to_vdd(norp["c"][k])
+    for k in (0, 2, 4):
+        to_vss(norn["c"][k])
+    for k in range(4):
         line(norp["g"][k], norn["g"][k])
+    bar_above_p(norp, norp["g"][1], norp["g"][2])
+    outer_below_n(norn, norn["g"][0], norn["g"][3])
+    y_e1 = Y_PB + NORP_W / 2                                            # e1: a jumper inside the strip
+    for k in (1, 3):
+        c.mcon(norp["c"][k][0], y_e1)
+    c.m1_h(y_e1, norp["c"][1][0], norp["c"][3][0])
     x_mr_pad = centre(norp["g"][0]) - PAD_OFF
     c.pad(x_mr_pad, L3)
     c.mcon(x_mr_pad, L3)
-    x_ng_pad = centre(norp["g"][1]) + PAD_OFF
+    x_ng_pad = (centre(norp["g"][1]) + centre(norp["g"][2])) / 2       # between ng's lines, bridging both
+    c.poly(norp["g"][1][1], L1 - 0.165, norp["g"][2][0], L1 + 0.165)
     c.pad(x_ng_pad, L1)
     c.mcon(x_ng_pad, L1)
-    down(norp["c"][1], L5)                                              # en
-    c.mcon(norp["c"][1][0], L5)
-    up(norn["c"][1], L5)
-    c.mcon(norn["c"][1][0], L5)
+    down(norp["c"][2], L5)                                              # en
+    c.mcon(norp["c"][2][0], L5)
+    for k in (1, 3):
+        up(norn["c"][k], L5)
+        c.mcon(norn["c"][k][0], L5)
 
-    # pg = NOT((s2 OR hold) AND en), an OAI21. N: s2's two fingers, hold's one, en's two
-    # (pg, nn and VSS contacts: pg | s2 | nn | s2 | pg | hold | nn | en | VSS | en | nn); P above
-    # it: pg | s2 | ph | hold | VDD | en | pg, its three gates on lines with the N's second s2, hold
-    # and first en fingers (0.29 um contacts give both rows the same 0.44 um pitch).
-    nandn = c.strip("N", 14.06, 1.5, [("c", "pg"), ("g", "s2", 0.15), ("c", "nn"), ("g", "s2", 0.15), ("c", "pg"),
-                                      ("g", "hold", 0.15), ("c", "nn"), ("g", "en", 0.15), ("c", "VSS"),
-                                      ("g", "en", 0.15), ("c", "nn")])
-    nandp = c.strip("P", 14.50, 2.0, [("c", "pg"), ("g", "s2", 0.15), ("u", SD), ("g", "hold", 0.15),
-                                      ("c", "VDD"), ("g", "en", 0.15), ("c", "pg")])
-    to_vss(nandn["c"][4])
-    to_vdd(nandp["c"][1])
-    for t in (nandp["c"][0], nandp["c"][2]):                             # pg up to MQ's gate route
-        c.li(t[0], t[2] - 0.01, Y_PG + 0.085)
-        c.mcon(t[0], Y_PG)
-    line(nandp["g"][0], nandn["g"][1])                                  # s2
-    line(nandp["g"][1], nandn["g"][2])                                  # hold
-    line(nandp["g"][2], nandn["g"][3])                                  # en
-    c.poly(nandn["g"][0][0], 0.12, nandn["g"][1][1], 0.29)              # s2's other finger, above
-    c.poly(nandn["g"][3][0], -1.5 - 0.29, nandn["g"][4][1], -1.5 - 0.12)  # en's other finger, below
-    x_s2_pad = centre(nandp["g"][0]) - PAD_OFF
-    c.pad(x_s2_pad, L2, flat=True)
+    # ---- column 5b: pg = NOT((s2 OR hold) AND en), the OAI21 driving MQ's gate -----------
+    # N: en's four fingers and s2's four on one strip (nn shared between them, pg on s2's two
+    # inner strips), hold's finger on its own 1.5 um strip. P: en's three fingers in parallel,
+    # then s2 and hold in series (ph uncontacted, long enough to set hold's gate over hold's n).
+    x5b = end(norp) + GAP
+    oai_regions = [("c", "nn")]
+    for k in range(OAIN_NF):
+        oai_regions += [("g", "en", 0.15), ("c", "VSS" if k % 2 == 0 else "nn")]
+    for k in range(OAIN_NF):
+        oai_regions += [("g", "s2", 0.15), ("c", "pg" if k % 2 == 0 else "nn")]
+    oain = c.strip("N", x5b, OAIN_W, oai_regions)
+    mnh = c.strip("N", end(oain) + GAP, MNH_W, [("c", "nn"), ("g", "hold", 0.15), ("c", "pg")])
+    g_s2n = oain["g"][-1]
+    w_ph = mnh["g"][0][0] - g_s2n[1]
+    p_regions = [("c", "VDD")]
+    for k in range(MPN2_NF):
+        p_regions += [("g", "en", MPN2_L), ("c", "pg" if k % 2 == 0 else "VDD")]
+    w_p = sum(r[2] if r[0] == "g" else SD for r in p_regions)
+    oaip = c.strip("P", g_s2n[0] - w_p, OAIP_W, p_regions + [("g", "s2", 0.15), ("u", w_ph), ("g", "hold", 0.15),
+                                                              ("c", "VDD")])
+    for t in oain["c"]:
+        if t[3] == "VSS":
+            to_vss(t)
+    for t in oaip["c"]:
+        if t[3] == "VDD":
+            to_vdd(t)
+    g_en = [g for g in oain["g"] if g[2] == "en"]
+    g_s2 = [g for g in oain["g"] if g[2] == "s2"]
+    gp_en = [g for g in oaip["g"] if g[2] == "en"]
+    gp_s2 = [g for g in oaip["g"] if g[2] == "s2"][0]
+    gp_hold = [g for g in oaip["g"] if g[2] == "hold"][0]
+    bar_below_n(oain, g_en[0], g_en[-1])                                # en's n fingers
+    bar_above_n(g_s2[0], g_s2[-1])                                      # s2's n fingers
+    c.poly(g_en[-1][0], Y_PB - 0.29, gp_en[-1][1], Y_PB - 0.12)         # en's p fingers, and down to n
+    c.poly(g_en[-1][0], -0.05, g_en[-1][1], Y_PB - 0.2)
+    line(gp_s2, g_s2[-1])
+    line(gp_hold, mnh["g"][0])
+    x_en_pad = centre(g_en[-1])
+    c.pad(x_en_pad, L5, flat=True)
+    c.mcon(x_en_pad, L5)
+    c.m1_h(L5, norn["c"][1][0], x_en_pad)
+    x_s2_pad = centre(gp_s2) + PAD_OFF
+    c.pad(x_s2_pad, L2)
     c.mcon(x_s2_pad, L2)
-    x_hold_pad = centre(nandp["g"][1])
+    c.m1_h(L2, x_s2, x_s2_pad)
+    x_hold_pad = centre(gp_hold) + PAD_OFF
     c.pad(x_hold_pad, L2)
     c.mcon(x_hold_pad, L2)
-    x_en_pad = centre(nandp["g"][2])
-    c.pad(x_en_pad, L5)
-    c.mcon(x_en_pad, L5)
-    # nn: a met1 jumper over the strip; pg's two N contacts on met1 lower in the strip, the
-    # left one up to pg's route at L4, as is P's left pg contact
-    for t in (nandn["c"][1], nandn["c"][3], nandn["c"][5]):
+    # nn: a met1 jumper high in the n strips; pg: one lower, and up through the channel where
+    # a p pg strip stands over an n one
+    nn_n = [t for t in oain["c"] if t[3] == "nn"] + [mnh["c"][0]]
+    for t in nn_n:
         c.mcon(t[0], -0.2)
-    c.m1_h(-0.2, nandn["c"][1][0], nandn["c"][5][0])
-    for t in (nandn["c"][0], nandn["c"][2]):
+    c.m1_h(-0.2, nn_n[0][0], nn_n[-1][0])
+    pg_n = [t for t in oain["c"] if t[3] == "pg"] + [mnh["c"][1]]
+    for t in pg_n:
         c.mcon(t[0], -1.3)
-    c.m1_h(-1.3, nandn["c"][0][0], nandn["c"][2][0])
-    up(nandn["c"][0], L4)
-    c.mcon(nandn["c"][0][0], L4)
-    down(nandp["c"][0], L4)
-    c.mcon(nandp["c"][0][0], L4)
-    c.m1_h(L2, mpb["c"][1][0], x_s2_pad)
-    c.m1_h(L5, norn["c"][1][0], x_en_pad)
-    c.m1_h(Y_PG, x_anode, nandp["c"][2][0])
+    c.m1_h(-1.3, pg_n[0][0], pg_n[-1][0])
+    pg_p = [t for t in oaip["c"] if t[3] == "pg"]
+    for t in pg_p:                                                      # pg up to MQ's gate route
+        c.li(t[0], t[2] - 0.01, Y_PG + 0.085)
+        c.mcon(t[0], Y_PG)
+    c.m1_h(Y_PG, x_anode, pg_p[-1][0])
+    x_pg = pg_p[-1][0]
+    assert abs(x_pg - pg_n[-2][0]) < 1e-6, "the OAI21's p pg strip must stand over its n one"
+    through(pg_p[-1], pg_n[-2])
+    c.mcon(x_pg, L4)
 
-    # ---- column 6: nm = NAND(mr, pg), ng driver, MR's gate route -------------
-    rp = c.strip("P", 16.51 + SHIFT, 1.0, [("c", "nm"), ("g", "mr", 0.15), ("c", "VDD", 0.42), ("g", "pg", 0.15), ("c", "nm")])
-    rn = c.strip("N", 16.51 + SHIFT, 1.5, [("c", "nm"), ("g", "mr", 0.15), ("u", 0.42), ("g", "pg", 0.15), ("c", "VSS")])
-    to_vdd(rp["c"][1])
-    to_vss(rn["c"][1])
-    for k in range(2):
+    # ---- column 6: nm = NAND(mr, pg), two fingers each ------------------------------
+    # P: VDD | mr | nm | pg | VDD | pg | nm | mr | VDD; N: nm | mr | n1 | pg | VSS | pg | n1 | mr | nm
+    x6 = max(end(mnh), end(oaip)) + GAP
+    rp = c.strip("P", x6, NANDP_W, [("c", "VDD"), ("g", "mr", 0.15), ("c", "nm"), ("g", "pg", 0.15), ("c", "VDD"),
+                                     ("g", "pg", 0.15), ("c", "nm"), ("g", "mr", 0.15), ("c", "VDD")])
+    rn = c.strip("N", x6, NANDN_W, [("c", "nm"), ("g", "mr", 0.15), ("c", "n1"), ("g", "pg", 0.15), ("c", "VSS"),
+                                     ("g", "pg", 0.15), ("c", "n1"), ("g", "mr", 0.15), ("c", "nm")])
+    for k in (0, 2, 4):
+        to_vdd(rp["c"][k])
+    to_vss(rn["c"][2])
+    for k in range(4):
         line(rp["g"][k], rn["g"][k])
-    through(rp["c"][0], rn["c"][0])                                     # nm
-    for t in (rp["c"][0], rp["c"][2]):
-        c.mcon(t[0], Y_PB + 0.2)
-    c.m1_h(Y_PB + 0.2, rp["c"][0][0], rp["c"][2][0])
-    x_mr_pad2 = centre(rp["g"][0]) + 0.13
+    bar_above_p(rp, rp["g"][1], rp["g"][2])
+    outer_below_n(rn, rn["g"][0], rn["g"][3])
+    for k in (1, 3):                                                    # n1: a jumper in the strip
+        c.mcon(rn["c"][k][0], -0.75)
+    c.m1_h(-0.75, rn["c"][1][0], rn["c"][3][0])
+    for k in (0, 4):                                                    # nm: n's outer strips joined low
+        c.mcon(rn["c"][k][0], -0.3)
+    c.m1_h(-0.3, rn["c"][0][0], rn["c"][4][0])
+    up(rn["c"][0], L5)
+    c.mcon(rn["c"][0][0], L5)
+    for k in (1, 3):
+        down(rp["c"][k], L5)
+        c.mcon(rp["c"][k][0], L5)
+    x_mr_pad2 = centre(rp["g"][3])
     c.pad(x_mr_pad2, L3)
     c.mcon(x_mr_pad2, L3)
     c.m1_h(L3, x_mr_pad0, x_mr_pad2)                                    # mr: the inverter, NOR, NAND
-    x_pg_pad = centre(rp["g"][1]) + PAD_OFF
+    x_pg_pad = (centre(rp["g"][1]) + centre(rp["g"][2])) / 2           # between pg's lines, bridging both
+    c.poly(rp["g"][1][1], L4 - 0.165, rp["g"][2][0], L4 + 0.165)
     c.pad(x_pg_pad, L4)
     c.mcon(x_pg_pad, L4)
-    c.m1_h(L4, nandn["c"][0][0], x_pg_pad)
+    c.m1_h(L4, x_pg, x_pg_pad)
 
-    mpd = c.strip("P", 18.08 + SHIFT, 1.5, [("c", "VDD"), ("g", "nm", 0.15), ("c", "ng"), ("g", "nm", 0.15), ("c", "VDD")])
-    mnd = c.strip("N", 18.08 + SHIFT, 1.5, [("c", "VSS"), ("g", "nm", 0.15), ("c", "ng")])
-    to_vdd(mpd["c"][0])
-    to_vdd(mpd["c"][2])
+    # ---- column 6b: the ng driver mpd (four fingers) over mnd (two) ----------------
+    x6b = end(rp) + GAP
+    mpd_regions = [("c", "VDD")]
+    for k in range(MPD_NF):
+        mpd_regions += [("g", "nm", MPD_L), ("c", "ng" if k % 2 == 0 else "VDD")]
+    mpd = c.strip("P", x6b, MPD_W, mpd_regions)
+    x_mnd = centre(mpd["g"][0]) - 0.075 - SD
+    w_ng = centre(mpd["g"][1]) - centre(mpd["g"][0]) - 0.15
+    mnd = c.strip("N", x_mnd, MND_W, [("c", "VSS"), ("g", "nm", 0.15), ("c", "ng", w_ng), ("g", "nm", 0.15), ("c", "VSS")])
+    for t in mpd["c"]:
+        if t[3] == "VDD":
+            to_vdd(t)
     to_vss(mnd["c"][0])
+    to_vss(mnd["c"][2])
     line(mpd["g"][0], mnd["g"][0])
-    c.poly(mpd["g"][0][0], Y_PB - 0.29, mpd["g"][1][1], Y_PB - 0.12)
-    x_nm_pad = centre(mpd["g"][0]) - PAD_OFF
-    c.pad(x_nm_pad, L5)
+    line(mpd["g"][1], mnd["g"][1])
+    bar_below_p(mpd["g"][0], mpd["g"][-1])
+    x_nm_pad = centre(mpd["g"][0]) - PAD_OFF - 0.05                  # its li clear of ng's
+    c.pad(x_nm_pad, L5, flat=True)
     c.mcon(x_nm_pad, L5)
-    c.mcon(rp["c"][0][0], L5)
-    c.m1_h(L5, rp["c"][0][0], x_nm_pad)
-    x_ng = mpd["c"][1][0]
-    through(mpd["c"][1], mnd["c"][1])
+    c.m1_h(L5, rn["c"][0][0], x_nm_pad)
+    ng_p = [t for t in mpd["c"] if t[3] == "ng"]
+    x_ng = ng_p[0][0]
+    assert abs(x_ng - mnd["c"][1][0]) < 1e-6
+    through(ng_p[0], mnd["c"][1])
     c.li(x_ng, Y_NG - 0.085, mnd["c"][1][1] + 0.01)
     c.mcon(x_ng, Y_NG)
     c.mcon(x_ng, L1)
-    c.m1_h(L1, x_ng_pad, x_ng)
+    for t in ng_p[1:]:
+        down(t, L1)
+        c.mcon(t[0], L1)
+    c.m1_h(L1, x_ng_pad, ng_p[-1][0])
     c.m1_h(Y_NG, x_anode, x_ng)
 
     # ---- column 7: the hold inverter (holdn = not hold, for the keeper switch MKH) ----
-    mhp = c.strip("P", 19.90, 0.42, [("c", "VDD"), ("g", "hold", 0.15), ("c", "holdn")])
-    mhn = c.strip("N", 19.90, 0.42, [("c", "VSS"), ("g", "hold", 0.15), ("c", "holdn")])
+    x7 = end(mpd) + 0.30
+    mhp = c.strip("P", x7, 0.42, [("c", "VDD"), ("g", "hold", 0.15), ("c", "holdn")])
+    mhn = c.strip("N", x7, 0.42, [("c", "VSS"), ("g", "hold", 0.15), ("c", "holdn")])
     to_vdd(mhp["c"][0])
     to_vss(mhn["c"][0])
     line(mhp["g"][0], mhn["g"][0])
@@ -531,6 +740,15 @@ def draw() -> Core:
     x_holdn = mhp["c"][1][0]
     c.mcon(x_holdn, L4)
     c.via(x_holdn, L4)                                                  # holdn down on met2 (below)
+    x_right = end(mhp) + 0.32
+
+    # ---- rails ----------------------------------------------------------------
+    c.tap(0.90, Y_VSS[0], x_right, Y_VSS[1])
+    c.box(MET1, X_LEFT, Y_VSS[0], x_right, Y_VSS[1])
+    c.rail_mcons(yc_vss, 1.0, x_right - 0.2)
+    c.tap(0.75, Y_VDD[0], x_right, Y_VDD[1])
+    c.box(MET1, X_LEFT, Y_VDD[0], x_right, Y_VDD[1])
+    c.rail_mcons(yc_vdd, 0.85, x_right - 0.2)
 
     # ---- the keeper MK1..MK6: six strips under one poly sheet at VDD ----------
     pitch, top1 = 0.69, Y_VSS[0] - 0.48
@@ -583,25 +801,27 @@ def draw() -> Core:
 
     # ---- labels ------------------------------------------------------------------
     c.label("anode", x_anode, L3)
-    c.label("sense", 8.40, L4)
-    c.label("mr", 14.60, L3)
-    c.label("ng", 6.00, Y_NG)
-    c.label("hold", 19.00, L2)
+    c.label("sense", (x_mph_pad + x_sense_pad) / 2, L4)
+    c.label("mr", (x_mr_pad + x_mr_pad2) / 2, L3)
+    c.label("ng", (x_anode + x_ng) / 2, Y_NG)
+    c.label("hold", (x_hold_pad + x_hold_pad2) / 2, L2)
+    c.label("hr", x_hr_label, L3)
     c.label("VDD", 3.00, yc_vdd)
     c.label("VSS", 3.00, yc_vss)
 
-    finish(c)
+    finish(c, npc_from=2.70 + o, x_right=x_right)
     return c
 
 
-def finish(c: Core) -> None:
-    """Well and implants from the drawn diffusion and taps, and npc over the poly contacts."""
+def finish(c: Core, npc_from: float, x_right: float) -> None:
+    """Well and implants from the drawn diffusion and taps, and npc over the poly contacts
+    (one band over the channel from npc_from); x_right is the rails' right end."""
     dbu = c.layout.dbu
 
     def grow(region, value):
         return region.sized(round(value / dbu))
 
-    nwell_box = db.Region(db.Box(um(0.57), um(Y_NWELL), um(X_RIGHT + 0.18), um(Y_VDD[1] + 0.18)))
+    nwell_box = db.Region(db.Box(um(0.57), um(Y_NWELL), um(x_right + 0.18), um(Y_VDD[1] + 0.18)))
     diff, tap = c.region(DIFF), c.region(TAP)
     pdiff, ntap = diff & nwell_box, tap & nwell_box
     ndiff, ptap = diff - nwell_box, tap - nwell_box
@@ -612,7 +832,7 @@ def finish(c: Core) -> None:
     n_implant = grow(grow(n_implant, 0.19), -0.19) - grow(pdiff + ptap, 0.125)
     # one npc band over the channel's gate contacts (0.15 um from the diffusion, whose contacts
     # lie 0.06 further in), and npc over each contact outside it
-    band = db.Region(db.Box(um(2.70), um(0.15), um(20.40), um(Y_PB - 0.15)))
+    band = db.Region(db.Box(um(npc_from), um(0.15), um(x_right - 0.55), um(Y_PB - 0.15)))
     npc = (c.npc + band).merged()
     for layer, region in ((NWELL, nwell_box), (PSDM, p_implant), (NSDM, n_implant), (NPC, npc)):
         c.cell.shapes(c.layout.layer(*layer)).insert(region.merged())
