@@ -448,69 +448,72 @@ def draw() -> Core:
     c.mcon(x_vh, Y_VH)
 
     # ---- column 3a: the second threshold (hr high), right of mpo/mno ----------------
-    # mhs (vp) and mhh (vh): one strip of four hr fingers, joined under the P row, hr's pad at L3
-    xh = end(mpo) + GAP
-    mhx = c.strip("P", xh, MHX_W, [("c", "VDD"), ("g", "hr", 0.15), ("c", "vp"), ("g", "hr", 0.15), ("c", "VDD"),
-                                    ("g", "hr", 0.15), ("c", "vh"), ("g", "hr", 0.15), ("c", "VDD")])
-    for k in (0, 2, 4):
-        to_vdd(mhx["c"][k])
-    bar_below_p(mhx["g"][0], mhx["g"][3])
-    x_hr_pad = centre(mhx["g"][1]) + PAD_OFF
-    c.poly(mhx["g"][1][0], L3 - 0.165, mhx["g"][1][1], Y_PB - 0.12)
-    c.pad(x_hr_pad, L3)
-    c.mcon(x_hr_pad, L3)
-    x_vp2 = mhx["c"][1][0]
-    c.li(x_vp2, mhx["c"][1][2] - 0.01, Y_VP + 0.085)
-    c.mcon(x_vp2, Y_VP)
-    c.m1_h(Y_VP, x_vp, x_vp2)
-    x_vh2 = mhx["c"][3][0]
-    c.li(x_vh2, mhx["c"][3][2] - 0.01, Y_VH + 0.085)
-    c.mcon(x_vh2, Y_VH)
-    # the bias's PMOS (gate gb, L=4): three strips under one poly sheet, VDD on the left;
-    # bottom mu1 (x), middle the diode mpb (gb, its contact set 0.34 um further out), top mu2 (vh)
-    xg = end(mhx) + GAP
-    mu1 = c.strip("P", xg, MU_W, [("c", "VDD"), ("g", "gb", GB_L), ("c", "x")], y_edge=Y_PB)
-    mpbs = c.strip("P", xg, MU_W, [("c", "VDD"), ("g", "gb", GB_L), ("u", 0.34), ("c", "gb")],
+    # The bias's PMOS (gate gb, L=4) first, next to x: three strips under one poly sheet, their
+    # signal contacts on the left, VDD on the right. Bottom mu1 (x, down to the bar at L2),
+    # middle the diode mpb (gb, its contact set 0.34 um further out, so that gb's li passes
+    # beside x's), top mu2 (vh, on its track).
+    xg = end(mpo) + GAP
+    mpbs = c.strip("P", xg, MU_W, [("c", "gb"), ("u", 0.34), ("g", "gb", GB_L), ("c", "VDD")],
                    y_edge=Y_PB + MU_W + GAP)
-    mu2 = c.strip("P", xg, MU2_W, [("c", "VDD"), ("g", "gb", GB_L), ("c", "vh")],
+    x_sheet = xg + SD + 0.34
+    mu1 = c.strip("P", xg + 0.34, MU_W, [("c", "x"), ("g", "gb", GB_L), ("c", "VDD")], y_edge=Y_PB)
+    mu2 = c.strip("P", xg + 0.34, MU2_W, [("c", "vh"), ("g", "gb", GB_L), ("c", "VDD")],
                   y_edge=Y_PB + 2 * (MU_W + GAP))
-    c.poly(xg + SD, Y_PB - ENDCAP, xg + SD + GB_L, mu2["y"][1] + ENDCAP)
-    c.li(mu1["c"][0][0], mu1["c"][0][1], Y_VDD[0] + 0.1)               # the three VDD contacts
-    x_x3 = mu1["c"][1][0]
-    down(mu1["c"][1], L2)
+    c.poly(x_sheet, Y_PB - ENDCAP, x_sheet + GB_L, mu2["y"][1] + ENDCAP)
+    c.li(mu1["c"][1][0], mu1["c"][1][1], Y_VDD[0] + 0.1)               # the three VDD contacts
+    x_x3 = mu1["c"][0][0]
+    down(mu1["c"][0], L2)
     c.mcon(x_x3, L2)
     c.m1_h(L2, mp12["c"][2][0], x_x3)                                   # x: col 2, mph's drain, mu1
-    c.li(mu2["c"][1][0], Y_VH - 0.085, mu2["c"][1][2])
-    c.mcon(mu2["c"][1][0], Y_VH)
-    c.m1_h(Y_VH, x_vh, mu2["c"][1][0])                                  # vh: mph, mhh, mu2
-    # the bias's NMOS, one strip under the sheet: VSS | hr (mnsw) | nb | nb2 (L=1) | nb2 | gb (L=1) | gb
-    x_gb = mpbs["c"][1][0]
-    w_nb = SD + NSW_L + SD + NB_L + SD + NB_L + SD
-    nbs = c.strip("N", x_gb + SD / 2 - w_nb, NB_W, [("c", "VSS"), ("g", "hr", NSW_L), ("u", SD), ("g", "nb2", NB_L),
-                                                     ("c", "nb2"), ("g", "gb", NB_L), ("c", "gb")])
-    to_vss(nbs["c"][0])
-    through(mpbs["c"][1], nbs["c"][2])                                  # gb
-    g_nb = nbs["g"][2]
-    c.poly(g_nb[0], -0.05, xg + SD + GB_L, Y_PB - ENDCAP + 0.01)        # mnb's gate up into the sheet
-    x_gbpad = (g_nb[0] + xg + SD + GB_L) / 2
+    x_vh3 = mu2["c"][0][0]
+    c.li(x_vh3, Y_VH - 0.085, mu2["c"][0][2])
+    c.mcon(x_vh3, Y_VH)
+    # the bias's NMOS, one strip under the sheet: gb | gb (L=1) | nb2 | nb2 (L=1) | nb | hr (mnsw) | VSS
+    x_gb = mpbs["c"][0][0]
+    nbs = c.strip("N", xg, NB_W, [("c", "gb"), ("g", "gb", NB_L), ("c", "nb2"), ("g", "nb2", NB_L), ("u", SD),
+                                  ("g", "hr", NSW_L), ("c", "VSS")])
+    to_vss(nbs["c"][2])
+    through(mpbs["c"][0], nbs["c"][0])                                  # gb
+    g_nb = nbs["g"][0]
+    c.poly(x_sheet, -0.05, g_nb[1], Y_PB - ENDCAP + 0.01)               # mnb's gate up into the sheet
+    x_gbpad = (x_sheet + g_nb[1]) / 2
     c.pad(x_gbpad, L1, flat=True)
-    c.li_h(L1, x_gbpad, x_gb)
+    c.li_h(L1, x_gb, x_gbpad)
     g_nb2 = nbs["g"][1]                                                 # mnb2: diode on nb2
     gate_up(g_nb2, L1)
     x_nb2pad = centre(g_nb2)
     c.pad(x_nb2pad, L1, flat=True)
     up(nbs["c"][1], L1)
-    c.li_h(L1, x_nb2pad, nbs["c"][1][0])
-    g_sw = nbs["g"][0]                                                  # mnsw: hr at L3
+    c.li_h(L1, nbs["c"][1][0], x_nb2pad)
+    g_sw = nbs["g"][2]                                                  # mnsw: hr at L3
     gate_up(g_sw, L3)
     x_hr_pad2 = centre(g_sw)
     c.pad(x_hr_pad2, L3)
     c.mcon(x_hr_pad2, L3)
-    c.m1_h(L3, x_hr_pad, x_hr_pad2)
+    # mhs (vp) and mhh (vh): one strip of four hr fingers, joined under the P row, hr's pad at L3
+    xh = max(end(mu1), end(mpbs), end(mu2)) + GAP
+    mhx = c.strip("P", xh, MHX_W, [("c", "VDD"), ("g", "hr", 0.15), ("c", "vh"), ("g", "hr", 0.15), ("c", "VDD"),
+                                    ("g", "hr", 0.15), ("c", "vp"), ("g", "hr", 0.15), ("c", "VDD")])
+    for k in (0, 2, 4):
+        to_vdd(mhx["c"][k])
+    bar_below_p(mhx["g"][0], mhx["g"][3])
+    x_hr_pad = centre(mhx["g"][0]) + PAD_OFF
+    c.poly(mhx["g"][0][0], L3 - 0.165, mhx["g"][0][1], Y_PB - 0.12)
+    c.pad(x_hr_pad, L3)
+    c.mcon(x_hr_pad, L3)
+    c.m1_h(L3, x_hr_pad2, x_hr_pad)
     x_hr_label = (x_hr_pad + x_hr_pad2) / 2
+    x_vh2 = mhx["c"][1][0]
+    c.li(x_vh2, mhx["c"][1][2] - 0.01, Y_VH + 0.085)
+    c.mcon(x_vh2, Y_VH)
+    c.m1_h(Y_VH, x_vh, x_vh2)                                           # vh: mph, mu2, mhh
+    x_vp2 = mhx["c"][3][0]
+    c.li(x_vp2, mhx["c"][3][2] - 0.01, Y_VP + 0.085)
+    c.mcon(x_vp2, Y_VP)
+    c.m1_h(Y_VP, x_vp, x_vp2)                                           # vp: mp1, mhs
 
     # ---- column 3b: the mr inverter mpi/mni (mrb = not mr), drain on the left ----
-    xi = max(end(mu1), end(mpbs), end(nbs)) + GAP
+    xi = max(end(mhx), end(nbs)) + GAP
     mpi = c.strip("P", xi, 1.0, [("c", "mrb"), ("g", "mr", 0.15), ("c", "VDD")])
     mni = c.strip("N", xi, 1.0, [("c", "mrb"), ("g", "mr", 0.15), ("c", "VSS")])
     to_vdd(mpi["c"][1])
