@@ -6,48 +6,94 @@
 The core is cells/core.spice: the anode sense Schmitt trigger (cells/sense.spice),
 the quench switch MQ with its predriver (cells/quench.spice) and the recharge
 switch MR with its driver and the keeper MK (cells/recharge.spice). Every device
-and size is the schematic's; this script only places and wires them.
+and size is the schematic's; this script only places and wires them. The sizes
+drawn are the table of constants below (W of one finger, L, finger count).
 
 Floorplan (y up; one row of PMOS in an n-well over one row of NMOS, every gate
 vertical, so the Schmitt trigger's stacks share one orientation):
 
-    VDD  n-tap rail, met1 ........................................................
-         pg on met1 (MQ's gate, from the NAND in the quench predriver)
-    P    MQ | guard | mp1 mp2 | guard | mp3 mpr mph mpo | mpi | mpa mpb | NOR OAI | NAND mpd | inv
+    VDD  n-tap rail, met1 .................................................................
+         pg on met1 (MQ's gate, from the OAI21 in the quench predriver)
+         vp, vh on met1 in the P row, over the short strips of columns 2 to 3a
+    P    MQ x8 | guard | mp1 mp2 | guard | mp3 mpr mph mpo | mu1 mpb mu2 (L=4) mhs/mhh | mpi |
+    N    MR x6 | guard | mn1     | guard | mnf         mno | mnb mnb2 mnsw             | mni |
          channel: five met1 levels L1..L5 (gate pads on poly, li drops)
-    N    MR | guard | mn1     | guard | mnf         mno | mni | mna mnb | NOR OAI | NAND mnd | inv
          mrb on met1 (the sense footer mnf's gate, from the mr inverter mpi/mni)
          ng on met1 (MR's gate, from the recharge driver)
-    VSS  p-tap rail, met1 ........................................................
-         keeper MK1..MK6: six W=0.42 L=10 strips under one poly sheet at VDD,
-         the switch MKH (gate holdn) at the left end of MK6's strip
-    VSS  p-tap rail
+    VSS  p-tap rail, met1 .................................................................
+         keeper MK1..MK6 (W=0.42 L=10): three rows of two gates under two poly
+         sheets at VDD, the chain snaking through them from MK1 at the top left
+         (its drain the anode) to the switch MKH (gate holdn) at the bottom
+         row's right end, its source on li up to the VSS rail
+
+    (continued to the right)
+    P    mpa mpb | NOR (mpe1, mpe2) | OAI21 p | NAND p | mpd x4 | inv
+    N    mna mnb | NOR (mne1, mne2) | OAI21 n: mnn2 x4, mnn1 x4 ; mnh | NAND n | mnd x2 | inv
+
+The anode. MQ (eight 2 um fingers) and MR (six) share it: each anode strip is
+the drain of two fingers, MQ's four inner strips over MR's three (MR's inner VSS
+strips are 0.39 um wide so that its pitch is MQ's, L=0.2 against 0.15). Each pair
+is joined by li across the channel and strapped in met1 from MR's strip to MQ's;
+one met1 level (L3) joins the four straps, goes across to the sense input's gates
+(mp1, mp2, mn1, joined in poly) and, at the left edge, drops to the keeper's first
+strip. pg runs along the top (MQ's eight gates joined above the row, its pad over
+the first anode strip) and ng along the bottom (MR's below), the clocked mr in the
+channel's right half: none of them runs beside the anode. The sense input has tap
+columns on both sides (p-taps by mn1, n-taps by mp1 and mp2), joined to the rails.
 
 The re-arm reset (mr high: x pulled high, mn1 cut from VSS) adds mpr on x, the
-footer mnf right of the sense input's right tap column (mn1's two sources, now
-xs, joined to mnf's drain by a met1 jumper over the strip at -0.75 um) and the
-mr inverter after mpo/mno (the x poly bar at L2 ends at mpo's gate, so nothing
-with another gate net stands between mp3 and mpo). mrb reaches mpr's gate on
-met1 at L5 and mnf's gate pad below the N row on met1 at Y_MRB; mr comes in at
-L3 from the NOR and NAND to the inverter's gate. None of them touches the
-anode's wiring, which is unchanged.
+footer mnf right of the sense input's right tap column (mn1's two sources, xs,
+joined to mnf's drain by a met1 jumper over the strip at -0.75 um) and the mr
+inverter after the second threshold's block (the x poly bar at L2 ends at mpo's
+gate, so nothing with another gate net stands between mp3 and mpo). mrb reaches
+mpr's gate on met1 at L5 and mnf's gate pad below the N row on met1 at Y_MRB; mr
+comes in at L3 from the NOR and the NAND to the inverter's gate.
 
-The force-off port `hold` (issue 12) comes in on met1 at L2 (labelled right of
-column 6): it gates one P and one N finger of the OAI21 that drives pg (pg =
-not((s2 or hold) and en)), whose strips replace the NAND's in column 5, and
-the inverter in column 7 (the cell's right end); holdn runs on met2 down the
-right edge and along the bottom to the keeper switch MKH, which shares MK6's
-strip (its uncontacted k6 between the two gates) at the stack's VSS end.
-Nothing of it is on the anode.
+The second threshold (stage 6: port `hr`, high for SPADs of high series
+resistance), column 3a right of mpo/mno, none of it on the anode:
+- the bias's PMOS, gate gb and L=4: three strips under one poly sheet, their
+  signal contacts on the left, VDD on the right: mu1 at the bottom (its drain on
+  x: li down to x's met1 at L2, which now runs from the sense input past mph's
+  drain to here), the diode mpb in the middle (its gb contact 0.34 um further
+  left, so that gb's li passes beside x's) and mu2 at the top (vh; W=0.84 drawn
+  as one strip: the schematic's nf=2 fingers are parallel, and LVS merges them);
+- the bias's NMOS under the sheet, one strip: gb | mnb (L=1) | nb2 | mnb2 (L=1) |
+  nb | mnsw (hr) | VSS. mnb's gate rises into the P sheet (gb is all poly and li:
+  one pad at L1 on that poly, li to the diodes' drain); mnb2's diode pad at L1;
+- mhs (vp, mp1's source) and mhh (vh, mph's source), W=3 each as two 1.5 um
+  fingers on one strip of four hr gates, joined under the P row. vp and vh run on
+  met1 in the P row (Y_VP, Y_VH) above the short strips from mp1 and mph;
+- `hr` is on met1 at L3 between the mhs/mhh pad and mnsw's, labelled there.
 
-The anode is MQ's and MR's shared drain strip (both two fingers, drain in the
-middle), a met1 bar between them, one met1 level across to the sense input's
-gates (mp1, mp2, mn1, joined in poly), and a met1 drop at the left edge to the
-keeper's first strip. pg runs along the top and ng along the bottom, the clocked
-mr in the channel's right half: none of them runs beside the anode. The sense
-input has tap columns on both sides (p-taps by mn1, n-taps by mp1 and mp2),
-joined to the rails. Layer numbers are the kit's (sky130A.lyp); the spacings
-follow the kit's KLayout deck and Magic's full rules.
+The larger switches' drivers (stage 6), each a strip of fingers with their gates
+joined by short poly bars and crossing the channel as lines:
+- the sense buffer's mpb: two fingers (L=0.2) around s2; mnb one 2 um finger whose
+  drain strip is widened so that s2's li runs straight across;
+- NOR (en): P VDD | mr | e1 | ng | en | ng | e1 | mr | VDD (e1 joined by a met1
+  jumper inside the strip), N the same gates; ng's inner pair joined above P, mr's
+  outer pair under N below the inner gates' ends;
+- OAI21 (pg): N en's four fingers, then s2's four (nn shared, pg on s2's two inner
+  strips), hold's finger on its own 1.5 um strip; nn and pg joined by met1
+  jumpers inside the strips. P en's three fingers (L=0.2), then s2 and hold in
+  series, their ph uncontacted and long enough to put hold's gate over mnh's;
+  the last p pg strip stands over an n one (li across, to pg's L4 route);
+- NAND (nm): two fingers each, P VDD | mr | nm | pg | VDD | pg | nm | mr | VDD over
+  N nm | mr | n1 | pg | VSS | pg | n1 | mr | nm (n1 and nm joined by jumpers);
+- the ng driver: mpd four fingers (L=0.2) over mnd two, ng's first strips joined
+  by li across the channel and down to ng's route under the N row.
+
+The force-off port `hold` comes in on met1 at L2 (labelled between the OAI21 and
+the inverter): it gates the OAI21's hold fingers and the inverter at the cell's
+right end; holdn runs on met2 down the right edge and along the bottom to the
+keeper switch MKH, which shares MK6's strip (its uncontacted k6 between the two
+gates) at the stack's VSS end. Nothing of it is on the anode.
+
+The keeper (stage 6) stands in three rows of two gates, not six of one: the
+wider cell left room beside it, and the cell is 2.6 um lower (MK1's strip, the
+anode's, is as before).
+
+Layer numbers are the kit's (sky130A.lyp); the spacings follow the kit's KLayout
+deck and Magic's full rules.
 """
 
 from __future__ import annotations
@@ -753,47 +799,45 @@ def draw() -> Core:
     c.box(MET1, X_LEFT, Y_VDD[0], x_right, Y_VDD[1])
     c.rail_mcons(yc_vdd, 0.85, x_right - 0.2)
 
-    # ---- the keeper MK1..MK6: six strips under one poly sheet at VDD ----------
+    # ---- the keeper MK1..MK6 and its switch MKH: three rows of two L=10 gates -------------
+    # Two poly sheets at VDD (A on the left, B on the right) cover the three rows; the chain
+    # snakes through them: top row anode | MK1 | k1 | MK2 | k2, middle row (right to left)
+    # k2 | MK3 | k3 | MK4 | k4, bottom row k4 | MK5 | k5 | MK6 | k6 | MKH (gate holdn) | VSS.
+    # k1, k3, k5 and k6 are uncontacted; k2 and k4 are li columns at the rows' ends.
     pitch, top1 = 0.69, Y_VSS[0] - 0.48
     xk0, length = 0.20, 10.0
-    strips = [c.strip("N", xk0, 0.42, [("c", "k"), ("g", "VDD", length), ("c", "k")], y_edge=top1 - 0.42 - pitch * k)
-              for k in range(5)]
-    # MK6's strip carries the keeper switch MKH (gate holdn, L=0.5) at its VSS end, on the left:
-    # VSS | holdn | k6 (shared, uncontacted) | MK6's gate | k5
-    l_kh = 0.5
-    strips.append(c.strip("N", xk0 - l_kh - SD, 0.42, [("c", "VSS"), ("g", "holdn", l_kh), ("u", SD),
-                                                           ("g", "VDD", length), ("c", "k")],
-                          y_edge=top1 - 0.42 - pitch * 5))
-    # The strips draw their own gates; one sheet covers them and the gaps between.
-    c.poly(xk0 + SD, strips[-1]["y"][0] - ENDCAP, xk0 + SD + length, top1 + ENDCAP)
-    right, left = [s["c"][1] for s in strips], [s["c"][0] for s in strips]
-    for a, b in ((0, 1), (2, 3), (4, 5)):                                 # k1, k3, k5
-        c.li(right[a][0], right[b][1], right[a][2])
-    for a, b in ((1, 2), (3, 4)):                                         # k2, k4
-        c.li(left[a][0], left[b][1], left[a][2])
+    l_kh, w_k6 = 0.5, 0.69                            # MKH's L; k6 long enough to clear the VDD pad's li
+    rows = []
+    for k, nets in enumerate((("anode", "k1", "k2"), ("k4", "k3", "k2"), ("k4", "k5", "k6"))):
+        regions = [("c", nets[0]), ("g", "VDD", length), ("u", SD), ("g", "VDD", length)]
+        regions += [("c", nets[2])] if k < 2 else [("u", w_k6), ("g", "holdn", l_kh), ("c", "VSS")]
+        rows.append(c.strip("N", xk0, 0.42, regions, y_edge=top1 - 0.42 - pitch * k))
+    # the strips draw their own gates; each sheet covers them and the gaps between
+    for g in rows[0]["g"]:
+        c.poly(g[0], rows[-1]["y"][0] - ENDCAP, g[1], top1 + ENDCAP)
+    c.li(rows[0]["c"][1][0], rows[1]["c"][1][1], rows[0]["c"][1][2])    # k2
+    c.li(rows[1]["c"][0][0], rows[2]["c"][0][1], rows[1]["c"][0][2])    # k4
     # MK1's drain on the anode: the drop at the left edge
-    y_mk1 = (left[0][1] + left[0][2]) / 2
-    c.mcon(left[0][0], y_mk1)
-    c.m1_v(left[0][0], y_mk1, L3)
-    # MKH's gate: a pad below the strip, holdn on met2 from the inverter (column 7)
-    y_s5 = strips[-1]["y"][0]
-    x_kh = xk0 - l_kh / 2
+    left = rows[0]["c"][0]
+    y_mk1 = (left[1] + left[2]) / 2
+    c.mcon(left[0], y_mk1)
+    c.m1_v(left[0], y_mk1, L3)
+    # MKH's source up to the VSS rail; its gate's pad below the strip, holdn on met2 from the
+    # inverter (column 7)
+    x_kvss = rows[2]["c"][1][0]
+    c.li(x_kvss, rows[2]["c"][1][1], Y_VSS[0] + 0.1)
+    g_kh = rows[2]["g"][2]
+    y_s5 = rows[2]["y"][0]
+    x_kh = centre(g_kh)
     y_khpad = y_s5 - 0.355
-    c.poly(x_kh - l_kh / 2, y_khpad, x_kh + l_kh / 2, y_s5 - ENDCAP)
+    c.poly(g_kh[0], y_khpad, g_kh[1], y_s5 - ENDCAP)
     c.pad(x_kh, y_khpad)
     c.mcon(x_kh, y_khpad)
     c.via(x_kh, y_khpad)
     c.box(MET2, x_kh - 0.16, y_khpad - 0.16, x_holdn + 0.16, y_khpad + 0.16)
     c.m2_v(x_holdn, y_khpad, L4)
-    # MKH's source on a p-tap strip below, joined to the rail on the right
-    y_tap = (y_khpad - 0.33 - 0.29, y_khpad - 0.33)   # 0.235 um from the pad's licon (licon.9 + psdm.5a)
-    c.tap(xk0 - l_kh - SD, y_tap[0], 11.80, y_tap[1])
-    c.li(left[5][0], sum(y_tap) / 2, left[5][2])
-    x_tie = 11.60
-    c.mcon(x_tie, sum(y_tap) / 2)
-    c.m1_v(x_tie, sum(y_tap) / 2, yc_vss)
-    # the gate sheet's arm to a pad right of the strips, then met2 up to VDD
-    x_end = strips[0]["x"][1]
+    # the sheets' arm along the top to a pad right of the top row, then met2 up to VDD
+    x_end = rows[0]["x"][1]
     x_kpad = x_end + 0.275
     c.poly(xk0 + SD, top1 + 0.08, x_kpad + 0.135, top1 + 0.23)
     c.pad(x_kpad, top1 + 0.155, li_to=top1 - 0.40, flat=True)
