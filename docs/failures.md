@@ -173,3 +173,11 @@ Each cut run through `make logic-bench` and `make flow-report` (ss_n40C_1v60 set
 ## Model table on the force-off logic (issue 12, design review V5)
 - **modelagree missed by a whole clock at ss_hot** (1.998 ns, the coarse d4w1 event 100 ps before the capture boundary, on the table remade on this logic; the other four corners 0.008 to 0.057 ns): the gated case had moved the coarse events from 140 to 174 ns, so the first came 7.5 ns after the gated event's re-arm, against 18 ns after the last fine event before; the capture boundary's dependence on the time since the last recharge (section "Model table on attempt 6's logic") moved it by more than the 0.1 ns either side that modelagree takes. Fix: COARSE_AT 186 ns, 18 ns after the gated event's latest re-arm, as before the gated case (12 ns more transistor run at each corner).
 - **The model stopped its clock with the logic's gate open** (make countrate's gated case at 30 and 50 Mc/s: 3 of 2000 held stretches without an off-recharge): it stopped the bench clock on sense == off after eight quiet edges, a rule made for the first cut's gate term sense ^ off. An avalanche and `off` rising within the half clock before the stop (photon onset 0.76 ns before `off`) met it with sense and `off` both high, while the logic's term was sense | off, open; the event then ran only when `off` fell, 300 ns later. Fix: the model stops the clock only while the logic's own gate enable (rtl/holdoff.sv's gate_en) is low, and restarts it when that rises, which changes nothing the logic sees. Found by reading the model's events for the missing off-recharges and reproduced with one photon at 299.236 ns and `off` at 300 ns.
+
+## Core redraw for stage 6 (layout/core.py)
+The core redrawn for the port `hr`, the sense block's second threshold and the switches sized for 1 pF (MQ eight fingers, MR six, their drivers larger). Each found by `signoff run signoff/core.toml --only drc,lvs` on the first drawing, and fixed in the script; the next run passed both:
+- **poly.2, and LVS "port ng lacks 1 nfet_01v8 gate, 1 pfet_01v8 gate", "port hr lacks 2 pfet_01v8 gate"**: three gate pads set 0.22 um beside their gate line, so their poly stopped 0.01 um short of it (the NOR's ng pad in the 0.29 um gap between ng's two lines, the OAI21's s2 pad, the mhs/mhh hr pad). Fix: the ng pad's poly bridges both lines; the others sit PAD_OFF (0.17 um) from the line's centre, their poly over it.
+- **LVS "the ports mr and ng are shorted"**: the poly bar joining the NOR's two outer mr fingers under the N strip ran 0.12 um below the diffusion, where the inner ng fingers' end caps reach (the same in the NAND, mr under pg). Fix: outer pairs are joined 0.21 um below the inner gates' end caps, the outer gates drawn down to the bar.
+- **li.3**: non-flat gate pads at L5 (the OAI21's en, mpd's nm) came 0.165 um from the contact li of the 2 um P strips above them, which reach lower than the old 1 and 1.5 um strips'. Fix: flat pads (li left and right); mpd's nm pad then moved 0.05 um left, clear of ng's li across the channel.
+- **li.3 and m1.2 in the NAND**: pg's pad at L4 on its first line was 0.15 um from nm's li drop to L5 and its met1 landing 0.11 um from nm's. Fix: the pad stands between pg's two lines, its poly bridging them, away from the nm drops.
+- **m1.6**: x's met1 at L2 was started at mph's drain pad, so the mcons on mp2's drain and mpr's drain were left as lone landings (x was open in LVS too). Fix: x's L2 track runs from the sense input's x contact to mu1's drain.
