@@ -180,4 +180,4 @@ The core redrawn for the port `hr`, the sense block's second threshold and the s
 - **LVS "the ports mr and ng are shorted"**: the poly bar joining the NOR's two outer mr fingers under the N strip ran 0.12 um below the diffusion, where the inner ng fingers' end caps reach (the same in the NAND, mr under pg). Fix: outer pairs are joined 0.21 um below the inner gates' end caps, the outer gates drawn down to the bar.
 - **li.3**: non-flat gate pads at L5 (the OAI21's en, mpd's nm) came 0.165 um from the contact li of the 2 um P strips above them, which reach lower than the old 1 and 1.5 um strips'. Fix: flat pads (li left and right); mpd's nm pad then moved 0.05 um left, clear of ng's li across the channel.
 - **li.3 and m1.2 in the NAND**: pg's pad at L4 on its first line was 0.15 um from nm's li drop to L5 and its met1 landing 0.11 um from nm's. Fix: the pad stands between pg's two lines, its poly bridging them, away from the nm drops.
-- **m1.6**: x's met1 at L2 was started at mph's drain pad, so the mcons on mp2's drain and mpr's drain were left as lone landings (x was open in LVS too). Fix: x's L2 track runs from the sense input's x contact to mu1's drain.
+- **m1.6**: x's met1 at L2 was started at mph's drain pad, so the mcons on mp2's drain and mpr's drain were left as lone landings. Fix: x's L2 track runs from the sense input's x contact to mu1's drain.
