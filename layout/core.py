@@ -14,9 +14,9 @@ vertical, so the Schmitt trigger's stacks share one orientation):
 
     VDD  n-tap rail, met1 .................................................................
          pg on met1 (MQ's gate, from the OAI21 in the quench predriver)
-         vp, vh on met1 in the P row, over the short strips of columns 2 to 3a
-    P    MQ x8 | guard | mp1 mp2 | guard | mp3 mpr mph mpo | mu1 mpb mu2 (L=4) mhs/mhh | mpi |
-    N    MR x6 | guard | mn1     | guard | mnf         mno | mnb mnb2 mnsw             | mni |
+         vp, vh on met1 in the P row, over the short strips of columns 2 to 4
+    P    MQ x8 | guard | mp1 mp2 | guard | mp3 mpr mph mpo | mpa | mu1 mpb mu2 (L=4) | mpi |
+    N    MR x6 | guard | mn1     | guard | mnf         mno | mna | mnb mnb2 mnsw     | mni |
          channel: five met1 levels L1..L5 (gate pads on poly, li drops)
          mrb on met1 (the sense footer mnf's gate, from the mr inverter mpi/mni)
          ng on met1 (MR's gate, from the recharge driver)
@@ -27,8 +27,8 @@ vertical, so the Schmitt trigger's stacks share one orientation):
          row's right end, its source on li up to the VSS rail
 
     (continued to the right)
-    P    mpa mpb | NOR (mpe1, mpe2) | OAI21 p | NAND p | mpd x4 | inv
-    N    mna mnb | NOR (mne1, mne2) | OAI21 n: mnn2 x4, mnn1 x4 ; mnh | NAND n | mnd x2 | inv
+    P    mhs/mhh | mpb | NOR (mpe1, mpe2) | OAI21 p | NAND p | mpd x4 | inv
+    N            | mnb | NOR (mne1, mne2) | OAI21 n: mnn2 x4, mnn1 x4 ; mnh | NAND n | mnd x2 | inv
 
 The anode. MQ (eight 2 um fingers) and MR (six) share it: each anode strip is
 the drain of two fingers, MQ's four inner strips over MR's three (MR's inner VSS
@@ -44,26 +44,30 @@ columns on both sides (p-taps by mn1, n-taps by mp1 and mp2), joined to the rail
 The re-arm reset (mr high: x pulled high, mn1 cut from VSS) adds mpr on x, the
 footer mnf right of the sense input's right tap column (mn1's two sources, xs,
 joined to mnf's drain by a met1 jumper over the strip at -0.75 um) and the mr
-inverter after the second threshold's block (the x poly bar at L2 ends at mpo's
+inverter after the second threshold's bias (the x poly bar at L2 ends at mpo's
 gate, so nothing with another gate net stands between mp3 and mpo). mrb reaches
 mpr's gate on met1 at L5 and mnf's gate pad below the N row on met1 at Y_MRB; mr
 comes in at L3 from the NOR and the NAND to the inverter's gate.
 
+The sense buffer's first stage mpa/mna stands right after mpo/mno, so that sense's
+met1 (L4) is as short as before; sb goes on at L4 over the bias and mpi to mpb.
+
 The second threshold (stage 6: port `hr`, high for SPADs of high series
-resistance), column 3a right of mpo/mno, none of it on the anode:
+resistance), columns 3a (after mpa/mna) and 4a, none of it on the anode:
 - the bias's PMOS, gate gb and L=4: three strips under one poly sheet, their
   signal contacts on the left, VDD on the right: mu1 at the bottom (its drain on
   x: li down to x's met1 at L2, which now runs from the sense input past mph's
-  drain to here), the diode mpb in the middle (its gb contact 0.34 um further
+  drain, over mpo and mpa, to here: 3.6 um more of x's track), the diode mpb in the middle (its gb contact 0.34 um further
   left, so that gb's li passes beside x's) and mu2 at the top (vh; W=0.84 drawn
   as one strip: the schematic's nf=2 fingers are parallel, and LVS merges them);
 - the bias's NMOS under the sheet, one strip: gb | mnb (L=1) | nb2 | mnb2 (L=1) |
   nb | mnsw (hr) | VSS. mnb's gate rises into the P sheet (gb is all poly and li:
   one pad at L1 on that poly, li to the diodes' drain); mnb2's diode pad at L1;
 - mhs (vp, mp1's source) and mhh (vh, mph's source), W=3 each as two 1.5 um
-  fingers on one strip of four hr gates, joined under the P row. vp and vh run on
-  met1 in the P row (Y_VP, Y_VH) above the short strips from mp1 and mph;
-- `hr` is on met1 at L3 between the mhs/mhh pad and mnsw's, labelled there.
+  fingers on one strip of four hr gates, joined under the P row, after the mr
+  inverter. vp and vh run on met1 in the P row (Y_VP, Y_VH) above the short
+  strips from mp1 and mph (vh also to mu2);
+- `hr` is on met1 at L1 between mnsw's pad and the mhs/mhh pad, labelled there.
 
 The larger switches' drivers (stage 6), each a strip of fingers with their gates
 joined by short poly bars and crossing the channel as lines:
@@ -493,12 +497,27 @@ def draw() -> Core:
     c.li(x_vh, mph["c"][1][2] - 0.01, Y_VH + 0.085)
     c.mcon(x_vh, Y_VH)
 
-    # ---- column 3a: the second threshold (hr high), right of mpo/mno ----------------
+    # ---- column 3+: the sense buffer's first stage mpa/mna, next to mpo/mno ------------
+    x4 = end(mpo) + GAP
+    mpa = c.strip("P", x4, 1.0, [("c", "VDD"), ("g", "sense", 0.15), ("c", "sb")])
+    mna = c.strip("N", x4, 0.5, [("c", "VSS"), ("g", "sense", 0.15), ("c", "sb")])
+    to_vdd(mpa["c"][0])
+    to_vss(mna["c"][0])
+    line(mpa["g"][0], mna["g"][0])
+    through(mpa["c"][1], mna["c"][1])
+    x_sense_pad = centre(mpa["g"][0]) - PAD_OFF
+    c.pad(x_sense_pad, L4)
+    c.mcon(x_sense_pad, L4)
+    c.box(MET1, x_mph_pad - 0.145, L4 - W1 / 2, x_sense_pad + 0.115, L4 + W1 / 2)   # ends trimmed: sb's
+    x_sb = mpa["c"][1][0]                                               # sb on to mpb at L4
+    c.mcon(x_sb, L4)
+
+    # ---- column 3a: the second threshold (hr high), right of mpa/mna ----------------
     # The bias's PMOS (gate gb, L=4) first, next to x: three strips under one poly sheet, their
     # signal contacts on the left, VDD on the right. Bottom mu1 (x, down to the bar at L2),
     # middle the diode mpb (gb, its contact set 0.34 um further out, so that gb's li passes
     # beside x's), top mu2 (vh, on its track).
-    xg = end(mpo) + GAP
+    xg = end(mpa) + GAP
     mpbs = c.strip("P", xg, MU_W, [("c", "gb"), ("u", 0.34), ("g", "gb", GB_L), ("c", "VDD")],
                    y_edge=Y_PB + MU_W + GAP)
     x_sheet = xg + SD + 0.34
@@ -531,35 +550,14 @@ def draw() -> Core:
     c.pad(x_nb2pad, L1, flat=True)
     up(nbs["c"][1], L1)
     c.li_h(L1, nbs["c"][1][0], x_nb2pad)
-    g_sw = nbs["g"][2]                                                  # mnsw: hr at L3
-    gate_up(g_sw, L3)
+    g_sw = nbs["g"][2]                                                  # mnsw: hr at L1
+    gate_up(g_sw, L1)
     x_hr_pad2 = centre(g_sw)
-    c.pad(x_hr_pad2, L3)
-    c.mcon(x_hr_pad2, L3)
-    # mhs (vp) and mhh (vh): one strip of four hr fingers, joined under the P row, hr's pad at L3
-    xh = max(end(mu1), end(mpbs), end(mu2)) + GAP
-    mhx = c.strip("P", xh, MHX_W, [("c", "VDD"), ("g", "hr", 0.15), ("c", "vh"), ("g", "hr", 0.15), ("c", "VDD"),
-                                    ("g", "hr", 0.15), ("c", "vp"), ("g", "hr", 0.15), ("c", "VDD")])
-    for k in (0, 2, 4):
-        to_vdd(mhx["c"][k])
-    bar_below_p(mhx["g"][0], mhx["g"][3])
-    x_hr_pad = centre(mhx["g"][0]) + PAD_OFF
-    c.poly(mhx["g"][0][0], L3 - 0.165, mhx["g"][0][1], Y_PB - 0.12)
-    c.pad(x_hr_pad, L3)
-    c.mcon(x_hr_pad, L3)
-    c.m1_h(L3, x_hr_pad2, x_hr_pad)
-    x_hr_label = (x_hr_pad + x_hr_pad2) / 2
-    x_vh2 = mhx["c"][1][0]
-    c.li(x_vh2, mhx["c"][1][2] - 0.01, Y_VH + 0.085)
-    c.mcon(x_vh2, Y_VH)
-    c.m1_h(Y_VH, x_vh, x_vh2)                                           # vh: mph, mu2, mhh
-    x_vp2 = mhx["c"][3][0]
-    c.li(x_vp2, mhx["c"][3][2] - 0.01, Y_VP + 0.085)
-    c.mcon(x_vp2, Y_VP)
-    c.m1_h(Y_VP, x_vp, x_vp2)                                           # vp: mp1, mhs
+    c.pad(x_hr_pad2, L1)
+    c.mcon(x_hr_pad2, L1)
 
-    # ---- column 3b: the mr inverter mpi/mni (mrb = not mr), drain on the left ----
-    xi = max(end(mhx), end(nbs)) + GAP
+    # ---- column 3b: the mr inverter mpi/mni (mrb = not mr), drain on the left (after the bias)
+    xi = max(end(mu1), end(mpbs), end(mu2), end(nbs)) + GAP
     mpi = c.strip("P", xi, 1.0, [("c", "mrb"), ("g", "mr", 0.15), ("c", "VDD")])
     mni = c.strip("N", xi, 1.0, [("c", "mrb"), ("g", "mr", 0.15), ("c", "VSS")])
     to_vdd(mpi["c"][1])
@@ -576,31 +574,45 @@ def draw() -> Core:
     c.pad(x_mr_pad0, L3)
     c.mcon(x_mr_pad0, L3)
 
-    # ---- column 4: the sense buffer, mpa/mna then mpb/mnb (two fingers of p) -------
-    x4 = xi + 1.0
-    mpa = c.strip("P", x4, 1.0, [("c", "VDD"), ("g", "sense", 0.15), ("c", "sb")])
-    mna = c.strip("N", x4, 0.5, [("c", "VSS"), ("g", "sense", 0.15), ("c", "sb")])
-    mpb = c.strip("P", x4 + 1.0, MPB_W, [("c", "VDD"), ("g", "sb", MPB_L), ("c", "s2"), ("g", "sb", MPB_L), ("c", "VDD")])
+    # ---- column 4a: mhs (vp) and mhh (vh), the hr-low headers: one strip of four hr fingers,
+    # joined under the P row, hr's pad at L1 (hr on met1 at L1 from mnsw under the bias)
+    xh = end(mpi) + GAP
+    mhx = c.strip("P", xh, MHX_W, [("c", "VDD"), ("g", "hr", 0.15), ("c", "vh"), ("g", "hr", 0.15), ("c", "VDD"),
+                                    ("g", "hr", 0.15), ("c", "vp"), ("g", "hr", 0.15), ("c", "VDD")])
+    for k in (0, 2, 4):
+        to_vdd(mhx["c"][k])
+    bar_below_p(mhx["g"][0], mhx["g"][3])
+    x_hr_pad = centre(mhx["g"][0]) - PAD_OFF
+    c.poly(mhx["g"][0][0], L1 - 0.165, mhx["g"][0][1], Y_PB - 0.12)
+    c.pad(x_hr_pad, L1)
+    c.mcon(x_hr_pad, L1)
+    c.m1_h(L1, x_hr_pad2, x_hr_pad)
+    x_hr_label = (x_hr_pad + x_hr_pad2) / 2
+    x_vh2 = mhx["c"][1][0]
+    c.li(x_vh2, mhx["c"][1][2] - 0.01, Y_VH + 0.085)
+    c.mcon(x_vh2, Y_VH)
+    c.m1_h(Y_VH, x_vh, x_vh2)                                           # vh: mph, mu2, mhh
+    x_vp2 = mhx["c"][3][0]
+    c.li(x_vp2, mhx["c"][3][2] - 0.01, Y_VP + 0.085)
+    c.mcon(x_vp2, Y_VP)
+    c.m1_h(Y_VP, x_vp, x_vp2)                                           # vp: mp1, mhs
+
+    # ---- column 4b: the sense buffer's second stage mpb (two fingers) over mnb ----------
+    mpb = c.strip("P", end(mhx) + GAP, MPB_W, [("c", "VDD"), ("g", "sb", MPB_L), ("c", "s2"), ("g", "sb", MPB_L),
+                                                ("c", "VDD")])
     # mnb's gate centred under mpb's first; its drain strip wider so that its contact stands under mpb's
     x_mnb = centre(mpb["g"][0]) - 0.075 - SD
     mnb = c.strip("N", x_mnb, MNB_W, [("c", "VSS"), ("g", "sb", 0.15), ("c", "s2", 2 * (mpb["c"][1][0] - x_mnb - SD - 0.15))])
-    to_vdd(mpa["c"][0])
-    to_vss(mna["c"][0])
-    line(mpa["g"][0], mna["g"][0])
-    through(mpa["c"][1], mna["c"][1])
     to_vdd(mpb["c"][0])
     to_vdd(mpb["c"][2])
     to_vss(mnb["c"][0])
     line(mpb["g"][0], mnb["g"][0])
     bar_below_p(mpb["g"][0], mpb["g"][1])
     through(mpb["c"][1], mnb["c"][1])                                   # s2
-    x_sense_pad = centre(mpa["g"][0]) - PAD_OFF
-    c.pad(x_sense_pad, L4)
-    c.mcon(x_sense_pad, L4)
-    c.m1_h(L4, x_mph_pad, x_sense_pad)
     x_sb_pad = centre(mpb["g"][0]) - PAD_OFF - 0.025
-    c.pad(x_sb_pad, L3)
-    c.li_h(L3, mpa["c"][1][0], x_sb_pad)
+    c.pad(x_sb_pad, L4)
+    c.mcon(x_sb_pad, L4)
+    c.box(MET1, x_sb - 0.115, L4 - W1 / 2, x_sb_pad + 0.145, L4 + W1 / 2)  # sb: over the bias, mpi, mhs/mhh
     x_s2 = mpb["c"][1][0]
     c.mcon(x_s2, L2)
 
@@ -852,7 +864,7 @@ def draw() -> Core:
     c.label("mr", (x_mr_pad + x_mr_pad2) / 2, L3)
     c.label("ng", (x_anode + x_ng) / 2, Y_NG)
     c.label("hold", (x_hold_pad + x_hold_pad2) / 2, L2)
-    c.label("hr", x_hr_label, L3)
+    c.label("hr", x_hr_label, L1)
     c.label("VDD", 3.00, yc_vdd)
     c.label("VSS", 3.00, yc_vss)
 
