@@ -56,7 +56,10 @@ def main(argv: list[str]) -> int:
     view.max_hier()
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 1000, 770)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    width = 1600                                # the stage 6 core is some 3.3 times wider than high
+    height = round(width * box.height() / box.width() * 1.08) + 40
+    view.save_image(str(png), width, height)
     print(f"{png}: {png.stat().st_size // 1024} kB")
     return 0
 
