@@ -136,8 +136,11 @@ Y_VH, Y_VP = 3.83, 4.23                             # vh and vp, met1 in the P r
 GAP = 0.27                                          # diffusion to diffusion (difftap.3)
 
 # --- sizes drawn: W of one finger (the strip's height), L, fingers (nf) ----------------
-# Each is the schematic's device (cells/*.spice); a W, L or even finger count here is the
-# whole edit for MQ, MR and the strips drawn in a loop (MQ, MR, the OAI21's n side, mpd).
+# Each is the schematic's device (cells/*.spice). A W or L here is the whole edit; so is a
+# finger count for the strips drawn in a loop: MQ and MR (even counts, MR's anode strips no
+# more than MQ's), the OAI21's n side (OAIN_NF) and en's p fingers (MPN2_NF), mpd (even).
+# The NOR, the NAND, mpb/mnb, mnd, mhs/mhh and the bias keep their finger counts in their
+# strips' patterns. (MQ 10 x 1.8 um at L=0.18, MR 4, OAIN_NF 2 and mpd 2 drew DRC-clean.)
 MQ_W, MQ_L, MQ_NF = 2.0, 0.20, 8        # quench Xmq W=16 nf=8 (anode on the inner strips)
 MR_W, MR_L, MR_NF = 2.0, 0.15, 6        # recharge Xmr W=12 nf=6 (its anode strips under MQ's)
 MPB_W, MPB_L = 2.0, 0.20                # quench Xmpb W=4 nf=2 (two fingers)
@@ -653,20 +656,22 @@ def draw() -> Core:
     # N: en's four fingers and s2's four on one strip (nn shared between them, pg on s2's two
     # inner strips), hold's finger on its own 1.5 um strip. P: en's three fingers in parallel,
     # then s2 and hold in series (ph uncontacted, long enough to set hold's gate over hold's n).
-    x5b = end(norp) + GAP
     oai_regions = [("c", "nn")]
     for k in range(OAIN_NF):
         oai_regions += [("g", "en", 0.15), ("c", "VSS" if k % 2 == 0 else "nn")]
     for k in range(OAIN_NF):
         oai_regions += [("g", "s2", 0.15), ("c", "pg" if k % 2 == 0 else "nn")]
-    oain = c.strip("N", x5b, OAIN_W, oai_regions)
-    mnh = c.strip("N", end(oain) + GAP, MNH_W, [("c", "nn"), ("g", "hold", 0.15), ("c", "pg")])
-    g_s2n = oain["g"][-1]
-    w_ph = mnh["g"][0][0] - g_s2n[1]
     p_regions = [("c", "VDD")]
     for k in range(MPN2_NF):
         p_regions += [("g", "en", MPN2_L), ("c", "pg" if k % 2 == 0 else "VDD")]
     w_p = sum(r[2] if r[0] == "g" else SD for r in p_regions)
+    to_s2 = SD + (2 * OAIN_NF - 1) * (0.15 + SD)                       # N's start to its last s2 gate
+    x5b = end(norp) + GAP + max(0.0, w_p - to_s2)                       # P's en part must clear the NOR
+    oain = c.strip("N", x5b, OAIN_W, oai_regions)
+    mnh = c.strip("N", end(oain) + GAP, MNH_W, [("c", "nn"), ("g", "hold", 0.15), ("c", "pg")])
+    g_s2n = oain["g"][-1]
+    w_ph = mnh["g"][0][0] - g_s2n[1]
+    assert abs(g_s2n[0] - x5b - to_s2) < 1e-6
     oaip = c.strip("P", g_s2n[0] - w_p, OAIP_W, p_regions + [("g", "s2", 0.15), ("u", w_ph), ("g", "hold", 0.15),
                                                               ("c", "VDD")])
     for t in oain["c"]:
@@ -682,7 +687,7 @@ def draw() -> Core:
     gp_hold = [g for g in oaip["g"] if g[2] == "hold"][0]
     bar_below_n(oain, g_en[0], g_en[-1])                                # en's n fingers
     bar_above_n(g_s2[0], g_s2[-1])                                      # s2's n fingers
-    c.poly(g_en[-1][0], Y_PB - 0.29, gp_en[-1][1], Y_PB - 0.12)         # en's p fingers, and down to n
+    c.poly(min(g_en[-1][0], gp_en[0][0]), Y_PB - 0.29, gp_en[-1][1], Y_PB - 0.12)  # en's p fingers, down to n
     c.poly(g_en[-1][0], -0.05, g_en[-1][1], Y_PB - 0.2)
     line(gp_s2, g_s2[-1])
     line(gp_hold, mnh["g"][0])
