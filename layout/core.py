@@ -57,9 +57,10 @@ resistance), columns 3a (after mpa/mna) and 4a, none of it on the anode:
 - the bias's PMOS, gate gb and L=4: three strips under one poly sheet, their
   signal contacts on the left, VDD on the right: mu1 at the bottom (its drain on
   x: li down to x's met1 at L2, which now runs from the sense input past mph's
-  drain, over mpo and mpa, to here: 3.6 um more of x's track), the diode mpb in the middle (its gb contact 0.34 um further
-  left, so that gb's li passes beside x's) and mu2 at the top (vh; W=0.84 drawn
-  as one strip: the schematic's nf=2 fingers are parallel, and LVS merges them);
+  drain, over mpo and mpa, to here: 3.6 um more of x's track), the diode mpb in
+  the middle (its gb contact 0.34 um further left, so that gb's li passes beside
+  x's) and mu2 at the top (vh; W=0.84 drawn as one strip: the schematic's nf=2
+  fingers are parallel, and LVS merges them);
 - the bias's NMOS under the sheet, one strip: gb | mnb (L=1) | nb2 | mnb2 (L=1) |
   nb | mnsw (hr) | VSS. mnb's gate rises into the P sheet (gb is all poly and li:
   one pad at L1 on that poly, li to the diodes' drain); mnb2's diode pad at L1;
@@ -83,8 +84,9 @@ joined by short poly bars and crossing the channel as lines:
   the last p pg strip stands over an n one (li across, to pg's L4 route);
 - NAND (nm): two fingers each, P VDD | mr | nm | pg | VDD | pg | nm | mr | VDD over
   N nm | mr | n1 | pg | VSS | pg | n1 | mr | nm (n1 and nm joined by jumpers);
-- the ng driver: mpd four fingers (L=0.2) over mnd two, ng's first strips joined
-  by li across the channel and down to ng's route under the N row.
+- the ng driver: mpd four fingers (L=0.2) over mnd two (its ng strip widened to
+  mpd's pitch): mpd's first ng strip and mnd's joined by li across the channel and
+  down to ng's route under the N row, its second ng strip down to ng's L1 route.
 
 The force-off port `hold` comes in on met1 at L2 (labelled between the OAI21 and
 the inverter): it gates the OAI21's hold fingers and the inverter at the cell's
