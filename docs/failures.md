@@ -180,3 +180,11 @@ The channel's architecture, section "SPADs of the Delft thesis's kind, and the r
 - **MQ at L=0.18 and 16 um leaked 11 nA at ff_hot**: keeper ratio 14.7 (13.1 at the worst of 30 samples; bar 10). Fix: L=0.2, 0.59 nA (ratio 273) for 0.04-0.08 ns more quench at 1 pF; the keeper is unchanged.
 - **The widened pull-ups leaked at L=0.15**: blockhold's armed blocks drew 717 nA at ff_hot (403 nA with the 250 fF sizes), mostly the 4 um sense-buffer p (s2 low while armed) and the 8 um ng driver p (ng low); held off, the 6 um p of en on pg (pg low) drew 365 nA (334 before). Fix: those three at L=0.2: 163 nA armed, 96 nA held, for +0.06 ns on mr -> ng at ss_cold (0.335 ns, budget 0.6).
 - **The loop deck's own V_TH+ measure was wrong**: a DC sweep up of a second, reference sense (to set the `hr` stand-in's offset in the deck) read 0.58 V at ss_hot (blocksense's 1 us ramps: 0.732 V), and 0.457 V at tt when `mr` started high; under signoff's ngspice compatibility mode the sweep restarted points with gmin stepping and the trigger took its high branch inside the hysteresis band. A `.if` on the mode parameter broke the kit's model parameters. Fix: the offset from a table of blocksense's V_TH+ per corner (told by vdd and the temperature in a B-source), one source for both modes.
+
+## Core redraw for stage 6 (layout/core.py)
+The core redrawn for the port `hr`, the sense block's second threshold and the switches sized for 1 pF (MQ eight fingers, MR six, their drivers larger). Each found by `signoff run signoff/core.toml --only drc,lvs` on the first drawing, and fixed in the script; the next run passed both:
+- **poly.2, and LVS "port ng lacks 1 nfet_01v8 gate, 1 pfet_01v8 gate", "port hr lacks 2 pfet_01v8 gate"**: three gate pads set 0.22 um beside their gate line, so their poly stopped 0.01 um short of it (the NOR's ng pad in the 0.29 um gap between ng's two lines, the OAI21's s2 pad, the mhs/mhh hr pad). Fix: the ng pad's poly bridges both lines; the others sit PAD_OFF (0.17 um) from the line's centre, their poly over it.
+- **LVS "the ports mr and ng are shorted"**: the poly bar joining the NOR's two outer mr fingers under the N strip ran 0.12 um below the diffusion, where the inner ng fingers' end caps reach (the same in the NAND, mr under pg). Fix: outer pairs are joined 0.21 um below the inner gates' end caps, the outer gates drawn down to the bar.
+- **li.3**: non-flat gate pads at L5 (the OAI21's en, mpd's nm) came 0.165 um from the contact li of the 2 um P strips above them, which reach lower than the old 1 and 1.5 um strips'. Fix: flat pads (li left and right); mpd's nm pad then moved 0.05 um left, clear of ng's li across the channel.
+- **li.3 and m1.2 in the NAND**: pg's pad at L4 on its first line was 0.15 um from nm's li drop to L5 and its met1 landing 0.11 um from nm's. Fix: the pad stands between pg's two lines, its poly bridging them, away from the nm drops.
+- **m1.6**: x's met1 at L2 was started at mph's drain pad, so the mcons on mp2's drain and mpr's drain were left as lone landings. Fix: x's L2 track runs from the sense input's x contact to mu1's drain.
