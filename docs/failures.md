@@ -173,3 +173,14 @@ Each cut run through `make logic-bench` and `make flow-report` (ss_n40C_1v60 set
 ## Model table on the force-off logic (issue 12, design review V5)
 - **modelagree missed by a whole clock at ss_hot** (1.998 ns, the coarse d4w1 event 100 ps before the capture boundary, on the table remade on this logic; the other four corners 0.008 to 0.057 ns): the gated case had moved the coarse events from 140 to 174 ns, so the first came 7.5 ns after the gated event's re-arm, against 18 ns after the last fine event before; the capture boundary's dependence on the time since the last recharge (section "Model table on attempt 6's logic") moved it by more than the 0.1 ns either side that modelagree takes. Fix: COARSE_AT 186 ns, 18 ns after the gated event's latest re-arm, as before the gated case (12 ns more transistor run at each corner).
 - **The model stopped its clock with the logic's gate open** (make countrate's gated case at 30 and 50 Mc/s: 3 of 2000 held stretches without an off-recharge): it stopped the bench clock on sense == off after eight quiet edges, a rule made for the first cut's gate term sense ^ off. An avalanche and `off` rising within the half clock before the stop (photon onset 0.76 ns before `off`) met it with sense and `off` both high, while the logic's term was sense | off, open; the event then ran only when `off` fell, 300 ns later. Fix: the model stops the clock only while the logic's own gate enable (rtl/holdoff.sv's gate_en) is low, and restarts it when that rises, which changes nothing the logic sees. Found by reading the model's events for the missing off-recharges and reproduced with one photon at 299.236 ns and `off` at 300 ns.
+
+## Second sense threshold `hr` (stage 6)
+cells/sense.spice gets the port `hr` (the channel's architecture, section "SPADs of the Delft thesis's kind, and the row driver drawn (stage 6)"; design review T3). Each failure below was met in scratch decks at the five corners (the DC sweep or the slow ramp of blocksense's runs), or in `signoff sim signoff/channel.toml blocksense`:
+- **One PMOS diode over one NMOS diode as the hr bias** (a mirror into x's pull-up): both sat in moderate inversion, 20-34 nA at ss_cold to 450-620 nA at ff_hot, so V_TH+ stayed at 0.50-0.51 V at ss_cold and the static current with hr high passed 0.6 uA at ff_hot. Fix: two NMOS diodes under the PMOS diode: each of the three sits in weak inversion, 0.11 nA at ss_cold to 62 nA at ff_hot, which follows mn1's current at a fixed gate voltage (V_TH+ 0.36-0.43 V at the five corners).
+- **A mirror ratio by width** (diode 2 um, legs 0.42 um, both L=8) gave legs carrying more than the diode: the 0.42 um devices are another bin (narrow-width threshold). Fix: every mirror device 0.42 um wide, the ratio by count (mu2 two fingers).
+- **pfet_01v8 at L=20 um stops the run at ss** ("Fatal: Pclm is not positive", BSIM parameter check, L 8-20 um bin). Fix: L=4 for the mirror.
+- **The hr pull-up into the headed node of the hr-low pull-ups gave no hysteresis**: with mph's and the stack's sources on one node, the current that mph stopped when sense rose still reached x through mp1 and mp2 (anode ~0.4 V, both on). Fix: mph gets its own node vh and header (mhh); mu2 feeds vh, so it reaches x only through mph; mu1 feeds x directly (V_TH- with hr high).
+- **A sense-gated switch on x for the hr leg lengthened the hr-low delay by 18 ps** (its source node hung on x while sense is low; 0.285 ns at ss_hot against 0.262 before): with the headers and mu1 it came to 0.292 ns at ss_hot, 8 ps under the budget. Fix: the vh arrangement above (no switch): 0.269 ns at ss_hot, 0.270 at ss_cold, 0.292 at the worst of 30 samples at ss_cold.
+- **vth_minus_hr read on the up-ramp in 2 of 30 samples at ff_hot** (hysteresis_hr -0.7 and -0.3 mV; `signoff sim signoff/channel.toml blocksense --corner ff_hot --samples 30`): sense crossed VDD/2 downwards just after its rise on the 4 ms ramp, and `fall=1` took that crossing. The same decks rerun by hand gave no such crossing (V_TH- 0.378 and 0.374 V) and a V_TH+ up to 10 mV apart: near the trip x's net current is a few nA, and the run is not repeatable to that level. Fix in part: vth_minus_hr is read on the down-ramp only (td = the ramp's length; 0.348-0.381 V over the 30 samples), and sense_glitch_hr (1 for a fall on the up-ramp) shows such a crossing. Still open: the rerun under signoff flags the same two samples (6 and 11: sense falls back some 2 us after its rise, anode 0.422 and 0.408 V, then rises again), so under signoff's own run it repeats; whether the trip's regeneration at ff_hot is that weak (mu2's 100 nA cut by mph against mhh's ~20 nA of leakage into vh) or the run is numerical was not settled.
+- **The Delft stand-in's latch flag ran away on the 4 ms ramp**: a 1 mA source with no limit charged the flag's 10 fF to megavolts once the anode, left floating after the cut, drifted back below the cut level (14 Newton iterations a point, 50 s a run); a hard stop at 1 V instead made ngspice step at the edge for over 10 minutes. Fix: the flag charges by 0.1*(1 - v) A into 1 pF (10 ps to 1 V, held there): 22 s a run.
+- **Open, not fixed: with hr high the Delft SPAD is sensed slowly at the slow corners.** The stand-in (rbrk 5.65 kohm, 200 fF) stops itself 0.89 ns after its start at an anode of 0.638 V; sense then takes 17 ns at ss_cold (11.9-36 ns over 30 samples), 4.5 ns at tt, 3.7 ns at ss_hot and sf_cold, 1.8 ns at ff_hot. Cause: at 0.63 V mn1 gives only ~0.4 uA at ss_cold, against some 9 fF on x (mp3's and mpo's gates, mn1's drain). No pull-up size buys it; a faster sense in that mode needs more input current at 0.63 V (a wider or lower-threshold input device, which the anode's budget and the project's device set rule out here) or a smaller node x.

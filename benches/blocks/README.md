@@ -28,7 +28,7 @@ budgets of the channel's architecture, section "Blocks, ports, budgets" (below).
 
 | bench (deck) | block | figures | budget |
 |---|---|---|---|
-| blocksense (sense.cir) | cells/sense.spice | vth_plus, vth_minus, hysteresis (1 us ramps); delay_ns (anode through V_TH+ -> sense at VDD/2, stand-in avalanche into 200 fF, 5 fF on sense); cin0_ff, cin1_ff (anode at 0 V, VDD), cin_ramp_ff (charge over the ramp / VDD); i_static0_na, i_static1_na (anode at 0 V, VDD); i_mph_ua (mph's current at the V_TH+ trip); sense_rise_ps (10-90 %, 5 fF); fall_delay_ns (anode driven VDD -> 0 in 50 ps: through V_TH- -> sense at VDD/2), x_up_ns (anode at 0.1 V -> x at VDD/2), all with `mr` low; the re-arm reset: reset_ns (`mr` at VDD/2 -> sense at VDD/2 with the anode held at VDD), sense_in_mr_max_v (sense from 0.5 ns into `mr` to its end), x_after_v, sense_after_v (the low state after `mr`) | V_TH+ 0.55-0.85 V; V_TH- >= 0.25 V; hysteresis >= 0.2 V; delay <= 0.3 ns; Cin <= 10 fF; no static current |
+| blocksense (sense.cir) | cells/sense.spice | with `hr` low (runs 1-4): vth_plus, vth_minus, hysteresis (1 us ramps); delay_ns (anode through V_TH+ -> sense at VDD/2, stand-in avalanche into 200 fF, 5 fF on sense); cin0_ff, cin1_ff (anode at 0 V, VDD), cin_ramp_ff (charge over the ramp / VDD); i_static0_na, i_static1_na (anode at 0 V, VDD); i_mph_ua (mph's current at the V_TH+ trip); sense_rise_ps (10-90 %, 5 fF); fall_delay_ns (anode driven VDD -> 0 in 50 ps: through V_TH- -> sense at VDD/2), x_up_ns (anode at 0.1 V -> x at VDD/2), all with `mr` low; the re-arm reset: reset_ns (`mr` at VDD/2 -> sense at VDD/2 with the anode held at VDD), sense_in_mr_max_v (sense from 0.5 ns into `mr` to its end), x_after_v, sense_after_v (the low state after `mr`). With `hr` high (runs 5-7, `_hr`): vth_plus_hr, vth_minus_hr, hysteresis_hr (4 ms ramps: x's pull-up is 0.07-0.5 nA at ss_cold), i_up_hr_na, i_lo_hr_na (mn1's current as x falls, rises through VDD/2: the pull-up), cin_ramp_hr_ff, cin0_hr_ff, cin1_hr_ff; delay_hr_ns (anode through vth_plus_hr -> sense at VDD/2) with a stand-in of the Delft thesis's SPAD (Mita current, rbrk 5.65 kohm, into 200 fF, cut off below 100 uA): sense_hr_ns (avalanche start -> sense), anode_at_sense_hr_v, cut_hr_ns and anode_cut_hr_v (when and where it stopped itself); reset_hr_ns, sense_in_mr_max_hr_v, x_after_hr_v, sense_after_hr_v, x_end_hr_v, sense_end_hr_v (run 4's reset, and 55 ns after `mr`); i_static0_hr_na, i_static1_hr_na (anode at 0 V, VDD), ib_hr_na (the bias branch's share) | `hr` low: V_TH+ 0.55-0.85 V; V_TH- >= 0.25 V; hysteresis >= 0.2 V; delay <= 0.3 ns; Cin <= 10 fF; no static current. `hr` high: V_TH+ <= 0.52 V; V_TH- >= 0.2 V; `mr` resets the trigger; static current well under 1 uA at ff_hot; Cin as with `hr` low |
 | blockquench (quench.cir) | cells/quench.spice (+ recharge as load) | sense_to_pg_ns, sense_off_pg_ns, pg_fall_ps; mr_to_pg_ns (interlock), ng_to_pg_ns, ng_hold_ok (1: pg held high while ng is high, falls only once ng is low); mq_time_ns (MQ takes 250 fF + recharge from 1.0 to 1.2 V); c_mq0_ff, c_mq1_ff (MQ's drain, anode at 0 V, 1 V); leak_mq_na; cin_sense0_ff, cin_sense1_ff (load on sense); c_pg_off_ff, c_pg_on_ff (pg's load: MQ's gate and the NAND's drains) | sense -> pg <= 0.5 ns; MQ 1.0 -> 1.2 V <= 0.3 ns; drain <= 20 fF; MQ off while mr, on again only once ng is low |
 | blockrecharge (recharge.cir) | cells/recharge.spice (+ quench for pg) | mr_to_ng_ns (incl. interlock), mr_to_pg_ns (its interlock part), ng_rise_ps, mr_time_ns (ng at VDD/2 -> 250 fF anode at 0.12 V), mr_to_a012_ns, ng_fall_ns, ng_max_pglow (ng while pg is held low); c_rech_ff, c_rech_1g_ff (MR's drain and the keeper at 10 MHz, 1 GHz); c_ng_off_ff, c_ng_on_ff (ng's load: MR's gate and the driver's drains); ik_vdd_ua, ik_01_ua (keeper, anode at VDD, 0.1 V); leak_mq_na; keeper_ratio (ik_01 / leak_mq) | mr -> ng <= 0.6 ns; MR 250 fF VDD -> 0.12 V <= 0.6 ns; keeper >= 10x MQ's leakage at ff_hot; keeper <= 2 uA |
 | blockrowdrv (rowdrv.cir) | cells/rowdrv.spice | rise_ns, fall_ns (10-90 % into crow, 300 fF), tpd_r_ns, tpd_f_ns; energy_pj (one rise and one fall from VDD, with the row's CV^2), cv2_pj; cin_dead0_ff, cin_dead1_ff; leak_na | 10-90 % <= 0.5 ns; <= 1.3 pJ an event at tt, <= 1.5 pJ at ff_hot |
