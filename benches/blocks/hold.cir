@@ -56,12 +56,12 @@ Xr3 z one ng3 z a3 VDD VSS recharge
 * 3: the three blocks held off (hold high, mr low), own supply; and armed
 *    (hold low), own supply, the anode started at 0 V
 Vdd4 vdd4 0 {vdd}
-Xs4 a4 s4 z vdd4 VSS sense
+Xs4 a4 s4 z 0 vdd4 VSS sense
 Xq4 s4 z ng4 one pg4 a4 vdd4 VSS quench
 Xr4 z pg4 ng4 one a4 vdd4 VSS recharge
 Ca4 a4 0 250f
 Vdd5 vdd5 0 {vdd}
-Xs5 a5 s5 z vdd5 VSS sense
+Xs5 a5 s5 z 0 vdd5 VSS sense
 Xq5 s5 z ng5 z pg5 a5 vdd5 VSS quench
 Xr5 z pg5 ng5 z a5 vdd5 VSS recharge
 Ca5 a5 0 250f

@@ -71,7 +71,7 @@ Vmr mr 0 PWL(0 0 0.2n 0 0.25n {vdd} 2.2n {vdd} 2.25n 0 14n 0 14.05n {vdd} 16n {v
 .param vth_tt = 0.758 vth_ssc = 0.787 vth_ssh = 0.732 vth_ffh = 0.737 vth_sfc = 0.747
 Bsb sx 0 V = v(anode) + {hrs}*(({vdd} < 1.7 ? (temper < 30 ? {vth_ssc} : {vth_ssh}) : ({vdd} > 1.9 ? (temper < 30 ? {vth_sfc} : {vth_ffh}) : {vth_tt})) - {vth_hr})
 Cfe anode 0 7.5f
-Xs sx sense mr VDD VSS sense
+Xs sx sense mr 0 VDD VSS sense
 Xq sense mr ng VSS pg anode VDD VSS quench
 Xr mr pg ng VSS anode VDD VSS recharge
 * logic input on sense (a kit gate, ~2 fF)

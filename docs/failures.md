@@ -188,3 +188,14 @@ The core redrawn for the port `hr`, the sense block's second threshold and the s
 - **li.3**: non-flat gate pads at L5 (the OAI21's en, mpd's nm) came 0.165 um from the contact li of the 2 um P strips above them, which reach lower than the old 1 and 1.5 um strips'. Fix: flat pads (li left and right); mpd's nm pad then moved 0.05 um left, clear of ng's li across the channel.
 - **li.3 and m1.2 in the NAND**: pg's pad at L4 on its first line was 0.15 um from nm's li drop to L5 and its met1 landing 0.11 um from nm's. Fix: the pad stands between pg's two lines, its poly bridging them, away from the nm drops.
 - **m1.6**: x's met1 at L2 was started at mph's drain pad, so the mcons on mp2's drain and mpr's drain were left as lone landings. Fix: x's L2 track runs from the sense input's x contact to mu1's drain.
+
+## Second sense threshold `hr` (stage 6)
+cells/sense.spice gets the port `hr` (the channel's architecture, section "SPADs of the Delft thesis's kind, and the row driver drawn (stage 6)"; design review T3). Each failure below was met in scratch decks at the five corners (the DC sweep or the slow ramp of blocksense's runs), or in `signoff sim signoff/channel.toml blocksense`:
+- **One PMOS diode over one NMOS diode as the hr bias** (a mirror into x's pull-up): both sat in moderate inversion, 20-34 nA at ss_cold to 450-620 nA at ff_hot, so V_TH+ stayed at 0.50-0.51 V at ss_cold and the static current with hr high passed 0.6 uA at ff_hot. Fix: two NMOS diodes under the PMOS diode: each of the three sits in weak inversion, 0.11 nA at ss_cold to 62 nA at ff_hot, which follows mn1's current at a fixed gate voltage (V_TH+ 0.36-0.43 V at the five corners).
+- **A mirror ratio by width** (diode 2 um, legs 0.42 um, both L=8) gave legs carrying more than the diode: the 0.42 um devices are another bin (narrow-width threshold). Fix: every mirror device 0.42 um wide, the ratio by count (mu2 two fingers).
+- **pfet_01v8 at L=20 um stops the run at ss** ("Fatal: Pclm is not positive", BSIM parameter check, L 8-20 um bin). Fix: L=4 for the mirror.
+- **The hr pull-up into the headed node of the hr-low pull-ups gave no hysteresis**: with mph's and the stack's sources on one node, the current that mph stopped when sense rose still reached x through mp1 and mp2 (anode ~0.4 V, both on). Fix: mph gets its own node vh and header (mhh); mu2 feeds vh, so it reaches x only through mph; mu1 feeds x directly (V_TH- with hr high).
+- **A sense-gated switch on x for the hr leg lengthened the hr-low delay by 18 ps** (its source node hung on x while sense is low; 0.285 ns at ss_hot against 0.262 before): with the headers and mu1 it came to 0.292 ns at ss_hot, 8 ps under the budget. Fix: the vh arrangement above (no switch): 0.269 ns at ss_hot, 0.270 at ss_cold, 0.292 at the worst of 30 samples at ss_cold.
+- **vth_minus_hr read on the up-ramp in 2 of 30 samples at ff_hot** (hysteresis_hr -0.7 and -0.3 mV; `signoff sim signoff/channel.toml blocksense --corner ff_hot --samples 30`): sense crossed VDD/2 downwards just after its rise on the 4 ms ramp, and `fall=1` took that crossing. The same decks rerun by hand gave no such crossing (V_TH- 0.378 and 0.374 V) and a V_TH+ up to 10 mV apart: near the trip x's net current is a few nA, and the run is not repeatable to that level. Fix in part: vth_minus_hr is read on the down-ramp only (td = the ramp's length; 0.348-0.381 V over the 30 samples), and sense_glitch_hr (1 for a fall on the up-ramp) shows such a crossing. Still open: the rerun under signoff flags the same two samples (6 and 11: sense falls back some 2 us after its rise, anode 0.422 and 0.408 V, then rises again), so under signoff's own run it repeats; whether the trip's regeneration at ff_hot is that weak (mu2's 100 nA cut by mph against mhh's ~20 nA of leakage into vh) or the run is numerical was not settled.
+- **The Delft stand-in's latch flag ran away on the 4 ms ramp**: a 1 mA source with no limit charged the flag's 10 fF to megavolts once the anode, left floating after the cut, drifted back below the cut level (14 Newton iterations a point, 50 s a run); a hard stop at 1 V instead made ngspice step at the edge for over 10 minutes. Fix: the flag charges by 0.1*(1 - v) A into 1 pF (10 ps to 1 V, held there): 22 s a run.
+- **Open, not fixed: with hr high the Delft SPAD is sensed slowly at the slow corners.** The stand-in (rbrk 5.65 kohm, 200 fF) stops itself 0.89 ns after its start at an anode of 0.638 V; sense then takes 17 ns at ss_cold (11.9-36 ns over 30 samples), 4.5 ns at tt, 3.7 ns at ss_hot and sf_cold, 1.8 ns at ff_hot. Cause: at 0.63 V mn1 gives only ~0.4 uA at ss_cold, against some 9 fF on x (mp3's and mpo's gates, mn1's drain). No pull-up size buys it; a faster sense in that mode needs more input current at 0.63 V (a wider or lower-threshold input device, which the anode's budget and the project's device set rule out here) or a smaller node x.
