@@ -25,8 +25,15 @@ it is high (a masked hot pixel, the counting windows of a pulsed NV
 readout, a hold-off of any length), with its logic, a core port `hold`
 (drawn), its benches (`offgate`, `offtrain`, `heldoff`), the model's `o`
 lines and a gated count-rate curve (section "Force-off" of the datasheet).
-The second threshold for high-resistance SPADs, junctions to 1 pF and the
-row driver's layout are not built yet.
+Stage 6 is built in part: a static input `hr` selects a second sense
+threshold for SPADs of high series resistance (V_TH+ 0.36-0.45 V against
+0.73-0.81 V, met at every corner and over mismatch), and the quench and
+recharge switches are sized for junctions to 1 pF, the core redrawn
+(section "SPADs of high resistance and large junctions"). The `hr` mode's
+first cut is too slow near its trip to serve the Delft thesis's 5.65 kohm
+SPAD, and 1 pF misses the quench limit at tt and the slow corners in both
+modes: those rows stand in `signoff/pending` with their figures. The row
+driver's layout is not built yet.
 
 `signoff` is a tool this project needs (section Sign-off): only a last line
 of SIGNOFF PASS is signed off.
@@ -37,26 +44,28 @@ of SIGNOFF PASS is signed off.
  vcath = vbd(T) + vex (bench)
         |
       [SPAD]  models/spad.va: Mita I-V, latch on an internal node, photon pin ph
-        | anode (200 fF SPAD + 26 fF of core, extracted)
+        | anode (200 fF SPAD + 37 fF of core, extracted)
  +------+---------------------------------------------------------------+
- | [core] cells/core.spice, drawn by layout/core.py (301 um^2)           |
+ | [core] cells/core.spice, drawn by layout/core.py (414 um^2)           |
  |      +------------------+----------------------+-------------------+  |
  |      |                  |                      |                   |  |
  | [sense] Schmitt    [quench] MQ: PMOS      [recharge] MR: NMOS    keeper MK
  | cells/sense.spice  VDD->anode, predriver  anode->VSS, driver,    (in recharge,
- | reset by mr        on with sense or hold; on only once pg high   weak; off
- |                    off while mr or ng                            while hold)
+ | reset by mr; hr:   on with sense or hold; on only once pg high   weak; off
+ | 2nd threshold      off while mr or ng;    12 um                  while hold)
+ |                    16 um
  |      |  ^ mr            ^ pg  ^ mr            ^ ng  ^ mr            |  |
  +------|------------------|-----|---------------|-----|---------------+
         | sense                  |                     |
         +--> [holdoff] rtl/holdoff.sv (sky130_fd_sc_hd, OpenROAD flow) -- mr, rch
                  ^ clk 500 MHz (only the dlclkp_4 main gate), rst_n, dly[4:0], wid[4:0], coarse, off
+                 (hr, static, goes to the core's sense block alone)
                  +-- hold --> [core]: MQ held on (SPAD off), keeper off
                  +-- dead --> [rowdrv] cells/rowdrv.spice --> row (crow = 300 fF)
 ```
 
 `cells/core.spice` holds the three core blocks (ports anode sense mr ng hold
-VDD VSS); `cells/frontend.spice` wires the core and the row driver;
+hr VDD VSS); `cells/frontend.spice` wires the core and the row driver;
 `cells/channel.spice` adds the logic as the OpenROAD flow's netlist after
 clock-tree synthesis (kit cells on transistors: `make flow-netlist`), and
 `cells/channel_cosim.spice` adds it as RTL through ngspice's d_cosim (the
