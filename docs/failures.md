@@ -201,6 +201,6 @@ cells/sense.spice gets the port `hr` (the channel's architecture, section "SPADs
 - **Open, not fixed: with hr high the Delft SPAD is sensed slowly at the slow corners.** The stand-in (rbrk 5.65 kohm, 200 fF) stops itself 0.89 ns after its start at an anode of 0.638 V; sense then takes 17 ns at ss_cold (11.9-36 ns over 30 samples), 4.5 ns at tt, 3.7 ns at ss_hot and sf_cold, 1.8 ns at ff_hot. Cause: at 0.63 V mn1 gives only ~0.4 uA at ss_cold, against some 9 fF on x (mp3's and mpo's gates, mn1's drain). No pull-up size buys it; a faster sense in that mode needs more input current at 0.63 V (a wider or lower-threshold input device, which the anode's budget and the project's device set rule out here) or a smaller node x.
 - **Attempt 2, not kept: a PMOS differential pair in hr mode** (the brief's topology: mp1/mp2 as one half, a matched stack mp1r/mp2r with its gate at vref as the other, into an NMOS mirror mnd/mnm whose output sinks from x; a tail mt from VDD into vp with its gate at vref; vref = VDD/4 from four identical diode-connected PMOS, each with its source on its own body, cut by an NMOS foot and pulled to VDD by a PMOS, both gated by hr; attempt 1's bias, mu1 and mu2 dropped). Tried in scratch decks only (operating points, a DC sweep of the anode, and the Delft stand-in of blocksense's run 6, at the five corners with the blocksense model headers; not under `signoff sim`). The cell stays at attempt 1. Three failures, none fixed in the session's 60 minutes:
   - **vref off VDD/4 at ss_cold**: diodes of W=0.42-1 um at L=0.5-1 carried fA to pA at ss_cold (VDD/4 = 0.405 V is well below the PMOS threshold at -20 C), and leakage set vref at 0.49-0.51 V. W=1 at L=0.15 gives VDD/4 within 1 mV at every corner (0.26 nA at ss_cold, 1.2 uA at ff_hot); W=4 passed 2.8 uA at ff_hot.
-  - **The tail has no headroom at ss_cold, so the Delft SPAD is not sensed at all there** (no sense within 8 ns of the avalanche, tail W=0.42 L=0.5): with the pair switched (anode 0.638 V, vref 0.405 V) the reference stack, its body at VDD, needs a source-gate voltage of 1.14 V for 0.83 uA, so vp sits at 1.545 V and the tail has 75 mV across it (0.85 uA, deep triode); the mirror's 3:1 output then takes longer than 8 ns to pull x down. At tt sense came 0.96 ns after the stand-in stopped itself, 1.22 ns at ss_hot, 0.04 ns at ff_hot. Candidates not tried: the pair's bodies on vp (with hr low vp is VDD through mhs, so the hr-low figures would not move), a wider or shorter reference stack, a lower vref.
+  - **The tail has no headroom at ss_cold, so the Delft SPAD is not sensed at all there** (no sense within 8 ns of the avalanche, tail W=0.42 L=0.5): with the pair switched (anode 0.638 V, vref 0.405 V) the reference stack, its body at VDD, needs a source-gate voltage of 1.14 V for 0.83 uA, so vp sits at 1.545 V and the tail has 75 mV across it (0.85 uA, deep triode); the mirror's 3:1 output then takes longer than 8 ns to pull x down. At tt sense came 0.96 ns after the stand-in stopped itself, 1.22 ns at ss_hot, 0.04 ns at ff_hot. The pair's bodies on vp (both stacks; with hr low vp is VDD through mhs) barely helped: vp 1.535 V, tail 0.93 uA at ss_cold (operating point, anode 0.638 V); the stack's own threshold at -20 C is the cause. Not tried: a wider or shorter reference stack (it unmatches the anode stack), a lower vref.
   - **x's high level is clamped near vp, and the output inverter draws a crowbar current at VDD 1.98 V**: with the anode low the anode stack links x to vp, and vp settles where the reference side carries the tail's share that the mirror sinks (vp = vref + its source-gate voltage, 1.4-1.6 V), so x stays 0.35-0.55 V under VDD; mpo then conducts: 16-29 uA from VDD at ff_hot with the anode at 0 V (tail 5-10 uA, divider 1.2-2.8 uA), over the hr-mode allowance of 10 uA. A weaker reference stack (W=0.42, L=1.12) lifted x by 0.1 V only and moved V_TH+ to 0.52-0.54 V. No pull-up on x can lift it (it feeds vp through the anode stack too); the clamp is the topology's.
   - Also seen: the pair's source vp kicks vref through the reference stack's gate, by 25-55 mV on the Delft stand-in's rise (vref has nA to uA behind it); and the DC sweeps showed no hysteresis (V_TH+ = V_TH-: 0.34-0.47 V over the corners with the 3:1 mirror).
