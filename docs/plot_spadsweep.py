@@ -2,9 +2,9 @@
 
     python3 docs/plot_spadsweep.py build/spadsweep
 
-Reads the logs of `signoff sim signoff/channel.toml spadsweep --corner C
+Reads the logs of `signoff sim signoff/channel.toml spadcurve --corner C
 [--at hrv=1] --at rbrk=...` and `... --at cj=...`
-(build/spadsweep/{rbrk,cj}[_hr]_C.log: one line a run, `spadsweep C
+(build/spadsweep/{rbrk,cj}[_hr]_C.log: one line a run, `spadcurve C
 [hrv=1.0 ]NAME=VALUE: figure=value, ...`, as meas/spadsweep.py's figures print
 there) and writes
   build/spadsweep/sweep.csv    mode, corner, swept parameter, value, figures
@@ -36,7 +36,7 @@ from meas import rawfile  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold"]
 FIGURES = ["detected", "quench_ns", "anode_peak_v", "charge_pc", "recharge_ns",
            "rearmed", "second_detected", "serves"]
-LINE = re.compile(r"^spadsweep (\S+) (hrv=1\.0 )?(rbrk|cj)=(\S+): (.*)$")
+LINE = re.compile(r"^spadcurve (\S+) (hrv=1\.0 )?(rbrk|cj)=(\S+): (.*)$")
 MODES = {"low": "", "high": "_hr"}   # hr mode -> log name suffix
 
 
@@ -45,7 +45,7 @@ def read_log(path: Path, corner: str, param: str, mode: str) -> list[dict]:
         raise SystemExit(f"plot_spadsweep: {path}: no such log (run make spadsweep)")
     runs = []
     for line in path.read_text().splitlines():
-        if not line.startswith("spadsweep "):
+        if not line.startswith("spadcurve "):
             continue
         m = LINE.match(line)
         if (not m or m.group(1) != corner or m.group(3) != param
@@ -98,9 +98,9 @@ def main(folder: str) -> int:
     fig.savefig(ROOT / "docs" / "spadsweep.png")
 
     fig, axes = plt.subplots(2, 1, figsize=(7, 4), dpi=100, sharex=True)
-    for run, rbrk, style, mode in (("rbrk_tt/spec/spadsweep/tt_rbrk_2000.0", 2000.0, "-", "low"),
-                                   ("rbrk_tt/spec/spadsweep/tt_rbrk_5650.0", 5650.0, ":", "low"),
-                                   ("rbrk_hr_tt/spec/spadsweep/tt_hrv_1.0_rbrk_5650.0", 5650.0, "--", "high")):
+    for run, rbrk, style, mode in (("rbrk_tt/spec/spadcurve/tt_rbrk_2000.0", 2000.0, "-", "low"),
+                                   ("rbrk_tt/spec/spadcurve/tt_rbrk_5650.0", 5650.0, ":", "low"),
+                                   ("rbrk_hr_tt/spec/spadcurve/tt_hrv_1.0_rbrk_5650.0", 5650.0, "--", "high")):
         plot = rawfile.read_raw(folder / run / "spadsweep.raw")
         t = plot.time * 1e9
         name = f"rbrk {rbrk / 1e3:g} kohm, hr {mode}"

@@ -4,8 +4,8 @@
 #                    resistance rbrk swept from 0.5 to 5.65 kohm and its
 #                    junction capacitance cj from 50 fF to 1 pF, one at a
 #                    time, in both threshold modes (hr low, hr high: --at
-#                    hrv=1), at all five corners (signoff sim, bench
-#                    spadsweep); the figures go to build/spadsweep/sweep.csv
+#                    hrv=1), at all five corners (signoff sim, bench spadcurve: the deck
+#                    of spadsweep); the figures go to build/spadsweep/sweep.csv
 #                    and the plots docs/spadsweep.png and
 #                    docs/quench_recharge.png (docs/plot_spadsweep.py).
 #                    About 5 core-minutes.
@@ -22,9 +22,9 @@ SWEEP_CJ      := 50e-15,100e-15,150e-15,200e-15,300e-15,400e-15,500e-15,600e-15,
 spadsweep: spad layout
 	@mkdir -p build/spadsweep
 	for c in $(SWEEP_CORNERS); do \
-	  signoff sim signoff/channel.toml spadsweep --corner $$c --at rbrk=$(SWEEP_RBRK) -j 2 --out build/spadsweep/rbrk_$$c > build/spadsweep/rbrk_$$c.log || exit 1; \
-	  signoff sim signoff/channel.toml spadsweep --corner $$c --at cj=$(SWEEP_CJ) -j 2 --out build/spadsweep/cj_$$c > build/spadsweep/cj_$$c.log || exit 1; \
-	  signoff sim signoff/channel.toml spadsweep --corner $$c --at hrv=1 --at rbrk=$(SWEEP_RBRK) -j 2 --out build/spadsweep/rbrk_hr_$$c > build/spadsweep/rbrk_hr_$$c.log || exit 1; \
-	  signoff sim signoff/channel.toml spadsweep --corner $$c --at hrv=1 --at cj=$(SWEEP_CJ) -j 2 --out build/spadsweep/cj_hr_$$c > build/spadsweep/cj_hr_$$c.log || exit 1; \
+	  signoff sim signoff/channel.toml spadcurve --corner $$c --at rbrk=$(SWEEP_RBRK) -j 3 --out build/spadsweep/rbrk_$$c > build/spadsweep/rbrk_$$c.log || exit 1; \
+	  signoff sim signoff/channel.toml spadcurve --corner $$c --at cj=$(SWEEP_CJ) -j 3 --out build/spadsweep/cj_$$c > build/spadsweep/cj_$$c.log || exit 1; \
+	  signoff sim signoff/channel.toml spadcurve --corner $$c --at hrv=1 --at rbrk=$(SWEEP_RBRK) -j 3 --out build/spadsweep/rbrk_hr_$$c > build/spadsweep/rbrk_hr_$$c.log || exit 1; \
+	  signoff sim signoff/channel.toml spadcurve --corner $$c --at hrv=1 --at cj=$(SWEEP_CJ) -j 3 --out build/spadsweep/cj_hr_$$c > build/spadsweep/cj_hr_$$c.log || exit 1; \
 	done
 	$(PYTHON) docs/plot_spadsweep.py build/spadsweep

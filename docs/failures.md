@@ -204,3 +204,10 @@ cells/sense.spice gets the port `hr` (the channel's architecture, section "SPADs
   - **The tail has no headroom at ss_cold, so the Delft SPAD is not sensed at all there** (no sense within 8 ns of the avalanche, tail W=0.42 L=0.5): with the pair switched (anode 0.638 V, vref 0.405 V) the reference stack, its body at VDD, needs a source-gate voltage of 1.14 V for 0.83 uA, so vp sits at 1.545 V and the tail has 75 mV across it (0.85 uA, deep triode); the mirror's 3:1 output then takes longer than 8 ns to pull x down. At tt sense came 0.96 ns after the stand-in stopped itself, 1.22 ns at ss_hot, 0.04 ns at ff_hot. The pair's bodies on vp (both stacks; with hr low vp is VDD through mhs) barely helped: vp 1.535 V, tail 0.93 uA at ss_cold (operating point, anode 0.638 V); the stack's own threshold at -20 C is the cause. Not tried: a wider or shorter reference stack (it unmatches the anode stack), a lower vref.
   - **x's high level is clamped near vp, and the output inverter draws a crowbar current at VDD 1.98 V**: with the anode low the anode stack links x to vp, and vp settles where the reference side carries the tail's share that the mirror sinks (vp = vref + its source-gate voltage, 1.4-1.6 V), so x stays 0.35-0.55 V under VDD; mpo then conducts: 16-29 uA from VDD at ff_hot with the anode at 0 V (tail 5-10 uA, divider 1.2-2.8 uA), over the hr-mode allowance of 10 uA. A weaker reference stack (W=0.42, L=1.12) lifted x by 0.1 V only and moved V_TH+ to 0.52-0.54 V. No pull-up on x can lift it (it feeds vp through the anode stack too); the clamp is the topology's.
   - Also seen: the pair's source vp kicks vref through the reference stack's gate, by 25-55 mV on the Delft stand-in's rise (vref has nA to uA behind it); and the DC sweeps showed no hysteresis (V_TH+ = V_TH-: 0.34-0.47 V over the corners with the 3:1 mirror).
+
+## Channel rows on the stage 6 core (issue 13)
+- **min_fine_dead_time missed by 45 ps** (deadmin at tt, the row driver of stage 5: 8.045 ns against the specification's 8; 7.79 ns on the stage 5 core): the row falls last in the re-arm (0.4 ns after ng), and the worst of the eight phases, 250 ps apart, now lies just past the capture boundary (the heavier anode, 36.7 against 26.0 fF, and the trigger's hr headers move detection by some tens of ps). The sampled worst phase is within 250 ps below the true worst, so the 7.79 ns before may have sat below a true worst near 8 ns. Fix: the row driver skewed for its falling edge (input p 2 -> 3 um, output n 5 -> 8 um; cells/rowdrv.spice): 7.991 ns, met by 9 ps, less margin than the 0.21 ns before (signoff sim signoff/channel.toml deadmin --corner tt; blockrowdrv at five corners for the driver's own budget).
+- **photon_under_mr_hr at 5.65 kohm not measured**: with hr high a photon under MR on the Delft thesis's SPAD stops itself near 0.64 V once mr falls, and the first hr cut does not trip there within the run (17 ns at ss_cold in its block bench); the deck finds no quench and the row fails as "not measured". Open, with the hr rows (signoff/pending).
+
+## Model table on the stage 6 core (issue 13, design review V5)
+- **modelagree missed by a whole clock at tt and ss_hot** (1.999 and 2.000 ns, the fine d4w1 boundary-100ps event: a whole clock later on transistors; the other events within 0.07 ns) on the table remade on the stage 6 core (`make model-params`' steps at commit 10dbbbb): that event came 11 ns after the conditioning event's `mr`, where the table is taken 60 ns after one (model/characterise.py, T_PHOTON), and on the stage 6 core the capture boundary at 11 ns lay more than modelagree's 0.1 ns later than at 60 ns. Fix: every fine event 22 ns after the last `mr` (FINE_AT 62 -> 73 ns, FINE_EVERY 22 -> 33 ns; the gated and coarse events 33 ns later), as the coarse events were moved in stage 5: 33 ns more transistor run at each corner. The model itself keeps one boundary whatever the time since the last recharge: events within ~11 ns of a re-arm can be a clock off in the model (a limit of the model, written in the README).
