@@ -5,7 +5,7 @@
 Reads the logs of `signoff sim signoff/channel.toml spadcurve --corner C
 [--at hrv=1] --at rbrk=...` and `... --at cj=...`
 (build/spadsweep/{rbrk,cj}[_hr]_C.log: one line a run, `spadcurve C
-[hrv=1.0 ]NAME=VALUE: figure=value, ...`, as meas/spadsweep.py's figures print
+[hrv=1.0 ]NAME=VALUE[ hrv=1.0]: figure=value, ...`, as meas/spadsweep.py's figures print
 there) and writes
   build/spadsweep/sweep.csv    mode, corner, swept parameter, value, figures
   docs/spadsweep.png           quench time against rbrk and cj at each corner,
@@ -36,7 +36,7 @@ from meas import rawfile  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold"]
 FIGURES = ["detected", "quench_ns", "anode_peak_v", "charge_pc", "recharge_ns",
            "rearmed", "second_detected", "serves"]
-LINE = re.compile(r"^spadcurve (\S+) (hrv=1\.0 )?(rbrk|cj)=(\S+): (.*)$")
+LINE = re.compile(r"^spadcurve (\S+) (?:(hrv=1\.0) )?(rbrk|cj)=(\S+)(?: (hrv=1\.0))?: (.*)$")   # signoff sorts the --at names
 MODES = {"low": "", "high": "_hr"}   # hr mode -> log name suffix
 
 
@@ -49,10 +49,10 @@ def read_log(path: Path, corner: str, param: str, mode: str) -> list[dict]:
             continue
         m = LINE.match(line)
         if (not m or m.group(1) != corner or m.group(3) != param
-                or bool(m.group(2)) != (mode == "high")):
+                or bool(m.group(2) or m.group(5)) != (mode == "high")):
             raise SystemExit(f"plot_spadsweep: {path}: cannot read {line!r}")
         rec = {"mode": mode, "corner": corner, "param": param, "value": float(m.group(4))}
-        for item in m.group(5).split(", "):
+        for item in m.group(6).split(", "):
             name, _, value = item.partition("=")
             if name not in FIGURES:
                 raise SystemExit(f"plot_spadsweep: {path}: unknown figure {name!r}")

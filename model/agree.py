@@ -20,9 +20,10 @@ then low, and a fine d4w1 photon at mid-cycle GATED_AT - OFF_AT - OFF_HELD
 from the gated clock's second edge after the fall) rather than an event;
 the same `o` lines drive the model. `off` changes OFF_PHASE after a clock
 edge, 1.5 ns before the next. The gated case adds 46 ns to the transistor
-run (COARSE_AT moved from 140 to 186 ns), and the stage 6 core 33 ns more
-(each fine event 22 ns after the last mr: FINE_AT 62 -> 73, FINE_EVERY 22
--> 33 ns; COARSE_AT 219 ns). Transistor dead times are
+run (COARSE_AT moved from 140 to 186 ns), and the stage 6 core 60 ns more
+(each fine event 23 ns after the last mr: FINE_AT 62 -> 74, FINE_EVERY 22
+-> 34 ns; the first coarse event 42 ns after the gated event's re-arm:
+COARSE_AT 246 ns). Transistor dead times are
 meas/dead.py's (onset to re-armed); the model's are its own
 (model/channel.sv). Prints one comment line per event, one for the
 off-recharge (its mr edge on transistors and in the model: printed, not
@@ -52,24 +53,28 @@ from model.transistor import Segment
 COND_AT = 40.0      # ns: a conditioning photon (fine d4w1, not compared), so that every compared
                     # event follows one of the channel's own events, as in the characterisation
                     # (model/characterise.py, T_COND), not a power-up hold-off
-FINE_AT = 73.0      # ns: first fine photon's clock-period base, 22 ns after the conditioning event's mr.
+FINE_AT = 74.0      # ns: first fine photon's clock-period base, 23 ns after the conditioning event's mr.
                     # At 62 ns (11 ns after that mr) the stage 6 core (larger switches, the hr
                     # headers in the trigger) took the boundary-100ps event a whole clock later
                     # on transistors at tt and ss_hot, where the table (T_PHOTON: 60 ns after mr)
                     # captured it (docs/failures.md, "Model table on the stage 6 core")
-FINE_EVERY = 33.0   # ns between fine bases: a d4w1 dead time is at most 18 ns (row dead_time_fine_d4),
-                    # its mr ~11 ns after the base, so each fine event comes ~22 ns after the last mr
-OFF_AT = 159.0      # ns: `off` rises OFF_PHASE after the clock edge after OFF_AT, once the last fine
-                    # event (base 139 ns, at most 18 ns) has re-armed
+FINE_EVERY = 34.0   # ns between fine bases: a d4w1 dead time is at most 18 ns (row dead_time_fine_d4),
+                    # its mr ~11 ns after the base, so each fine event comes ~23 ns after the last mr;
+                    # every base a whole number of clocks (33 ns put the phases half a clock off)
+OFF_AT = 162.0      # ns: `off` rises OFF_PHASE after the clock edge after OFF_AT, once the last fine
+                    # event (base 142 ns, at most 18 ns) has re-armed
 OFF_PHASE = 0.5     # ns after a clock edge: `off` meets the gate's setup at the next edge at every corner
 OFF_HELD = 12.0     # ns: `off` high; the anode reaches VDD - 0.1 V within 3 clocks + 3 ns of `off`
                     # (the architecture's figure), so sense is high before `off` falls
-GATED_AT = 183.0    # ns: the gated photon's clock-period base, ~10 ns after `off` falls: the
+GATED_AT = 186.0    # ns: the gated photon's clock-period base, ~10 ns after `off` falls: the
                     # off-recharge's mr at the second gated edge (~3.5 ns), re-armed ~2 ns later
-COARSE_AT = 219.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel (140 before the
-                    # gated case): the gated event (base 183 ns, at most 18 ns) has re-armed by 201 ns,
-                    # and the first coarse photon comes 18 ns later, as it came after the last fine
-                    # event before the gated case. At 174 ns (7.5 ns after the gated event's re-arm)
+COARSE_AT = 246.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel (140 before the
+                    # gated case): the gated event (base 186 ns, at most 18 ns) has re-armed by 204 ns,
+                    # and the first coarse photon comes 42 ns later: on the stage 6 core at 222 ns
+                    # (18 ns after) the boundary-100ps event came a clock later on transistors at
+                    # ss_hot (docs/failures.md, "Model table on the stage 6 core"). On the force-off
+                    # logic's core 18 ns had served, as after the last fine event before the gated
+                    # case; at 174 ns there (7.5 ns after the gated event's re-arm)
                     # its capture boundary had moved by more than SHIFT at ss_hot: a whole clock
                     # (docs/failures.md, "Model table on the force-off logic")
 COARSE_EVERY = 92.0  # ns between coarse bases: at most 88 ns (row dead_time_coarse_d4)

@@ -18,7 +18,7 @@ on silicon. Each figure names the run that made it.
 
 | pin | direction | what |
 |---|---|---|
-| anode | analog in/out | the SPAD's anode. The channel holds it at 0 V when armed (keeper), pulls it to VDD to quench, and back to 0 V to recharge. Front-end capacitance 26.1 fF at tt (23.5 to 28.4 fF over the corners), extracted (`signoff sim signoff/core.toml coreload` at the five corners on the core of 7342a90, the layout since unchanged). |
+| anode | analog in/out | the SPAD's anode. The channel holds it at 0 V when armed (keeper), pulls it to VDD to quench, and back to 0 V to recharge. Front-end capacitance 36.7 fF at tt (34.6 to 38.5 fF over the corners), extracted (`signoff sim signoff/core.toml coreload` at the five corners on the stage 6 core, the layout of commit 9b48c54; 26.1 fF before the switches grew for 1 pF junctions). |
 | row | out | the row line: high from avalanche onset (at once, when armed) until re-armed. Drives the row's lumped load of fifteen neighbouring pixels (300 fF in the benches). |
 | clk | in | the free-running 500 MHz clock (period 2.0 ns). Only the logic's main clock gate sees it; load: one sky130_fd_sc_hd__dlclkp_4 CLK pin (4.9 fF in the tt Liberty). |
 | rst_n | in | reset, active low, asynchronous assert; its release is synchronised on the gated clock (two clocks). |
@@ -26,6 +26,7 @@ on silicon. Each figure names the run that made it.
 | wid[4:0] | in | width code: the recharge pulse lasts max(wid,1) steps. Asynchronous, quasi-static. |
 | coarse | in | range: 0 = fine (step 2 ns, one clock), 1 = coarse (step 16 ns, eight clocks). Asynchronous, quasi-static. |
 | off | in | force-off, asynchronous: while high the SPAD is held below breakdown (the anode at VDD) and no new event starts (section "Force-off input `off`"). |
+| hr | in | static: the sense trigger's threshold. Low: V_TH+ 0.73 to 0.78 V, the specification's mode. High: V_TH+ 0.36 to 0.44 V for SPADs of high series resistance (first cut: slow near its trip; section "Which SPADs the channel serves"). Set it with the channel idle. The trigger's own static current at ff_hot, anode at 0 V: 245 nA with it high, 161 nA low (blocksense). |
 | VDD, VSS | supply | 1.62 to 1.98 V; one ground, which also taps the substrate. |
 
 The SPAD's cathode is a bench supply at vbd(T) + vex; it must come up after
@@ -239,8 +240,9 @@ gate shut. The energy row with the force-off logic is 13.11 pJ an event at tt
 `quench_recharge.png` (`docs/plot_spadsweep.py`, from `make spadsweep`): the
 drawn core (extracted) on the bench SPAD at tt, with `mr` from a source as
 the logic gives it: arming, a photon at 4 ns, the quench, the recharge pulse
-at 16 ns, a second photon at 24 ns; solid for the bench SPAD (rbrk = 2 kohm),
-dashed for rbrk = 5.65 kohm, which the channel does not detect (below).
+at 16 ns, a second photon at 24 ns; solid for the bench SPAD (rbrk = 2 kohm,
+hr low), dotted for rbrk = 5.65 kohm with hr low (never detected), dashed for
+5.65 kohm with hr high (detected late, quench over 3 ns: below).
 
 ![Dead time less hold-off against code, both ranges](deadtime.png)
 
@@ -295,47 +297,72 @@ PMOS row over one NMOS row; MQ and MR share the anode as their middle drain.
 
 The bench SPAD's series resistance rbrk was swept from 0.5 to 5.65 kohm (the
 value of the Delft thesis's SPAD, appendix A.2) with cj at 150 fF, and its
-junction capacitance cj from 50 to 500 fF with rbrk at 2 kohm, at all five
-corners, on the drawn core (extracted) with the recharge pulse from a source
-(`make spadsweep`: bench `spadsweep`, `signoff sim ... --at rbrk=...` and
-`--at cj=...`; figures in build/spadsweep/sweep.csv; the run is named under
-"Runs left undone").
-"Serves" means: the avalanche is detected (`sense` rises), quenched within
-3 ns, recharged within 2 ns, and the core is armed again and detects a
-second photon.
+junction capacitance cj from 50 fF to 1 pF with rbrk at 2 kohm, at all five
+corners and in both threshold modes (`hr` low, `hr` high), on the drawn core
+(extracted) with the recharge pulse from a source (`make spadsweep`: bench
+`spadcurve`, the deck of `spadsweep`, `signoff sim ... [--at hrv=1] --at
+rbrk=...` and `--at cj=...`; figures in build/spadsweep/sweep.csv; run on
+commit 10dbbbb's core, 2026-12-24). "Serves" means: the avalanche is
+detected (`sense` rises within 5 ns of onset), quenched within 3 ns,
+recharged within 2 ns by one 2 ns clock of `mr`, and the core is armed
+again and detects a second photon. The coarser sweeps of CI's rows
+spad_rbrk_hr, spad_cj_hr and spad_cj (`python3 -m meas.spadrange` prints
+them after `signoff run`) gave the same bounds at their points.
 
-![SPAD sweep: quench time against rbrk and cj](spadsweep.png)
+![SPAD sweep: quench time against rbrk and cj, both modes](spadsweep.png)
 
-| corner | rbrk served up to (cj 150 fF) | quench there | first rbrk not detected | anode's peak there | cj served (rbrk 2 kohm) | quench at cj 500 fF | recharge at cj 500 fF |
+| mode | corner | rbrk served up to (cj 150 fF) | quench there | next rbrk step | cj served up to (rbrk 2 kohm) | quench at 1 pF | recharge at 1 pF |
 |---|---|---|---|---|---|---|---|
-| tt | 4.25 kohm | 2.17 ns | 4.5 kohm | 0.755 V | 50 to 500 fF | 2.01 ns | 0.87 ns |
-| ss_cold | 3.75 kohm | 2.33 ns | 4.0 kohm | 0.806 V | 50 to 500 fF | 2.43 ns | 1.07 ns |
-| ss_hot | 4.25 kohm | 2.20 ns | 4.75 kohm (4.5 kohm is detected, but quenched in 3.02 ns) | 0.730 V | 50 to 500 fF | 2.25 ns | 1.21 ns |
-| ff_hot | 4.5 kohm | 1.84 ns | 4.75 kohm | 0.729 V | 50 to 500 fF | 1.76 ns | 0.78 ns |
-| sf_cold | 4.25 kohm | 1.69 ns | 4.5 kohm | 0.754 V | 50 to 500 fF | 1.88 ns | 0.72 ns |
+| hr low | tt | 4.25 kohm | 2.14 ns | 4.5 kohm: not detected (self-quenched at 0.754 V) | 900 fF | 3.08 ns | 0.71 ns |
+| hr low | ss_cold | 3.75 kohm | 2.30 ns | 4 kohm: quench 4.40 ns | 750 fF | 3.61 ns | 0.91 ns |
+| hr low | ss_hot | 4.5 kohm | 2.89 ns | 4.75 kohm: not detected | 750 fF | 3.30 ns | 0.99 ns |
+| hr low | ff_hot | 4.5 kohm | 1.94 ns | 4.75 kohm: not detected | 1 pF | 2.80 ns | 0.60 ns |
+| hr low | sf_cold | 4.5 kohm | 2.32 ns | 4.75 kohm: not detected | 1 pF | 2.89 ns | 0.59 ns |
+| hr high | tt | 4.75 kohm | 2.74 ns | 5 kohm: quench 3.84 ns | 900 fF | 3.02 ns | 0.71 ns |
+| hr high | ss_cold | 4 kohm | 2.46 ns | 4.25 kohm: quench 3.04 ns | 750 fF | 3.54 ns | 0.91 ns |
+| hr high | ss_hot | 4.75 kohm | 2.85 ns | 5 kohm: quench 3.59 ns | 750 fF | 3.27 ns | 0.98 ns |
+| hr high | ff_hot | 5 kohm | 2.05 ns | 5.65 kohm: quench 3.88 ns | 1 pF | 2.64 ns | 0.60 ns |
+| hr high | sf_cold | 5 kohm | 2.54 ns | 5.65 kohm: not detected | 1 pF | 2.80 ns | 0.59 ns |
 
 Rbrk steps were 0.5, 1, 2, 3, 3.5, 3.75, 4, 4.25, 4.5, 4.75, 5 and 5.65 kohm;
-cj steps 50, 100, 150, 200, 300, 400 and 500 fF.
+cj steps 50, 100, 150, 200, 300, 400, 500, 600, 750, 900 fF and 1 pF.
 
-**Where the channel stops counting, and why.** The channel serves SPADs of
-series resistance up to 3.75 kohm at every corner (4.25 to 4.5 kohm except
-at ss_cold), and every junction capacitance from 50 to 500 fF. A SPAD of
-higher resistance is not counted: its avalanche current, about
+**When to set `hr`.** With `hr` low the sense trigger trips at V_TH+ 0.73
+to 0.78 V (0.76 to 0.81 V over mismatch at ss_cold): the specification's
+mode, in which every specification row is signed off. With `hr` high it
+trips at 0.36 to 0.44 V (at most 0.45 V over mismatch at sf_cold) and V_TH-
+stays at or above 0.29 V. Set it for a SPAD of high series resistance, whose
+avalanche stops by itself before the anode reaches the first threshold: it
+serves 0.25 to 0.5 kohm more than `hr` low at each corner. It does not yet
+serve the Delft thesis's 5.65 kohm SPAD: this first cut of the mode is slow
+near its trip (at an anode of 0.63 V its input draws ~0.4 uA at ss_cold, so
+`sense` follows 4.5 ns after the SPAD stops itself at tt and 17 ns at
+ss_cold in its block bench), and with the SPAD stopped near 0.64 V the quench
+then takes over 3 ns or `sense` does not rise within 5 ns. Nor does it buy
+much at 1 pF (3.02 against 3.08 ns at tt). The rows on it stand open in
+signoff/pending with their figures; two design attempts are written down in
+docs/failures.md. `hr` is static: set it with the channel idle; it moves the
+sense threshold and nothing else (the logic does not read it).
+
+**Where the channel stops counting, and why.** A SPAD of high series
+resistance is not counted when its avalanche current, about
 (vex - v_anode) / rbrk, falls below the latch current (100 uA) while the
-anode is still below the sense trigger's V_TH+ (0.55 to 0.85 V by budget,
-highest at ss_cold), so the avalanche stops by itself (passive quenching)
-with the anode near vex - ilatch x rbrk: 0.64 V for the Delft thesis's
-5.65 kohm. `sense` never rises, no event starts, and the keeper returns the
-anode slowly (dashed curves above). Just below that bound the quench is slow,
-since the anode creeps past V_TH+ (ss_hot at 4.5 kohm: 3.02 ns, over the
-3 ns limit). Such a SPAD wants a higher excess bias (the anode's self-quench
-level rises with vex) or a lower V_TH+; neither was simulated here. The
-junction capacitance only slows the anode's swings: quench time and recharge
-time grow about linearly with cj (the quench loop charges cj + ca + the
-front end), and stay within their limits up to 500 fF at every corner
-(worst 2.43 ns and 1.21 ns). The SPAD's charge per avalanche grows with cj
-(0.13 pC at 50 fF to 0.54 pC at 500 fF at tt), and so does afterpulsing, which
-the bench SPAD does not model.
+anode is still below V_TH+: the avalanche stops by itself (passive
+quenching) with the anode near vex - ilatch x rbrk, 0.64 V for 5.65 kohm.
+`sense` never rises, no event starts, and the keeper returns the anode slowly
+(the dotted curves of quench_recharge.png, section Curves). Just below that bound the quench
+is slow, since the anode creeps past V_TH+. The junction capacitance slows
+the anode's swings: quench and recharge time grow about linearly with cj.
+The switches are sized for 1 pF (MQ 16 um, MR 12 um): the recharge takes
+0.99 ns at worst at 1 pF (limit 2 ns). The quench at 1 pF misses the 3 ns at
+tt, ss_cold and ss_hot in both modes: before `sense` can trip, the avalanche
+itself must lift the anode through rbrk, rbrk x (cj + ca + front end) x
+ln(vex / (vex - V_TH+)), about 2.6 ns at 1.2 pF and 0.8 V (design review
+V3), a term no switch removes; the hr mode's lower threshold would shorten
+it, were its trigger faster. The SPAD's charge per avalanche grows with cj
+(0.14 pC at 50 fF to 0.97 pC at 1 pF at tt), and so does afterpulsing,
+which the bench SPAD does not model.
+
 
 ## Runs left undone
 
