@@ -77,15 +77,34 @@ fails otherwise).
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 9848282 with the shared
-documents beside it and an empty HOME (2026-12-24, 8 cores, 45.7 min wall for
-the whole CI, **267.9 core-minutes, over CI's 200** (section "CI time,
-measured"), exit 0):
+Run: `bash .ci/run` on a clean clone of commit ca710e6 (stage 6) with the
+shared documents beside it and an empty HOME (2026-12-24, 8 cores, 56.7 min
+wall, **403.1 core-minutes, twice CI's 200**, section "CI time, measured";
+**exit 2: CI red**). `signoff run signoff/channel.toml` ended in **SIGNOFF
+FAIL**: every specification row met at every corner it names, all six
+planted faults caught, and the own rows of stage 6 that miss listed in
+`signoff/pending`, but the own row held_off_current read 1000 at tt (the
+armed anode creeps to 0.2 V after the off-recharge; found in this run, added
+to `signoff/pending` after it, cause not found; not rerun). The figures below
+are this run's where they name it; the rows of stages 4 and 5 not repeated
+here are in the datasheet's table from the run of 9848282.
 
 - `signoff run signoff/core.toml`: **SIGNOFF PASS** (drc in KLayout's deck
   and Magic's full rules, lvs, pex, and core_quench_time at all five corners
   on the extraction; area recorded).
-- `signoff run signoff/channel.toml`: **SIGNOFF PASS**: every row met at
+- The specification's rows in the CI run of ca710e6 (stage 6 core, `hr`
+  low): quench_time 1.208 ns (ss_cold; 1.259 ns over mismatch),
+  recharge_time 0.565 ns (ss_cold; 0.572 ns), dead times fine d4 13.55 to
+  16.25, d31 67.80 to 69.98, coarse d4 83.80 to 86.07, d31 515.8 to 517.6 ns,
+  idle_current 3.27 uA, energy_per_count 13.58 pJ (core 1.24, row driver
+  1.12, logic 11.22), stopped_clock_current 0.757 uA, min_fine_dead_time
+  7.991 ns (stretch; 7.79 ns before stage 6), model_dead_time_agreement
+  0.068 ns, model_count_rate 0.49 %, the train's rows as below, flow rows
+  unchanged (the logic is unchanged). The force-off's rows: off_to_quenched
+  5.80 ns, on_to_armed 7.71 ns (ss_cold), the counts 0; held_off_current
+  0.033 uA at ff_hot and **1000 (fail) at tt**. The table below and the
+  bullets that follow are still those of the run of 9848282 (stage 5).
+- Stage 5's run (9848282): `signoff run signoff/channel.toml`: **SIGNOFF PASS**: every row met at
   every corner it names, on the core's extraction and the flow's netlist
   after clock-tree synthesis, flow_setup_slack included (+0.063 ns at the
   flow's slow corner on the force-off logic; attempt 6 had +0.078 ns), and
@@ -253,6 +272,52 @@ run on commit bf61856: the redrawn core extracted, the logic as RTL through
 d_cosim. `make sim` run again on logic attempt 6 (commit 8c951ef) wrote the
 same file byte for byte, so the committed plot stands for it.
 
+## SPADs of high resistance and large junctions (stage 6)
+
+The channel's architecture, section "SPADs of the Delft thesis's kind, and
+the row driver drawn (stage 6)"; the design review's T3 and V3. Built:
+
+- **The pin `hr`** (static, 0 or VDD; set it with the channel idle): low is
+  the specification's threshold (V_TH+ 0.73-0.78 V at the five corners);
+  high selects a second threshold, V_TH+ 0.36-0.44 V (at most 0.45 V over 30
+  mismatch samples at sf_cold) with V_TH- at or above 0.29 V, for a SPAD
+  whose avalanche stops by itself before the anode reaches 0.73 V
+  (cells/sense.spice: two headers gated by `hr` cut the trigger's hr-low
+  pull-ups, and an nA bias of three diodes in weak inversion feeds two weak
+  pull-ups that follow the input NMOS's current over the corners; nothing
+  on the anode; re-arm rests on the `mr` reset in both modes). The logic
+  does not read it. Every deck holds it low; the rows below set it high.
+- **Switches for junctions to 1 pF**: MQ 16 um (L 0.2, eight fingers), MR
+  12 um (six fingers), their drivers scaled (cells/quench.spice,
+  cells/recharge.spice); the core redrawn (layout/core.py: 413.8 um^2,
+  anode 36.7 fF at tt extracted, 34.6 to 38.5 fF over the corners).
+- **The row driver skewed for its falling edge** (input p 3 um, output n
+  8 um): on the new core the shortest fine dead time read 8.045 ns at tt,
+  over the specification's 8 (docs/failures.md, "Channel rows on the stage 6
+  core").
+
+What this first cut of the `hr` mode does not do: it is slow near its trip
+(at an anode of 0.63 V its input NMOS draws ~0.4 uA at ss_cold against
+~9 fF on its node x), so it does not serve the Delft thesis's 5.65 kohm SPAD,
+and at 1 pF it quenches no faster than `hr` low. Two attempts are written
+down (docs/failures.md, "Second sense threshold `hr` (stage 6)"); the rows
+stand in `signoff/pending` with their figures.
+
+Own rows of `signoff/channel.toml` (same CI run as the section Results;
+`python3 -m meas.spadrange` prints the SPAD range from its values):
+
+| own row | bar | figure (CI run of ca710e6) | where |
+|---|---|---|---|
+| spad_rbrk_hr (hr high, cj 150 fF: served at every rbrk 0.5 to 5.65 kohm) | 1 at each point | served up to 4 kohm at tt, ss_cold, ss_hot, 5 kohm at ff_hot, sf_cold: **missed** (pending) | five corners x 7 points |
+| spad_cj_hr (hr high, rbrk 2 kohm: cj 50 fF to 1 pF) | 1 at each point | up to 750 fF at tt, ss_cold, ss_hot; 1 pF at ff_hot, sf_cold: **missed** (pending) | five corners x 6 points |
+| spad_cj (hr low: cj 50 fF to 1 pF) | 1 at each point | the same bounds (quench at 1 pF 3.08/3.61/3.30 ns at tt/ss_cold/ss_hot): **missed**, the design review's V3 (pending) | five corners x 6 points |
+| train_hr_counted, train_hr_unarmed (hr high, 5.65 kohm) | 1, 0 | 0.28 to 0.87 counted, 14 to 103 unarmed: **missed** (pending) | five corners |
+| train_hr_avalanches | >= 40 | 97 to 144 | five corners |
+| min_fine_dead_time_hr (hr high) | <= 10 ns | 8.51 ns (7.40 to 8.51) | ss_cold |
+| min_fine_dead_time_hr_tt | <= 8 ns | 7.991 ns | tt |
+| rearm_margin_hr, rearm_cut_mr_hr (hr high) | >= 1.0 ns, <= 0.12 V | 1.619 ns, 0.069 V | ss_cold, sf_cold |
+| photon_under_mr_hr (hr high; 1, 2, 5.65 kohm) | <= 1.8 ns | met at 1 and 2 kohm; **not measured at 5.65 kohm** (no quench in the run; pending) | ss_hot |
+
 ## Changes against the channel's architecture
 
 - **Quench interlock (second review, case 1):** MQ is held off while `mr` is
@@ -391,6 +456,47 @@ docs/      datasheet.md, review.md (review table), failures.md (design failures)
 ```
 
 ## CI time, measured
+
+**Stage 6, the clean-clone run of ca710e6** (8 cores; `meas/core_minutes.py`
+as CI printed it): **403.1 core-minutes against CI's 200, 56.7 min wall
+against its 60**; on two cores it would take some 200 minutes (not
+measured), far over CI's 120. Not fixed here: the transistor decks of the
+logic dominate (deadcoarse 110.5, deadfine 51.4), every core deck runs
+longer on the larger drawn core (quench 8.6 to 20.2, recharge 18.5 to 51.9
+core-minutes: more devices and wiring in the extraction), and stage 6 adds
+the hr rows (train on 5.65 kohm 18.7, deadmin at five corners 10.5, the SPAD
+sweep 14.1, the recharge deck's hr cases).
+
+| phase | wall (min) | core-minutes |
+|---|---|---|
+| setup | 0.0 | 0.0 |
+| build | 0.5 | 0.6 |
+| pytest (329 passed) | 0.6 | 0.6 |
+| signoff run signoff/core.toml | 0.2 | 0.8 |
+| signoff run signoff/channel.toml (exit 1: held_off_current) | 55.4 | 401.2 |
+| **all of CI** | **56.7** | **403.1** |
+
+| bench | runs | core-minutes | longest run (min) |
+|---|---|---|---|
+| deadcoarse | 5 | 110.5 | 28.4 |
+| deadfine | 5 | 51.4 | 12.9 |
+| deadmin (hr low at tt, hr high at five corners) | 6 | 12.4 | 2.4 |
+| energy | 1 | 4.1 | 4.1 |
+| heldoff | 2 | 5.2 | 2.6 |
+| idle | 1 | 3.4 | 3.4 |
+| offgate | 5 | 13.7 | 3.0 |
+| offtrain | 5 | 11.3 | 2.4 |
+| quench | 155 | 20.2 | 0.2 |
+| recharge (with the hr cases) | 165 | 51.9 | 0.4 |
+| reset | 5 | 22.1 | 5.5 |
+| spadsweep (new: the SPAD-range rows) | 95 | 14.1 | 0.3 |
+| stopped | 1 | 3.2 | 3.2 |
+| train (hr low and hr high on 5.65 kohm) | 10 | 25.5 | 2.7 |
+| planted faults' reruns | 2 | 6.9 | 3.8 |
+| all decks | | 355.9 | |
+
+Stage 5's measured table follows.
+
 
 Measured in the same clean-clone run of 9848282 (8 cores). Each phase's core
 time is the kernel's user plus system time of all its processes

@@ -37,7 +37,7 @@ this stage and are not in yet.
 | D4 | `docs/train_event.png` the first cut's | every committed PNG remade on the design it shows, each naming its run and commit (README and datasheet): train_event.png (`make sim`), core_layout.png, quench_recharge.png and spadsweep.png (`make spadsweep`), countrate.png (`make countrate`), deadtime.png (the CI run's values) | done: each remade in this stage on the design it shows; README and datasheet name each one's run and commit |
 | T1 | `off` falling with a bare `mr` stops the clock with MR on, or takes a high `sense` as an event | the off-recharge is a bare `mr` of one gated clock, with both failures closed otherwise (README, "Changes against the channel's architecture"): the held-off mask `hm` holds the gate open on `~off` until the edge after `mr` falls, and `hmc` masks `sense` from the synchroniser and the row until then; rows `on_to_armed` and `off_phases` (bench offgate: `off` falling at 8 phases, the flow's netlist, every corner), `off_counted_outside`, `off_lockups`; the logic bench's force-off part (`off` falling at 8 phases, after events, in reset, short pulses, 400 random toggles) | met in the CI run of 9848282: on_to_armed 7.60 ns at worst (ss_cold) against 8.5, 8 phases, no count outside, no lock-up at five corners; the logic bench 0 failures in 10352 checks |
 | T2 | "MR held until `sense` falls" or "MQ off until `sense` falls" fail with a photon under MR | `mr` resets the trigger (D2); recharge case with a photon under MR at ss_hot, rbrk 1 and 2 kohm (row `photon_under_mr`: quenched after `mr`, `sense` high, a new event); the train's `photons_under_mr` with the logic | met at ss_hot with rbrk 1 and 2 kohm (0.794 and 1.197 ns); the train's photons_under_mr 17 to 18 at every corner, all counted; with `hr` high: not built yet (stage 6) |
-| T3 | `hr` at V_TH+ <= 0.52 V puts the input NMOS in weak inversion | re-arm rests on the `mr` reset (built here, D2); the `hr` mode itself is stage 6 | not built yet (stage 6) |
+| T3 | `hr` at V_TH+ <= 0.52 V puts the input NMOS in weak inversion | re-arm rests on the `mr` reset (D2) in both modes; the `hr` devices off the anode (cells/sense.spice: headers and an nA bias, nothing on the anode; Cin 6.4-7.2 fF with hr high, blocksense); rows with `hr` high at every corner on the extracted core: train on the Delft thesis's 5.65 kohm SPAD (train_hr_counted, train_hr_unarmed, train_hr_avalanches), deadmin (min_fine_dead_time_hr, _hr_tt), the recharge deck's re-arm cases (rearm_margin_hr, rearm_cut_mr_hr, photon_under_mr_hr at 1, 2 and 5.65 kohm); anode on the extraction (coreload: 36.7 fF at tt) | thresholds met (V_TH+ 0.36-0.45 V, V_TH- >= 0.29 V at five corners and over mismatch; blocksense). **Not met: the first cut is slow near its trip** (17 ns at ss_cold on the Delft stand-in), so train_hr_counted, train_hr_unarmed and photon_under_mr_hr at 5.65 kohm miss (signoff/pending, with figures); deadmin and the re-arm cases with hr high met (CI run of ca710e6). Two attempts recorded (docs/failures.md) |
 | T4 | a one-hot or shift counter overruns energy_per_count | binary down counter kept; no flop or clock cell added on every-cycle clocks in this stage (14 in a fine hold-off, as before; six may be added over stages 4 to 6); row `energy_per_count` on the flow's netlist with its split | met at tt in the CI run of 9848282: energy_per_count 13.11 pJ (core 0.83, row driver 1.10, logic 11.19; the logic over its 0.6 pJ a cycle budget: logic_energy in signoff/pending); added on every-cycle clocks over stages 4 and 5: uwn, z3n (attempt 6), hm, hmn and u_cg_off's clock pin (force-off): five of six |
 | T5 | held off with `sense` high holds the main gate open (~170 uA) | the held-off mask chooses the gate's asynchronous term (`~off` when held, so `sense` high does not open it); the keeper off while `hold` (cells/recharge.spice, a series nfet at its VSS end); row `held_off_current` (bench heldoff: held off less armed idle, clock running, from one transient, at tt and ff_hot, bar 0.5 uA); the logic bench's check that no gated clock runs while held and idle | met in the CI run of 9848282: held_off_current 0.085 uA at tt, 0.017 uA at ff_hot (bar 0.5) |
 | U1 | flow_setup_slack still -0.127 ns at ss_n40C_1v60 after five attempts; attempt 6 must gain at least +0.05 ns and cost at most +1.0 pJ an event | row `flow_setup_slack` (bench flow); OpenSTA's paths for the committed variant on the routed block in docs/failures.md, "Logic, attempt 6"; row `energy_per_count` with its split (`core_pj`, `rowdrv_pj`, `logic_pj`) on the flow's netlist | met in the README's run: flow_setup_slack +0.078 ns (hold +0.108, DRC 0; attempt 6, commit 154dead, docs/failures.md with OpenSTA's paths: TNS 0, worst armed_q +0.078); energy_per_count 12.00 pJ at tt (core 0.82, row driver 1.10, logic 10.08), +0.13 pJ against 11.87 |
@@ -46,7 +46,7 @@ this stage and are not in yet.
 | U4 | CI grew from 87.3 to 167 core-minutes; stages 5 and 6 at that rate pass 200 | the README's measured table ("CI time, measured"), each new bench's cost in it; a clean-clone CI at each review, on 8 cores and on two | **not met after stage 5**: 267.9 core-minutes and 45.7 min on 8 cores in the CI run of 9848282 (README's table, each bench with its cost beside the 188.1 run of d283477); two cores not measured (estimated ~134 min, over 120) |
 | V1 | force-off: `off`'s change term would open the main gate from a flop on its own gated clock, 2.0-2.3 ns against 1.63 ns at ss_n40C_1v60 | every timed input of u_cg_main's GATE is a flop on gclk_g: s2n and armed_q straight into the nand4, the mask's hm and hmn through one cell each (hmc, on the force-off's own clock, reaches them one gated edge later with no cell); tests/test_holdoff.py::test_every_flop_feeding_the_main_gate_is_on_gclk_g (the Yosys netlist; it fails on a copy with hm on oclk); row `flow_setup_slack` and OpenSTA's paths (docs/failures.md, "Logic, force-off") | met in the CI run of 9848282: flow_setup_slack +0.063 ns; the netlist test passes |
 | V2 | attempt 6's named route costs 1.5-2.1 pJ an event, over its +1.0 pJ allowance | the allowance in pJ (at most +1.0 pJ at tt on the flow's netlist); row `energy_per_count` with its split for each accepted variant (docs/failures.md, "Logic, attempt 6") | met: attempt 6 added two flops on every-cycle clocks (uwn, z3n) and kept busy_c as the step logic's copy; energy_per_count 12.00 pJ at tt with its split in the README's run (+0.13 pJ, allowance +1.0) |
-| V3 | cj = 1 pF with `hr` low at ss_cold: the SPAD's own rise to V_TH+ takes ~2.6 ns before sense, predriver and MQ | the quench budget gains the SPAD's rise term; the SPAD sweep over cj in both modes at every corner (`make spadsweep`), the largest cj served with `hr` low | not built yet (stage 6) |
+| V3 | cj = 1 pF with `hr` low at ss_cold: the SPAD's own rise to V_TH+ takes ~2.6 ns before sense, predriver and MQ | switches sized for 1 pF (MQ 16 um, MR 12 um; blockloop with an ideal 0.52 V trip: 2.42 ns quench, 0.89 ns recharge at the worst corners); the SPAD sweep as rows in both modes at every corner (spad_cj, spad_cj_hr, spad_rbrk_hr), the largest value served printed by `meas/spadrange.py` in CI; `make spadsweep` for the datasheet's curves | recharge met to 1 pF at every corner (0.99 ns at worst); **quench at 1 pF missed at tt, ss_cold and ss_hot in both modes** (3.08/3.61/3.30 ns hr low, 3.02/3.54/3.27 ns hr high; 750 fF served at the slow corners, 900 fF at tt): listed in signoff/pending with its figures (CI run of ca710e6) |
 | V4 | stages 5 and 6 at today's rates cost ~233 core-minutes, over 200 | planted faults of stages 5 and 6 aimed at the logic bench; the offgate deck sized to ~10 core-minutes; each bench's cost in the README's measured table; a clean-clone CI at each review, on 8 cores and on two | the planted fault of stage 5 (`sense_while_held`) is aimed at the logic bench (seconds); offgate costs 13.9 core-minutes in CI (over the ~10 planned), offtrain 6.3, heldoff 4.5. **Not met: CI took 267.9 core-minutes** on 8 cores (README, "CI time, measured"): the decks that hold the logic's netlist run 1.25 to 1.37 times as long on the force-off logic (149 kit cells against 121). Not measured on two cores (estimated ~134 min, over 120) |
 | V5 | model/params.csv made by hand from one netlist; a drift of the detect or re-arm delay puts events on the other side of the capture edge | model/params.csv remade on the committed logic (`make model-params`, naming its commit); row `model_dead_time_agreement` (bench modelagree) at every corner in CI | met: model/params.csv remade on the force-off logic and core (its header names commit 1d67e6f); it showed the case again (ss_hot a whole clock off, the coarse event 7.5 ns after the gated event's re-arm: docs/failures.md, "Model table on the force-off logic"), fixed by spacing; modelagree 0.057 ns at worst in the CI run of 9848282 |
 
