@@ -211,4 +211,4 @@ cells/sense.spice gets the port `hr` (the channel's architecture, section "SPADs
 
 ## Model table on the stage 6 core (issue 13, design review V5)
 - **modelagree missed by a whole clock at tt and ss_hot** (1.999 and 2.000 ns, the fine d4w1 boundary-100ps event: a whole clock later on transistors; the other events within 0.07 ns) on the table remade on the stage 6 core (`make model-params`' steps at commit 10dbbbb): that event came 11 ns after the conditioning event's `mr`, where the table is taken 60 ns after one (model/characterise.py, T_PHOTON), and on the stage 6 core the capture boundary at 11 ns lay more than modelagree's 0.1 ns later than at 60 ns. Fix: every fine event 23 ns after the last `mr` (FINE_AT 62 -> 74 ns, FINE_EVERY 22 -> 34 ns; the gated and coarse events 36 ns later), as the coarse events were moved in stage 5: 60 ns more transistor run at each corner in all. A first try at 73 and 33 ns put every base half a clock off the phases it names (the mid-cycle events landed 0.16 ns after the boundary: a clock off at all five corners). Then the coarse boundary-100ps event, 18 ns after the gated event's re-arm (COARSE_AT 222 ns), came a clock later on transistors at ss_hot (2.001 ns; the other corners within 0.07 ns): COARSE_AT 246 ns, 42 ns after that re-arm, gave 0.008 ns at ss_hot (`signoff sim signoff/channel.toml modelagree --corner ss_hot`; the other four corners were run at 222 ns, not at 246 ns, before CI). The model itself keeps one boundary whatever the time since the last recharge: events within ~11 ns of a re-arm can be a clock off in the model (a limit of the model, written in the README).
-- **held_off_current read 1000 at tt in the clean-clone CI run of ca710e6** (not fixed): the heldoff deck's armed check found the anode at 0.135 V at 159 ns (over 0.1 vex). A rerun of the deck at tt with more nodes saved: after the off-recharge (mr at ~16 ns) the anode is at -0.06 V, rises to 0.20 V by 60 ns and falls back slowly, while the SPAD gives 80 pA, MQ is off (pg at VDD), hold is low. Likely cause, not verified: the keeper's six L = 10 um stack nodes, cut from VSS by MKH during the hold, charge up from the anode at VDD and then empty partly through MK1 into the anode; the stage 6 drawing regrouped the keeper, which changes those nodes' capacitance. A fix to try: discharge the stack's nodes while held (a switch that does not touch the anode), then rerun heldoff and the re-arm rows.
+- **held_off_current read 1000 at tt in the clean-clone CI run of ca710e6** (not fixed): the heldoff deck's armed check found the anode at 0.135 V at 159 ns (over 0.1 vex). A rerun of the deck at tt with more nodes saved: after the off-recharge (mr at ~16 ns) the anode is at -0.06 V, rises to 0.20 V by 60 ns and falls back slowly, while the SPAD gives 80 pA, MQ is off (pg at VDD), hold is low. Cause, seen in the same rerun with the keeper's nodes saved: the keeper's six L = 10 um stack nodes, cut from VSS by MKH during the hold, float up (k1 1.27 V, k3 3.5 to 4.5 V, above VDD, at 10-15 ns: floating nodes, not explained further) and after the off-recharge empty through MK1 into the anode (k1 1.15 V at 17 ns, 0.29 V at 40 ns); the stage 6 drawing regrouped the keeper, which changes those nodes' capacitance, and may be why stage 5's run passed. A fix to try: discharge the stack's nodes while held (a switch that does not touch the anode), then rerun heldoff and the re-arm rows.
