@@ -222,16 +222,15 @@ with the characterisation's photon 60 ns after a conditioning event
 (docs/failures.md, "Model table on attempt 6's logic" and "Model table on
 the force-off logic").
 
-The drawn core (`signoff/core.toml`, same run): **301.24 um^2** (21.84 x
-13.79 um; `core.area_um2`; 260.88 um^2 before the force-off's port `hold`:
-one nfet and one pfet in the quench predriver, an inverter and the keeper's
-switch), 42 devices and 7 ports matched by LVS, 49.7 fF of extracted wiring
-in all (`core.wiring_fF`). The anode's capacitance as the avalanche sees it,
-devices and extracted wiring together (bench `coreload`), is **26.04 fF at
-tt** (`signoff sim signoff/core.toml coreload --corner tt`, run by the
-helper that drew `hold`; 26.04 fF before it; the other corners were not
-rerun, 23.5 to 28.4 fF on commit 7342a90), against the front-end budget of
-50 fF in the channel's architecture (section "Blocks, ports, budgets").
+The drawn core on stage 6 (`signoff/core.toml` in the CI run of ca710e6):
+**413.76 um^2** (37.07 x 11.16 um; 301.24 um^2 in stage 5, before the `hr`
+devices and the switches for 1 pF), SIGNOFF PASS (DRC, LVS, extraction,
+core_quench_time). The anode's capacitance as the avalanche sees it,
+devices and extracted wiring together (bench `coreload`), is **36.69 fF at
+tt**, 34.6 to 38.5 fF over the five corners (`signoff sim signoff/core.toml
+coreload`, run by the helper that redrew the core on the same geometry;
+26.04 fF in stage 5), against the front-end budget of 50 fF in the channel's
+architecture (section "Blocks, ports, budgets").
 `coreload` has no row, so `signoff run` does not run it.
 
 ![The drawn core](docs/core_layout.png)

@@ -6,7 +6,7 @@ magnetometer. It senses an avalanche on the SPAD's anode, quenches it
 actively within 3 ns, holds the SPAD off for a programmed dead time counted
 on a 500 MHz clock (fine range: 2 ns steps; coarse range: 16 ns steps),
 recharges it, and marks each counted event with one pulse on a shared row
-line. The sense, quench and recharge core is drawn (301 um^2); the hold-off
+line. The sense, quench and recharge core is drawn (414 um^2); the hold-off
 logic is SystemVerilog on sky130_fd_sc_hd cells, placed and routed by the
 stock OpenROAD flow.
 
