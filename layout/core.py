@@ -318,6 +318,15 @@ def draw() -> Core:
     def to_vdd(term):
         c.li(term[0], term[2] - 0.01, Y_VDD[0] + 0.1)
 
+    def to_rails(*strips):
+        """Every contact column named VDD or VSS of these strips to its rail."""
+        for strip in strips:
+            for t in strip["c"]:
+                if t[3] == "VDD":
+                    to_vdd(t)
+                elif t[3] == "VSS":
+                    to_vss(t)
+
     def down(term, y):
         """li from a P contact column down to a channel level y."""
         c.li(term[0], y - 0.085, term[1] + 0.01)
@@ -382,12 +391,7 @@ def draw() -> Core:
         net = "anode" if k % 2 == 0 else "VSS"
         mr_regions += [("g", "ng", MR_L), ("c", net, SD if net == "anode" or last else w_vss)]
     mr = c.strip("N", x_mq + MQ_L - MR_L, MR_W, mr_regions)
-    for t in mq["c"]:
-        if t[3] == "VDD":
-            to_vdd(t)
-    for t in mr["c"]:
-        if t[3] == "VSS":
-            to_vss(t)
+    to_rails(mq, mr)
     # MQ's fingers joined above the diffusion, pg's pad over the first drain; MR's below, ng's pad
     a_mq = [t for t in mq["c"] if t[3] == "anode"]
     a_mr = [t for t in mr["c"] if t[3] == "anode"]
@@ -676,12 +680,7 @@ def draw() -> Core:
     assert abs(g_s2n[0] - x5b - to_s2) < 1e-6
     oaip = c.strip("P", g_s2n[0] - w_p, OAIP_W, p_regions + [("g", "s2", 0.15), ("u", w_ph), ("g", "hold", 0.15),
                                                               ("c", "VDD")])
-    for t in oain["c"]:
-        if t[3] == "VSS":
-            to_vss(t)
-    for t in oaip["c"]:
-        if t[3] == "VDD":
-            to_vdd(t)
+    to_rails(oain, oaip)
     g_en = [g for g in oain["g"] if g[2] == "en"]
     g_s2 = [g for g in oain["g"] if g[2] == "s2"]
     gp_en = [g for g in oaip["g"] if g[2] == "en"]
@@ -768,9 +767,7 @@ def draw() -> Core:
     x_mnd = centre(mpd["g"][0]) - 0.075 - SD
     w_ng = centre(mpd["g"][1]) - centre(mpd["g"][0]) - 0.15
     mnd = c.strip("N", x_mnd, MND_W, [("c", "VSS"), ("g", "nm", 0.15), ("c", "ng", w_ng), ("g", "nm", 0.15), ("c", "VSS")])
-    for t in mpd["c"]:
-        if t[3] == "VDD":
-            to_vdd(t)
+    to_rails(mpd)
     to_vss(mnd["c"][0])
     to_vss(mnd["c"][2])
     line(mpd["g"][0], mnd["g"][0])
