@@ -5,8 +5,8 @@ SKY130 (sky130A, 1.8 V devices only), for the pixel array of an NV-centre
 magnetometer. It senses an avalanche on the SPAD's anode, quenches it
 actively within 3 ns, holds the SPAD off for a programmed dead time counted
 on a 500 MHz clock (fine range: 2 ns steps; coarse range: 16 ns steps),
-recharges it, and marks each counted event with one pulse on a shared row
-line. The sense, quench and recharge core is drawn (414 um^2); the hold-off
+recharges it, and marks each counted event with one pulse on its row
+output, the only driver of the row line that the neighbouring pixels load. The sense, quench and recharge core is drawn (414 um^2); the hold-off
 logic is SystemVerilog on sky130_fd_sc_hd cells, placed and routed by the
 stock OpenROAD flow.
 
@@ -19,7 +19,7 @@ on silicon. Each figure names the run that made it.
 | pin | direction | what |
 |---|---|---|
 | anode | analog in/out | the SPAD's anode. The channel holds it at 0 V when armed (keeper), pulls it to VDD to quench, and back to 0 V to recharge. Front-end capacitance 36.7 fF at tt (34.6 to 38.5 fF over the corners), extracted (`signoff sim signoff/core.toml coreload` at the five corners on the stage 6 core, the layout of commit 9b48c54; 26.1 fF before the switches grew for 1 pF junctions). |
-| row | out | the row line: high from avalanche onset (at once, when armed) until re-armed. Drives the row's lumped load of fifteen neighbouring pixels (300 fF in the benches). |
+| row | out | the row line: high from avalanche onset (at once, when armed) until re-armed. A push-pull output (`cells/rowdrv.spice`), the only driver of its line; the fifteen neighbouring pixels load it as capacitance (300 fF in the benches). Never tie two channels' row outputs together: their drivers would fight and no count would show. |
 | clk | in | the free-running 500 MHz clock (period 2.0 ns). Only the logic's main clock gate sees it; load: one sky130_fd_sc_hd__dlclkp_4 CLK pin (4.9 fF in the tt Liberty). |
 | rst_n | in | reset, active low, asynchronous assert; its release is synchronised on the gated clock (two clocks). |
 | dly[4:0] | in | delay code: `rch` (the recharge pulse) starts dly steps after the event is synchronised. Asynchronous, quasi-static. |
@@ -192,7 +192,12 @@ the next edge of the 500 MHz clock, within 2 ns plus the gate's setup):
 - **`off` falls.** At G1 the logic samples it; at G2 `hold` falls and `mr`
   rises for one clock: MR recharges the anode (the recharge also resets the
   sense trigger); at G3 `mr` falls and the channel is armed; at G4 the gate
-  shuts. The row stays low throughout. If `off` fell while an event's
+  shuts. On the stage 6 core the anode does not stay at 0 V after this
+  recharge: at tt it rises again to 0.197 V by about 80 ns after it and
+  falls back slowly (a rerun of the heldoff deck at tt on the core of commit ca710e6), above
+  the 0.12 V that re-armed means here, so for some tens of ns after each
+  window the SPAD runs at about 84 % of its excess bias (the row
+  held_off_current, listed as missed in `signoff/pending`). The row stays low throughout. If `off` fell while an event's
   recharge was withheld, that recharge comes three gated edges after the
   event's end. An avalanche after re-arm is counted as usual.
 - **Window edges on the clock's grid**: a counting window (`off` low) opens
