@@ -106,7 +106,18 @@
 // stopped); busy, s1 and s2n clear synchronously at the first gated edge
 // from rsync2 itself (u_cg_main is open in reset; pen = 0 keeps sclk
 // running), and busy_c, hitn and the counter follow at the next; the
-// prescaler clears on rst_n.
+// prescaler clears on rst_n. Reset also holds the SPAD off, as `off` does:
+// the force-off's first flop o1 is held set while rsync2 is low (o1 <= off |
+// ~rsync2), so from reset's second gated edge hold is high (MQ on, the
+// keeper off) and the mask hmc keeps sense out of s1 and the row. A release
+// with `off` low then runs the `off` fall's recharge (mr for one clock at
+// the release's fifth gated edge, hold falling there, the row low), which
+// also resets the sense trigger: the channel is armed with no hold-off and
+// no row pulse of its own, whatever the anode did in reset. (Before, the
+// quench loop, which comes up set at power-up, was never cleared in reset,
+// and its high sense at the release ran a hold-off and a row pulse with no
+// avalanche: docs/failures.md.) With `off` high at the release the channel
+// stays held.
 
 // 10 ps precision: under d_cosim, Icarus's tick is the simulation's precision,
 // and ngspice may cut back a time step (by up to ~9 ps seen) after Icarus has
@@ -445,8 +456,10 @@ module holdoff (
     //   was withheld, the off-recharge comes three gated edges after it.
     //   An `off` pulse that ends before G2 is ignored (o1 is left set, and
     //   harmless: it masks nothing).
-    //   Reset: o1, hold and hmc follow `off` on oclk (oclk runs in reset), so
-    //   `off` in reset holds MQ on and a release with `off` high stays held.
+    //   Reset: o1 takes off | ~rsync2 on oclk (which runs in reset), so
+    //   hold and hmc are set in reset whatever `off` is (reset holds MQ on);
+    //   after the release o1 follows `off`: low, the off-recharge arms the
+    //   channel; high, it stays held.
     // ------------------------------------------------------------------
     // oclk: the force-off flops' own gated clock (the architecture's "its
     // synchroniser runs on its own gated clock"): ~rsync2 | (off ^ hm), with
@@ -461,7 +474,7 @@ module holdoff (
     );
 
     always_ff @(posedge oclk) begin
-        o1   <= off;
+        o1   <= off | ~rsync2;             // reset holds the SPAD off as `off` does
         bz   <= ~armed_q;
         hmc  <= hm_d;
         hqn  <= ~(o1 | (~hqn & bz & rsync2));

@@ -258,35 +258,44 @@ module holdoff_tb;
     // ------------------------------------------------------------------
     // Reset helpers
     // ------------------------------------------------------------------
-    // Releases reset at `phase` after a rising edge; with sense high, a
-    // hold-off of codes d/w/c must follow (E0 at the release's next edge +
-    // 3T); with sense low the channel must arm. Then a normal event must be
-    // exact.
+    // Releases reset at `phase` after a rising edge. Reset holds the SPAD off
+    // (hold high from its second gated edge, as `off` does), so whatever
+    // sense does at the release (low, or high: an avalanche held through
+    // reset, or the anode held up by hold) the release starts no hold-off and
+    // no row pulse: with R1 the release's first edge, rsync2 is set at R2
+    // (dead falls there) and the reset's recharge follows as an `off` fall's
+    // does, mr for one clock at R5 = R1 + 4T with hold falling there (o1
+    // clears at R3, bz at R4: armed_q is set only at R3); mr resets the
+    // trigger (sense low 0.3 ns later), and the channel arms. Then a normal
+    // event must be exact.
     task automatic release_and_recover(input real phase, input bit sense_high,
                                        input int d, input int w, input bit c, input string tag);
-        real rel, e0x, step;
-        bit  ok;
+        real    rel, r1;
+        integer nd, nr, nm;
+        bit     ok;
         @(posedge clk); #(phase);
+        rcheck(hold === 1'b1, {tag, ": hold low in reset (the SPAD not held off)"});
         rst_n = 1'b1;
         rel = $realtime;
-        step = c ? 8 * T : T;
-        if (sense_high) begin
-            e0x = next_edge(rel) + 3 * T;
-            wait_rch(1'b1, e0x - $realtime + d * step + 2 * T, ok);
-            rcheck(ok, {tag, ": release with sense high gives no hold-off"});
-            if (ok) begin
-                rcheck(near(rch_r, e0x + d * step), $sformatf("%s: after release with sense high rch rises at %0.3f, expected %0.3f",
-                       tag, rch_r, e0x + d * step));
-                rcheck(dead === 1'b1, {tag, ": dead low in the hold-off after release"});
-            end
-            #0.3 sense = 1'b0;
-            wait_rch(1'b0, 70 * step, ok);
-        end else begin
-            #(next_edge(rel) + T - rel + 0.2);    // rsync2 set at the release's second edge
-            rcheck(dead === 1'b0, {tag, ": released with sense low, dead still high two edges later"});
-        end
+        r1 = next_edge(rel);
+        nr = n_rch;
+        nm = n_mr;
+        #(r1 + T - rel + 0.2);    // rsync2 set at the release's second edge
+        rcheck(dead === 1'b0, {tag, ": released, dead still high two edges later"});
+        nd = n_dead;
+        #(r1 + 4 * T - $realtime + 0.01);
+        rcheck(n_mr == nm + 1 && near(mr_r, r1 + 4 * T) && near(hold_f, r1 + 4 * T),
+               $sformatf("%s: the reset's recharge: mr rose %0d times, last at %0.3f, hold fell at %0.3f, expected both at %0.3f",
+                         tag, n_mr - nm, mr_r, hold_f, r1 + 4 * T));
+        #0.29;
+        if (sense_high) sense = 1'b0;    // mr resets the trigger
         wait_armed(80 * T, ok);
         rcheck(ok, {tag, ": not armed after the release"});
+        rcheck(n_rch == nr && near(mr_f, mr_r + T),
+               $sformatf("%s: after the release rch rose %0d times, mr lasted %0.3f ns (expected no hold-off, one clock)",
+                         tag, n_rch - nr, mr_f - mr_r));
+        rcheck(n_dead == nd && dead === 1'b0,
+               $sformatf("%s: the row rose %0d times from the release to armed (a count of the reset's own)", tag, n_dead - nd));
         // back to IDLE: the next event is exact
         event_armed(4, 1, 1'b0, 0.7, {tag, ", next event"});
     endtask
@@ -772,18 +781,15 @@ module holdoff_tb;
         rcheck(hold === 1'b1 && dead === 1'b0, "released with off high: not held (hold low) or the row high");
         held_quiet(20, "off through reset");
         off_fall(0.9, 1'b1, "off through reset, fall");
-        // `off` falling in reset: the release arms the channel (the anode,
-        // held up through reset, is taken as an event at the release, as a
-        // sense that is high at any release: R4).
+        // `off` falling in reset: reset itself holds the SPAD off, so the
+        // release runs the reset's recharge and arms the channel, with no
+        // hold-off and no row pulse of its own.
         @(posedge clk); #0.3 off = 1'b1;
         #(6 * T);
         rst_n = 1'b0;
         #(3 * T) off = 1'b0;
         #(3 * T);
-        @(posedge clk); #0.5 rst_n = 1'b1;
-        wait_armed(100 * T, ok);
-        rcheck(ok, "off fell in reset: not armed after the release");
-        event_armed(4, 1, 1'b0, 1.3, "off fell in reset, next event");
+        release_and_recover(0.5, 1'b0, 4, 1, 1'b0, "off fell in reset");
 
         // Short `off` pulses (0.3 to 3.8 ns) at several phases: the channel
         // may take or ignore them, but must not lock up: armed again, and the
