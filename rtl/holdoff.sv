@@ -106,18 +106,19 @@
 // stopped); busy, s1 and s2n clear synchronously at the first gated edge
 // from rsync2 itself (u_cg_main is open in reset; pen = 0 keeps sclk
 // running), and busy_c, hitn and the counter follow at the next; the
-// prescaler clears on rst_n. Reset also holds the SPAD off, as `off` does:
-// the force-off's first flop o1 is held set while rsync2 is low (o1 <= off |
-// ~rsync2), so from reset's second gated edge hold is high (MQ on, the
-// keeper off) and the mask hmc keeps sense out of s1 and the row. A release
-// with `off` low then runs the `off` fall's recharge (mr for one clock at
-// the release's fifth gated edge, hold falling there, the row low), which
-// also resets the sense trigger: the channel is armed with no hold-off and
-// no row pulse of its own, whatever the anode did in reset. (Before, the
-// quench loop, which comes up set at power-up, was never cleared in reset,
-// and its high sense at the release ran a hold-off and a row pulse with no
-// avalanche: docs/failures.md.) With `off` high at the release the channel
-// stays held.
+// prescaler clears on rst_n. Inside the logic reset also acts as `off`: the
+// force-off's first flop o1 is held set while rsync2 is low (o1 <= off |
+// ~rsync2), so the force-off state (hqn) is held and the mask hmc keeps
+// sense out of s1 and the row; the port `hold` alone follows `off` (o1h),
+// so that reset leaves MQ to the quench loop and the keeper on. A release
+// with `off` low then runs the `off` fall's recharge: mr for one clock at
+// the release's fifth gated edge, the row low; mr resets the sense trigger
+// and MR the anode, so the channel is armed with no hold-off and no row
+// pulse of its own, whatever the anode did in reset (an avalanche in reset
+// is quenched and held until then, and lost). Before, the quench loop, which
+// comes up set at power-up, was never cleared in reset, and its high sense
+// at the release ran a hold-off and a row pulse with no avalanche
+// (docs/failures.md). With `off` high at the release the channel stays held.
 
 // 10 ps precision: under d_cosim, Icarus's tick is the simulation's precision,
 // and ngspice may cut back a time step (by up to ~9 ps seen) after Icarus has
@@ -172,9 +173,10 @@ module holdoff (
     // held); hm through a mux2i's select (0.48 ns at ss_n40C_1v60: -0.34 ns);
     // a dfxbp's Q and Q_N (-0.02 to -0.11 ns): docs/failures.md.
     wire hm, hmn;                // held-off mask and its complement, on gclk_g
-    logic o1;                    // `off` sampled once, on oclk
+    logic o1;                    // `off` sampled once, on oclk; held set in reset
+    logic o1h;                   // `off` alone sampled on oclk, for the port hold
     logic bz;                    // ~armed_q sampled on oclk: a hold-off under way or just ended
-    (* keep *) logic hqn;        // ~hold: hold's copy read inside, inverted (the port's flop drives the core)
+    (* keep *) logic hqn;        // ~hold read inside (the port's flop drives the core), and low in reset too
     logic hmc;                   // the mask on oclk: s1's and the row's; hm follows it one gated edge later
     wire  hm_d;                  // hmc's next state
     // The avalanche's way in is one o21ai before the nand4, as it was one
@@ -456,10 +458,12 @@ module holdoff (
     //   was withheld, the off-recharge comes three gated edges after it.
     //   An `off` pulse that ends before G2 is ignored (o1 is left set, and
     //   harmless: it masks nothing).
-    //   Reset: o1 takes off | ~rsync2 on oclk (which runs in reset), so
-    //   hold and hmc are set in reset whatever `off` is (reset holds MQ on);
-    //   after the release o1 follows `off`: low, the off-recharge arms the
-    //   channel; high, it stays held.
+    //   Reset: o1 takes off | ~rsync2 on oclk (which runs in reset), so hqn
+    //   and hmc are set in reset whatever `off` is, while the port hold
+    //   follows `off` alone (o1h): `off` in reset holds MQ on, reset alone
+    //   leaves MQ to the quench loop and the keeper on. After the release o1
+    //   follows `off`: low, the off-recharge arms the channel (hold, if it
+    //   was low, stays low); high, it stays held.
     // ------------------------------------------------------------------
     // oclk: the force-off flops' own gated clock (the architecture's "its
     // synchroniser runs on its own gated clock"): ~rsync2 | (off ^ hm), with
@@ -474,11 +478,12 @@ module holdoff (
     );
 
     always_ff @(posedge oclk) begin
-        o1   <= off | ~rsync2;             // reset holds the SPAD off as `off` does
+        o1   <= off | ~rsync2;             // inside, reset acts as `off`
+        o1h  <= off;
         bz   <= ~armed_q;
         hmc  <= hm_d;
         hqn  <= ~(o1 | (~hqn & bz & rsync2));
-        hold <= o1 | (hold & bz & rsync2);   // the same, for the port alone
+        hold <= o1h | (hold & bz & rsync2);  // the same from `off` alone, for the port
     end
 
     // hmc <= o1 | (hmc & hold); hm and hmn take hmc one gated edge later

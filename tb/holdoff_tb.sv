@@ -142,6 +142,10 @@ module holdoff_tb;
     // is not defined; the check below covers the assertion itself.)
     real rst_fall = -1.0;
     always @(negedge rst_n) rst_fall = $realtime;
+    // The reset's recharge: mr at the third gated edge after rsync2 rises
+    // (the release's second edge), also when the clock was stopped across it.
+    real rrec_t = -1.0;
+    always @(posedge dut.rsync2) rrec_t = $realtime + 3 * T;
     always begin
         #0.249;
         if (!rst_n) begin
@@ -149,8 +153,8 @@ module holdoff_tb;
             if (!rst_n && $realtime >= rst_fall + EPS - EPS / 10)
                 rcheck(!rch && !mr && dead, $sformatf("in reset: rch %b, mr %b, dead %b (all must be 0, 0, 1)", rch, mr, dead));
         end else #0.001;
-        if (mr === 1'b1 && rch !== 1'b1 && !near(mr_r, hold_f))
-            check(0, "mr high while rch is low, outside an off-recharge (mr rising where hold falls)");
+        if (mr === 1'b1 && rch !== 1'b1 && !near(mr_r, hold_f) && !near(mr_r, rrec_t))
+            check(0, "mr high while rch is low, outside an off-recharge (mr rising where hold falls) or the reset's recharge (three gated edges after rsync2 rises)");
     end
     always @(negedge rst_n) begin
         #0.001;
@@ -258,23 +262,22 @@ module holdoff_tb;
     // ------------------------------------------------------------------
     // Reset helpers
     // ------------------------------------------------------------------
-    // Releases reset at `phase` after a rising edge. Reset holds the SPAD off
-    // (hold high from its second gated edge, as `off` does), so whatever
-    // sense does at the release (low, or high: an avalanche held through
-    // reset, or the anode held up by hold) the release starts no hold-off and
-    // no row pulse: with R1 the release's first edge, rsync2 is set at R2
-    // (dead falls there) and the reset's recharge follows as an `off` fall's
-    // does, mr for one clock at R5 = R1 + 4T with hold falling there (o1
-    // clears at R3, bz at R4: armed_q is set only at R3); mr resets the
-    // trigger (sense low 0.3 ns later), and the channel arms. Then a normal
-    // event must be exact.
+    // Releases reset at `phase` after a rising edge. Inside the logic reset
+    // acts as `off` (the port hold alone follows `off`: low here), so
+    // whatever sense does at the release (low, or high: an avalanche held
+    // through reset, or a quench loop that came up set) the release starts
+    // no hold-off and no row pulse: with R1 the release's first edge, rsync2
+    // is set at R2 (dead falls there) and the reset's recharge follows as an
+    // `off` fall's does, mr for one clock at R5 = R1 + 4T (o1 clears at R3,
+    // bz at R4: armed_q is set only at R3); mr resets the trigger (sense low
+    // 0.3 ns later), and the channel arms. Then a normal event must be exact.
     task automatic release_and_recover(input real phase, input bit sense_high,
                                        input int d, input int w, input bit c, input string tag);
         real    rel, r1;
         integer nd, nr, nm;
         bit     ok;
         @(posedge clk); #(phase);
-        rcheck(hold === 1'b1, {tag, ": hold low in reset (the SPAD not held off)"});
+        rcheck(hold === off, $sformatf("%s: hold %b in reset with off %b (hold follows off alone)", tag, hold, off));
         rst_n = 1'b1;
         rel = $realtime;
         r1 = next_edge(rel);
@@ -284,9 +287,9 @@ module holdoff_tb;
         rcheck(dead === 1'b0, {tag, ": released, dead still high two edges later"});
         nd = n_dead;
         #(r1 + 4 * T - $realtime + 0.01);
-        rcheck(n_mr == nm + 1 && near(mr_r, r1 + 4 * T) && near(hold_f, r1 + 4 * T),
-               $sformatf("%s: the reset's recharge: mr rose %0d times, last at %0.3f, hold fell at %0.3f, expected both at %0.3f",
-                         tag, n_mr - nm, mr_r, hold_f, r1 + 4 * T));
+        rcheck(n_mr == nm + 1 && near(mr_r, r1 + 4 * T) && hold === 1'b0,
+               $sformatf("%s: the reset's recharge: mr rose %0d times, last at %0.3f, expected once at %0.3f; hold %b",
+                         tag, n_mr - nm, mr_r, r1 + 4 * T, hold));
         #0.29;
         if (sense_high) sense = 1'b0;    // mr resets the trigger
         wait_armed(80 * T, ok);
@@ -781,9 +784,10 @@ module holdoff_tb;
         rcheck(hold === 1'b1 && dead === 1'b0, "released with off high: not held (hold low) or the row high");
         held_quiet(20, "off through reset");
         off_fall(0.9, 1'b1, "off through reset, fall");
-        // `off` falling in reset: reset itself holds the SPAD off, so the
-        // release runs the reset's recharge and arms the channel, with no
-        // hold-off and no row pulse of its own.
+        // `off` falling in reset: hold falls with it (the anode stays up,
+        // held by the quench loop), and the release runs the reset's
+        // recharge and arms the channel, with no hold-off and no row pulse of
+        // its own.
         @(posedge clk); #0.3 off = 1'b1;
         #(6 * T);
         rst_n = 1'b0;
