@@ -1,11 +1,6 @@
-* The bench SPAD (models/spad.va, Mita I-V form) on its cathode supply.
-* vcath = vbd(T) + vex comes from the corner's params. The junction capacitance
-* cj is drawn here, outside the model (the model's own cj set to 0), so that the
-* current through vspad is the SPAD's conduction current alone: onset is that
-* current rising through ilatch, with no displacement current from the moving
-* anode. Nodes: cath, anode, ph (photon pin, driven by the deck).
+* The bench SPAD on its cathode supply: vcath = vbd(T) + vex comes from the
+* corner's params. The SPAD itself (device, junction capacitance, ammeter
+* vspad) is in spad_device.inc beside this file. Nodes: cath, anode, ph
+* (photon pin, driven by the deck).
 vcath cath 0 {vcath}
-vspad cath cs 0
-nspad cs anode ph spad_bench
-ccj cath anode {cj}
-.model spad_bench spad vbd0={vbd0} tc_vbd={tc_vbd} rbrk={rbrk} vn={vn} ilatch={ilatch} is_spad={is_spad} cj=0 ca={ca} cc={cc}
+.include spad_device.inc
