@@ -12,6 +12,22 @@ defines them (section "Blocks, ports, budgets", its definitions):
   (the channel's architecture, section "Operation", its code rules), and
   wid = 0 acts as 1.
 
+- after a release of reset (rst_n rising through VDD/2; where the clock is
+  stopped across it, the clock's restart): the channel must be armed within
+  one dead time plus the reset synchroniser's two clocks, which a release
+  must pass before the channel's own synchroniser can take a held avalanche
+  (the channel's architecture, section "Operation", step 7).
+- a false count after a release at `start`, up to `until` (the next
+  assertion of rst_n, or the run's end): a counted row pulse (Waves.rows
+  with MIN_WIDTH) that rises after `start` with no avalanche onset in the
+  3 ns before its rise (CLAIM; on or before the rise); and, once, the row
+  pulse that holds `start` (the row is high in reset) if it ends later than
+  `start` + (2 reset-synchroniser clocks + 1 clock) + 2 ns (RUN_ON): a
+  hold-off run on from the reset, merged with the reset's own high.
+- a photon counted: it gives an avalanche onset within 1 ns and a counted
+  row pulse that rises within 4 ns of the photon and within 3 ns of that
+  onset.
+
 The corner's figures come from the environment that signoff sets for a post
 script (SIGNOFF_VDD, SIGNOFF_VEX, SIGNOFF_ILATCH, SIGNOFF_TCLK); a missing one
 is an error.
@@ -29,6 +45,9 @@ from meas import rawfile, waves
 EPS = 1e-12        # an event's own edge at its start is not its settling
 MARGIN = 8e-9      # the dead-time rows' allowance over the hold-off: one dead time is hold-off + MARGIN
 MIN_WIDTH = 1e-9   # half a clock: a row pulse or low gap shorter than this is not counted
+RESET_SYNC_CLOCKS = 2   # the reset synchroniser's clocks between a release and the logic's first move
+CLAIM = 3e-9       # a count's rise at most this long after its avalanche's onset (as the train's and reset's counted)
+RUN_ON = 2e-9      # allowance on the reset's row pulse past the release + RESET_SYNC_CLOCKS + 1 clocks
 
 
 class ChannelError(Exception):
@@ -132,3 +151,53 @@ class Waves:
         s, e = np.array(merged_s), np.array(merged_e)
         keep = (e - s) >= min_width
         return s[keep], e[keep]
+
+    def releases(self) -> np.ndarray:
+        """Releases of reset: rst_n rising through VDD/2."""
+        return waves.crossings(self.t, self["v(rst_n)"], self.corner.vdd / 2, "rise")
+
+    def next_assertion(self, after: float) -> float:
+        """rst_n's next fall through VDD/2 after `after`, or the run's end."""
+        return waves.first_crossing(self.t, self["v(rst_n)"], self.corner.vdd / 2, "fall",
+                                    after=after, default=float(self.t[-1]))
+
+    def rearm_allowance(self, start: float) -> float:
+        """The longest re-arm after a release at `start`: one dead time of the
+        codes in force (hold-off + MARGIN) plus the reset synchroniser's two
+        clocks."""
+        return self.holdoff(start) + MARGIN + RESET_SYNC_CLOCKS * self.corner.tclk
+
+    def counted(self, photon: float) -> bool:
+        """The photon at `photon` gives an avalanche onset within 1 ns and a
+        counted row pulse (rows(MIN_WIDTH)) rising within 4 ns of the photon
+        and within CLAIM of that onset."""
+        onsets = self.onsets()
+        rises, _ = self.rows(MIN_WIDTH)
+        onset = onsets[(onsets >= photon) & (onsets <= photon + 1e-9)]
+        rise = rises[(rises >= photon) & (rises <= photon + 4e-9)]
+        return bool(onset.size and rise.size and rise[0] - onset[0] <= CLAIM)
+
+    def false_counts(self, start: float, until: float | None = None) -> list[tuple[float, str]]:
+        """Counts after a release of reset at `start` that no avalanche
+        started, up to `until` (the run's end if None): [(time, what)].
+
+        - each counted row pulse rising in (start, until] with no avalanche
+          onset in [rise - CLAIM, rise];
+        - the counted row pulse that holds `start` (rises at or before it,
+          falls after it), once, if it falls later than start +
+          (RESET_SYNC_CLOCKS + 1) clocks + RUN_ON: a hold-off run on from the
+          reset (a pulse still high at the run's end falls there).
+        """
+        until = float(self.t[-1]) if until is None else until
+        starts, ends = self.rows(MIN_WIDTH)
+        onsets = self.onsets()
+        found = []
+        limit = start + (RESET_SYNC_CLOCKS + 1) * self.corner.tclk + RUN_ON
+        for s, e in zip(starts, ends):
+            if s <= start < e and e > limit:
+                found.append((e, f"the reset's row pulse falls at {e * 1e9:.3f} ns, "
+                                 f"after {limit * 1e9:.3f} ns (its start + 3 clocks + 2 ns)"))
+            elif start < s <= until and not np.any((onsets >= s - CLAIM) & (onsets <= s)):
+                found.append((s, f"a row pulse rises at {s * 1e9:.3f} ns with no avalanche onset "
+                                 f"in the {CLAIM * 1e9:.0f} ns before it"))
+        return found

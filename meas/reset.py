@@ -1,4 +1,4 @@
-"""The reset bench's verdict: armed_and_counted.
+"""The reset bench's verdict: armed_and_counted; and its false counts.
 
 Usage (the reset bench's post script, in the project root):
     python3 -m meas.reset RAWFILE
@@ -17,6 +17,21 @@ reset synchroniser's two clocks, which a release must pass before the
 channel's own synchroniser can take a held avalanche (the channel's
 architecture, section "Operation", step 7). Each case's figures are printed
 before the verdict.
+
+false_counts (a figure apart: armed_and_counted does not read it) is the sum
+over the releases of meas/channel.py's false counts (Waves.false_counts),
+each release judged from its start (the release, or the clock's restart)
+to the next assertion of rst_n or the run's end:
+  - counted row pulses (at least 1 ns wide, parted by low gaps of at least
+    1 ns) that rise after the start with no avalanche onset in the 3 ns
+    before their rise (a count that no avalanche started), plus
+  - one if the row pulse that holds the start (the row is high in reset)
+    falls later than the start + (2 reset-synchroniser clocks + 1 clock) +
+    2 ns (a hold-off run on from the reset, merged with the reset's own
+    high).
+An avalanche held through reset that the logic takes as an event after the
+release is such a count too: its onset lies before the release.
+With no release in the run, false_counts is not printed (its row fails).
 """
 
 import argparse
@@ -25,8 +40,6 @@ import sys
 import numpy as np
 
 from meas import channel, report, waves
-
-RESET_SYNC_CLOCKS = 2
 
 
 def main(argv=None):
@@ -43,16 +56,18 @@ def main(argv=None):
     if longest > limit_av:
         ok = False
         print(f"* an avalanche lasted {longest * 1e9:.3f} ns, over one dead time ({limit_av * 1e9:.3f} ns)")
-    releases = waves.crossings(w.t, w["v(rst_n)"], c.vdd / 2, "rise")
+    releases = w.releases()
     photons = waves.crossings(w.t, w["v(ph)"], 0.5, "rise")
-    onsets = w.onsets()
-    row_rises, _ = w.rows(channel.MIN_WIDTH)   # counted row pulses only, as in the train bench
+    false_counts = 0
     for n, release in enumerate(releases):
         start = release
         if waves.value_at(w.t, w["v(clken)"], release) < c.vdd / 2:
             start = waves.first_crossing(w.t, w["v(clken)"], c.vdd / 2, "rise", after=release)
+        for _, what in w.false_counts(start, w.next_assertion(release)):
+            false_counts += 1
+            print(f"* release {n} (start {start * 1e9:.3f} ns): false count: {what}")
         armed = w.armed_from(start)
-        allowed = w.holdoff(start) + channel.MARGIN + RESET_SYNC_CLOCKS * c.tclk
+        allowed = w.rearm_allowance(start)
         report.figure(f"rearm{n}_ns", armed - start if np.isfinite(armed) else 1e-6, "ns")
         if not armed - start <= allowed:
             ok = False
@@ -64,16 +79,16 @@ def main(argv=None):
             print(f"* release {n}: no photon after the re-arm to count")
             continue
         photon = later[0]
-        onset = onsets[(onsets >= photon) & (onsets <= photon + 1e-9)]
-        rise = row_rises[(row_rises >= photon) & (row_rises <= photon + 4e-9)]
-        counted = bool(onset.size and rise.size and rise[0] - onset[0] <= 3e-9)
+        counted = w.counted(photon)
         report.figure(f"counted{n}", int(counted))
         if not counted:
             ok = False
             print(f"* release {n}: the photon at {photon * 1e9:.3f} ns was not counted")
     if not releases.size:
         ok = False
-        print("* the run holds no release of rst_n")
+        print("* the run holds no release of rst_n: false_counts not measured")
+    else:
+        report.figure("false_counts", false_counts)
     report.figure("armed_and_counted", int(ok))
 
 

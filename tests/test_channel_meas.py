@@ -1,5 +1,6 @@
 """Tests of the channel's event measurements: meas/channel.py and the post
-scripts meas/dead.py, meas/train.py, meas/reset.py and meas/energy.py.
+scripts meas/dead.py, meas/train.py, meas/reset.py, meas/powerup.py and
+meas/energy.py.
 
 The raw files come from the committed generator tests/cases/make_channel_raw.py,
 written into a temporary folder: piecewise-linear edges whose crossings are
@@ -213,7 +214,9 @@ def test_train_no_photon_listed(run_dir, tmp_path):
 # Releases at 30.025 (A), 160.025 (B), and 400.025 with the clock stopped
 # until 410.525 (D); armed at the samples 39.1, 167.0, 431.0 (the anode's
 # edges end there); allowed 10 + 8 + 4 = 22 ns; every test photon's onset
-# 0.11 ns after it and its row 2.24 ns after the onset.
+# 0.11 ns after it and its row 2.24 ns after the onset. The row, high in
+# reset, falls 3.475 ns after each start (D's 13.975 ns after its release,
+# judged from the restart): no false count.
 RESET_PASS = {
     "longest_avalanche_ns": 1.25,   # 90 ps of rise + 0.8 ns + 360 ps of fall
     "rearm0_ns": 9.075,
@@ -222,6 +225,7 @@ RESET_PASS = {
     "counted1": 1,
     "rearm2_ns": 20.475,            # from the clock's restart (30.975 from the release)
     "counted2": 1,
+    "false_counts": 0,
     "armed_and_counted": 1,
 }
 
@@ -235,11 +239,12 @@ def test_reset_pass(run_dir):
     ("channel_reset_long_avalanche.raw", {"longest_avalanche_ns": 20.45}, ()),
     # B armed at 183.0: 22.975 ns after its release, over 22 ns (no count checked)
     ("channel_reset_late_arm.raw", {"rearm1_ns": 22.975}, ("counted1",)),
-    # B's test photon: row up 3.5 ns after the onset, over 3 ns
-    ("channel_reset_not_counted.raw", {"counted1": 0}, ()),
-    # rst_n high all run: no release to check
+    # B's test photon: row up 3.5 ns after the onset, over 3 ns (so also a
+    # row pulse that no onset in the 3 ns before its rise started)
+    ("channel_reset_not_counted.raw", {"counted1": 0, "false_counts": 1}, ()),
+    # rst_n high all run: no release to check, and no false_counts measured
     ("channel_reset_no_release.raw", {},
-     ("rearm0_ns", "counted0", "rearm1_ns", "counted1", "rearm2_ns", "counted2")),
+     ("rearm0_ns", "counted0", "rearm1_ns", "counted1", "rearm2_ns", "counted2", "false_counts")),
 ])
 def test_reset_fails_verdict(run_dir, raw, changes, drops):
     want = dict(RESET_PASS, **changes, armed_and_counted=0)
@@ -256,6 +261,79 @@ def test_reset_row_glitch_is_no_count(run_dir):
 
 def test_reset_truncated(run_dir):
     failed(run(run_dir, "reset", "channel_reset_truncated.raw"))
+
+
+@pytest.mark.parametrize("raw, changes", [
+    # A: the row falls 3.475 ns after the release and rises again 2 ns later
+    # with no onset since A's at t = 0; armed at 45.55, when it falls again
+    ("channel_reset_false.raw", {"false_counts": 1, "rearm0_ns": 15.525}),
+    # D: the row stays high from reset to 11.975 ns after the clock's restart
+    ("channel_reset_merged.raw", {"false_counts": 1}),
+    # both: summed over the releases
+    ("channel_reset_false_merged.raw", {"false_counts": 2, "rearm0_ns": 15.525}),
+])
+def test_reset_false_counts(run_dir, raw, changes):
+    """false_counts is a figure apart: armed_and_counted stays 1."""
+    assert_figures(passed(run(run_dir, "reset", raw)), dict(RESET_PASS, **changes))
+
+
+# ================================================================ power-up
+
+# The release at 61.725 ns (benches/powerup.sp's); the reset's row pulse may
+# end until 69.725 ns; the test photon at 101.0 ns, onset 101.11, row up at
+# 103.35 (derivations in tests/cases/make_channel_raw.py, power-up).
+POWERUP_PASS = {"false_counts": 0, "rearm_ns": 3.525, "counted": 1}
+
+
+@pytest.mark.parametrize("raw, changes", [
+    # the row falls 3.475 ns after the release: no false count
+    ("channel_powerup_pass.raw", {}),
+    # the row falls 7.5 ns after the release, inside its 3 clocks + 2 ns
+    ("channel_powerup_late_fall.raw", {"rearm_ns": 7.55}),
+    # the fault: the row falls after the release, rises 2 ns later with no
+    # onset, and falls again after a hold-off
+    ("channel_powerup_false.raw", {"false_counts": 1, "rearm_ns": 15.525}),
+    # the row stays high from reset into a hold-off (15.475 ns after the release)
+    ("channel_powerup_merged.raw", {"false_counts": 1, "rearm_ns": 15.525}),
+    # the same with a 0.6 ns dip, which parts nothing
+    ("channel_powerup_merged_dip.raw", {"false_counts": 1, "rearm_ns": 15.525}),
+    # the row never falls: never armed, 1000 ns; the test photon not counted
+    ("channel_powerup_stuck.raw", {"false_counts": 1, "rearm_ns": 1000.0, "counted": 0}),
+    # a dark avalanche's onset 0.29 ns before its row's rise: counted
+    ("channel_powerup_onset_before.raw", {}),
+    # 2.9 ns before the rise: counted
+    ("channel_powerup_onset_2_9.raw", {}),
+    # 3.5 ns before the rise: a false count
+    ("channel_powerup_onset_3_5.raw", {"false_counts": 1}),
+    # the onset 0.21 ns after the row's rise: the rise has none before it
+    ("channel_powerup_onset_after.raw", {"false_counts": 1}),
+])
+def test_powerup_figures(run_dir, raw, changes):
+    assert_figures(passed(run(run_dir, "powerup", raw)), dict(POWERUP_PASS, **changes))
+
+
+def test_powerup_false_count_is_named(run_dir):
+    proc = run(run_dir, "powerup", "channel_powerup_false.raw")
+    assert "* false count: a row pulse rises at 67.200 ns" in proc.stdout
+
+
+@pytest.mark.parametrize("raw", ["channel_powerup_no_release.raw",    # rst_n low all run
+                                 "channel_powerup_truncated.raw"])    # data cut short of the header's count
+def test_powerup_fails(run_dir, raw):
+    failed(run(run_dir, "powerup", raw))
+
+
+def test_false_counts_from_the_start_given(run_dir):
+    """Waves.false_counts itself: D's row falls 13.975 ns after its release
+    but 3.475 ns after the clock's restart; judged from the release it would
+    be a run-on hold-off, from the restart it is none."""
+    w = waves_of(run_dir, "channel_reset_pass.raw")
+    assert len(w.false_counts(400.025e-9)) == 1
+    assert w.false_counts(410.525e-9) == []
+    # a window that ends before a false rise leaves it out
+    f = waves_of(run_dir, "channel_reset_false.raw")
+    assert len(f.false_counts(30.025e-9, until=120.025e-9)) == 1
+    assert f.false_counts(30.025e-9, until=35.0e-9) == []
 
 
 # ================================================================ energy
@@ -302,6 +380,7 @@ SCRIPTS = {
     "train": ("channel_train.raw", ["@channel_train_photons.csv"],
               [v for v in GEN.TRAIN if v not in ("v(xch.mr)", "v(xch.rch)", "v(ph)")]),
     "reset": ("channel_reset_pass.raw", [], GEN.RESET),
+    "powerup": ("channel_powerup_pass.raw", [], GEN.POWERUP),
     "energy": ("channel_energy.raw", [], ["v(row)", "i(vdd)"] + GEN.BLOCKS),
 }
 

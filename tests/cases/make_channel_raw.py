@@ -1,8 +1,9 @@
 """Generator of the synthetic channel raw files that test the event scripts.
 
-meas/dead.py, meas/train.py, meas/reset.py and meas/energy.py read a channel
-bench's raw file. The files written here hold the same vectors as the decks
-save (benches/deadfine.sp, train.sp, reset.sp, energy.sp), built from
+meas/dead.py, meas/train.py, meas/reset.py, meas/powerup.py and
+meas/energy.py read a channel bench's raw file. The files written here hold
+the same vectors as the decks save (benches/deadfine.sp, train.sp, reset.sp,
+powerup.sp, energy.sp), built from
 piecewise-linear edges whose level crossings are known in closed form:
 
     photon   v(ph)      0 -> 1 V in 10 ps at t: crosses 0.5 V at t + 5 ps
@@ -55,6 +56,7 @@ SENSE, MR, RCH = "v(xch.sense)", "v(xch.mr)", "v(xch.rch)"
 DEAD = ["v(anode)", "i(vspad)", NG, "v(row)", "v(ph)", SENSE, MR, RCH] + CODE_PINS
 TRAIN = ["v(anode)", "i(vspad)", NG, "v(xch.mr)", "v(xch.rch)", "v(row)", "v(ph)", "v(rst_n)"] + CODE_PINS
 RESET = ["v(anode)", "i(vspad)", NG, "v(row)", "v(rst_n)", "v(clken)", "v(ph)"] + CODE_PINS
+POWERUP = ["v(anode)", "i(vspad)", NG, "v(row)", "v(rst_n)", "v(ph)"] + CODE_PINS
 BLOCKS = ["i(vicore)", "i(virowdrv)", "i(vilogic)"]
 ENERGY = ["v(row)", "v(anode)", "i(vspad)", "i(vdd)"] + BLOCKS
 
@@ -398,11 +400,21 @@ def photons_csv(times) -> bytes:
 #     restart (30.975 after the release, over 22: only the restart passes).
 #     Test photon 470.0: onset 470.11, row up at 472.35.
 #  Every avalanche but A's: 1 mA, 0.8 ns flat, above ilatch 1.25 ns.
+# The row is high in reset: from t = 0, and rising 0.35 ns after each
+# assertion (120.35, 360.35); it falls 3.475 ns after the release (33.5,
+# 163.5) or, in D, after the clock's restart (414.0: 13.975 ns after the
+# release, over its 3 clocks + 2 ns = 8 ns, but 3.475 ns after the restart,
+# from which D is judged). No false count.
+#  false_after: after A's release the row falls at 33.5, rises again at
+#     35.5 with no onset since A's at t = 0, falls at 45.5: one false count;
+#     A armed at 45.55 (the row's edge ends there), 15.525 ns after release.
+#  merged: D's row stays high from reset to 422.5, 11.975 ns after the
+#     restart (over 8 ns): one false count.
 def reset(long_avalanche=False, late_arm=False, row_late=False, row_glitch=False,
-          no_release=False):
+          no_release=False, false_after=False, merged=False):
     init = code_levels(0, 4, 1)
     init.update({"v(clken)": VDD, "v(ph)": 1.0, "i(vspad)": 1e-3, "v(anode)": VEX,
-                 "v(rst_n)": VDD if no_release else 0.0})
+                 "v(rst_n)": VDD if no_release else 0.0, "v(row)": VDD})
     c = Case(RESET, end_ns=500.0, grid_ns=2.0, initial=init)
     rst, ph = c["v(rst_n)"], c["v(ph)"]
     ph.ramp(0.1, 0.01, 0.0)
@@ -419,17 +431,22 @@ def reset(long_avalanche=False, late_arm=False, row_late=False, row_glitch=False
     # A
     if not no_release:
         rst.ramp(30.0, 0.05, VDD)
+    row_fall(c, 33.5)
+    if false_after:
+        row_pulse(c, 35.5, 45.5)
     ng_pulse(c, 36.0, 37.05)
     c["v(anode)"].ramp(38.1, 1.0, 0.0)
     test_photon(80.0)
     # B
     if not no_release:
         rst.ramp(120.0, 0.05, 0.0)
+    row_rise(c, 120.35)
     photon(c, 135.0)
     avalanche(c, 135.1, flat=20.0 if long_avalanche else 0.8)
     quench(c, 135.1)
     if not no_release:
         rst.ramp(160.0, 0.05, VDD)
+    row_fall(c, 163.5)
     arm_b = 182.0 if late_arm else 166.0
     ng_pulse(c, arm_b - 2.0, arm_b - 0.95)
     c["v(anode)"].ramp(arm_b, 1.0, 0.0)
@@ -437,14 +454,85 @@ def reset(long_avalanche=False, late_arm=False, row_late=False, row_glitch=False
     # D
     if not no_release:
         rst.ramp(360.0, 0.05, 0.0)
+    row_rise(c, 360.35)
     c["v(clken)"].ramp(390.5, 0.05, 0.0)
     photon(c, 395.0); avalanche(c, 395.1); quench(c, 395.1)
     if not no_release:
         rst.ramp(400.0, 0.05, VDD)
     c["v(clken)"].ramp(410.5, 0.05, VDD)
+    row_fall(c, 422.5 if merged else 414.0)
     ng_pulse(c, 425.0, 426.05)
     c["v(anode)"].ramp(430.0, 1.0, 0.0)
     test_photon(470.0)
+    return c
+
+
+# ---------------------------------------------------------------- power-up
+
+# benches/powerup.sp's timeline, fine d4w1 (hold-off 10 ns). rst_n low from
+# t = 0, released through vdd/2 at R = 61.725 (61.7-61.75); the row rises
+# with VDD (through vdd/2 at 1.0) and is high in reset. The reset's row pulse
+# may end up to R + 3 clocks + 2 ns = 69.725 without a false count. Test
+# photon at 101.0: onset 101.11, row 103.35-111.35, ng 109.55-111.55, anode
+# down through 0.1 vex at 110.4: counted. Times in ns.
+#  pass       ng high from 1.0 to 64.725, the row falls at 65.2 (R + 3.475),
+#             the anode low all run: armed at 65.25 (the row's edge ends
+#             there), rearm 3.525; no false count.
+#  late_fall  as pass, the row falling at 69.225 (R + 7.5, inside 8 ns):
+#             armed at 69.275, rearm 7.55; no false count.
+#  false      the fault on transistors at tt: the quench loop up at power-up
+#             (anode to vex 1.0-2.0); the row falls at 65.2, rises at 67.2
+#             with no onset, falls at 77.2; ng 73.2-75.45, the anode down
+#             through 0.1 vex at 74.4: armed at 77.25, rearm 15.525; one
+#             false count.
+#  merged     as false, the row staying high from reset to 77.2: the reset's
+#             pulse ends 15.475 ns after R (over 8 ns); one false count.
+#  merged_dip as merged with a 0.6 ns dip 65.2-65.8 (under 1 ns: parts
+#             nothing); one false count.
+#  stuck      as merged, the row never falling: never armed (rearm printed
+#             as 1000 ns, counted 0); one false count.
+# A dark avalanche (no photon) after the test photon's event: current from
+# 116.1, onset 116.11, the anode up from 116.1 and down through 0.1 vex at
+# 124.9; and a row pulse to 126.0 rising at (onset to rise):
+#  onset_before 116.40 (0.29 ns): counted, no false count
+#  onset_2_9    119.01 (2.9 ns): counted, no false count
+#  onset_3_5    119.61 (3.5 ns): one false count
+#  onset_after  115.90 (the onset 0.21 ns after the rise): one false count
+#  no_release   as pass with rst_n low all run: no release (fails).
+POWERUP_DARK = {"onset_before": 116.40, "onset_2_9": 119.01, "onset_3_5": 119.61,
+                "onset_after": 115.90}
+
+
+def powerup(kind="pass", dark=None, no_release=False):
+    c = Case(POWERUP, end_ns=135.0, grid_ns=1.0, initial=code_levels(0, 4, 1))
+    if not no_release:
+        c["v(rst_n)"].ramp(61.7, 0.05, VDD)
+    row_rise(c, 1.0)
+    if kind in ("pass", "late_fall"):
+        ng_pulse(c, 1.0, 64.725)
+        row_fall(c, 65.2 if kind == "pass" else 69.225)
+    else:
+        quench(c, 1.0)
+        if kind == "false":
+            row_fall(c, 65.2)
+            row_rise(c, 67.2)
+        elif kind == "merged_dip":
+            row_fall(c, 65.2)
+            row_rise(c, 65.8)
+        ng_pulse(c, 73.2, 75.45)
+        recharge(c, 74.4)
+        if kind != "stuck":
+            row_fall(c, 77.2)
+    if kind == "stuck":
+        photon(c, 101.0)
+        avalanche(c, 101.1)
+        return c
+    event(c, 101.0, anode=110.4, ng=111.55, row=111.35)
+    if dark is not None:
+        avalanche(c, 116.1)
+        quench(c, 116.1)
+        row_pulse(c, POWERUP_DARK[dark], 126.0)
+        recharge(c, 124.9)
     return c
 
 
@@ -529,6 +617,13 @@ def cases() -> dict:
         "channel_reset_not_counted.raw": reset(row_late=True).sample(),
         "channel_reset_row_glitch.raw": reset(row_glitch=True).sample(),
         "channel_reset_no_release.raw": reset(no_release=True).sample(),
+        "channel_reset_false.raw": reset(false_after=True).sample(),
+        "channel_reset_merged.raw": reset(merged=True).sample(),
+        "channel_reset_false_merged.raw": reset(false_after=True, merged=True).sample(),
+        **{f"channel_powerup_{kind}.raw": powerup(kind).sample()
+           for kind in ("pass", "late_fall", "false", "merged", "merged_dip", "stuck")},
+        **{f"channel_powerup_{dark}.raw": powerup(dark=dark).sample() for dark in POWERUP_DARK},
+        "channel_powerup_no_release.raw": powerup(no_release=True).sample(),
         "channel_energy.raw": energy_sampled(),
         "channel_energy_short.raw": energy_sampled(end_ns=250.0),
         "channel_compare_a.raw": compare_run().sample(),
@@ -541,6 +636,7 @@ TRUNCATED = {
     "channel_dead_truncated.raw": "channel_dead_fine.raw",
     "channel_train_truncated.raw": "channel_train.raw",
     "channel_reset_truncated.raw": "channel_reset_pass.raw",
+    "channel_powerup_truncated.raw": "channel_powerup_pass.raw",
     "channel_energy_truncated.raw": "channel_energy.raw",
     "channel_compare_truncated.raw": "channel_compare_b.raw",
 }
