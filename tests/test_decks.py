@@ -157,7 +157,10 @@ def test_each_header_says_what_the_deck_simulates(deck):
 
 def test_the_channel_decks_reach_the_flow_netlist():
     """The include walk itself: the dead-time decks reach the flow's netlist
-    and the core, the train the logic through d_cosim."""
+    and the core, the train the logic through d_cosim; the power-up deck,
+    which includes the bench SPAD's device lines alone, the flow's netlist
+    and the core."""
     assert reached(ROOT / "benches" / "deadfine.sp") >= {"flow", "core"}
     assert reached(ROOT / "benches" / "energy.sp") >= {"flow", "core"}
+    assert reached(ROOT / "benches" / "powerup.sp") >= {"flow", "core"}
     assert reached(ROOT / "benches" / "train.sp") >= {"cosim", "core"}
