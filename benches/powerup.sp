@@ -15,9 +15,14 @@
 * 40 uA into the anode, and the model's cathode capacitance cc (300 fF)
 * about 80 uA through vspad (cc x vcath / 50 ns: 79.2 uA at tt, 83 uA at
 * 13.81 V), under ilatch: the ramp makes no onset, where a faster one would.
-* rst_n is released (50 ps edge) at 61.7 ns, 0.7 ns after the bench clock's
-* rising edge at 61 ns (edges at 1, 3, 5 ... ns). One test photon at 101 ns,
-* 39.3 ns after the release; the run ends 30 ns after it.
+* rst_n is released (50 ps edge) at 62.4 ns, 1.4 ns after the bench clock's
+* rising edge at 61 ns (edges at 1, 3, 5 ... ns): about midway between two
+* rising edges of the reset synchroniser's own clock (rclk, inside the
+* logic: 0.36 ns after the bench's edge at tt, 0.60 ns at ss_cold), so that
+* the release is clear of its flops' recovery and removal windows. (Released
+* at 61.7 ns, the rclk edge at ss_cold came 0.13 ns before it and still took
+* it: docs/failures.md.) One test photon at 101 ns, 38.6 ns after the
+* release; the run ends 30 ns after it.
 * meas/powerup.py prints false_counts (counted row pulses after the release
 * with no avalanche onset within 3 ns before their rise, plus one if the
 * reset's own row pulse runs on past the release + 3 clocks + 2 ns), rearm_ns
@@ -28,7 +33,7 @@
 
 vdd VDD 0 pwl(0 0 2n {vdd})
 vcath cath 0 pwl(0 0 4n 0 54n {vcath})
-vrst rst_n 0 pwl(0 0 61.7n 0 61.75n {vdd})
+vrst rst_n 0 pwl(0 0 62.4n 0 62.45n {vdd})
 vph ph 0 pwl(0 0 101n 0 101.01n 1 101.1n 1 101.11n 0)
 vcoarse coarse 0 0
 vdly0 dly0 0 0

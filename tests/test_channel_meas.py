@@ -279,8 +279,8 @@ def test_reset_false_counts(run_dir, raw, changes):
 
 # ================================================================ power-up
 
-# The release at 61.725 ns (benches/powerup.sp's); the reset's row pulse may
-# end until 69.725 ns; the test photon at 101.0 ns, onset 101.11, row up at
+# The release at 62.425 ns (benches/powerup.sp's); the reset's row pulse may
+# end until 70.425 ns; the test photon at 101.0 ns, onset 101.11, row up at
 # 103.35 (derivations in tests/cases/make_channel_raw.py, power-up).
 POWERUP_PASS = {"false_counts": 0, "rearm_ns": 3.525, "counted": 1}
 
@@ -314,7 +314,7 @@ def test_powerup_figures(run_dir, raw, changes):
 
 def test_powerup_false_count_is_named(run_dir):
     proc = run(run_dir, "powerup", "channel_powerup_false.raw")
-    assert "* false count: a row pulse rises at 67.200 ns" in proc.stdout
+    assert "* false count: a row pulse rises at 67.900 ns" in proc.stdout
 
 
 @pytest.mark.parametrize("raw", ["channel_powerup_no_release.raw",    # rst_n low all run

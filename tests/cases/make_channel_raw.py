@@ -470,24 +470,24 @@ def reset(long_avalanche=False, late_arm=False, row_late=False, row_glitch=False
 # ---------------------------------------------------------------- power-up
 
 # benches/powerup.sp's timeline, fine d4w1 (hold-off 10 ns). rst_n low from
-# t = 0, released through vdd/2 at R = 61.725 (61.7-61.75); the row rises
+# t = 0, released through vdd/2 at R = 62.425 (62.4-62.45); the row rises
 # with VDD (through vdd/2 at 1.0) and is high in reset. The reset's row pulse
-# may end up to R + 3 clocks + 2 ns = 69.725 without a false count. Test
+# may end up to R + 3 clocks + 2 ns = 70.425 without a false count. Test
 # photon at 101.0: onset 101.11, row 103.35-111.35, ng 109.55-111.55, anode
 # down through 0.1 vex at 110.4: counted. Times in ns.
-#  pass       ng high from 1.0 to 64.725, the row falls at 65.2 (R + 3.475),
-#             the anode low all run: armed at 65.25 (the row's edge ends
+#  pass       ng high from 1.0 to 65.425, the row falls at 65.9 (R + 3.475),
+#             the anode low all run: armed at 65.95 (the row's edge ends
 #             there), rearm 3.525; no false count.
-#  late_fall  as pass, the row falling at 69.225 (R + 7.5, inside 8 ns):
-#             armed at 69.275, rearm 7.55; no false count.
-#  false      the fault on transistors at tt: the quench loop up at power-up
-#             (anode to vex 1.0-2.0); the row falls at 65.2, rises at 67.2
-#             with no onset, falls at 77.2; ng 73.2-75.45, the anode down
-#             through 0.1 vex at 74.4: armed at 77.25, rearm 15.525; one
-#             false count.
-#  merged     as false, the row staying high from reset to 77.2: the reset's
+#  late_fall  as pass, the row falling at 69.925 (R + 7.5, inside 8 ns):
+#             armed at 69.975, rearm 7.55; no false count.
+#  false      the fault as seen on transistors: the quench loop up at
+#             power-up (anode to vex 1.0-2.0); the row falls at 65.9, rises
+#             at 67.9 with no onset, falls at 77.9; ng 73.9-76.15, the anode
+#             down through 0.1 vex at 75.1: armed at 77.95, rearm 15.525;
+#             one false count.
+#  merged     as false, the row staying high from reset to 77.9: the reset's
 #             pulse ends 15.475 ns after R (over 8 ns); one false count.
-#  merged_dip as merged with a 0.6 ns dip 65.2-65.8 (under 1 ns: parts
+#  merged_dip as merged with a 0.6 ns dip 65.9-66.5 (under 1 ns: parts
 #             nothing); one false count.
 #  stuck      as merged, the row never falling: never armed (rearm printed
 #             as 1000 ns, counted 0); one false count.
@@ -499,30 +499,32 @@ def reset(long_avalanche=False, late_arm=False, row_late=False, row_glitch=False
 #  onset_3_5    119.61 (3.5 ns): one false count
 #  onset_after  115.90 (the onset 0.21 ns after the rise): one false count
 #  no_release   as pass with rst_n low all run: no release (fails).
+POWERUP_RELEASE = 62.425
 POWERUP_DARK = {"onset_before": 116.40, "onset_2_9": 119.01, "onset_3_5": 119.61,
                 "onset_after": 115.90}
 
 
 def powerup(kind="pass", dark=None, no_release=False):
+    r = POWERUP_RELEASE
     c = Case(POWERUP, end_ns=135.0, grid_ns=1.0, initial=code_levels(0, 4, 1))
     if not no_release:
-        c["v(rst_n)"].ramp(61.7, 0.05, VDD)
+        c["v(rst_n)"].ramp(r - 0.025, 0.05, VDD)
     row_rise(c, 1.0)
     if kind in ("pass", "late_fall"):
-        ng_pulse(c, 1.0, 64.725)
-        row_fall(c, 65.2 if kind == "pass" else 69.225)
+        ng_pulse(c, 1.0, r + 3.0)
+        row_fall(c, r + (3.475 if kind == "pass" else 7.5))
     else:
         quench(c, 1.0)
         if kind == "false":
-            row_fall(c, 65.2)
-            row_rise(c, 67.2)
+            row_fall(c, r + 3.475)
+            row_rise(c, r + 5.475)
         elif kind == "merged_dip":
-            row_fall(c, 65.2)
-            row_rise(c, 65.8)
-        ng_pulse(c, 73.2, 75.45)
-        recharge(c, 74.4)
+            row_fall(c, r + 3.475)
+            row_rise(c, r + 4.075)
+        ng_pulse(c, r + 11.475, r + 13.725)
+        recharge(c, r + 12.675)
         if kind != "stuck":
-            row_fall(c, 77.2)
+            row_fall(c, r + 15.475)
     if kind == "stuck":
         photon(c, 101.0)
         avalanche(c, 101.1)
