@@ -108,16 +108,18 @@
 // running), and busy_c, hitn and the counter follow at the next; the
 // prescaler clears on rst_n. Inside the logic reset also acts as `off`: the
 // force-off's first flop o1 is held set while rsync2 is low (o1 <= off |
-// ~rsync2), so the force-off state (hqn) is held and the mask hmc keeps
-// sense out of s1 and the row; the port `hold` alone follows `off` (o1h),
-// so that reset leaves MQ to the quench loop and the keeper on. A release
-// with `off` low then runs the `off` fall's recharge: mr for one clock at
-// the release's fifth gated edge, the row low; mr resets the sense trigger
-// and MR the anode, so the channel is armed with no hold-off and no row
-// pulse of its own, whatever the anode did in reset (an avalanche in reset
-// is quenched and held until then, and lost). Before, the quench loop, which
-// comes up set at power-up, was never cleared in reset, and its high sense
-// at the release ran a hold-off and a row pulse with no avalanche
+// ~arst_n, arst_n being rsync2 through its buffer: rsync2's own fan-out is on
+// the cycle's worst path at the flow's slow corner, +0.004 ns when o1 read
+// it, +0.056 ns through the buffer), so the force-off state (hqn) is held and
+// the mask hmc keeps sense out of s1 and the row; the port `hold` alone
+// follows `off` (o1h), so that reset leaves MQ to the quench loop and the
+// keeper on. A release with `off` low then runs the `off` fall's recharge: mr
+// for one clock at the release's fifth gated edge, the row low; mr resets the
+// sense trigger and MR the anode, so the channel is armed with no hold-off
+// and no row pulse of its own, whatever the anode did in reset (an avalanche
+// in reset is quenched and held until then, and lost). Before, the quench
+// loop, which comes up set at power-up, was never cleared in reset, and its
+// high sense at the release ran a hold-off and a row pulse with no avalanche
 // (docs/failures.md). With `off` high at the release the channel stays held.
 
 // 10 ps precision: under d_cosim, Icarus's tick is the simulation's precision,
@@ -225,7 +227,7 @@ module holdoff (
     // arst_n: rsync2 through a kit buffer. It clears four flops
     // asynchronously (armed_q, which holds u_cg_main open through reset even
     // with the clock stopped; pen, so that the step clock runs in reset; rch
-    // and mr, off at once). busy, s1 and s2n, which see gated edges all
+    // and mr, off at once), and holds o1 set through its data input. busy, s1 and s2n, which see gated edges all
     // through reset (the gate is open), take rsync2 itself as their
     // synchronous clear: through the buffer it came 0.6 ns later (attempt 6).
     wire arst_n;
@@ -458,7 +460,7 @@ module holdoff (
     //   was withheld, the off-recharge comes three gated edges after it.
     //   An `off` pulse that ends before G2 is ignored (o1 is left set, and
     //   harmless: it masks nothing).
-    //   Reset: o1 takes off | ~rsync2 on oclk (which runs in reset), so hqn
+    //   Reset: o1 takes off | ~arst_n on oclk (which runs in reset), so hqn
     //   and hmc are set in reset whatever `off` is, while the port hold
     //   follows `off` alone (o1h): `off` in reset holds MQ on, reset alone
     //   leaves MQ to the quench loop and the keeper on. After the release o1
@@ -478,7 +480,7 @@ module holdoff (
     );
 
     always_ff @(posedge oclk) begin
-        o1   <= off | ~rsync2;             // inside, reset acts as `off`
+        o1   <= off | ~arst_n;             // inside, reset acts as `off`
         o1h  <= off;
         bz   <= ~armed_q;
         hmc  <= hm_d;
