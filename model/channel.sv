@@ -53,6 +53,16 @@
 //                               logic (avalanches between `off`'s rise and
 //                               hold): they are dropped, as `masked`
 //
+// Reset (rtl/holdoff.sv, its reset paragraph): inside the logic reset acts as
+// `off` while the port hold follows `off` alone, so an avalanche in reset is
+// quenched and held (fired) and the release with `off` low runs the same
+// recharge as an `off` fall, with no event and no row pulse:
+//   reset-recharge  the first mr with no rch after a release, with no `off`
+//                               fall since it: as an off-recharge (live,
+//                               sense, re-armed from its E_mr), counted as
+//                               `reset_recharges`; the onsets queued in
+//                               reset are dropped, as `reset_lost`
+//
 // Each event of the logic (a fall of rch) takes the oldest onset not yet
 // taken. The row (`dead`) is counted at its rising edges after the first
 // re-arm that follows reset.
@@ -231,8 +241,12 @@ module channel_model;
     // The off-recharge: an mr with no rch. Half a clock after mr's edge
     // (the zero-delay logic has settled) rch tells it from an event's mr;
     // the onsets queued before that edge were masked (no event takes them).
+    // The reset's recharge is the same mr, told from it by the release
+    // (t_release) coming after the last `off` fall.
     int  off_recharges = 0, masked = 0, fd_offs = 0;
+    int  reset_recharges = 0, reset_lost = 0;
     real t_off_fall = 0.0, sum_off_rearm = 0.0, last_rearmed = -1.0e9;
+    real t_release = -1.0e9;
 
     always @(posedge mr) begin : off_recharge
         real e;
@@ -241,13 +255,19 @@ module channel_model;
         queued = onsets.size();    // onsets before this mr (a photon after it may be live)
         #(tclk / 2.0);
         if (!rch) begin
-            off_recharges = off_recharges + 1;
-            masked = masked + queued;
             repeat (queued) void'(onsets.pop_front());
             if (e + recharge_ns > last_rearmed) last_rearmed = e + recharge_ns;
-            sum_off_rearm = sum_off_rearm + (e + recharge_ns - t_off_fall);
-            if (fd_offs)
-                $fdisplay(fd_offs, "%.6f %.6f %.6f", t_off_fall, e, e + recharge_ns);
+            if (t_release > t_off_fall) begin
+                reset_recharges = reset_recharges + 1;
+                reset_lost = reset_lost + queued;
+                t_release = -1.0e9;          // one reset-recharge a release
+            end else begin
+                off_recharges = off_recharges + 1;
+                masked = masked + queued;
+                sum_off_rearm = sum_off_rearm + (e + recharge_ns - t_off_fall);
+                if (fd_offs)
+                    $fdisplay(fd_offs, "%.6f %.6f %.6f", t_off_fall, e, e + recharge_ns);
+            end
         end
     end
 
@@ -358,6 +378,7 @@ module channel_model;
                 "p": photon();
                 "r": begin
                     if ($fscanf(fd, "%d", level) != 1) $fatal(1, "bad reset line");
+                    if (!rst_n && level[0]) t_release = t;
                     rst_n = level[0];
                 end
                 "c": begin
@@ -394,6 +415,8 @@ module channel_model;
         $display("held_lost = %0d", held_lost);
         $display("masked = %0d", masked);
         $display("off_recharges = %0d", off_recharges);
+        $display("reset_recharges = %0d", reset_recharges);
+        $display("reset_lost = %0d", reset_lost);
         $display("hold_sense_ns = %.6f", hold_sense_ns);
         if (off_recharges > 0)
             $display("mean_off_rearm_ns = %.6f", sum_off_rearm / off_recharges);

@@ -208,6 +208,25 @@ def test_off_line_is_written_and_read(vvp, tmp_path):
     assert r["mean_off_rearm_ns"] == pytest.approx(4.2, abs=1e-6)
 
 
+def test_reset_recharge_drops_an_avalanche_in_reset(vvp, tmp_path):
+    # Released at 10: rsync2 at R2 = 13, the reset's recharge mr at R5 = 19
+    # (no rch, no `off` fall: not an off-recharge). The photon at 5 (in
+    # reset) is quenched and held, then lost at that recharge; the photon at
+    # 40 is an event and one count.
+    r = gated_run(tmp_path, [5.0, 40.0], [], end=300.0)
+    assert r["reset_recharges"] == 1 and r["reset_lost"] == 1 and r["off_recharges"] == 0
+    assert r["avalanches"] == 2 and r["events"] == 1 and r["counted"] == 1
+    assert r["orphan_events"] == 0 and r["masked"] == 0
+
+
+def test_off_falling_in_reset_is_the_reset_recharge(vvp, tmp_path):
+    # `off` high from 0 through reset, falling at 5 (in reset): the release
+    # at 10 runs the reset's recharge, not an off-recharge
+    r = gated_run(tmp_path, [40.0], [(0.0, 1), (5.0, 0)], end=300.0)
+    assert r["reset_recharges"] == 1 and r["off_recharges"] == 0
+    assert r["events"] == 1 and r["counted"] == 1
+
+
 def test_held_photon_is_lost(vvp, tmp_path):
     # hold from 53 (G2 after 50): photons at 60 and 90 lost, the SPAD below breakdown
     r = gated_run(tmp_path, [60.0, 90.0], [(50.0, 1), (100.0, 0)])
