@@ -21,7 +21,7 @@ on silicon. Each figure names the run that made it.
 | anode | analog in/out | the SPAD's anode. The channel holds it at 0 V when armed (keeper), pulls it to VDD to quench, and back to 0 V to recharge. Front-end capacitance 36.7 fF at tt (34.6 to 38.5 fF over the corners), extracted (`signoff sim signoff/core.toml coreload` at the five corners on the stage 6 core, the layout of commit 9b48c54; 26.1 fF before the switches grew for 1 pF junctions). |
 | row | out | the row line: high from avalanche onset (at once, when armed) until re-armed. A push-pull output (`cells/rowdrv.spice`), the only driver of its line; the fifteen neighbouring pixels load it as capacitance (300 fF in the benches). Never tie two channels' row outputs together: their drivers would fight and no count would show. |
 | clk | in | the free-running 500 MHz clock (period 2.0 ns). Only the logic's main clock gate sees it; load: one sky130_fd_sc_hd__dlclkp_4 CLK pin (4.9 fF in the tt Liberty). |
-| rst_n | in | reset, active low, asynchronous assert; its release is synchronised on the gated clock (two clocks). |
+| rst_n | in | reset, active low, asynchronous assert; its release is synchronised on the gated clock (two clocks), then the channel recharges for one clock and is armed, with no count of its own (section "Timing: dead time and codes", Reset). Hold it low until VDD and the cathode supply are up. |
 | dly[4:0] | in | delay code: `rch` (the recharge pulse) starts dly steps after the event is synchronised. Asynchronous, quasi-static. |
 | wid[4:0] | in | width code: the recharge pulse lasts max(wid,1) steps. Asynchronous, quasi-static. |
 | coarse | in | range: 0 = fine (step 2 ns, one clock), 1 = coarse (step 16 ns, eight clocks). Asynchronous, quasi-static. |
@@ -164,9 +164,16 @@ of the excess bias; MR's gate below VDD/2; the row below VDD/2):
   falls when re-armed: one pulse an event, and at least one clock low
   between events. It is high during reset.
 - **Reset** (`rst_n` low): the recharge switch stays off, the row is high,
-  the quench loop stays live (an avalanche during reset is quenched and
-  held); after release (two gated clocks) a held avalanche starts a normal
-  hold-off, otherwise the channel is armed.
+  and the quench loop stays live, so an avalanche during reset is quenched
+  and held (the loop may also come up set at power-up, the anode at VDD).
+  The release is synchronised (two gated clocks, R1 and R2 the first two
+  edges after it): the row falls at R2, and at R5 the channel recharges as
+  after an `off` fall (`mr` for one clock, which also resets the sense
+  trigger), the row staying low. It is then armed, whatever the anode did
+  in reset: a release makes no count of its own, and an avalanche held
+  through reset is lost, not counted. Release to armed: the figures
+  powerup_rearm (a power-up from 0 V) and the reset bench's, in the table
+  above. With `off` high at the release the channel stays held off.
 
 ## Force-off input `off`
 
@@ -192,23 +199,24 @@ the next edge of the 500 MHz clock, within 2 ns plus the gate's setup):
 - **`off` falls.** At G1 the logic samples it; at G2 `hold` falls and `mr`
   rises for one clock: MR recharges the anode (the recharge also resets the
   sense trigger); at G3 `mr` falls and the channel is armed; at G4 the gate
-  shuts. On the stage 6 core the anode does not stay at 0 V after this
-  recharge: at tt it rises again to 0.197 V by about 80 ns after it and
-  falls back slowly (a rerun of the heldoff deck at tt on the core of commit ca710e6), above
-  the 0.12 V that re-armed means here, so for some tens of ns after each
-  window the SPAD runs at about 84 % of its excess bias (the row
-  held_off_current, listed as missed in `signoff/pending`). The row stays low throughout. If `off` fell while an event's
-  recharge was withheld, that recharge comes three gated edges after the
-  event's end. An avalanche after re-arm is counted as usual.
+  shuts. After this recharge the anode does not stay at 0 V: at tt it rises
+  again to 0.076 V some 40 ns later and falls back slowly (the keeper's
+  stack, cut from VSS while held, gives back its charge through MK1), below
+  the 0.12 V that re-armed means here, so the SPAD keeps about 94 % of its
+  excess bias or more (a rerun of the heldoff deck at tt with the anode
+  saved, commit be60a23). The row stays low throughout. If `off` fell while
+  an event's recharge was withheld, that recharge comes three gated edges
+  after the event's end. An avalanche after re-arm is counted as usual.
 - **Window edges on the clock's grid**: a counting window (`off` low) opens
   at G3 of the fall, 2 to 3 clocks plus the recharge after `off` crosses
   VDD/2 (figure `on_to_armed`), and closes for avalanches sensed after G2 of
   the rise (between 1 and 2 clocks after `off` crosses). Codes and windows
   are independent: `off` does not change `dly`, `wid` or `coarse`.
 - **Reset wins**: `off` during reset holds the SPAD off, and a release with
-  `off` high leaves it held. If `off` falls during reset, the anode (held up
-  through reset) is taken as an event at the release, as any `sense` that
-  is high at a release.
+  `off` high leaves it held. If `off` falls during reset, `hold` falls with
+  it (the quench loop keeps the anode up) and the release recharges and arms
+  the channel, as every release does (section "Timing: dead time and codes",
+  Reset).
 
 The figures (own rows of signoff/channel.toml, not in the locked limits;
 defined in `meas/offgate.py`'s docstring) are in the table above, from the

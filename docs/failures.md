@@ -213,6 +213,16 @@ cells/sense.spice gets the port `hr` (the channel's architecture, section "SPADs
 - **modelagree missed by a whole clock at tt and ss_hot** (1.999 and 2.000 ns, the fine d4w1 boundary-100ps event: a whole clock later on transistors; the other events within 0.07 ns) on the table remade on the stage 6 core (`make model-params`' steps at commit 10dbbbb): that event came 11 ns after the conditioning event's `mr`, where the table is taken 60 ns after one (model/characterise.py, T_PHOTON), and on the stage 6 core the capture boundary at 11 ns lay more than modelagree's 0.1 ns later than at 60 ns. Fix: every fine event 23 ns after the last `mr` (FINE_AT 62 -> 74 ns, FINE_EVERY 22 -> 34 ns; the gated and coarse events 36 ns later), as the coarse events were moved in stage 5: 60 ns more transistor run at each corner in all. A first try at 73 and 33 ns put every base half a clock off the phases it names (the mid-cycle events landed 0.16 ns after the boundary: a clock off at all five corners). Then the coarse boundary-100ps event, 18 ns after the gated event's re-arm (COARSE_AT 222 ns), came a clock later on transistors at ss_hot (2.001 ns; the other corners within 0.07 ns): COARSE_AT 246 ns, 42 ns after that re-arm, gave 0.008 ns at ss_hot (`signoff sim signoff/channel.toml modelagree --corner ss_hot`; the other four corners were run at 222 ns, not at 246 ns, before CI). The model itself keeps one boundary whatever the time since the last recharge: events within ~11 ns of a re-arm can be a clock off in the model (a limit of the model, written in the README).
 - **held_off_current read 1000 at tt in the clean-clone CI run of ca710e6** (not fixed): the heldoff deck's armed check found the anode at 0.135 V at 159 ns (over 0.1 vex). A rerun of the deck at tt with more nodes saved: after the off-recharge (mr at ~16 ns) the anode is at -0.06 V, rises to 0.20 V by 60 ns and falls back slowly, while the SPAD gives 80 pA, MQ is off (pg at VDD), hold is low. Cause, seen in the same rerun with the keeper's nodes saved: the keeper's six L = 10 um stack nodes, cut from VSS by MKH during the hold, float up (k1 1.27 V, k3 3.5 to 4.5 V, above VDD, at 10-15 ns: floating nodes, not explained further) and after the off-recharge empty through MK1 into the anode (k1 1.15 V at 17 ns, 0.29 V at 40 ns); the stage 6 drawing regrouped the keeper, which changes those nodes' capacitance, and may be why stage 5's run passed. A fix to try: discharge the stack's nodes while held (a switch that does not touch the anode), then rerun heldoff and the re-arm rows.
 
+- **held_off_current met again on the logic of issue 24** (heldoff at tt and ff_hot, `signoff sim signoff/channel.toml heldoff --corner tt,ff_hot`, commit be60a23): 0.097 uA at tt and 0.033 uA at ff_hot, the armed anode at 0.048 V at 159 ns. A rerun at tt with the keeper's nodes saved: the operating point now starts the stack graded (k1 0.65 V, k3 0.33 V), and after the off-recharge (~17 ns) the anode peaks at 0.076 V at 58 ns, below the 0.12 V re-armed level. In the run of ca710e6 the operating point had started k3 at 3.5 to 4.5 V, above VDD (the stack's nodes float while hold cuts MKH, so the operating point may put them anywhere), which gave the 0.197 V. The circuit is unchanged: the stack still floats while held, and a switch that clears its nodes while held, off the anode, is the fix to try should the deck's operating point find such a state again.
+
 ## Power-up bench (issue 24, part 1)
-- **No bench saw the channel count on its own after a power-up reset.** The quench loop comes up set at power-up (in the powerup run the anode is at VDD from about 2 ns until MR's first pulse after the release) and nothing clears it in reset, so at the release the logic runs a full hold-off and row pulse with no avalanche (one count). Earlier entries met the same state and worked round it (the quench and recharge benches arm the core first; the train counts from the first re-arm after reset; deadcoarse's first photon waits 120 ns): none counted it as a fault. Cause in the benches: the reset bench's power-up case latches the SPAD from t = 0 with a photon, so the loop is set by a real avalanche there, and meas/reset.py never looked for a row pulse that no avalanche started. Fix (the bench): benches/powerup.sp ramps VDD from 0 V with no initial condition and no photon until a test photon, and meas/powerup.py and meas/reset.py print false_counts (meas/channel.py, Waves.false_counts). Measured: powerup false_counts 1 at all five corners, reset false_counts 4 at tt (`signoff sim signoff/channel.toml powerup` and `reset`). The circuit's fix is open (signoff/pending).
+- **No bench saw the channel count on its own after a power-up reset.** The quench loop comes up set at power-up (in the powerup run the anode is at VDD from about 2 ns until MR's first pulse after the release) and nothing clears it in reset, so at the release the logic runs a full hold-off and row pulse with no avalanche (one count). Earlier entries met the same state and worked round it (the quench and recharge benches arm the core first; the train counts from the first re-arm after reset; deadcoarse's first photon waits 120 ns): none counted it as a fault. Cause in the benches: the reset bench's power-up case latches the SPAD from t = 0 with a photon, so the loop is set by a real avalanche there, and meas/reset.py never looked for a row pulse that no avalanche started. Fix (the bench): benches/powerup.sp ramps VDD from 0 V with no initial condition and no photon until a test photon, and meas/powerup.py and meas/reset.py print false_counts (meas/channel.py, Waves.false_counts). Measured: powerup false_counts 1 at all five corners, reset false_counts 4 at tt (`signoff sim signoff/channel.toml powerup` and `reset`). The circuit's fix is in the next section.
 - **A release 0.7 ns after the bench clock's edge raced the reset synchroniser's clock at ss_cold.** The deck's first cut released rst_n at 61.7 ns (crossing VDD/2 at 61.725 ns). The synchroniser's flops run on rclk, which comes through the main clock gate and its own gate: 0.36 ns after the bench's edge at tt, 0.60 ns at ss_cold (a rerun of the deck at tt and ss_cold with rclk, rsync1 and rsync2 saved). At ss_cold rclk rose at 61.596 ns, 0.13 ns before the release, and still took it (rsync1 up at 61.954 ns), so the release passed one clock earlier than at tt (the row fell 2.85 ns after it, against 4.33 ns at tt) from inside the flops' removal window. Fix: the release at 62.4 ns, 1.4 ns after the bench's edge, about midway between two rclk edges at both corners; the row now falls 3.40 to 4.17 ns after the release at all five corners.
+
+## A count of the reset's own (issue 24, part 2: the logic)
+The cause: nothing cleared the quench loop in reset (reset holds `mr` low, design review R5, and `mr` is the only signal that resets the trigger and turns MQ off), so a loop that came up set at power-up, or held an avalanche, gave a high `sense` at the release, which the logic took as an event: a hold-off and a row pulse with no avalanche of their own. The fix is in rtl/holdoff.sv: inside the logic reset acts as `off` (the force-off's first flop o1 takes `off | ~rsync2`), so the mask keeps `sense` out of the synchroniser and the row, and a release runs the `off` fall's recharge (`mr` for one clock at the release's fifth gated edge), which resets the trigger and recharges the anode. `mr` stays low in reset. Each attempt below ran the logic bench (tb/holdoff_tb.sv, its reset checks rewritten for this behaviour: 115 reset failures on the logic before the fix) and the flow (`make flow-report`, its setup slack at the kit's ss_n40C_1v60 Liberty; +0.063 ns before):
+- **First cut, kept only one commit: the port `hold` set in reset too** (o1 feeding hold as well; flow +0.015 ns). Holding MQ on through reset cut the keeper from VSS (MKH), and after the release the armed anode crept up: 0.097 V 34 ns after the reset's recharge at tt (reset deck, against 0.063 V after the kept fix and after an event's own recharge). Cause: the keeper's stack, floating while held, empties into the anode (the same mechanism as held_off_current's). Fix: the port `hold` follows `off` alone (a flop o1h beside o1 on oclk, which runs only in reset and while `off` changes), so in reset MQ is left to the quench loop and the keeper stays on.
+- **o1 set asynchronously by reset instead** (`o1` a flop with asynchronous set on arst_n, no gate in its data path): the flow's setup slack fell to -0.193 ns (the flow's placement moved, not a path through o1). Not kept.
+- **SETUP_SLACK_MARGIN = 0.1 in the flow's configuration** (on the kept RTL, to buy back slack): -0.086 ns. Not kept.
+- **Kept**: +0.0044 ns (met; the worst endpoints are the counter's load choice and the main gate's enable, 0.00 to 0.07 ns, none through the new flops; the same figure on a second run from a clean folder). The margin fell from +0.063 ns: the flow's placement moves by about that much with any change to the RTL (attempt 6's notes).
+
