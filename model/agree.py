@@ -19,11 +19,10 @@ then low, and a fine d4w1 photon at mid-cycle GATED_AT - OFF_AT - OFF_HELD
 (~10 ns) after `off`'s fall, so that its event follows the off-recharge (mr
 from the gated clock's second edge after the fall) rather than an event;
 the same `o` lines drive the model. `off` changes OFF_PHASE after a clock
-edge, 1.5 ns before the next. The gated case adds 46 ns to the transistor
-run (COARSE_AT moved from 140 to 186 ns), and the stage 6 core 60 ns more
-(each fine event 23 ns after the last mr: FINE_AT 62 -> 74, FINE_EVERY 22
--> 34 ns; the first coarse event 42 ns after the gated event's re-arm:
-COARSE_AT 246 ns). Transistor dead times are
+edge, 1.5 ns before the next. The first event of each range (boundary
+less 100 ps) comes 60 ns after the last mr, the history at which the
+table's capture offset is measured; the two after it 20 ns after the last
+mr (FINE_EVERY 34, COARSE_EVERY 92 ns). Transistor dead times are
 meas/dead.py's (onset to re-armed); the model's are its own
 (model/channel.sv). Prints one comment line per event, one for the
 off-recharge (its mr edge on transistors and in the model: printed, not
@@ -53,30 +52,32 @@ from model.transistor import Segment
 COND_AT = 40.0      # ns: a conditioning photon (fine d4w1, not compared), so that every compared
                     # event follows one of the channel's own events, as in the characterisation
                     # (model/characterise.py, T_COND), not a power-up hold-off
-FINE_AT = 74.0      # ns: first fine photon's clock-period base, 23 ns after the conditioning event's mr.
-                    # At 62 ns (11 ns after that mr) the stage 6 core (larger switches, the hr
-                    # headers in the trigger) took the boundary-100ps event a whole clock later
-                    # on transistors at tt and ss_hot, where the table (T_PHOTON: 60 ns after mr)
-                    # captured it (docs/failures.md, "Model table on the stage 6 core")
+FINE_AT = 112.0     # ns: first fine photon's clock-period base, 60 ns after the conditioning event's mr
+                    # (~52 ns), the history at which the table's capture offset is measured
+                    # (model/characterise.py, T_PHOTON: its photons 111 to 113 ns), so that the
+                    # boundary-100ps event, the first of each range, meets the boundary the table
+                    # holds. At 74 ns (22 ns after that mr) the boundary lay over 100 ps earlier at
+                    # ss_hot on the logic of issue 24 (the event's detection 0.79 ns against 0.74
+                    # at 60 ns), and at 62 ns (11 ns after) on the stage 6 core at tt and ss_hot:
+                    # a whole clock (docs/failures.md, "Model table on the stage 6 core" and "A
+                    # count of the reset's own")
 FINE_EVERY = 34.0   # ns between fine bases: a d4w1 dead time is at most 18 ns (row dead_time_fine_d4),
                     # its mr ~11 ns after the base, so each fine event comes ~23 ns after the last mr;
                     # every base a whole number of clocks (33 ns put the phases half a clock off)
-OFF_AT = 162.0      # ns: `off` rises OFF_PHASE after the clock edge after OFF_AT, once the last fine
-                    # event (base 142 ns, at most 18 ns) has re-armed
+OFF_AT = 200.0      # ns: `off` rises OFF_PHASE after the clock edge after OFF_AT, once the last fine
+                    # event (base 180 ns, at most 18 ns) has re-armed
 OFF_PHASE = 0.5     # ns after a clock edge: `off` meets the gate's setup at the next edge at every corner
 OFF_HELD = 12.0     # ns: `off` high; the anode reaches VDD - 0.1 V within 3 clocks + 3 ns of `off`
                     # (the architecture's figure), so sense is high before `off` falls
-GATED_AT = 186.0    # ns: the gated photon's clock-period base, ~10 ns after `off` falls: the
+GATED_AT = 224.0    # ns: the gated photon's clock-period base, ~10 ns after `off` falls: the
                     # off-recharge's mr at the second gated edge (~3.5 ns), re-armed ~2 ns later
-COARSE_AT = 246.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel (140 before the
-                    # gated case): the gated event (base 186 ns, at most 18 ns) has re-armed by 204 ns,
-                    # and the first coarse photon comes 42 ns later: on the stage 6 core at 222 ns
-                    # (18 ns after) the boundary-100ps event came a clock later on transistors at
-                    # ss_hot (docs/failures.md, "Model table on the stage 6 core"). On the force-off
-                    # logic's core 18 ns had served, as after the last fine event before the gated
-                    # case; at 174 ns there (7.5 ns after the gated event's re-arm)
-                    # its capture boundary had moved by more than SHIFT at ss_hot: a whole clock
-                    # (docs/failures.md, "Model table on the force-off logic")
+COARSE_AT = 298.0   # ns: codes switch to coarse at COARSE_AT - 2 ns, in a quiet channel: the gated
+                    # event (base 224 ns, at most 18 ns) has re-armed by 242 ns, and the first
+                    # coarse photon comes 60 ns after its mr (~238 ns), as FINE_AT after the
+                    # conditioning event's. At 42 ns after its re-arm (246 ns before) the
+                    # boundary-100ps event came a clock later on transistors at ss_hot on the logic
+                    # of issue 24; at 18 ns on the stage 6 core; at 7.5 ns on the force-off logic's
+                    # core (docs/failures.md)
 COARSE_EVERY = 92.0  # ns between coarse bases: at most 88 ns (row dead_time_coarse_d4)
 TAIL = 92.0         # ns after the last coarse base
 SHIFT = 0.1         # ns either side of the boundary
