@@ -29,7 +29,7 @@
 // u_cg_main's latch toggles. In a fine hold-off 18 flops see every gated
 // edge (11 on sclk, 2 on gclk, 5 on gclk_g) and one more clock gate's clock
 // pin (u_cg_off); the prescaler's 4, the reset synchroniser's 2 and the
-// force-off's 5 on oclk see none.
+// force-off's 6 on oclk see none.
 // The enable holds u_cg_main open from sense to E0 (sense, then s2), from E0
 // to the edge after it (s2: at dly = 0 the recharge starts at E0 and sense
 // may fall before the next edge) and until a gated clock after the hold-off

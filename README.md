@@ -77,80 +77,74 @@ fails otherwise).
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit ca710e6 (stage 6) with the
-shared documents beside it and an empty HOME (2026-12-24, 8 cores, 56.7 min
-wall, **403.1 core-minutes, twice CI's 200**, section "CI time, measured";
-**exit 2: CI red**). `signoff run signoff/channel.toml` ended in **SIGNOFF
-FAIL**: every specification row met at every corner it names, all six
-planted faults caught, and the own rows of stage 6 that miss listed in
-`signoff/pending`, but the own row held_off_current read 1000 at tt (the
-armed anode creeps to 0.2 V after the off-recharge; found in this run, added
-to `signoff/pending` after it, cause not found; not rerun). The figures below
-are this run's where they name it; the rows of stages 4 and 5 not repeated
-here are in the datasheet's table from the run of 9848282.
+Run: `bash .ci/run` on a clean clone of commit 300e856 (issue 24: a release
+of reset makes no count of its own) with the shared documents beside it and
+an empty HOME (2026-12-25, 8 cores, 58.3 min wall, **410.9 core-minutes,
+twice CI's 200**, section "CI time, measured"; **exit 0**).
 
 - `signoff run signoff/core.toml`: **SIGNOFF PASS** (drc in KLayout's deck
   and Magic's full rules, lvs, pex, and core_quench_time at all five corners
   on the extraction; area recorded).
-- The specification's rows in the CI run of ca710e6 (stage 6 core, `hr`
-  low): quench_time 1.208 ns (ss_cold; 1.259 ns over mismatch),
-  recharge_time 0.565 ns (ss_cold; 0.572 ns), dead times fine d4 13.55 to
-  16.25, d31 67.80 to 69.98, coarse d4 83.80 to 86.07, d31 515.8 to 517.6 ns,
-  idle_current 3.27 uA, energy_per_count 13.58 pJ (core 1.24, row driver
-  1.12, logic 11.22), stopped_clock_current 0.757 uA, min_fine_dead_time
-  7.991 ns (stretch; 7.79 ns before stage 6), model_dead_time_agreement
-  0.068 ns, model_count_rate 0.49 %, the train's rows as below, flow rows
-  unchanged (the logic is unchanged). The force-off's rows: off_to_quenched
-  5.80 ns, on_to_armed 7.71 ns (ss_cold), the counts 0; held_off_current
-  0.033 uA at ff_hot and **1000 (fail) at tt**. The table below and the
-  bullets that follow are still those of the run of 9848282 (stage 5).
-- Stage 5's run (9848282): `signoff run signoff/channel.toml`: **SIGNOFF PASS**: every row met at
-  every corner it names, on the core's extraction and the flow's netlist
-  after clock-tree synthesis, flow_setup_slack included (+0.063 ns at the
-  flow's slow corner on the force-off logic; attempt 6 had +0.078 ns), and
-  the force-off's own rows at every corner they name. All six planted
-  faults are caught. Device bypass is off in every run. `signoff/pending`
-  holds one own item, the logic's energy a cycle against the architecture's
-  budget (not a row).
+- `signoff run signoff/channel.toml`: **SIGNOFF OPEN**: every row of the
+  specification met at every corner it names, on the core's extraction and
+  the flow's netlist after clock-tree synthesis, flow_setup_slack included
+  (+0.056 ns at the flow's slow corner); the own rows of stage 5 and of
+  issue 24 met at every corner they name; all six planted faults caught.
+  What is open is only what `signoff/pending` lists: the own rows of stage
+  6 that its first `hr` cut and 1 pF junctions miss (section "SPADs of high
+  resistance and large junctions"). Device bypass is off in every run.
 
-Every figure is that run's, the worst over the corners (and mismatch samples,
-event phases) the row names, with the core extracted (capacitance only) in
-every deck. The row driver and the bench's kit cells are on their schematics
-(signoff's table says "met on the schematic" for decks that hold them). The
-full table, with least, typical and greatest, is in `docs/datasheet.md`
-(generated from that run's `spec/values.csv`).
+Every figure below is that run's, the worst over the corners (and mismatch
+samples, event phases) the row names, with the core extracted (capacitance
+only) in every deck. The row driver and the bench's kit cells are on their
+schematics (signoff's table says "met on the schematic" for decks that hold
+them). The full table, with least, typical and greatest, is in
+`docs/datasheet.md` (generated from that run's `spec/values.csv`).
 
 | row (specification) | limit | figure | where | bench |
 |---|---|---|---|---|
 | count_every_avalanche | = 1 | 1 (90 of 90 avalanches counted) | all 5 corners | train (logic as RTL, d_cosim) |
 | photon_train_avalanches | >= 40 | 90 | all 5 corners | train |
 | rearm_every_event | 0 | 0 | all 5 corners | train |
-| photons_under_mr | >= 3 | 17 (17 to 18) | ss_cold | train |
-| photons_after_rearm | >= 3 | 5 (5 to 7) | tt, ff_hot | train |
+| photons_under_mr | >= 3 | 16 (16 to 18) | ss_cold | train |
+| photons_after_rearm | >= 3 | 5 (5 to 6) | tt | train |
 | rearm_after_reset | 1 | 1 | all 5 corners | reset |
-| quench_time | <= 3 ns | 1.202 ns | ss_cold | quench |
-| quench_time_mismatch | <= 3 ns | 1.239 ns | ss_cold, sample 10 of 30 | quench |
-| recharge_time | <= 2 ns | 0.706 ns | ss_hot | recharge |
-| recharge_time_mismatch | <= 2 ns | 0.721 ns | ss_hot, sample 7 of 30 | recharge |
-| dead_time_fine_d4 | 10 to 18 ns | 13.60 to 16.39 ns | 40 events: 8 phases x 5 corners | deadfine |
-| dead_time_fine_d31 | 64 to 72 ns | 67.85 to 70.08 ns | 20 events | deadfine |
-| dead_time_coarse_d4 | 80 to 88 ns | 83.85 to 86.14 ns | 20 events | deadcoarse |
-| dead_time_coarse_d31 | 512 to 520 ns | 515.9 to 517.6 ns | 10 events | deadcoarse |
-| idle_current | <= 20 uA | 3.28 uA | tt | idle |
-| energy_per_count | <= 15 pJ | 13.11 pJ (core 0.83, row driver 1.10, logic 11.19; 12.00 before the force-off) | tt | energy |
-| stopped_clock_current (stretch) | <= 5 uA | 1.01 uA | ff_hot | stopped |
-| min_fine_dead_time (stretch) | <= 8 ns | 7.79 ns (7.58 before the force-off) | tt, worst of 8 phases | deadmin |
-| model_dead_time_agreement | <= 1 ns | 0.057 ns (0.007 to 0.057) | ss_cold; 7 events at each corner, one after an off-recharge | modelagree (transistors and model) |
-| model_count_rate | <= 1 % | 0.54 % | tt, 1,000,000 photons, seed fixed before the first run | modelrate |
+| quench_time | <= 3 ns | 1.208 ns | ss_cold | quench |
+| quench_time_mismatch | <= 3 ns | 1.259 ns | ss_cold, sample 10 of 30 | quench |
+| recharge_time | <= 2 ns | 0.565 ns | ss_cold | recharge |
+| recharge_time_mismatch | <= 2 ns | 0.572 ns | ss_cold, sample 26 of 30 | recharge |
+| dead_time_fine_d4 | 10 to 18 ns | 13.56 to 16.29 ns | 40 events: 8 phases x 5 corners | deadfine |
+| dead_time_fine_d31 | 64 to 72 ns | 67.80 to 70.04 ns | 20 events | deadfine |
+| dead_time_coarse_d4 | 80 to 88 ns | 83.81 to 86.08 ns | 20 events | deadcoarse |
+| dead_time_coarse_d31 | 512 to 520 ns | 515.8 to 517.6 ns | 10 events | deadcoarse |
+| idle_current | <= 20 uA | 3.27 uA | tt | idle |
+| energy_per_count | <= 15 pJ | 13.57 pJ (core 1.25, row driver 1.12, logic 11.20) | tt | energy |
+| stopped_clock_current (stretch) | <= 5 uA | 0.754 uA | ff_hot | stopped |
+| min_fine_dead_time (stretch) | <= 8 ns | 7.874 ns | tt, worst of 8 phases | deadmin |
+| model_dead_time_agreement | <= 1 ns | 0.046 ns (0.003 to 0.046) | ss_cold; 7 events at each corner, one after an off-recharge | modelagree (transistors and model) |
+| model_count_rate | <= 1 % | 0.49 % | tt, 1,000,000 photons, seed fixed before the first run | modelrate |
 | model_count_rate_photons | >= 100,000 | 1,000,000 | tt | modelrate |
 | logic_bench_failures | 0 | 0 | RTL, zero delay | logicbench (tb/holdoff_tb.sv) |
-| logic_bench_checks | >= 100 | 10352 | | logicbench |
+| logic_bench_checks | >= 100 | 10626 | | logicbench |
 | logic_reset_failures | 0 | 0 | | logicbench |
 | flow_clock_period | <= 2 ns | 2.0 ns | | flow (ORFS, sky130hd) |
-| flow_setup_slack | >= 0 ns | +0.063 ns (+0.078 before the force-off) | ss_n40C_1v60 Liberty | flow |
-| flow_hold_slack | >= 0 ns | +0.122 ns | ff_n40C_1v95 Liberty | flow |
+| flow_setup_slack | >= 0 ns | +0.056 ns | ss_n40C_1v60 Liberty | flow |
+| flow_hold_slack | >= 0 ns | +0.133 ns | ff_n40C_1v95 Liberty | flow |
 | flow_drc_violations | 0 | 0 | routed block | flow |
-| core_quench_time (signoff/core.toml) | <= 3 ns | 1.202 ns | ss_cold (0.84 to 1.20 over 5 corners) | corequench (benches/quench.sp on `core` alone) |
+| core_quench_time (signoff/core.toml) | <= 3 ns | 1.208 ns | ss_cold (0.89 to 1.21 over 5 corners) | corequench (benches/quench.sp on `core` alone) |
+
+Power-up and reset (issue 24; own rows of `signoff/channel.toml`, same run;
+`meas/powerup.py` defines each figure): the channel from VDD at 0 V with no
+initial condition, the cathode ramped after VDD and `rst_n` released after
+both (bench `powerup`), and the reset bench's four releases, make no count
+of their own:
+
+| own row | bar | figure | where | bench |
+|---|---|---|---|---|
+| powerup_false_counts (row pulses after the release that no avalanche started) | 0 | 0 (1 at all five corners before the fix) | all 5 corners | powerup (flow's netlist, extracted core) |
+| powerup_rearm (release to armed) | <= 22 ns | 12.07 ns (11.29 to 12.07; 17.4 to 18.1 before) | ss_cold | powerup |
+| powerup_counted (the first photon after it) | 1 | 1 | all 5 corners | powerup |
+| reset_false_counts (over the reset bench's four releases) | 0 | 0 (4 at tt before) | all 5 corners | reset |
 
 The re-arm without a race (own rows of `signoff/channel.toml`, not in the
 locked limits; bench `recharge`, the extracted core alone, `mr` from a
@@ -158,10 +152,10 @@ source; same run):
 
 | own row | bar | figure | where |
 |---|---|---|---|
-| rearm_margin (`mr` falling less `sense` falling, 2 ns `mr`) | >= 1.0 ns | 1.648 ns (1.648 to 1.822) | ss_cold |
-| rearm_margin_mismatch | >= 1.0 ns | 1.626 ns | ss_cold, sample 18 of 30 |
-| rearm_cut_mr (`mr` cut to 1.0 ns: the anode's highest level after) | <= 0.12 V | 0.091 V | sf_cold |
-| photon_under_mr (a photon while MR is on: `mr` falling to the anode at vex) | <= 1.8 ns | 1.204 ns (rbrk 2 kohm; 0.799 ns at 1 kohm) | ss_hot |
+| rearm_margin (`mr` falling less `sense` falling, 2 ns `mr`) | >= 1.0 ns | 1.618 ns (1.618 to 1.810) | ss_cold |
+| rearm_margin_mismatch | >= 1.0 ns | 1.584 ns | ss_cold, sample 7 of 30 |
+| rearm_cut_mr (`mr` cut to 1.0 ns: the anode's highest level after) | <= 0.12 V | 0.069 V | sf_cold |
+| photon_under_mr (a photon while MR is on: `mr` falling to the anode at vex) | <= 1.8 ns | 1.312 ns (rbrk 2 kohm; 0.966 ns at 1 kohm) | ss_hot |
 
 The force-off input `off` (own rows of `signoff/channel.toml`; same run;
 `meas/offgate.py` defines each figure; the datasheet's section "Force-off
@@ -169,14 +163,14 @@ input `off`" has them per corner):
 
 | own row | bar | figure | where | bench |
 |---|---|---|---|---|
-| off_to_quenched (`off` rising to the anode at VDD - 0.1 V) | <= 9 ns (3 clocks + 3 ns) | 6.67 ns (5.37 to 6.67) | ss_cold | offgate (flow's netlist, extracted core) |
-| on_to_armed (`off` falling to re-armed) | <= 8.5 ns (3 clocks + 2.5 ns) | 7.60 ns (6.60 to 7.60) | ss_cold | offgate |
+| off_to_quenched (`off` rising to the anode at VDD - 0.1 V) | <= 9 ns (3 clocks + 3 ns) | 5.82 ns (4.93 to 5.82) | ss_cold | offgate (flow's netlist, extracted core) |
+| on_to_armed (`off` falling to re-armed) | <= 8.5 ns (3 clocks + 2.5 ns) | 7.70 ns (6.64 to 7.70) | ss_cold | offgate |
 | off_phases | >= 8 | 8 | all 5 corners | offgate |
 | off_counted_missed, off_counted_outside, off_lockups, off_held_recharges, off_cut_rows, off_long_rows, off_unheld_windows | 0 | 0 | all 5 corners | offgate |
 | off_event_row (an `off` rise inside an event ran) | >= 1 | 1 | all 5 corners | offgate |
 | offtrain_counted_missed, _counted_outside, _lockups, _held_recharges, _cut_rows, _long_rows, _unheld_windows | 0 | 0 | all 5 corners, 61 windows, 245 photons | offtrain (logic as RTL, d_cosim) |
 | offtrain_longest_window, offtrain_shortest_window | >= 299.9 ns, <= 10.1 ns | 300 ns, 10 ns | all 5 corners | offtrain |
-| held_off_current (held off less armed idle, clock running) | <= 0.5 uA | 0.085 uA (3.38 against 3.29 uA) | tt; 0.017 uA at ff_hot | heldoff |
+| held_off_current (held off less armed idle, clock running) | <= 0.5 uA | 0.097 uA (3.38 against 3.28 uA) | tt; 0.033 uA at ff_hot | heldoff |
 
 On 848593f's core the same deck gave a margin of 0.343 ns at ss_cold and left
 the anode at 0.73 V after a 1.0 ns `mr` (docs/failures.md, "Re-arm reset and
@@ -185,12 +179,11 @@ core redraw"): both rows catch the old race.
 Planted faults (each a patch applied to a copy by the same run; all six
 caught): `state_on_free_clock` (the step gate on the free clock) and
 `sync_on_free_clock` (the two synchroniser flops on the free clock) by
-idle_current, 112.2 uA and 86.2 uA at tt;
+idle_current, 112.1 uA and 86.2 uA at tt;
 `sync_on_free_clock_structure` by the own test of the clock structure;
 `dead_follows_sense`, `reset_holds_mr` and the force-off's
 `sense_while_held` (`sense` let into the synchroniser while held off) by
-the logic bench (741 failures and 1440 reset failures; 3812 and 2406; 209
-failures).
+the logic bench (741 failures; 2406 reset failures; 209 failures).
 
 **500 MHz at the flow's slow corner (attempt 6).** The row was open after
 five recorded attempts (-0.127 ns on attempt 4's committed logic; the floor,
@@ -207,22 +200,24 @@ so its terminal count is one nor3 from a registered borrow flag `z3n`; the
 hold-off state is a flop and a copy, each read by about six pins; rch's and
 mr's next states are instantiated kit cells. Two flops were added on
 every-cycle clocks (uwn, z3n), of the three the issue allowed, for 0.13 pJ
-an event at tt. The flow's slack is **+0.078 ns** (hold +0.108 ns, routed
-DRC 0, TNS 0), and the project's own timing of its Yosys netlist without
-wires (`make logic-sta`) +0.041 ns at ss_n40C_1v60.
+an event at tt. The flow's slack was **+0.078 ns** on attempt 6's logic;
+on the logic of issue 24 (the force-off and the reset's recharge) it is
+**+0.056 ns** (hold +0.133 ns, routed DRC 0, TNS 0), and the project's own
+timing of its Yosys netlist without wires (`make logic-sta`) +0.012 ns at
+ss_n40C_1v60.
 
-The logic after the flow: 149 kit cells with the force-off (121 on attempt
-6, 248 in the second stage). Also printed by the benches (same run):
-deadfine's d0w1 5.71 to 8.69 ns; the reset bench re-arms 16.7 to 18.8 ns
-after a release (allowed: the hold-off + 8 ns + the reset synchroniser's 2
-clocks). The model's corner table (model/params.csv) is from the steps of
-`make model-params` on the force-off logic and the core with `hold` (its
-header names commit 1d67e6f, whose logic and core 9848282 holds unchanged),
-with the characterisation's photon 60 ns after a conditioning event
-(docs/failures.md, "Model table on attempt 6's logic" and "Model table on
-the force-off logic").
+The logic after the flow: 151 kit cells (121 on attempt 6, 248 in the
+second stage). Also printed by the benches (same run): deadfine's d0w1 5.59
+to 8.53 ns; the reset bench re-arms 10.5 to 12.5 ns after a release
+(allowed: the hold-off + 8 ns + the reset synchroniser's 2 clocks). The
+model's corner table (model/params.csv) is from the steps of `make
+model-params` on the logic of issue 24 (its header names commit eadd923,
+whose logic and core 300e856 holds unchanged), with the characterisation's
+photon 60 ns after a conditioning event (docs/failures.md, "Model table on
+attempt 6's logic", "Model table on the force-off logic" and "A count of
+the reset's own").
 
-The drawn core on stage 6 (`signoff/core.toml` in the CI run of ca710e6):
+The drawn core on stage 6 (`signoff/core.toml` in the CI run of 300e856):
 **413.76 um^2** (37.07 x 11.16 um; 301.24 um^2 in stage 5, before the `hr`
 devices and the switches for 1 pF), SIGNOFF PASS (DRC, LVS, extraction,
 core_quench_time). The anode's capacitance as the avalanche sees it,
@@ -305,15 +300,15 @@ stand in `signoff/pending` with their figures.
 Own rows of `signoff/channel.toml` (same CI run as the section Results;
 `python3 -m meas.spadrange` prints the SPAD range from its values):
 
-| own row | bar | figure (CI run of ca710e6) | where |
+| own row | bar | figure (CI run of 300e856) | where |
 |---|---|---|---|
 | spad_rbrk_hr (hr high, cj 150 fF: served at every rbrk 0.5 to 5.65 kohm) | 1 at each point | served up to 4 kohm at tt, ss_cold, ss_hot, 5 kohm at ff_hot, sf_cold: **missed** (pending) | five corners x 7 points |
 | spad_cj_hr (hr high, rbrk 2 kohm: cj 50 fF to 1 pF) | 1 at each point | up to 750 fF at tt, ss_cold, ss_hot; 1 pF at ff_hot, sf_cold: **missed** (pending) | five corners x 6 points |
 | spad_cj (hr low: cj 50 fF to 1 pF) | 1 at each point | the same bounds (quench at 1 pF 3.08/3.61/3.30 ns at tt/ss_cold/ss_hot): **missed**, the design review's V3 (pending) | five corners x 6 points |
-| train_hr_counted, train_hr_unarmed (hr high, 5.65 kohm) | 1, 0 | 0.28 to 0.87 counted, 14 to 103 unarmed: **missed** (pending) | five corners |
-| train_hr_avalanches | >= 40 | 97 to 144 | five corners |
-| min_fine_dead_time_hr (hr high) | <= 10 ns | 8.51 ns (7.40 to 8.51) | ss_cold |
-| min_fine_dead_time_hr_tt | <= 8 ns | 7.991 ns | tt |
+| train_hr_counted, train_hr_unarmed (hr high, 5.65 kohm) | 1, 0 | 0.27 to 0.87 counted, 14 to 102 unarmed: **missed** (pending) | five corners |
+| train_hr_avalanches | >= 40 | 97 to 141 | five corners |
+| min_fine_dead_time_hr (hr high) | <= 10 ns | 8.60 ns (7.34 to 8.60) | ss_hot |
+| min_fine_dead_time_hr_tt | <= 8 ns | 7.874 ns | tt |
 | rearm_margin_hr, rearm_cut_mr_hr (hr high) | >= 1.0 ns, <= 0.12 V | 1.619 ns, 0.069 V | ss_cold, sf_cold |
 | photon_under_mr_hr (hr high; 1, 2, 5.65 kohm) | <= 1.8 ns | met at 1 and 2 kohm; **not measured at 5.65 kohm** (no quench in the run; pending) | ss_hot |
 
@@ -365,13 +360,25 @@ Own rows of `signoff/channel.toml` (same CI run as the section Results;
   - *Counting at an `off` rise*: an avalanche sensed before the second gated
     edge after `off` rises is counted as an event under way. An `off` pulse
     that ends before that edge is ignored.
-  - *Flops and clock cells on every-cycle clocks*: `hm` and `hmn` on
-    `gclk_g`, and the clock pin of the force-off's own gate `u_cg_off`. With
-    attempt 6's `uwn` and `z3n` that makes five of the design review T4's
-    six. The five force-off flops on `oclk` see no clock in a hold-off.
+  - *Flops and clock cells on every-cycle clocks*: `hm` and `hmn` on `gclk_g`,
+    and the clock pin of the force-off's own gate `u_cg_off`. With attempt 6's
+    `uwn` and `z3n` that makes five of the design review T4's six. The six
+    force-off flops on `oclk` (`o1h` since issue 24) see no clock in a
+    hold-off.
   - *The flow's placement density is 0.65* (0.55 before): on this logic
     0.55 gave +0.004 ns of setup slack at the slow corner, 0.65 gives
     +0.063 ns. Attempt 6 had +0.078 ns, so the margin is less than before.
+- **Reset (issue 24; the architecture's section "Operation", step 7):** a
+  release no longer takes a high `sense` as an event. The quench loop comes
+  up set at power-up, and its `sense` at the release ran a hold-off and a
+  row pulse with no avalanche. Inside the logic reset now acts as `off`: the
+  force-off's first flop `o1` is held set in reset, so the mask keeps
+  `sense` out of the synchroniser and the row, and a release runs the
+  off-recharge (`mr` for one clock at the release's fifth gated edge), which
+  resets the trigger and recharges the anode. The port `hold` follows `off`
+  alone (a flop `o1h` on `oclk`), so in reset the quench loop still holds an
+  avalanche and the keeper stays on; `mr` stays low in reset (design review
+  R5). An avalanche held through reset is lost, not counted.
 - **Sense trigger reset by `mr` (issue 11, design review D2):** the sense
   block has the port `mr`; while `mr` is high its node x is pulled high and
   the input NMOS's footer is off, so `sense` is low before `mr` ends whatever
@@ -456,43 +463,48 @@ docs/      datasheet.md, review.md (review table), failures.md (design failures)
 
 ## CI time, measured
 
-**Stage 6, the clean-clone run of ca710e6** (8 cores; `meas/core_minutes.py`
-as CI printed it): **403.1 core-minutes against CI's 200, 56.7 min wall
-against its 60**; on two cores it would take some 200 minutes (not
-measured), far over CI's 120. Not fixed here: the transistor decks of the
-logic dominate (deadcoarse 110.5, deadfine 51.4), every core deck runs
-longer on the larger drawn core (quench 8.6 to 20.2, recharge 18.5 to 51.9
-core-minutes: more devices and wiring in the extraction), and stage 6 adds
-the hr rows (train on 5.65 kohm 18.7, deadmin at five corners 10.5, the SPAD
-sweep 14.1, the recharge deck's hr cases).
+**The clean-clone run of 300e856** (issue 24; 8 cores; `meas/core_minutes.py`
+as CI printed it; the machine ran nothing else but editing meanwhile):
+**410.9 core-minutes against CI's 200, 58.3 min wall against its 60**; on
+two cores it would take some 205 minutes (not measured), far over CI's 120.
+Not fixed here (the closing note of issue 13 left the choice to the lead):
+the transistor decks of the logic dominate (deadcoarse 112.1, deadfine
+57.1), and every core deck runs longer on the stage 6 core. Issue 24 adds
+the bench powerup (9.4 core-minutes over five corners, one run of 2.4
+minutes at most) and 52 ns to each modelagree run; the reset deck took 4.3
+core-minutes less than in the run of ca710e6 (not looked into).
 
 | phase | wall (min) | core-minutes |
 |---|---|---|
 | setup | 0.0 | 0.0 |
-| build | 0.5 | 0.6 |
-| pytest (329 passed) | 0.6 | 0.6 |
+| build | 0.6 | 0.7 |
+| pytest (374 passed) | 0.8 | 0.9 |
 | signoff run signoff/core.toml | 0.2 | 0.8 |
-| signoff run signoff/channel.toml (exit 1: held_off_current) | 55.4 | 401.2 |
-| **all of CI** | **56.7** | **403.1** |
+| signoff run signoff/channel.toml (SIGNOFF OPEN, exit 0) | 56.6 | 408.5 |
+| **all of CI** | **58.3** | **410.9** |
 
 | bench | runs | core-minutes | longest run (min) |
 |---|---|---|---|
-| deadcoarse | 5 | 110.5 | 28.4 |
-| deadfine | 5 | 51.4 | 12.9 |
-| deadmin (hr low at tt, hr high at five corners) | 6 | 12.4 | 2.4 |
-| energy | 1 | 4.1 | 4.1 |
-| heldoff | 2 | 5.2 | 2.6 |
-| idle | 1 | 3.4 | 3.4 |
-| offgate | 5 | 13.7 | 3.0 |
-| offtrain | 5 | 11.3 | 2.4 |
-| quench | 155 | 20.2 | 0.2 |
-| recharge (with the hr cases) | 165 | 51.9 | 0.4 |
-| reset | 5 | 22.1 | 5.5 |
-| spadsweep (new: the SPAD-range rows) | 95 | 14.1 | 0.3 |
-| stopped | 1 | 3.2 | 3.2 |
-| train (hr low and hr high on 5.65 kohm) | 10 | 25.5 | 2.7 |
-| planted faults' reruns | 2 | 6.9 | 3.8 |
-| all decks | | 355.9 | |
+| deadcoarse | 5 | 112.1 | 28.5 |
+| deadfine | 5 | 57.1 | 13.5 |
+| deadmin (hr low at tt, hr high at five corners) | 6 | 13.3 | 2.9 |
+| energy | 1 | 4.2 | 4.2 |
+| heldoff | 2 | 4.6 | 2.3 |
+| idle | 1 | 2.8 | 2.8 |
+| offgate | 5 | 13.8 | 3.1 |
+| offtrain | 5 | 10.3 | 2.1 |
+| powerup (new, issue 24) | 5 | 9.4 | 2.4 |
+| quench | 155 | 18.4 | 0.2 |
+| recharge (with the hr cases) | 165 | 47.9 | 0.4 |
+| reset | 5 | 17.8 | 4.3 |
+| spadsweep | 95 | 14.8 | 0.2 |
+| stopped | 1 | 2.6 | 2.6 |
+| train (hr low and hr high on 5.65 kohm) | 10 | 24.5 | 2.6 |
+| planted faults' reruns | 2 | 8.6 | 4.5 |
+| all decks | | 362.4 | |
+
+The command benches (modelagree, modelrate, logicbench, flow) are in the
+channel run's phase time but not in the deck table.
 
 Stage 5's measured table follows.
 

@@ -55,7 +55,7 @@ limits files) and the project's own rows. No figure of a row is typed
 anywhere else in this datasheet.
 
 <!-- figures: begin -->
-Made by `docs/make_datasheet.py` from the `spec/values.csv` files of bash .ci/run on a clean clone of commit 9848282 with the shared documents beside it and an empty HOME (2026-12-24, 8 cores, 45.7 min, 267.9 core-minutes, exit 0; both configurations SIGNOFF PASS) (commit 9848282).
+Made by `docs/make_datasheet.py` from the `spec/values.csv` files of bash .ci/run on a clean clone of commit 300e856 with the shared documents beside it and an empty HOME (2026-12-25, 8 cores, 58.3 min, 410.9 core-minutes, exit 0; signoff/core.toml SIGNOFF PASS, signoff/channel.toml SIGNOFF OPEN: only the rows listed in signoff/pending missed) (commit 300e856).
 Least, typical and greatest are over every corner, event and mismatch sample the row names;
 typical is the value (or range of values) at tt. Rows of a command that no simulation corner
 bears on (the logic bench, the flow) carry the label tt; the flow's slacks are the worst over
@@ -68,37 +68,41 @@ configuration's own rows (marked "own row": the project's, not in the locked fil
 | count_every_avalanche | events counted at the row output over avalanches of a seeded photon train, logic through d_cosim | = 1 | 1 | 1 | 1 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | photon_train_avalanches | avalanches in that train, so that the ratio above is taken over a real train | >= 40 | 90 | 90 | 90 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | rearm_every_event | events not re-armed within (dly+wid) x step + 8 ns of onset, where no new avalanche began first | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| photons_under_mr | photons of the train that arrive while the recharge switch is on, so late avalanches are tested | >= 3 | 17 | 18 | 18 | ss_cold | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| photons_after_rearm | photons of the train that arrive within 1 ns after re-arm | >= 3 | 5 | 5 | 7 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| photons_under_mr | photons of the train that arrive while the recharge switch is on, so late avalanches are tested | >= 3 | 16 | 18 | 18 | ss_cold | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| photons_after_rearm | photons of the train that arrive within 1 ns after re-arm | >= 3 | 5 | 5 | 6 | tt | met | `signoff/channel.toml`, train: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | rearm_after_reset | 1 when, after power-up and reset, the channel is armed and counts the next photon | >= 1 | 1 | 1 | 1 | tt | met | `signoff/channel.toml`, reset: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| quench_time | avalanche onset to the anode reaching the excess bias | <= 3 ns | 0.842 | 0.9717 | 1.202 | ss_cold | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| quench_time_mismatch | the same, over 30 mismatch samples at every corner | <= 3 ns | 0.8263 | 0.955 to 1.002 | 1.239 | ss_cold sample 10 | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
-| recharge_time | recharge pulse start to 90% of the excess bias | <= 2 ns | 0.4299 | 0.5069 | 0.7062 | ss_hot | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| recharge_time_mismatch | the same, over 30 mismatch samples at every corner | <= 2 ns | 0.4256 | 0.5005 to 0.5156 | 0.7211 | ss_hot sample 7 | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
-| dead_time_fine_d4 | onset to re-armed, fine range, delay 4, width 1, at every event phase tried | 10 to 18 ns | 13.6 | 13.85 to 15.54 | 16.39 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| dead_time_fine_d31 | onset to re-armed, fine range, delay 31, width 1 | 64 to 72 ns | 67.85 | 68.1 to 69.55 | 70.08 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| dead_time_coarse_d4 | onset to re-armed, coarse range, delay 4, width 1 | 80 to 88 ns | 83.85 | 84.1 to 85.6 | 86.14 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| dead_time_coarse_d31 | onset to re-armed, coarse range, delay 31, width 1 | 512 to 520 ns | 515.9 | 516.1 to 517.1 | 517.6 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| idle_current | 1.8 V supply current, armed, bench clock running at 500 MHz, from a transient | <= 20 uA | 3.278 | 3.278 | 3.278 | tt | met | `signoff/channel.toml`, idle: tt |
-| energy_per_count | energy from the 1.8 V supply per counted avalanche above idle, 20 ns hold-off | <= 15 pJ | 13.11 | 13.11 | 13.11 | tt | met | `signoff/channel.toml`, energy: tt |
-| stopped_clock_current | 1.8 V supply current, armed, bench clock stopped (stretch) | <= 5 uA | 1.007 | - | 1.007 | ff_hot | met | `signoff/channel.toml`, stopped: ff_hot |
-| min_fine_dead_time | shortest fine-range dead time, onset to re-armed, at the worst event phase (stretch) | <= 8 ns | 7.794 | 7.794 | 7.794 | tt | met | `signoff/channel.toml`, deadmin: tt |
-| model_dead_time_agreement | largest \|model - transistors\| dead time at the same event phase, over the codes and phases run | <= 1 ns | 0.007321 | 0.03532 | 0.05663 | ss_cold | met | `signoff/channel.toml`, modelagree: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| model_count_rate | \|counted rate - n/(1+n tau)\| / (n/(1+n tau)) at 3 Mc/s and 20 ns hold-off | <= 1 % | 0.5352 | 0.5352 | 0.5352 | tt | met | `signoff/channel.toml`, modelrate: tt |
+| quench_time | avalanche onset to the anode reaching the excess bias | <= 3 ns | 0.89 | 0.9966 | 1.208 | ss_cold | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| quench_time_mismatch | the same, over 30 mismatch samples at every corner | <= 3 ns | 0.8495 | 0.9686 to 1.031 | 1.259 | ss_cold sample 10 | met | `signoff/channel.toml`, quench: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
+| recharge_time | recharge pulse start to 90% of the excess bias | <= 2 ns | 0.3214 | 0.4032 | 0.5646 | ss_cold | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| recharge_time_mismatch | the same, over 30 mismatch samples at every corner | <= 2 ns | 0.3188 | 0.3997 to 0.4083 | 0.5719 | ss_cold sample 26 | met | `signoff/channel.toml`, recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
+| dead_time_fine_d4 | onset to re-armed, fine range, delay 4, width 1, at every event phase tried | 10 to 18 ns | 13.56 | 13.8 to 15.54 | 16.29 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_fine_d31 | onset to re-armed, fine range, delay 31, width 1 | 64 to 72 ns | 67.8 | 68.04 to 69.53 | 70.04 | ss_cold | met | `signoff/channel.toml`, deadfine: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_coarse_d4 | onset to re-armed, coarse range, delay 4, width 1 | 80 to 88 ns | 83.81 | 84.04 to 85.54 | 86.07 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| dead_time_coarse_d31 | onset to re-armed, coarse range, delay 31, width 1 | 512 to 520 ns | 515.8 | 516 to 517 | 517.6 | ss_cold | met | `signoff/channel.toml`, deadcoarse: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| idle_current | 1.8 V supply current, armed, bench clock running at 500 MHz, from a transient | <= 20 uA | 3.267 | 3.267 | 3.267 | tt | met | `signoff/channel.toml`, idle: tt |
+| energy_per_count | energy from the 1.8 V supply per counted avalanche above idle, 20 ns hold-off | <= 15 pJ | 13.57 | 13.57 | 13.57 | tt | met | `signoff/channel.toml`, energy: tt |
+| stopped_clock_current | 1.8 V supply current, armed, bench clock stopped (stretch) | <= 5 uA | 0.7541 | - | 0.7541 | ff_hot | met | `signoff/channel.toml`, stopped: ff_hot |
+| min_fine_dead_time | shortest fine-range dead time, onset to re-armed, at the worst event phase (stretch) | <= 8 ns | 7.874 | 7.874 | 7.874 | tt | met | `signoff/channel.toml`, deadmin: tt |
+| model_dead_time_agreement | largest \|model - transistors\| dead time at the same event phase, over the codes and phases run | <= 1 ns | 0.002858 | 0.01216 | 0.04579 | ss_cold | met | `signoff/channel.toml`, modelagree: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| model_count_rate | \|counted rate - n/(1+n tau)\| / (n/(1+n tau)) at 3 Mc/s and 20 ns hold-off | <= 1 % | 0.4887 | 0.4887 | 0.4887 | tt | met | `signoff/channel.toml`, modelrate: tt |
 | model_count_rate_photons | photons in that run | >= 1e+05 | 1e+06 | 1e+06 | 1e+06 | tt | met | `signoff/channel.toml`, modelrate: tt |
 | logic_bench_failures | logic_bench_failures | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, logicbench: tt |
-| logic_bench_checks | self-checked dead times and counts in that bench | >= 100 | 1.035e+04 | 1.035e+04 | 1.035e+04 | tt | met | `signoff/channel.toml`, logicbench: tt |
+| logic_bench_checks | self-checked dead times and counts in that bench | >= 100 | 1.063e+04 | 1.063e+04 | 1.063e+04 | tt | met | `signoff/channel.toml`, logicbench: tt |
 | logic_reset_failures | logic_reset_failures | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, logicbench: tt |
 | flow_clock_period | flow_clock_period | <= 2 ns | 2 | 2 | 2 | tt | met | `signoff/channel.toml`, flow: tt |
-| flow_setup_slack | flow_setup_slack | >= 0 ns | 0.06304 | 0.06304 | 0.06304 | tt | met | `signoff/channel.toml`, flow: tt |
-| flow_hold_slack | flow_hold_slack | >= 0 ns | 0.1215 | 0.1215 | 0.1215 | tt | met | `signoff/channel.toml`, flow: tt |
+| flow_setup_slack | flow_setup_slack | >= 0 ns | 0.05588 | 0.05588 | 0.05588 | tt | met | `signoff/channel.toml`, flow: tt |
+| flow_hold_slack | flow_hold_slack | >= 0 ns | 0.133 | 0.133 | 0.133 | tt | met | `signoff/channel.toml`, flow: tt |
 | flow_drc_violations | flow_drc_violations | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml`, flow: tt |
-| rearm_margin | re-arm margin: mr falling through VDD/2 less sense falling through VDD/2 (one 2 ns clock of mr) | >= 1 ns | 1.648 | 1.767 | 1.822 | ss_cold | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| rearm_margin_mismatch | the same, over 30 mismatch samples at every corner | >= 1 ns | 1.626 | 1.757 to 1.777 | 1.829 | ss_cold sample 18 | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
-| rearm_cut_mr | mr cut to 1.0 ns: the anode's highest level from MR's gate off (11.3 ns) to 20 ns | <= 0.12 V | 0.02146 | 0.0361 | 0.09115 | sf_cold | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| photon_under_mr | a photon under MR (11 ns, mr 10-12 ns): mr at VDD/2 falling until the anode reaches vex, so it is quenched and held with sense high, a new event | <= 1.8 ns | 0.7989 | - | 1.204 | ss_hot rbrk=2000 | met | `signoff/channel.toml` (own row), recharge: ss_hot, at rbrk = 1000, 2000 |
-| off_to_quenched | `off` at VDD/2 rising to the anode at VDD - 0.1 V, worst of seven rises at six clock phases | <= 9 ns | 5.371 | 5.754 | 6.672 | ss_cold | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| on_to_armed | `off` at VDD/2 falling to re-armed (anode, ng and row low), worst of eight falls | <= 8.5 ns | 6.598 | 6.851 | 7.601 | ss_cold | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| rearm_margin | re-arm margin: mr falling through VDD/2 less sense falling through VDD/2 (one 2 ns clock of mr) | >= 1 ns | 1.618 | 1.75 | 1.81 | ss_cold | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| rearm_margin_mismatch | the same, over 30 mismatch samples at every corner | >= 1 ns | 1.584 | 1.733 to 1.76 | 1.816 | ss_cold sample 7 | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, 30 samples |
+| rearm_cut_mr | mr cut to 1.0 ns: the anode's highest level from MR's gate off (11.3 ns) to 20 ns | <= 0.12 V | 0.01576 | 0.01576 | 0.06868 | sf_cold | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| photon_under_mr | a photon under MR (11 ns, mr 10-12 ns): mr at VDD/2 falling until the anode reaches vex, so it is quenched and held with sense high, a new event | <= 1.8 ns | 0.966 | - | 1.312 | ss_hot rbrk=2000 | met | `signoff/channel.toml` (own row), recharge: ss_hot, at rbrk = 1000, 2000 |
+| powerup_false_counts | counts after the power-up reset's release that no avalanche started (meas/powerup.py) | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), powerup: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| powerup_rearm | power-up reset: rst_n's release (VDD/2) to armed (anode below 0.1 vex, ng and row below VDD/2) | <= 22 ns | 11.29 | 11.53 | 12.07 | ss_cold | met | `signoff/channel.toml` (own row), powerup: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| powerup_counted | 1 when the first photon after the power-up re-arm gives an avalanche within 1 ns and a row pulse within 3 ns of its onset | >= 1 | 1 | 1 | 1 | tt | met | `signoff/channel.toml` (own row), powerup: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| reset_false_counts | counts after each release of the reset bench that no avalanche started, summed (meas/reset.py) | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), reset: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| off_to_quenched | `off` at VDD/2 rising to the anode at VDD - 0.1 V, worst of seven rises at six clock phases | <= 9 ns | 4.927 | 5.17 | 5.817 | ss_cold | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| on_to_armed | `off` at VDD/2 falling to re-armed (anode, ng and row low), worst of eight falls | <= 8.5 ns | 6.643 | 6.869 | 7.701 | ss_cold | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | off_phases | distinct clock phases (at least tclk/16 apart) of the `off` falls whose re-arm was measured | >= 8 | 8 | 8 | 8 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | off_counted_missed | avalanches that start armed (`off` low) and are not counted within 3 clocks + 2 ns | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | off_counted_outside | counts with no avalanche of their own, of a held avalanche, or rising while held | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offgate: tt, ss_cold, ss_hot, ff_hot, sf_cold |
@@ -117,8 +121,20 @@ configuration's own rows (marked "own row": the project's, not in the locked fil
 | offtrain_unheld_windows | as off_unheld_windows, over the same train | <= 0 | 0 | 0 | 0 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | offtrain_longest_window | the longest `off` window the train ran | >= 299.9 ns | 300 | 300 | 300 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
 | offtrain_shortest_window | the shortest `off` window the train ran | <= 10.1 ns | 10 | 10 | 10 | tt | met | `signoff/channel.toml` (own row), offtrain: tt, ss_cold, ss_hot, ff_hot, sf_cold |
-| held_off_current | 1.8 V supply current held off (`off` high, clock running) less armed idle, each a mean over 60 ns of a transient | <= 0.5 uA | 0.01651 | 0.08465 | 0.08465 | tt | met | `signoff/channel.toml` (own row), heldoff: tt, ff_hot |
-| core_quench_time | avalanche onset to the anode at the excess bias, on the extracted core alone with the bench SPAD | <= 3 ns | 0.842 | 0.9717 | 1.202 | ss_cold | met | `signoff/core.toml`, corequench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+| held_off_current | 1.8 V supply current held off (`off` high, clock running) less armed idle, each a mean over 60 ns of a transient | <= 0.5 uA | 0.03254 | 0.09706 | 0.09706 | tt | met | `signoff/channel.toml` (own row), heldoff: tt, ff_hot |
+| spad_rbrk_hr | hr high, cj 150 fF: served at every rbrk from 0.5 kohm to the Delft thesis's 5.65 kohm | >= 1 | 0 | 0 to 1 | 1 | tt hrv=1 rbrk=5000 | **missed** | `signoff/channel.toml` (own row), spadsweep: tt, ss_cold, ss_hot, ff_hot, sf_cold, at hrv = 1, at rbrk = 500, 1000, 2000, 3000, 4000, 5000, 5650 |
+| spad_cj_hr | hr high, rbrk 2 kohm: served at every cj from 50 fF to 1 pF | >= 1 | 0 | 0 to 1 | 1 | tt cj=1e-12 hrv=1 | **missed** | `signoff/channel.toml` (own row), spadsweep: tt, ss_cold, ss_hot, ff_hot, sf_cold, at hrv = 1, at cj = 5e-14, 1.5e-13, 3e-13, 5e-13, 7.5e-13, 1e-12 |
+| spad_cj | hr low (the specification's threshold), rbrk 2 kohm: served at every cj from 50 fF to 1 pF | >= 1 | 0 | 0 to 1 | 1 | tt cj=1e-12 | **missed** | `signoff/channel.toml` (own row), spadsweep: tt, ss_cold, ss_hot, ff_hot, sf_cold, at cj = 5e-14, 1.5e-13, 3e-13, 5e-13, 7.5e-13, 1e-12 |
+| train_hr_counted | hr high, rbrk 5.65 kohm: events counted at the row over avalanches of the seeded train, logic through d_cosim | = 1 | 0.2695 | 0.5785 | 0.866 | ss_cold hrv=1 rbrk=5650 | **missed** | `signoff/channel.toml` (own row), train: tt, ss_cold, ss_hot, ff_hot, sf_cold, at hrv = 1, at rbrk = 5650 |
+| train_hr_avalanches | avalanches in that train | >= 40 | 97 | 121 | 141 | ff_hot hrv=1 rbrk=5650 | met | `signoff/channel.toml` (own row), train: tt, ss_cold, ss_hot, ff_hot, sf_cold, at hrv = 1, at rbrk = 5650 |
+| train_hr_unarmed | events of that train not re-armed within (dly+wid) x step + 8 ns of onset (the rearm_every_event definition) | <= 0 | 14 | 50 | 102 | ss_cold hrv=1 rbrk=5650 | **missed** | `signoff/channel.toml` (own row), train: tt, ss_cold, ss_hot, ff_hot, sf_cold, at hrv = 1, at rbrk = 5650 |
+| min_fine_dead_time_hr | hr high: the shortest fine dead time (codes 0 and 0), worst of eight phases, the logic on transistors | <= 10 ns | 7.338 | 7.874 | 8.602 | ss_hot hrv=1 | met | `signoff/channel.toml` (own row), deadmin: tt, ss_cold, ss_hot, ff_hot, sf_cold, at hrv = 1 |
+| min_fine_dead_time_hr_tt | the same at typical against the specification's 8 ns | <= 8 ns | 7.874 | 7.874 | 7.874 | tt hrv=1 | met | `signoff/channel.toml` (own row), deadmin: tt, at hrv = 1 |
+| rearm_margin_hr | hr high: the re-arm margin of rearm_margin (mr falling less sense falling, one clock of mr) | >= 1 ns | 1.619 | 1.751 | 1.811 | ss_cold hrv=1 | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, at hrv = 1 |
+| rearm_cut_mr_hr | hr high: mr cut to 1.0 ns, the anode's highest level after MR's gate is off | <= 0.12 V | 0.0024 | 0.01633 | 0.06944 | sf_cold hrv=1 | met | `signoff/channel.toml` (own row), recharge: tt, ss_cold, ss_hot, ff_hot, sf_cold, at hrv = 1 |
+| core_quench_time | avalanche onset to the anode at the excess bias, on the extracted core alone with the bench SPAD | <= 3 ns | 0.89 | 0.9966 | 1.208 | ss_cold | met | `signoff/core.toml`, corequench: tt, ss_cold, ss_hot, ff_hot, sf_cold |
+
+Not measured by that run: `photon_under_mr_hr`.
 <!-- figures: end -->
 
 **The re-arm without a race.** `mr` resets the sense trigger, so `sense` is
@@ -127,10 +143,14 @@ rearm_margin_mismatch, rearm_cut_mr and photon_under_mr (bench `recharge`,
 the extracted core alone with `mr` from a source), are the project's own rows
 of `signoff/channel.toml`, not in the locked limits file; their figures are
 not typed here: `docs/make_datasheet.py` writes every row of both
-configurations, own rows too (marked "own row"), into the table above. The
-table above was made before the generator wrote own rows, from a run whose
-values files this tree does not hold, so these four rows are in it only once
-the table is made again from a run's values.
+configurations, own rows too (marked "own row"), into the table above.
+
+**Power-up and reset.** The own rows powerup_false_counts, powerup_rearm
+and powerup_counted (bench `powerup`: the whole channel from VDD at 0 V,
+no initial condition, the cathode ramped after VDD, `rst_n` released after
+both, one test photon) and reset_false_counts (the reset bench's four
+releases) count row pulses after a release that no avalanche started;
+`meas/powerup.py` defines them. Their figures are in the table above.
 
 ## Timing: dead time and codes
 
@@ -234,15 +254,15 @@ the offgate and heldoff logs):
 
 | figure | bar | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
-| `off` at VDD/2 rising to the anode at VDD - 0.1 V, worst of 7 rises (ns) | <= 9 | 5.75 | 6.67 | 6.42 | 5.37 | 5.70 |
-| `off` at VDD/2 falling to re-armed, worst of 8 falls at 8 clock phases (ns) | <= 8.5 | 6.85 | 7.60 | 7.45 | 6.60 | 6.73 |
+| `off` at VDD/2 rising to the anode at VDD - 0.1 V, worst of 7 rises (ns) | <= 9 | 5.17 | 5.82 | 5.65 | 4.93 | 5.03 |
+| `off` at VDD/2 falling to re-armed, worst of 8 falls at 8 clock phases (ns) | <= 8.5 | 6.87 | 7.70 | 7.55 | 6.64 | 6.82 |
 | offgate and offtrain: counts missed or outside the windows, lock-ups, recharges while held, cut or long rows, windows not held | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply current held off less armed idle, clock running (uA) | <= 0.5 | 0.085 | | | 0.017 | |
+| supply current held off less armed idle, clock running (uA) | <= 0.5 | 0.097 | | | 0.033 | |
 
-Held off, the supply current is 3.38 uA at tt (armed idle 3.29 uA in the same
-transient) and 5.40 uA at ff_hot (armed 5.38 uA): the keeper is off and the
-gate shut. The energy row with the force-off logic is 13.11 pJ an event at tt
-(core 0.83, row driver 1.10, logic 11.19 pJ; 12.00 pJ before it).
+Held off, the supply current is 3.38 uA at tt (armed idle 3.28 uA in the same
+transient) and 5.16 uA at ff_hot (armed 5.13 uA): the keeper is off and the
+gate shut. The energy row is 13.57 pJ an event at tt (core 1.25, row driver
+1.12, logic 11.20 pJ).
 
 ![offgate at tt: off, hold, the anode, ng and the row](offgate.png)
 
@@ -393,6 +413,13 @@ Said plainly, what was not run for this datasheet:
   event); `off` in reset on transistors only as offgate's release with
   `off` high (the other reset cases in the logic bench, zero delay). The
   gated count-rate curve is the model's, not a transistor run.
+- **Power-up**: one sequence on transistors (bench `powerup`: VDD from 0 V
+  over 2 ns, the cathode from 0 V over 50 ns after it, `rst_n` released at
+  62.4 ns), at the five corners. No slower VDD ramp was run on this logic
+  (the report that found the count of its own saw it with a 2 us ramp too,
+  on the logic before the fix), and no 1 us cathode ramp (some 10
+  core-minutes a corner). Reset's other cases on transistors are the reset
+  bench's four.
 - **Supply and temperature** only at the five corners; no sweep between them.
 - **Mismatch** only for quench and recharge (30 samples at each corner). The
   dead-time, train, reset, idle and energy decks were not run over mismatch;

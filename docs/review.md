@@ -15,13 +15,13 @@ this stage and are not in yet.
 | id | finding, in short | covered by | status |
 |---|---|---|---|
 | R1 | free-clocked sync flops overdraw idle current | rtl/holdoff.sv: only `u_cg_main` (a dlclkp_4 since issue 11; an sdlclkp_4 before) sees `clk`; row `idle_current` (bench idle, on the flow's netlist after clock-tree synthesis); tests `tests/test_holdoff.py` (only one cell on `clk`, on the Yosys netlist and on the flow's); planted faults `state_on_free_clock` (106.5 uA at tt) and `sync_on_free_clock` (79.0 uA at tt: the tree builder buffers the free clock for its flops, so it is no longer a listed miss), both caught by `idle_current`, and `sync_on_free_clock_structure` by the own test | met at tt (3.24 uA) |
-| R2 | a lost cycle after E0 breaks every dead-time row at ss | no cycle lost after E0 (look-ahead `hit` flop, a down counter); benches deadfine (8 phases 250 ps apart a code), deadcoarse (4 and 2 phases), rows `dead_time_*` at five corners, on the flow's netlist after clock-tree synthesis | met at all five corners (README's run); the flow's setup slack at the kit's ss_n40C_1v60 Liberty is +0.078 ns (flow_setup_slack, met; D1, U1) |
+| R2 | a lost cycle after E0 breaks every dead-time row at ss | no cycle lost after E0 (look-ahead `hit` flop, a down counter); benches deadfine (8 phases 250 ps apart a code), deadcoarse (4 and 2 phases), rows `dead_time_*` at five corners, on the flow's netlist after clock-tree synthesis | met at all five corners (README's run); the flow's setup slack at the kit's ss_n40C_1v60 Liberty is +0.056 ns (flow_setup_slack, met; D1, U1) |
 | R3 | a photon under the recharge pulse drives charge through MR | MR on for the first clock of `rch` only (`mr`); train bench counts `photons_under_mr` (row, >= 3) and prints `max_charge_pc` (at most 1.16 pC) | met at all five corners |
 | R4 | `dead` following `sense` merges two avalanches into one row pulse | `dead = busy | (sense & armed_q) | reset_active`; train bench counts row pulses of >= 1 ns parted by gaps of >= 1 ns, prints `shortest_gap_ns`; planted fault `dead_follows_sense` (caught by the logic bench: 470 failures) | met at all five corners; shortest gap 1.97 ns |
-| R5 | reset holding MR on latches the SPAD through MR | reset keeps `rch`, `mr` low, the quench loop live; bench reset (four cases), row `rearm_after_reset`; the logic bench's reset checks (row `logic_reset_failures`), planted fault `reset_holds_mr` (2308 reset failures) | met at all five corners; logic bench 0 reset failures |
+| R5 | reset holding MR on latches the SPAD through MR | reset keeps `rch`, `mr` low, the quench loop live; bench reset (four cases), row `rearm_after_reset`; the logic bench's reset checks (row `logic_reset_failures`), planted fault `reset_holds_mr` (2406 reset failures) | met at all five corners; logic bench 0 reset failures |
 | R6 | "armed before the next photon" fails on deliberate dead-time photons | unarmed = not re-armed within hold-off + 8 ns of the event's start unless a new avalanche began first (meas/train.py); rows `rearm_every_event`, `photons_under_mr`, `photons_after_rearm` | met at all five corners |
 | R7 | asynchronous code changes tear codes, hang the FSM | codes loaded at E0 (dly, coarse) and at the rch rise (wid), a counter that wraps and never stalls; the logic bench tb/holdoff_tb.sv as sign-off bench `logicbench` (both ranges, codes 0, 1, 4, 31 and random, changes during a dead time and at E0, sense at every phase and in `rch`, reset in every state, deposited random states back to IDLE within the bound; 8068 checks); deadfine prints `d0w1_ns` at every corner | met (0 failures); one state that only an upset reaches (armed_q set during a hold-off) closes the gate until the next input: left out of the bench, said in its comments and docs/failures.md |
-| R8 | model against transistors near the capture boundary | model/params.csv holds each corner's capture offset, found by bisection on transistors (model/characterise.py, bench modelchar, 7.8 ps spans); modelagree runs d4w1 in both ranges at the boundary +-100 ps and mid-cycle | met at all five corners: 0.071 ns at worst (README's run; capture offsets measured 60 ns after a conditioning event since attempt 6) |
+| R8 | model against transistors near the capture boundary | model/params.csv holds each corner's capture offset, found by bisection on transistors (model/characterise.py, bench modelchar, 7.8 ps spans); modelagree runs d4w1 in both ranges at the boundary +-100 ps and mid-cycle | met at all five corners: 0.046 ns at worst (README's run; capture offsets measured 60 ns after a conditioning event since attempt 6, and the first event of each range compared at that history since issue 24) |
 | R9 | rate row biased by photons between live-again and re-armed | the model carries the live-again time; modelrate runs 1,000,000 photons | met: 0.55 % (limit 1 %) |
 | R10 | energy stack over the first budget | energy bench with a split by cell (`core_pj`, `rowdrv_pj`, `logic_pj`), on the flow's netlist | met at tt: 12.00 pJ (README's run); the logic (10.08 pJ, about 0.78 pJ a cycle) is over its 0.6 pJ a cycle budget (`logic_energy` in signoff/pending) |
 | R11 | CI time | measured core-minutes per bench and per CI phase (README) | see README and S5 |
@@ -49,6 +49,7 @@ this stage and are not in yet.
 | V3 | cj = 1 pF with `hr` low at ss_cold: the SPAD's own rise to V_TH+ takes ~2.6 ns before sense, predriver and MQ | switches sized for 1 pF (MQ 16 um, MR 12 um; blockloop with an ideal 0.52 V trip: 2.42 ns quench, 0.89 ns recharge at the worst corners); the SPAD sweep as rows in both modes at every corner (spad_cj, spad_cj_hr, spad_rbrk_hr), the largest value served printed by `meas/spadrange.py` in CI; `make spadsweep` for the datasheet's curves | recharge met to 1 pF at every corner (0.99 ns at worst); **quench at 1 pF missed at tt, ss_cold and ss_hot in both modes** (3.08/3.61/3.30 ns hr low, 3.02/3.54/3.27 ns hr high; 750 fF served at the slow corners, 900 fF at tt): listed in signoff/pending with its figures (CI run of ca710e6) |
 | V4 | stages 5 and 6 at today's rates cost ~233 core-minutes, over 200 | planted faults of stages 5 and 6 aimed at the logic bench; the offgate deck sized to ~10 core-minutes; each bench's cost in the README's measured table; a clean-clone CI at each review, on 8 cores and on two | the planted fault of stage 5 (`sense_while_held`) is aimed at the logic bench (seconds); offgate costs 13.9 core-minutes in CI (over the ~10 planned), offtrain 6.3, heldoff 4.5. **Not met: CI took 267.9 core-minutes** on 8 cores (README, "CI time, measured"): the decks that hold the logic's netlist run 1.25 to 1.37 times as long on the force-off logic (149 kit cells against 121). Not measured on two cores (estimated ~134 min, over 120) |
 | V5 | model/params.csv made by hand from one netlist; a drift of the detect or re-arm delay puts events on the other side of the capture edge | model/params.csv remade on the committed logic (`make model-params`, naming its commit); row `model_dead_time_agreement` (bench modelagree) at every corner in CI | met: model/params.csv remade on the force-off logic and core (its header names commit 1d67e6f); it showed the case again (ss_hot a whole clock off, the coarse event 7.5 ns after the gated event's re-arm: docs/failures.md, "Model table on the force-off logic"), fixed by spacing; modelagree 0.057 ns at worst in the CI run of 9848282 |
+| P1 | power-up: the quench loop came up set, and the release counted it | reset acts as `off` inside the logic: the release recharges; bench powerup, rows powerup_*, reset_false_counts; logic bench's reset checks | met, five corners (README's run) |
 
 C1 changes the quench port list of the channel's architecture (section
 "Blocks, ports, budgets": `sense rch ng pg anode VDD VSS` becomes `sense mr ng
