@@ -15,8 +15,8 @@ defines them (section "Blocks, ports, budgets", its definitions):
 - after a release of reset (rst_n rising through VDD/2; where the clock is
   stopped across it, the clock's restart): the channel must be armed within
   one dead time plus the reset synchroniser's two clocks, which a release
-  must pass before the channel's own synchroniser can take a held avalanche
-  (the channel's architecture, section "Operation", step 7).
+  must pass before the logic moves at all (the channel's architecture,
+  section "Operation", step 7).
 - a false count after a release at `start`, up to `until` (the next
   assertion of rst_n, or the run's end): a counted row pulse (Waves.rows
   with MIN_WIDTH) that rises after `start` with no avalanche onset in the

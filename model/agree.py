@@ -62,8 +62,8 @@ FINE_AT = 112.0     # ns: first fine photon's clock-period base, 60 ns after the
                     # a whole clock (docs/failures.md, "Model table on the stage 6 core" and "A
                     # count of the reset's own")
 FINE_EVERY = 34.0   # ns between fine bases: a d4w1 dead time is at most 18 ns (row dead_time_fine_d4),
-                    # its mr ~11 ns after the base, so each fine event comes ~23 ns after the last mr;
-                    # every base a whole number of clocks (33 ns put the phases half a clock off)
+                    # its mr ~14 ns after the base, so the two fine events after the first come ~20 ns
+                    # after the last mr; every base a whole number of clocks (33 ns put the phases half a clock off)
 OFF_AT = 200.0      # ns: `off` rises OFF_PHASE after the clock edge after OFF_AT, once the last fine
                     # event (base 180 ns, at most 18 ns) has re-armed
 OFF_PHASE = 0.5     # ns after a clock edge: `off` meets the gate's setup at the next edge at every corner

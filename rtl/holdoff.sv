@@ -227,9 +227,10 @@ module holdoff (
     // arst_n: rsync2 through a kit buffer. It clears four flops
     // asynchronously (armed_q, which holds u_cg_main open through reset even
     // with the clock stopped; pen, so that the step clock runs in reset; rch
-    // and mr, off at once), and holds o1 set through its data input. busy, s1 and s2n, which see gated edges all
-    // through reset (the gate is open), take rsync2 itself as their
-    // synchronous clear: through the buffer it came 0.6 ns later (attempt 6).
+    // and mr, off at once), and holds o1 set through its data input. busy,
+    // s1 and s2n, which see gated edges all through reset (the gate is
+    // open), take rsync2 itself as their synchronous clear: through the
+    // buffer it came 0.6 ns later (attempt 6).
     wire arst_n;
     sky130_fd_sc_hd__buf_4 u_rst_buf (.A (rsync2), .X (arst_n));
 
@@ -488,7 +489,7 @@ module holdoff (
         hold <= o1h | (hold & bz & rsync2);  // the same from `off` alone, for the port
     end
 
-    // hmc <= o1 | (hmc & hold); hm and hmn take hmc one gated edge later
+    // hmc <= o1 | (hmc & ~hqn); hm and hmn take hmc one gated edge later
     // (a flop each, straight from hmc: a next state computed from oclk's
     // flops missed gclk_g's setup by 0.13 ns, the skew between the two).
     assign hm_d = o1 | (hmc & ~hqn);

@@ -271,8 +271,7 @@ module holdoff_tb;
     // `off` fall's does, mr for one clock at R5 = R1 + 4T (o1 clears at R3,
     // bz at R4: armed_q is set only at R3); mr resets the trigger (sense low
     // 0.3 ns later), and the channel arms. Then a normal event must be exact.
-    task automatic release_and_recover(input real phase, input bit sense_high,
-                                       input int d, input int w, input bit c, input string tag);
+    task automatic release_and_recover(input real phase, input bit sense_high, input string tag);
         real    rel, r1;
         integer nd, nr, nm;
         bit     ok;
@@ -320,7 +319,7 @@ module holdoff_tb;
         if (!sense_high) sense = 1'b0;
         #(3 * T);
         rcheck(dut.busy === 1'b0 && dut.pen === 1'b0 && dut.pre === 3'd0, {tag, ": hold-off state not clear in reset"});
-        release_and_recover(0.3 + (at - $floor(at / T) * T) / 2.0, sense_high, d, w, c, tag);
+        release_and_recover(0.3 + (at - $floor(at / T) * T) / 2.0, sense_high, tag);
     endtask
 
     // Deposits a value in a flop's variable (between clock edges; the flop
@@ -656,12 +655,12 @@ module holdoff_tb;
         rst_n = 1'b0;
         #(4 * T);
         rcheck(dut.busy === 1'b0 && rch === 1'b0, "reset in idle: state not clear");
-        release_and_recover(1.3, 1'b0, 4, 1, 1'b0, "reset in idle");
+        release_and_recover(1.3, 1'b0, "reset in idle");
         rst_n = 1'b0;
         #0.4 sense = 1'b1;
         #(4 * T);
         dly = 4; wid = 1; coarse = 1'b0;
-        release_and_recover(0.9, 1'b1, 4, 1, 1'b0, "reset in idle, photon during reset");
+        release_and_recover(0.9, 1'b1, "reset in idle, photon during reset");
 
         // Clock stopped across the release: reset holds until the clock runs.
         clk_run = 1'b0;
@@ -793,7 +792,7 @@ module holdoff_tb;
         rst_n = 1'b0;
         #(3 * T) off = 1'b0;
         #(3 * T);
-        release_and_recover(0.5, 1'b0, 4, 1, 1'b0, "off fell in reset");
+        release_and_recover(0.5, 1'b0, "off fell in reset");
 
         // Short `off` pulses (0.3 to 3.8 ns) at several phases: the channel
         // may take or ignore them, but must not lock up: armed again, and the
