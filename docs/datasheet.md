@@ -219,14 +219,18 @@ the next edge of the 500 MHz clock, within 2 ns plus the gate's setup):
 - **`off` falls.** At G1 the logic samples it; at G2 `hold` falls and `mr`
   rises for one clock: MR recharges the anode (the recharge also resets the
   sense trigger); at G3 `mr` falls and the channel is armed; at G4 the gate
-  shuts. After this recharge the anode does not stay at 0 V: at tt it rises
-  again to 0.076 V some 40 ns later and falls back slowly (the keeper's
-  stack, cut from VSS while held, gives back its charge through MK1), below
-  the 0.12 V that re-armed means here, so the SPAD keeps about 94 % of its
-  excess bias or more (a rerun of the heldoff deck at tt with the anode
-  saved, commit be60a23). The row stays low throughout. If `off` fell while
-  an event's recharge was withheld, that recharge comes three gated edges
-  after the event's end. An avalanche after re-arm is counted as usual.
+  shuts. After this recharge the anode does not stay at 0 V: it rises again
+  some 40 ns later and falls back slowly, because the keeper's stack, cut
+  from VSS while held, charges for the whole window and gives that charge
+  back through MK1. The rise grows with the window's length and with the
+  charge the stack held when the window began, and it can pass the 0.12 V
+  that re-armed means here: 0.076 V at tt after the heldoff deck's 10 ns
+  window (a rerun with the anode saved, commit be60a23), 0.197 V at tt in a
+  rerun of the same deck on ca710e6 (the SPAD left with about 84 % of its
+  excess bias of 1.2 V). Longer windows have not been run here. The row
+  stays low throughout. If `off` fell while an event's recharge was
+  withheld, that recharge comes three gated edges after the event's end.
+  An avalanche after re-arm is counted as usual.
 - **Window edges on the clock's grid**: a counting window (`off` low) opens
   at G3 of the fall, 2 to 3 clocks plus the recharge after `off` crosses
   VDD/2 (figure `on_to_armed`), and closes for avalanches sensed after G2 of

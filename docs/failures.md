@@ -227,3 +227,6 @@ The cause: nothing cleared the quench loop in reset (reset holds `mr` low, desig
 - **Kept**: +0.0044 ns (met; the worst endpoints are the counter's load choice and the main gate's enable, 0.00 to 0.07 ns, none through the new flops; the same figure on a second run from a clean folder). The margin fell from +0.063 ns: the flow's placement moves by about that much with any change to the RTL (attempt 6's notes).
 - **modelagree missed by a whole clock at ss_hot** on the table remade for this logic (`make model-params`' steps at commit eadd923; `signoff sim signoff/channel.toml modelagree --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0 -j 5`): 2.003 ns, both boundary-100ps events (fine at 74 ns, 22 ns after the conditioning event's mr; coarse at 246 ns, 42 ns after the gated event's re-arm) taken a clock later on transistors; 0.074 ns or less elsewhere. The table is unchanged within 8 ps (capture offset 0.9115 ns at ss_hot against 0.9113), so the transistors' boundary moved with the event's history: the fine event's detection took 0.792 ns on transistors, where the characterisation's runs 60 ns after their conditioning mr took 0.736 to 0.742 ns at onset phases 0.13 ns either side. Fix: the first event of each range, the boundary-100ps one, comes 60 ns after the last mr, the history at which the table is measured (model/agree.py: FINE_AT 112, COARSE_AT 298 ns; the run 52 ns longer): 0.046 ns at worst (ss_cold; ss_hot 0.003 ns), the same command. The model still holds one capture offset a corner whatever the history.
 
+
+## The anode after an `off` window (issue 28, documents)
+- **The datasheet said the anode stays below the 0.12 V re-armed level after an `off` window** (bullet "`off` falls", from the heldoff deck's 10 ns window at tt, commit be60a23: 0.076 V). Cause: one window length was taken for all. The keeper's stack is cut from VSS for as long as `hold` is high, so the charge it gives back after the off-recharge grows with the window's length and with the charge the stack held when the window began; the rerun on ca710e6 already showed 0.197 V at tt. Fix: the bullet now says so, gives both figures and says that longer windows were not run here. No circuit was changed and nothing was simulated for this.
