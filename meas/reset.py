@@ -15,8 +15,7 @@ One dead time is the dead-time rows' bound for the codes in force, the
 hold-off plus 8 ns; after a release it is counted from the release plus the
 reset synchroniser's two clocks, which a release must pass before the
 logic moves at all (the channel's architecture, section "Operation", step
-7). Each case's figures are printed
-before the verdict.
+7). Each case's figures are printed before the verdict.
 
 false_counts (a figure apart: armed_and_counted does not read it) is the sum
 over the releases of meas/channel.py's false counts (Waves.false_counts),
